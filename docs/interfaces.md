@@ -1,0 +1,43 @@
+# NORVA block interfaces
+
+What each leaf block of the plan (NORVA architecture, section Blocks) promises its neighbours. Ports are in the
+plan's order; every subcircuit is `spice/norva_<block>.spice`. vss is ground; vdd is the corner's supply (1.71,
+1.80 or 1.89 V). Digital ports are CMOS, rail to rail, active high unless written otherwise.
+
+## Bias currents
+
+Each current output of norva_bias runs into a diode-connected device that sits in the block that uses it, so the
+user's mirror sets its own ratio. Nominal values at tt:
+
+| Port | Direction at the bias block | Nominal | User's diode | Used for |
+|---|---|---|---|---|
+| i_vco | sinks (nfet output) | 100 µA | pfet diode from vdd in norva_vco | the oscillator's pfet tail (×40, 4 mA) |
+| i_div | sources (pfet output) | 50 µA | nfet diode to vss in norva_div2 | CML divider tails |
+| i_buf | sources (pfet output) | 50 µA | nfet diode to vss in norva_obuf | CML buffer tails |
+| i_ota | sources (pfet output) | 20 µA | nfet diode to vss in norva_cp | the boosting OTAs |
+| i_cp | sources (pfet output) | 25 µA = (vdd/9)/R_twin | nfet diode to vss in norva_cp | the pump's V/R reference (×16, 400 µA) |
+
+`pd` high turns every output off. R_twin is the filter resistor's twin: `sky130_fd_pr__res_high_po_1p41` with
+l = 33.5 µm (8.0 kΩ at tt), the same type, width, length and orientation as R in norva_lf, so Icp·R follows vdd
+only (design review R1).
+
+## Signals
+
+| From | Port | To | Meaning |
+|---|---|---|---|
+| reference | ref (125 MHz) | norva_pfd ref | rising edges compared |
+| norva_div16 | fb (125 MHz) | norva_pfd fb (and the logic) | rising edges compared |
+| norva_pfd | up, upb, dn, dnb | norva_cp | up high while ref leads; upb = not up; dn high while fb leads; dnb = not dn; both high for the reset pulse (120–250 ps) |
+| logic | pfd_en | norva_pfd en | low holds up and dn low |
+| logic | trim[3:0] | norva_cp t0..t3 | pump current 0.5×–2× of 400 µA, code 0 lowest |
+| logic | pre | norva_cp pre | high ties out to the pump's 0.5·vdd tap (calibration preset) |
+| norva_cp | out | vctrl: norva_lf, norva_vco | UP raises vctrl |
+| vctrl | | norva_vco | higher vctrl, higher frequency (Kvco > 0) |
+| logic | band[3:0] | norva_vco b0..b3 | a high bit switches its bank capacitor in: a higher code gives a lower frequency |
+| norva_vco | tp, tn | norva_coil, norva_div2 inp/inn, norva_obuf inp/inn | the tank, 4 GHz differential |
+| norva_div2 | o (2 GHz, CMOS) | norva_div16 clk | |
+| logic | div_rstb | norva_div16 rstb | low holds fb low and the stages reset |
+| norva_obuf | ckp, ckn | the transmitters | 4 GHz complementary, each into a sky130_fd_sc_hd__clkinv_4 and 20 fF of wire |
+| logic | pd | norva_bias pd | high powers the bias down |
+
+Loop sign: ref leads fb → UP → vctrl rises → frequency rises → fb edges come earlier → the error shrinks.
