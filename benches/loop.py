@@ -63,6 +63,9 @@ SETTLING_STAND_INS = ["vco", "coil", "div2", "div16", "obuf"]  # run A of the tw
 F_TARGET = 4.000e9
 T_REF = 8e-9
 PROBE = 45e-9  # open-loop probe length: covers the first three compared cycles
+# Operating points by source stepping: ngspice's gmin stepping throws nodes far outside the rails, where the
+# kit's xhigh-poly resistor model overflows ("out of range for ^", seen at ff); ramping the sources does not.
+OPTIONS = ".option method=trap gminsteps=0"
 CENTRE = 0.85  # V, the middle of the 0.45-1.25 V control window
 VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(ckp)", "i(vdd)"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
@@ -183,7 +186,7 @@ def oscillator_deck(setup, band, vctrl, stop=12e-9):
              "* the pump's bias outputs, unused here, run into stand-ins of its diodes",
              "XDota i_ota i_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
              "XDcp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             *start_lines(setup, "", setup.behavioural), ".option method=trap", f".tran 2p {stop:g} 0 5p",
+             *start_lines(setup, "", setup.behavioural), OPTIONS, f".tran 2p {stop:g} 0 5p",
              ".control", "run", "meas tran tcross1 when v(tp)=v(tn) rise=10", "meas tran tcross2 when v(tp)=v(tn) rise=36",
              "let fosc = 26/(tcross2-tcross1)", "print fosc", ".endc"]
     return "\n".join(lines)
@@ -245,7 +248,7 @@ def loop_deck(setup, p, ref_delay, en_time, stop, stand_ins, fitted="", tmax=5e-
              "Xd_ref ref_s 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_4",
              "Xpll vdd 0 ref pd pfd_en pre t0 t1 t2 t3 b0 b1 b2 b3 rstb oben ckp ckn fb vctrl norva_pll", *LOADS,
              f".ic v(vctrl)={p.get('vpreset', p['vlock']):.4f} v(xpll.xlf.nrc)={p.get('vpreset', p['vlock']):.4f}",
-             *start_lines(setup, "xpll.", stand_ins), ".option method=trap", f".tran 2p {stop:g} 0 {tmax:g}",
+             *start_lines(setup, "xpll.", stand_ins), OPTIONS, f".tran 2p {stop:g} 0 {tmax:g}",
              ".control", "run", "wrdata waves.txt " + " ".join(VECTORS), ".endc"]
     return "\n".join(lines)
 

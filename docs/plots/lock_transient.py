@@ -3,7 +3,8 @@
 
     python3 docs/plots/lock_transient.py RUN_FOLDER OUT.png [TITLE]
 
-RUN_FOLDER is a folder that benches/loop.py wrote (waves.txt and errors.txt). The figure says which run made it.
+RUN_FOLDER is a folder that benches/loop.py wrote (loop_waves.txt and loop_errors.txt of its closed run). The
+figure says which run made it.
 """
 import sys
 from pathlib import Path
@@ -16,9 +17,9 @@ import numpy as np
 
 folder, out = Path(sys.argv[1]), Path(sys.argv[2])
 title = sys.argv[3] if len(sys.argv) > 3 else f"benches/loop.py run in {folder}"
-data = np.loadtxt(folder / "waves.txt")
+data = np.loadtxt(folder / "loop_waves.txt")
 t, vctrl = data[:, 0], data[:, 5]
-edges = np.loadtxt(folder / "errors.txt")
+edges = np.loadtxt(folder / "loop_errors.txt")
 fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
 step = max(1, len(t) // 4000)
 top.plot(t[::step] * 1e9, vctrl[::step], lw=0.8)

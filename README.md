@@ -34,7 +34,36 @@ are in `docs/interfaces.md`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the blocks' schematics (hand-written SPICE with junction areas and estimated wire loads;
+nothing is drawn yet), simulated in ngspice 45. "signoff run" figures are from the whole run of
+`signoff/norva.toml` that CI makes (corners tt 1.80 V 27 °C; ss 1.71 V 90 °C with high R and C; ff 1.89 V
+−40 °C with low R and C); "make sim" is the main job. The model, noise, spur, logic and flow rows are not
+built yet and stand in `signoff/pending`.
+
+| Figure (specification's row) | Limit | tt | ss | ff | Run | State |
+|---|---|---|---|---|---|---|
+| Lock error, last 10 reference cycles (lock_typical, lock_corners) | ≤ 25 ps | 2.0 ps | LOCKSS | LOCKFF | signoff run, bench `loop`, run A of the two-run substitute | tt met; ff pending |
+| Lock error, all nine blocks on transistors | ≤ 25 ps | 2.8 ps | — | — | make sim (1.0 µs, 250 ps start) | met at tt |
+| Output cycles per reference cycle (count_typical, count_corners) | 31.99–32.01 | 31.9987 | COUNTSS | COUNTFF | signoff run, bench `loop`, run B (transistors) | tt met; ff pending |
+| Output cycles per reference cycle, all nine blocks | 31.99–32.01 | 32.0004 | — | — | make sim | met at tt |
+| Correction sign (correction_typical, correction_corners) | +1 | +1 | CORRSS | CORRFF | signoff run, bench `loop`, run B; make sim: +1 | met |
+| Power of the locked loop, output buffer included (power) | ≤ 36 mW | 12.9 mW | — | — | signoff run, bench `loop`, run B; make sim: 12.89 mW | met |
+| Oscillator lowest frequency, −40 / 90 °C (vco_fmin) | ≤ 3.90 GHz | 3.638 / 3.580 | 3.520 / 3.473 | 3.713 / 3.669 | signoff run, bench `vco` | met |
+| Oscillator highest frequency, −40 / 90 °C (vco_fmax) | ≥ 4.10 GHz | 4.500 / 4.412 | 4.489 / 4.387 | 4.494 / 4.432 | signoff run, bench `vco` | met |
+| Least band overlap, −40 / 90 °C (vco_overlap) | ≥ 8 MHz | 50.9 / 56.7 | 40.0 / 44.0 | 64.1 / 70.1 | signoff run, bench `vco` | met |
+| Pump feedback margin 1 − g_mb·k·r_o (cp_margin) | ≥ 0.01 | 0.453 | 0.155 | 0.451 | signoff run, bench `cp` | met |
+| Pump feedback margin, worst of 20 samples (cp_margin_mc) | ≥ 0.01 | 0.383 | 0.021 | 0.427 | signoff run, bench `cp`, fixed seeds | met (thin at ss) |
+| Pump UP/DN mismatch over 0.45–1.25 V, worst of 20 samples (cp_mismatch) | ≤ 2 % | — | 10.1 % (nominal 0.49 %) | — | signoff run, bench `cp`, fixed seeds | not met: pending |
+| Static phase error, untrimmed (static_phase) | ≤ 15 ps | 8.6 ps | 3.5 ps | 26.4 ps | bench `spe` (the row is at ss) | met at ss |
+| Phase detector overlap pulse (project's row pfd_pulse) | 120–250 ps | 177.5 | 231.8 | 139.1 | signoff run, bench `pfd` | met |
+| Pump UP/DN at the top trim code at ss (project's row cp_top_code) | ≤ 2 % | — | 0.44 % | — | signoff run, bench `cp_trim` | met |
+| Divide-by-16 at 2.6 GHz; divide-by-2 at 3.5 and 4.6 GHz (project's rows) | divides | yes | yes | yes | signoff run, benches `div16`, `div` | met |
+| Output buffer duty error, 3.65–4.35 GHz (project's row obuf_duty) | ≤ 3 % | 0.68 % | 0.63 % | 0.72 % | signoff run, bench `obuf` | met |
+| Bias start-up after supply ramp and pd release, −40 / 90 °C (project's row bias_startup) | ≤ 3 µs | 1.07 / 1.44 | 1.41 / 1.75 | 0.85 / 1.22 | signoff run, bench `startup` | met |
+| Bandwidth, phase margin, cold lock, jitter, reference spur, model agreement | see limits | — | — | — | not built | pending |
+
+Supply at tt by block (schematic, block benches): VCO 2.94 mA, output buffer 2.22 mA, divide-by-2 0.80 mA, pump
+0.82 mA, bias 0.22 mA (its outputs included), phase detector 0.10 mA, divide-by-16 0.07 mA.
 
 ## Commands
 
@@ -59,7 +88,8 @@ stand-ins), `make build` (every block parsed and wired, `benches/pll_op.sp`).
 
 ![lock transient at tt](docs/plots/lock_transient_tt.png)
 
-PLOT_CAPTION
+The lock transient above is from the schematic: `make sim`, all nine blocks on transistors at tt, 1.0 µs from a
+250 ps phase error (control voltage and fb − ref at the phase detector's inputs).
 
 ## Repository
 

@@ -16,9 +16,12 @@ phase error at the start:
 |---|---|---|---|---|
 | 1 | lf | `--behavioural bias,pfd,cp,vco,coil,div2,div16,obuf`, 1.2 µs | 1.7 ps | 504 ns |
 | 2 | lf, bias, div2, div16 | `--behavioural pfd,cp,vco,coil,obuf`, 1.2 µs | 3.5 ps | 512 ns |
-| 3 | + pfd | `--behavioural cp,vco,coil,obuf`, 1.0 µs | STEP3 | STEP3S |
-| 4 | + cp (the settling run of the two-run substitute) | `--behavioural vco,coil,obuf`, 1.0 µs | STEP4 | STEP4S |
-| 5 | all nine | no stand-in, 1.0 µs | FULL | FULLS |
+| 3 | + pfd | `--behavioural cp,vco,coil,obuf`, 1.0 µs | 5.9 ps | 456 ns |
+| 4 | + cp | `--mode split`, run A (oscillator and dividers on one stand-in at the feedback rate), 1.0 µs | 2.0 ps | 232 ns |
+| 5 | all nine | `make sim` (no stand-in), 1.0 µs | 2.8 ps | 120 ns |
+
+Step 4 first failed (a false lock with the first pump, see norva_cp below) and passed once the pump was mended;
+step 5 is the main job, whose lock transient is docs/plots/lock_transient_tt.png (schematic).
 
 - What failed: the first all-stand-in deck crashed ngspice (exit −11, no message). Cause: the stand-in bias's
   current sources ran into nodes that nothing else loaded once their users were stand-ins too (a singular
@@ -37,14 +40,27 @@ phase error at the start:
 
 ## Cost of the transistor loop (issue 2, item 4)
 
-- The transistor loop at tt with all nine blocks, 1.0 µs after the phase detector starts: TIMING.
-- The session's ngspice (a faster build) ran the same deck in about 3.5 times less time than the stock ngspice
-  45 that CI runs (measured on the behavioural loop: 1.05 against 0.30 minutes); every time given here is the
-  stock build's unless marked.
+- The transistor loop at tt with all nine blocks, 1.0 µs after the phase detector starts, in CI's (stock)
+  ngspice: 26.2 minutes of ngspice for the closed run, 30.6 minutes for the whole bench with its oscillator
+  preset and phase probe (run `FARM_NGSPICE=0 python3 benches/loop.py --corner tt --settle 1.0e-6`, made on the
+  first pump, with other runs sharing the machine's eight cores). The session's faster ngspice build ran the
+  same bench on the final pump in 11.9 minutes (625 s of ngspice for the closed run), again with the cores shared.
+- The session's ngspice ran the behavioural loop 3.5 times faster than the stock build (0.30 against 1.05
+  minutes for 0.3 µs); every time marked stock above is what CI sees.
 - Because a corner would take over 30 minutes, `signoff run` uses the specification's two-run substitute (mode
-  split of `benches/loop.py`): run A, the settling run with the oscillator and dividers on stand-ins fitted to
-  that corner's oscillator measurement; run B, ten reference cycles on transistors alone, started in lock. Each
-  printed figure names its run in the bench's log. The full transistor loop is the main job (`make sim`).
+  split of `benches/loop.py`): run A, the settling run with the oscillator and dividers on one stand-in at the
+  feedback rate (model/behavioural_fb.spice) fitted to that corner's oscillator measurement, which needs no
+  4 GHz time steps (about 1 minute of the session's ngspice for 1 µs); run B, 24 reference cycles on all nine
+  blocks' transistors from near lock, counted over its last ten. The bench's log names each figure's run. The
+  full transistor loop is the main job (`make sim`).
+- What failed: run B first started 20 ps from lock with the filter preset corrected at 12 ns, and counted
+  32.0107 at tt and 31.994 at ff. Cause: the control voltage went on drifting after 12 ns while the tank
+  settled, so the oscillator ran 1.3 MHz fast when the comparisons began. Fix: the open-loop probes correct the
+  preset until the divider's period over the first compared edges is 8 ns within 0.5 ps.
+- What failed: with a 10 ps starting error, run B read a correction of the wrong sign at ff. Cause: the pump's
+  static offset at ff (+26 ps) is larger than the error, so the loop rightly pulled toward its offset, and the
+  open-loop drift of vctrl (+18 mV) was read as the pump's move. Fix: a 50 ps starting error, and the sign is
+  read from the control voltage's move less the open-loop probe's drift over the same three cycles.
 
 ## norva_bias
 
@@ -136,6 +152,10 @@ phase error at the start:
   (gn, gnx, gp, gpx) against the steering's kicks through the cascodes' Cgd. The pump then holds every node
   within 0.3 mV over 800 ns of pulses, and its zero-charge point with the real phase detector and filter is at
   +5 ps (build/work deck of the phase detector, pump and filter, measured 500–820 ns after the start).
+- Not met: at ff the loop settles with fb +29 ps behind ref (run A of the two-run substitute), over the
+  25 ps row. Cause, in part: the phase detector and pump need fb +26 ps late for zero net charge at ff (bench
+  `spe` at ff; 8.6 ps at tt, 3.5 ps at ss); why the pump delivers net DN charge at ff with equal pulses is not
+  found yet. Pending (lock_corners, count_corners).
 - The p booster's margin is only 0.155 at ss, and its loop gain does not move steadily with k. Cause: the taps'
   DC level sets the wells' bias, which moves the booster's output common mode. Fix pending: a common-mode
   feedback referred to a replica of the cascode gate.
