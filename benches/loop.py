@@ -315,7 +315,8 @@ def closed_run(setup, p, name, stand_ins, phase_error, settle, cells, fitted="",
     inside = (t >= window[0]) & (t <= window[1])
     power = -float(np.trapezoid(w["i(vdd)"][inside], t[inside]) / (window[1] - window[0])) * setup.vdd
     over = np.nonzero(np.abs(errors) >= 25e-12)[0]
-    settle_ns = (ref_edges[over[-1] + 1] - first) * 1e9 if len(over) and over[-1] + 1 < len(ref_edges) else 0.0
+    # time after which |error| stays under 25 ps (None: it never does by the end)
+    settle_ns = 0.0 if not len(over) else None if over[-1] + 1 >= len(ref_edges) else (ref_edges[over[-1] + 1] - first) * 1e9
     say(f"{name}: first compared error {errors[0] * 1e12:.1f} ps (positive: feedback lags); control {v0:.4f} V -> "
         f"{v3:.4f} V over 3 cycles ({drift * 1e3:+.1f} mV of it open-loop drift), {float(w['v(vctrl)'][-1]):.4f} V at "
         f"the end; {seconds:.0f} s of ngspice")
@@ -370,7 +371,10 @@ def main():
     say(f"kvco_mhz_per_v = {p['kvco'] / 1e6:.2f}")
     say(f"vctrl_lock_v = {p['vlock']:.4f}")
     say(f"initial_error_ps = {result['initial_error_ps']:.2f}")
-    say(f"settle_ns = {result['settle_ns']:.1f}")
+    if result["settle_ns"] is None:
+        say("the phase error was not below 25 ps at the end of the settling run")
+    else:
+        say(f"settle_ns = {result['settle_ns']:.1f}")
     say(f"run_minutes = {result['minutes']:.2f}")
     say(f"power_mw = {result['power_mw']:.3f}")
     say(f"lock_error_ps = {result['lock_error_ps']:.3f}")

@@ -53,6 +53,14 @@ step 5 is the main job, whose lock transient is docs/plots/lock_transient_tt.png
   4 GHz time steps (about 1 minute of the session's ngspice for 1 µs); run B, 24 reference cycles on all nine
   blocks' transistors from near lock, counted over its last ten. The bench's log names each figure's run. The
   full transistor loop is the main job (`make sim`).
+- With the two-run substitute, the whole CI (`bash .ci/run` on a clean clone, stock ngspice, 8 cores) took
+  17 minutes, of which `signoff run` took 1044 s; the loop bench took about 15 minutes a corner, the three
+  corners side by side.
+- What failed: the loop bench stopped at ff in CI's first whole run: an oscillator preset deck printed `Error:
+  5.99783e+205, 2 out of range for ^` and then converged. Cause: ngspice's gmin stepping threw the output
+  buffer's nodes far outside the rails, where the kit's xhigh-poly resistor model overflows. Fix: the loop
+  bench's operating points use source stepping (`.option gminsteps=0`), which ramps the supplies instead; the
+  same deck then converges with no message and the same frequency.
 - What failed: run B first started 20 ps from lock with the filter preset corrected at 12 ns, and counted
   32.0107 at tt and 31.994 at ff. Cause: the control voltage went on drifting after 12 ns while the tank
   settled, so the oscillator ran 1.3 MHz fast when the comparisons began. Fix: the open-loop probes correct the
@@ -152,10 +160,11 @@ step 5 is the main job, whose lock transient is docs/plots/lock_transient_tt.png
   (gn, gnx, gp, gpx) against the steering's kicks through the cascodes' Cgd. The pump then holds every node
   within 0.3 mV over 800 ns of pulses, and its zero-charge point with the real phase detector and filter is at
   +5 ps (build/work deck of the phase detector, pump and filter, measured 500–820 ns after the start).
-- Not met: at ff the loop settles with fb +29 ps behind ref (run A of the two-run substitute), over the
-  25 ps row. Cause, in part: the phase detector and pump need fb +26 ps late for zero net charge at ff (bench
-  `spe` at ff; 8.6 ps at tt, 3.5 ps at ss); why the pump delivers net DN charge at ff with equal pulses is not
-  found yet. Pending (lock_corners, count_corners).
+- Open: the phase detector and pump need fb 26 ps late for zero net charge at ff (bench `spe` at ff; 8.6 ps
+  at tt, 3.5 ps at ss, where the row is judged). With the ff corner's low resistors and capacitors the loop
+  still settles within the 25 ps row (15.0 ps, `signoff sim signoff/norva.toml loop --corner ff`); with
+  typical passives it settled at 29 ps. Why the pump gives net DN charge with equal pulses at ff is not found
+  yet.
 - The p booster's margin is only 0.155 at ss, and its loop gain does not move steadily with k. Cause: the taps'
   DC level sets the wells' bias, which moves the booster's output common mode. Fix pending: a common-mode
   feedback referred to a replica of the cascode gate.

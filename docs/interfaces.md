@@ -11,7 +11,7 @@ user's mirror sets its own ratio. Nominal values at tt:
 
 | Port | Direction at the bias block | Nominal | User's diode | Used for |
 |---|---|---|---|---|
-| i_vco | sinks (nfet output) | 100 µA | pfet diode from vdd in norva_vco | the oscillator's pfet tail (×40, 4 mA) |
+| i_vco | sinks (nfet output) | 100 µA | lvt pfet diode from vdd in norva_vco (about vdd − 0.67 V) | the oscillator's pfet tail (×40 by size, about 3 mA at tt: the tail sits at the edge of triode) |
 | i_div | sources (pfet output) | 50 µA | nfet diode to vss in norva_div2 | CML divider tails |
 | i_buf | sources (pfet output) | 50 µA | nfet diode to vss in norva_obuf | CML buffer tails |
 | i_ota | sources (pfet output) | 20 µA | nfet diode to vss in norva_cp | the boosting OTAs |
@@ -38,6 +38,7 @@ only (design review R1).
 | norva_div2 | o (2 GHz, CMOS) | norva_div16 clk | |
 | logic | div_rstb | norva_div16 rstb | low holds fb low and the stages reset |
 | norva_obuf | ckp, ckn | the transmitters | 4 GHz complementary, each into a sky130_fd_sc_hd__clkinv_4 and 20 fF of wire |
+| logic | oben | norva_obuf en | high runs the buffer; low turns it off with ckp and ckn held low |
 | logic | pd | norva_bias pd | high powers the bias down |
 
 Loop sign: ref leads fb → UP → vctrl rises → frequency rises → fb edges come earlier → the error shrinks.
