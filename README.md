@@ -98,6 +98,7 @@ The lock transient above is from the schematic: `make sim`, all nine blocks on t
 
 `spice/` blocks · `benches/` decks and the loop script (`benches/loop.py`) · `model/` behavioural stand-ins ·
 `signoff/` configuration, the locked limits' copy, pending · `docs/` interfaces, design notes, review table,
-plots · `tests/` (cases, fixtures, faults: none yet) · `Makefile` · `.ci/run`.
+plots · `Makefile` · `.ci/run`. There is no `tests/` folder yet: no planted fault or test input exists yet (the
+four faults are pending).
 Design failures and their fixes: `docs/design-notes.md`. Review findings and the runs that close them:
 `docs/review.md`.

@@ -158,8 +158,8 @@ step 5 is the main job, whose lock transient is docs/plots/lock_transient_tt.png
   oscillation, rectified by the boosters' slew limit (10 µA into the 200 µm cascodes' gates), walked sn away
   by 155 mV over 800 ns. Fix: 10.8 pF on vb1n and vb1p (6 × 30 × 30 µm), and 1.8 pF on each booster output
   (gn, gnx, gp, gpx) against the steering's kicks through the cascodes' Cgd. The pump then holds every node
-  within 0.3 mV over 800 ns of pulses, and its zero-charge point with the real phase detector and filter is at
-  +5 ps (build/work deck of the phase detector, pump and filter, measured 500–820 ns after the start).
+  within 0.3 mV over 800 ns of pulses, and the static phase error of the phase detector, pump and filter is
+  8.6 ps at tt and 3.5 ps at ss (bench `spe`).
 - Open: the phase detector and pump need fb 26 ps late for zero net charge at ff (bench `spe` at ff; 8.6 ps
   at tt, 3.5 ps at ss, where the row is judged). With the ff corner's low resistors and capacitors the loop
   still settles within the 25 ps row (15.0 ps, `signoff sim signoff/norva.toml loop --corner ff`); with
