@@ -25,9 +25,10 @@ NORVA cp bench: UP/DN currents over the output window, supply current and the bo
 *       small poly strap): an ac current from tap to well through the strap is a series voltage between them
 *       (Middlebrook's voltage injection). The well draws no current, so what returns is exactly the tap's
 *       voltage: L = v(tap)/v(well) at 1 Hz, read at tna/wna, tnb/wnb (booster n) and tpa/wpa, tpb/wpb
-*       (booster p). Both breaks of one booster must agree (one loop); the largest L of the four counts.
-*    Swapping a divider's resistors (k -> 1 - k) raises L above 1: the margin turns negative or the booster
-*    latches, and the row fails.
+*       (booster p). Both breaks of one booster must agree within 0.1 (one loop), else fb_margin = -1; the
+*       largest L of the four counts.
+*    Swapping a divider's resistors (k -> 1 - k, the planted fault tests/faults/bulk_divider_swapped.patch) puts
+*    the booster off its operating point: its two breaks read L = -5.7 and 0.22 at tt, and the row fails.
 *  - Every operating point is checked: each booster node, divider tap, well and common-mode node must lie within
 *    the rails (0.1 V margin). The pump solves by ngspice's own means (no retries here); a point outside the rails
 *    is counted in cp_bad_points, and any such point voids the run's figures: mismatch_pct = 100, fb_margin = -1.
@@ -281,6 +282,16 @@ alter rfsp = 1e12
 
 let lmax = max(max($lna, $lnb), max($lpa, lpb))
 let fb_margin = 1 - lmax
+* The two breaks of one booster read one loop. Where they differ by more than 0.1 the booster is not at the
+* operating point that the measure assumes (a well forward-biased, or the bulk loop gone over), and no margin is
+* claimed.
+let dln = abs($lna - $lnb)
+let dlp = abs($lpa - lpb)
+echo "fb_l_split_n = $&dln"
+echo "fb_l_split_p = $&dlp"
+if (dln gt 0.1) | (dlp gt 0.1)
+  let fb_margin = -1
+end
 if $latched > 0
   let fb_margin = -1
 end

@@ -98,7 +98,8 @@ The lock transient above is from the schematic: `make sim`, all nine blocks on t
 
 `spice/` blocks · `benches/` decks and the loop script (`benches/loop.py`) · `model/` behavioural stand-ins ·
 `signoff/` configuration, the locked limits' copy, pending · `docs/` interfaces, design notes, review table,
-plots · `Makefile` · `.ci/run`. There is no `tests/` folder yet: no planted fault or test input exists yet (the
-four faults are pending).
+plots · `tests/faults/` planted slips (bulk_divider_swapped.patch: the pump's bulk divider resistors swapped,
+caught by cp_margin; the other three faults come with the model, the logic and the layout) · `Makefile` ·
+`.ci/run`.
 Design failures and their fixes: `docs/design-notes.md`. Review findings and the runs that close them:
 `docs/review.md`.

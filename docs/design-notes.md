@@ -165,6 +165,12 @@ step 5 is the main job, whose lock transient is docs/plots/lock_transient_tt.png
   still settles within the 25 ps row (15.0 ps, `signoff sim signoff/norva.toml loop --corner ff`); with
   typical passives it settled at 29 ps. Why the pump gives net DN charge with equal pulses at ff is not found
   yet.
+- What failed: the planted fault of design review R3 (the n booster's divider resistors swapped, k → 1 − k)
+  passed the pump bench: its two loop breaks read L = −5.7 and 0.22, and the margin came from the p booster
+  (0.66). Cause: with k near 0.85 the booster leaves the operating point the measure assumes, and the bench
+  took the largest L without checking that the two breaks of one loop agree, as its own comment said they
+  must. Fix: fb_margin = −1 where the two breaks of a booster differ by more than 0.1 (they agree within 0.021
+  at every corner and in all 60 samples); the fault is now caught by cp_margin.
 - The p booster's margin is only 0.155 at ss, and its loop gain does not move steadily with k. Cause: the taps'
   DC level sets the wells' bias, which moves the booster's output common mode. Fix pending: a common-mode
   feedback referred to a replica of the cascode gate.

@@ -9,7 +9,7 @@ SPICE simulated with junction areas and estimated wire loads; nothing is drawn y
 |---|---|---|---|
 | R1 | FVF mirrors are nonlinear, so a V/R reference alone does not make Icp·R follow vdd | norva_cp servoes its FVF bias so a replica leg carries i_cp × ratio; norva_bias forces vdd/9 across a twin of the filter resistor (bench `bias`: i_cp·R = 0.1994 / 0.1895 / 0.2092 V at tt / ss / ff, vdd/9 = 0.200 / 0.190 / 0.210 V); bench `cp`: Icp 415 / 337 / 520 µA at tt / ss / ff with the resistor corners, so Icp·R follows vdd. The model rows bw_min and bw_max are not built | open: the model's bandwidth rows are not built |
 | R2 | A margin of 0.1 turns negative at ff −40 °C and latches the booster | k of the bulk dividers (0.151 for the n booster, 0.222 for the p booster); bench `cp`, rows cp_margin and cp_margin_mc: margin 0.45 at tt, 0.155 at ss, 0.45 at ff; in 20 samples at each corner the least is 0.38 (tt), 0.021 (ss), 0.43 (ff); no sample latched | closed on the schematic by `signoff run` (rows cp_margin, cp_margin_mc), with a thin margin at ss: the p booster's loop gain reaches 0.98 in one sample; its common-mode feedback is pending |
-| R3 | The margin as first planned read 1/(1 − x) and passed a latched booster | bench `cp` prints fb_margin = 1 − L, L read by a series injection in a poly strap between each divider tap and its well (the loop broken at the divider's output, driven at its DC point), the worse of the two breaks of both boosters; .op from both unbalanced starts, −1 if latched; the two breaks of a booster agree within 0.02. The planted fault (divider resistors swapped, k → 1 − k) is not built yet | open: the fault is pending |
+| R3 | The margin as first planned read 1/(1 − x) and passed a latched booster | bench `cp` prints fb_margin = 1 − L, L read by a series injection in a poly strap between each divider tap and its well (the loop broken at the divider's output, driven at its DC point), the worse of the two breaks of both boosters; .op from both unbalanced starts, −1 if latched, and −1 if the two breaks of one booster differ by more than 0.1 (they agree within 0.021 at every corner and in all 60 samples). The planted fault tests/faults/bulk_divider_swapped.patch (the n booster's divider resistors swapped, k → 1 − k) turns cp_margin from met to missed: its breaks read −5.7 and 0.22 | closed on the schematic by `signoff run` (faults check, bulk_divider_swapped caught by cp_margin) |
 | R4 | Count windows coarser than the band overlap; preset too low; Kvco too low | preset 0.5·vdd (pump `pre` tap); Kvco 126–151 MHz/V in the 4 GHz band (bench `vco`, tt); overlap ≥ 40 MHz at every corner and both temperatures (rows vco_overlap, vco_fmin, vco_fmax). The search logic and the model's cold lock are not built | open: logic and model not built |
 | R5 | fb Gray counter sampled as it changes: false loss of lock | logic not built; the rule (sample on the opposite ref edge, lock within ±1 count, loss only at an accumulated 2) stands in the NORVA architecture, section Logic | open: logic not built |
 | R6 | A part calibrated at −40 °C drifts out of the control window at 90 °C | bench `vco` at −40 and 90 °C: one band drifts −73 MHz at 0.45 V (tt), about 0.5 V of control at 141 MHz/V, more than the band span budget allows | open, not met: see the design notes (oscillator drift) |
