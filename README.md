@@ -38,7 +38,8 @@ are in `docs/interfaces.md`.
 Every figure is from the blocks' schematics (hand-written SPICE with junction areas and estimated wire loads;
 nothing is drawn yet), simulated in ngspice 45. "signoff run" figures are from the whole run of
 `signoff/norva.toml` that CI makes (corners tt 1.80 V 27 °C; ss 1.71 V 90 °C with high R and C; ff 1.89 V
-−40 °C with low R and C), which ended SIGNOFF OPEN with 23 of 37 rows met and the rest on the pending list;
+−40 °C with low R and C), which ended SIGNOFF OPEN with 23 of 37 rows met, the rest on the pending list, and
+its faults check passed (the planted bulk-divider swap is caught by cp_margin);
 "make sim" is the main job. Run A of the two-run substitute has the oscillator and dividers on one
 behavioural stand-in fitted to that corner's oscillator measurement; everything else is transistors. The
 model, noise, spur, logic and flow rows are not built yet and stand in `signoff/pending`.
