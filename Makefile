@@ -32,7 +32,7 @@ sim: setup-plot build
 	$(MAKE) plot
 
 plot: setup-plot
-	$(PYTHON) docs/plots/lock_transient.py build/loop/tt docs/plots/lock_transient_tt.png \
+	$(PYTHON) doc/plots/lock_transient.py build/loop/tt doc/plots/lock_transient_tt.png \
 	  "Schematic: the transistor loop at tt (make sim, benches/loop.py --corner tt)"
 
 bench:

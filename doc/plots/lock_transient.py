@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plot a loop run's lock transient: control voltage and phase error against time.
 
-    python3 docs/plots/lock_transient.py RUN_FOLDER OUT.png [TITLE]
+    python3 doc/plots/lock_transient.py RUN_FOLDER OUT.png [TITLE]
 
 RUN_FOLDER is a folder that benches/loop.py wrote (loop_waves.txt and loop_errors.txt of its closed run). The
 figure says which run made it.

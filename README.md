@@ -31,7 +31,7 @@ N = 32 = 2 × 16; reference 125 MHz; loop bandwidth designed for about 2 MHz by 
 built yet. Blocks, one subcircuit a file in `spice/`:
 norva_bias, norva_pfd, norva_cp, norva_lf, norva_vco, norva_coil (the coil's pi model, Q 10 at 4 GHz, not a kit
 device), norva_div2, norva_div16, norva_obuf; `spice/norva_pll.spice` wires them. Their ports and bias currents
-are in `docs/interfaces.md`.
+are in `doc/interfaces.md`.
 
 ## Results
 
@@ -77,7 +77,7 @@ the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that ev
 pending list, which is the state of this first loop.
 
 The main job, the transistor loop at tt (all nine blocks, 250 ps phase error at the start, 1 µs of settling),
-and the plot of its lock transient (`docs/plots/lock_transient_tt.png`):
+and the plot of its lock transient (`doc/plots/lock_transient_tt.png`):
 
     make sim
 
@@ -90,7 +90,7 @@ Both install what they need (the Python packages numpy and, for the plot, matplo
 `make bench B=cp C=ss` (one bench at one corner through `signoff sim`), `make behavioural` (the loop on its
 stand-ins), `make build` (every block parsed and wired, `benches/pll_op.sp`).
 
-![lock transient at tt](docs/plots/lock_transient_tt.png)
+![lock transient at tt](doc/plots/lock_transient_tt.png)
 
 The lock transient above is from the schematic: `make sim`, all nine blocks on transistors at tt, 1.0 µs from a
 250 ps phase error (control voltage and fb − ref at the phase detector's inputs).
@@ -98,9 +98,9 @@ The lock transient above is from the schematic: `make sim`, all nine blocks on t
 ## Repository
 
 `spice/` blocks · `benches/` decks and the loop script (`benches/loop.py`) · `model/` behavioural stand-ins ·
-`signoff/` configuration, the locked limits' copy, pending · `docs/` interfaces, design notes, review table,
+`signoff/` configuration, the locked limits' copy, pending · `doc/` interfaces, design notes, review table,
 plots · `tests/faults/` planted slips (bulk_divider_swapped.patch: the pump's bulk divider resistors swapped,
 caught by cp_margin; the other three faults come with the model, the logic and the layout) · `Makefile` ·
 `.ci/run`.
-Design failures and their fixes: `docs/design-notes.md`. Review findings and the runs that close them:
-`docs/review.md`.
+Design failures and their fixes: `doc/design-notes.md`. Review findings and the runs that close them:
+`doc/review.md`.

@@ -21,7 +21,7 @@ phase error at the start:
 | 5 | all nine | `make sim` (no stand-in), 1.0 µs | 2.8 ps | 120 ns |
 
 Step 4 first failed (a false lock with the first pump, see norva_cp below) and passed once the pump was mended;
-step 5 is the main job, whose lock transient is docs/plots/lock_transient_tt.png (schematic).
+step 5 is the main job, whose lock transient is doc/plots/lock_transient_tt.png (schematic).
 
 - What failed: the first all-stand-in deck crashed ngspice (exit −11, no message). Cause: the stand-in bias's
   current sources ran into nodes that nothing else loaded once their users were stand-ins too (a singular
