@@ -1,72 +1,137 @@
-* NORVA spe bench: static phase error of the phase detector and pump with the filter (untrimmed: nominal trim
-* code 5). The reference and the feedback are 125 MHz clocks through kit clock buffers; the feedback is offset by
-* dly. For two offsets the net charge into the filter over five settled cycles (40-80 ns) is integrated through
-* a 0 V sense source; the offset of zero net charge, interpolated between the two, is the static phase error
-* (fb minus ref at the detector's inputs, at vdd/2). Printed as a magnitude.
+NORVA spe bench
+*------------------------------------------------------------------------------------------------------------------
+* spe.sp: static phase error over the window, detector-and-pump gain
+*------------------------------------------------------------------------------------------------------------------
 .include ../spice/norva_bias.spice
 .include ../spice/norva_pfd.spice
 .include ../spice/norva_cp.spice
 .include ../spice/norva_lf.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 dly=-20p
-Vdd vdd 0 {vdd}
-Vddd vddd 0 {vdd}
-* clocks: 40 ps edges into kit clock buffers (a real source impedance); fb offset by dly
-Vr rs 0 PULSE(0 {vdd} 2n 40p 40p 3.96n 8n)
-Vf fs 0 PULSE(0 {vdd} {2n+dly} 40p 40p 3.96n 8n)
-Xr rs 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_4
-Xf fs 0 0 vddd vddd fb sky130_fd_sc_hd__clkbuf_4
-* codes through kit inverters: detector enabled after 1 ns, trim code 5 (t0, t2), preset off
-Ven en_n 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
-Xen en_n 0 0 vddd vddd en sky130_fd_sc_hd__inv_2
-Vt0 t0_n 0 0
-Xt0 t0_n 0 0 vddd vddd t0 sky130_fd_sc_hd__inv_2
-Vt1 t1_n 0 {vdd}
-Xt1 t1_n 0 0 vddd vddd t1 sky130_fd_sc_hd__inv_2
-Vt2 t2_n 0 0
-Xt2 t2_n 0 0 vddd vddd t2 sky130_fd_sc_hd__inv_2
-Vt3 t3_n 0 {vdd}
-Xt3 t3_n 0 0 vddd vddd t3 sky130_fd_sc_hd__inv_2
-Vpre pre_n 0 {vdd}
-Xpre pre_n 0 0 vddd vddd pre sky130_fd_sc_hd__inv_2
-* bias, its other outputs into stand-ins of their users' diodes
-Xb vdd 0 0 i_vco i_div i_buf i_ota i_cp norva_bias
-XDv i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDd i_div i_div 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDb i_buf i_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xpfd vdd 0 ref fb en up upb dn dnb norva_pfd
-Xcp vdd 0 up upb dn dnb i_cp i_ota t0 t1 t2 t3 pre out norva_cp
-* 0 V sense of the pump's current into the filter (and the varactor wells' stand-in, 0.5 pF)
-Vsense out vctrl 0
-Xlf vctrl 0 norva_lf
-Cvar vctrl 0 0.5p
-.ic v(vctrl)=0.85 v(xlf.nrc)=0.85
+
+.param vdd=1.8 dly=-20p vc=0.85
 .option method=trap
+
+*------------------------------------------------------------------------------------------------------------------
+* clocks: 125 MHz, 40 ps edges into kit clock buffers; fb offset by dly
+*------------------------------------------------------------------------------------------------------------------
+Vdd    vdd   0  {vdd}
+Vddd   vddd  0  {vdd}
+Vr     rs    0  PULSE(0 {vdd} 2n 40p 40p 3.96n 8n)
+Vf     fs    0  PULSE(0 {vdd} {2n+dly} 40p 40p 3.96n 8n)
+Xr     rs 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_4
+Xf     fs 0 0 vddd vddd fb  sky130_fd_sc_hd__clkbuf_4
+
+*------------------------------------------------------------------------------------------------------------------
+* logic through kit inverters: detector enabled at 1 ns, code 8 (untrimmed), preset off
+*------------------------------------------------------------------------------------------------------------------
+Ven    en_n  0  PWL(0 {vdd} 1n {vdd} 1.05n 0)
+Vt0    t0_n  0  {vdd}
+Vt1    t1_n  0  {vdd}
+Vt2    t2_n  0  {vdd}
+Vt3    t3_n  0  0
+Vpre   pre_n 0  {vdd}
+Xen    en_n  0 0 vddd vddd en  sky130_fd_sc_hd__inv_2
+Xt0    t0_n  0 0 vddd vddd t0  sky130_fd_sc_hd__inv_2
+Xt1    t1_n  0 0 vddd vddd t1  sky130_fd_sc_hd__inv_2
+Xt2    t2_n  0 0 vddd vddd t2  sky130_fd_sc_hd__inv_2
+Xt3    t3_n  0 0 vddd vddd t3  sky130_fd_sc_hd__inv_2
+Xpre   pre_n 0 0 vddd vddd pre sky130_fd_sc_hd__inv_2
+
+*------------------------------------------------------------------------------------------------------------------
+* bias and its other users, detector, pump, filter
+*------------------------------------------------------------------------------------------------------------------
+Xb     vdd 0 0 i_vco i_div i_buf i_ota i_cp norva_bias
+XDv    i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58 mult=1 m=1 $ oscillator's diode
+XDd    i_div i_div 0   0   sky130_fd_pr__nfet_01v8     w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1 $ divider's diode
+XDb    i_buf i_buf 0   0   sky130_fd_pr__nfet_01v8     w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1 $ buffer's diode
+Xpfd   vdd 0 ref fb en up upb dn dnb norva_pfd
+Xcp    vdd 0 up upb dn dnb i_cp i_ota t0 t1 t2 t3 pre out norva_cp
+Vsense out vctrl 0                                                                                    $ net charge into the filter
+Xlf    vctrl 0 norva_lf
+* Varactor wells on vctrl: 1.2 pF (design review R17: 0.9-1.5 pF measured in oscillation), until the
+* oscillator bench prints its own figure.
+XCvar  vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=24 l=24 mult=1 m=1
+
+.ic v(vctrl)={vc} v(xlf.nrc)={vc}
 .tran 2p 82n 0 10p
+
 .control
-run
-meas tran q1 integ i(vsense) from=40n to=80n
-meas tran tr1 when v(ref)=0.9 rise=6
-meas tran tf1 when v(fb)=0.9 rise=6
-let off1 = tf1 - tr1
-* values carried across the second run in variables (vectors stay in the first run's plot)
-set q1v = "$&q1"
-set off1v = "$&off1"
-alterparam dly=20p
+*------------------------------------------------------------------------------------------------------------------
+* at each out: net charge over five settled cycles (40-80 ns) at dly -20, 0 and +20 ps; zero by interpolation on
+* the segment where it changes sign (the curve bends at zero offset, so no straight line through the ends)
+*------------------------------------------------------------------------------------------------------------------
+set worst = 0
+set failed = 0
+foreach mv 450 850 1250
+  let x = $mv/1000
+  alterparam vc = $&x
+  foreach k 1 2 3
+    let x = ($k - 2)*20e-12
+    alterparam dly = $&x
+    reset
+    run
+    let q = 1e3
+    let tr = 1e3
+    let tf = 1e3
+    meas tran q integ i(vsense) from=40n to=80n
+    meas tran tr when v(ref)=0.9 rise=6
+    meas tran tf when v(fb)=0.9 rise=6
+    if (q = 1e3) | (tr = 1e3) | (tf = 1e3)
+      set failed = 1
+    end
+    let x = tf - tr
+    set off$k = "$&x"
+    set q$k = "$&q"
+  end
+  let slo = ($q2 - $q1)/($off2 - $off1)
+  let shi = ($q3 - $q2)/($off3 - $off2)
+  let spe = $off2 - $q2/shi
+  if $q2 > 0
+    let spe = $off2 - $q2/slo
+  end
+  let e = abs(spe)*1e12
+  echo "spe_{$mv}_ps = $&e"
+  if e gt $worst
+    set worst = "$&e"
+  end
+  if $mv = 850
+    set slo850 = "$&slo"
+    set shi850 = "$&shi"
+    set spe850 = "$&spe"
+  end
+end
+
+*------------------------------------------------------------------------------------------------------------------
+* Icp at out 0.85 V from a 1 ns offset (UP width grows 1:1 with it there); pd_gain = slope per cycle / Icp,
+* over -20..+20 ps, and each side's
+*------------------------------------------------------------------------------------------------------------------
+alterparam vc = 0.85
+alterparam dly = 1n
 reset
 run
-meas tran q2 integ i(vsense) from=40n to=80n
-meas tran tr2 when v(ref)=0.9 rise=6
-meas tran tf2 when v(fb)=0.9 rise=6
-let off2 = tf2 - tr2
-let q1 = $q1v
-let off1 = $off1v
-let spe = off1 - q1*(off2 - off1)/(q2 - q1)
-let static_phase_error_ps = abs(spe)*1e12
-let q_per_cycle_fc = q1/5*1e15
-let off1_ps = off1*1e12
-let off2_ps = off2*1e12
-print off1_ps off2_ps q_per_cycle_fc static_phase_error_ps
+let q = 1e3
+let tr = 1e3
+let tf = 1e3
+meas tran q integ i(vsense) from=40n to=80n
+meas tran tr when v(ref)=0.9 rise=6
+meas tran tf when v(fb)=0.9 rise=6
+if (q = 1e3) | (tr = 1e3) | (tf = 1e3)
+  set failed = 1
+end
+let icp = (q/5)/((tf - tr) - $spe850)
+let x = icp*1e6
+echo "spe_icp_ua = $&x"
+let pd_gain = (($slo850 + $shi850)/10)/icp
+echo "pd_gain = $&pd_gain"
+let x = ($slo850/5)/icp
+echo "pd_gain_dn_side = $&x"
+let x = ($shi850/5)/icp
+echo "pd_gain_up_side = $&x"
+echo "spe_failed = $failed"
+if $failed > 0
+  set worst = 999
+end
+echo "static_phase_error_ps = $worst"
 .endc
 .end
