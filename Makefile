@@ -1,16 +1,20 @@
 # NORVA: make targets. Sign-off is the machine's `signoff` command (see README).
-#   make build            every block parsed and wired (benches/pll_op.sp), with no ngspice error
-#   make sim              the main job: the transistor loop at tt, and its lock-transient plot
+#   make build            every block parsed and wired (benches/pll_op.sp); the model's compiled parts
+#   make sim              the main job: the model's cold start at tt, and its lock-transient plot
 #   make bench B=cp C=tt  one bench at one corner, through signoff sim
 #   make test             signoff run, whole, on each configuration in signoff/, then the pending list
-#   make behavioural      the loop with every block but the filter on its stand-in (model/behavioural.spice)
+#   make behavioural      the model bench (rows and cold start) at corner C
+#   make loop C=ss        the loop bench at one corner (two-run substitute, model comparison)
+#   make loop-full C=ff   all nine blocks on transistors until settled (SETTLE=1.5e-6 s)
+#   make drift            calibrated cold then warmed, and the reverse, in the model
 
 PYTHON ?= python3
 B ?= vco
 C ?= tt
+SETTLE ?= 1.5e-6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup setup-plot build sim bench test behavioural plot clean
+.PHONY: setup setup-plot build model-build sim bench test behavioural plot loop loop-full drift clean
 
 # The Python packages that the benches (numpy) and the plots (matplotlib) import.
 setup:
@@ -19,7 +23,7 @@ setup:
 setup-plot: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
-build:
+build: model-build
 	@mkdir -p build/op
 	@printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > build/op/.spiceinit
 	cd build/op && SPICE_USERINIT_DIR=$$PWD ngspice -b ../../benches/pll_op.sp > pll_op.log 2>&1
@@ -27,23 +31,57 @@ build:
 	@grep -q '^supply_ma' build/op/pll_op.log || { echo "build: the wiring check printed no supply current"; exit 1; }
 	@grep '^supply_ma' build/op/pll_op.log
 
+# The model's compiled parts, from source: the Verilog-A oscillator and filter (OpenVAF) and the logic through
+# Verilator for ngspice's d_cosim (the library is named after the first .v file).
+model-build:
+	@mkdir -p build/model/vl
+	openvaf model/norva_vco_model.va -o build/model/norva_vco_model.osdi
+	openvaf model/norva_lf_model.va -o build/model/norva_lf_model.osdi
+	cd build/model/vl && rm -rf norva_ctrl_cosim_obj_dir && ngspice vlnggen -- -I../../../rtl ../../../model/norva_ctrl_cosim.v \
+	  $(addprefix ../../../,$(wildcard rtl/*.sv)) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	mv build/model/vl/norva_ctrl_cosim.so build/model/norva_ctrl_cosim.so
+	$(PYTHON) benches/loop.py --stamp
+
 sim: setup-plot build
-	$(PYTHON) benches/loop.py --corner tt --out build/loop/tt --settle 1.0e-6
+	$(PYTHON) benches/loop.py --mode model --corner tt --out build/model/sim_tt
 	$(MAKE) plot
 
 plot: setup-plot
-	$(PYTHON) doc/plots/lock_transient.py build/loop/tt doc/plots/lock_transient_tt.png \
-	  "Schematic: the transistor loop at tt (make sim, benches/loop.py --corner tt)"
+	$(PYTHON) doc/plots/lock_transient.py build/model/sim_tt doc/plots/lock_transient_tt.png \
+	  "Model: cold start at tt with the logic by d_cosim (make sim)"
+
+# The loop bench at one corner (the specification's two-run substitute and the model comparison).
+loop: setup build
+	$(PYTHON) benches/loop.py --mode split --corner $(C) --out build/model/loop_$(C)
+
+# All nine blocks on transistors from the logic's band and trim until settled (about 30 minutes or more a corner).
+loop-full: setup build
+	$(PYTHON) benches/loop.py --mode full --corner $(C) --settle $(SETTLE) --out build/model/full_$(C)
+
+# Calibrated at -40 C and warmed to 90 C, and the reverse, in the model with the oscillator measured at both.
+drift: setup build
+	$(PYTHON) benches/loop.py --mode drift --corner tt --out build/model/drift
 
 bench:
 	signoff sim signoff/norva.toml $(B) --corner $(C)
 
-behavioural:
-	$(PYTHON) benches/loop.py --corner tt --out build/loop/behavioural --behavioural bias,pfd,cp,vco,coil,div2,div16,obuf
+behavioural: setup build
+	$(PYTHON) benches/loop.py --mode model --corner $(C) --out build/model/model_$(C)
 
 test: setup build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# The logic bench: Verilator cases, Icarus reset test, Yosys latch and driver check (tb/run_logic.py).
+.PHONY: logic
+logic:
+	$(PYTHON) tb/run_logic.py
+
 clean:
 	rm -rf build
+
+# Each block's shortest bench at the crossing corners (tests/cases/crossings.toml), outside CI:
+# build/crossings/table.md.
+.PHONY: crossings
+crossings:
+	$(PYTHON) benches/crossings.py

@@ -1,49 +1,20 @@
 #!/usr/bin/env python3
-"""NORVA's closed loop at one corner: the bench `loop` of signoff/norva.toml.
+# ------------------------------------------------------------------------------
+# loop.py: NORVA loop model, noise and transistor loop benches
+# ------------------------------------------------------------------------------
+"""NORVA loop at one corner: benches model, noise and loop of signoff/norva.toml.
 
-Under sign-off it reads $SIGNOFF_HEADER (the corner's models, temperature and vdd) and $SIGNOFF_NETLIST (the nine
-cells) and works in $SIGNOFF_DIR. By hand:
+    python3 benches/loop.py --mode model|noise|split|full|drift [--corner tt] [--out DIR]
 
-    python3 benches/loop.py --corner tt --out build/loop/tt [--mode full|split] [--behavioural BLOCK,...]
-
---behavioural names blocks replaced by their stand-ins in model/behavioural.spice (the first loop was closed on
-those, then the transistors went in one block at a time).
-
-Steps, all at this corner and on this netlist (no result is shared with another bench):
- 1. Oscillator preset: the oscillator with its real loads (coil, bias, divide-by-2 with the divide-by-16 behind
-    it, output buffer with its loads) at a held control voltage. Successive approximation on the 4-bit band for
-    4.000 GHz at 0.85 V (the centre of the 0.45-1.25 V window); 0.85 and 0.95 V give Kvco, and secant steps find
-    the control voltage of 4.000 GHz in that band to within 0.4 MHz.
- 2. Pump trim: the code whose nominal current, 400 uA x 130 MHz/V / Kvco, keeps Icp*Kvco near its design value
-    (nominal schedule of norva_cp: Icp = 200 uA + 40 uA a code).
- 3. Phase and preset: short open-loop runs (phase detector disabled) correct the filter's preset until the
-    divider's period is 8 ns, and find where its edges fall; the reference is then delayed so that it leads the
-    feedback by the chosen error at the first compared edge. The correction's sign is read from the control
-    voltage's move less its open-loop drift.
- 4. The closed loop from that band, trim, control voltage (preset on the filter by .ic) and phase error.
-
-Mode full (the specification's transistor loop): one run on all nine blocks' transistors with a 250 ps phase
-error, for a fixed settling time; every figure comes from it.
-Mode split (the specification's two-run substitute, for a corner whose full run would take over 30 minutes):
-  run A, settling: transistor bias, phase detector, pump and filter; the oscillator and dividers (and the
-        buffer, which is off the loop's path) on one stand-in at the feedback rate (model/behavioural_fb.spice),
-        fitted to this corner's oscillator measurement of step 1 (frequency at 0.85 V and Kvco), so that the
-        run needs no 4 GHz time steps; 250 ps phase error, fixed settling time. Gives lock_error_ps.
-  run B, ten reference cycles on transistors alone (all nine blocks), started near lock (preset control
-        voltage, a 50 ps phase error: more than the pump's static offset at any corner, so that its sign is the
-        loop's), run for 24 cycles: the first three show the correction's sign, the last ten the count.
-        Gives cycles_per_ref, correction_sign and power_mw.
-Figures, from the edges at the phase detector's inputs:
-  lock_error_ps     largest |t_fb - t_ref| over the last 10 reference cycles
-  cycles_per_ref    output (ckp) cycles per reference cycle over the last 10 reference cycles
-  correction_sign   +1 if the control voltage first moves the way that cancels the phase error, else -1
-  power_mw          mean supply power of the nine blocks over the last 10 reference cycles (drivers and loads
-                    are fed from a separate supply)
-Clocks and codes enter through kit inverters and buffers (a real source impedance with real edges); the outputs
-drive kit clock inverters and 20 fF of wire; fb also drives a kit inverter standing in for the logic's input.
+Under sign-off it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR; by hand it writes the
+corner's header itself. Every mode first measures the blocks at this corner on that netlist (nothing is shared
+with another bench or cached), then fits the model (model/norva_model.spice, model/*.va) to them.
 """
 
 import argparse
+import concurrent.futures
+import hashlib
+import json
 import math
 import os
 import re
@@ -59,15 +30,27 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 KIT_CELL_FILE = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkinv_4"]
 BLOCKS = ["bias", "pfd", "cp", "lf", "vco", "coil", "div2", "div16", "obuf"]
-SETTLING_STAND_INS = ["vco", "coil", "div2", "div16", "obuf"]  # run A of the two-run substitute
+BUILD = ROOT / "build/model"
+COMPILED = {"vco": BUILD / "norva_vco_model.osdi", "lf": BUILD / "norva_lf_model.osdi", "ctrl": BUILD / "norva_ctrl_cosim.so"}
+CORNERS = {"tt": (1.80, 27, "typical"), "ss": (1.71, 90, "high"), "ff": (1.89, -40, "low")}
+
+# ------------------------------------------------------------------------------
+# loop constants
+# ------------------------------------------------------------------------------
 F_TARGET = 4.000e9
 T_REF = 8e-9
-PROBE = 45e-9  # open-loop probe length: covers the first three compared cycles
-# Operating points by source stepping: ngspice's gmin stepping throws nodes far outside the rails, where the
-# kit's xhigh-poly resistor model overflows ("out of range for ^", seen at ff); ramping the sources does not.
+N_DIV = 32
+F_COUNT = F_TARGET / 512            # one fine count: 7.8125 MHz
+WINDOW = (0.45, 1.25)               # control window (V)
+CURVE = (0.45, 0.65, 1.05, 1.25)    # curve points besides the preset
+LOCK_PS = 25.0
+START_PS = 100.0                    # run B's phase step
+RUN_B_NS = 360.0                    # run B after the detector starts
+COLD_US = 32.0                      # cold start run
+SETTLE_NS = 100.0                   # slow-settling run
+TAU_MAX = 400e-9                    # longest settling fitted: the slowest bias filters are about 0.3 us
+PROBE = 45e-9                       # open-loop probe
 OPTIONS = ".option method=trap gminsteps=0"
-CENTRE = 0.85  # V, the middle of the 0.45-1.25 V control window
-VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(ckp)", "i(vdd)"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
 
 
@@ -76,199 +59,662 @@ def say(*words):
 
 
 def fail(message):
-    say(message)
+    say(f"error: {message}")
     sys.exit(1)
 
 
-def subcircuits(text, names):
-    """The text less the .subckt blocks of the named cells."""
+# ------------------------------------------------------------------------------
+# corner, netlist, runner
+# ------------------------------------------------------------------------------
+def kit_header(corner, temp, vdd):
+    """Sign-off's header by hand: the kit's section, passives swapped in, temperature, vdd."""
+    folder = PDK / "libs.tech/combined"
+
+    def section(path, name):
+        for line in re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)[1].split("\n"):
+            words = [word.strip("\"'") for word in line.split()]
+            if line.startswith(".lib "):
+                yield from section(path.parent / words[1], words[2])
+            elif line.startswith(".include "):
+                yield f".include {path.parent / words[1]}"
+            elif line.startswith("."):
+                yield line
+
+    text = "\n".join(section(folder / "sky130.lib.spice", corner))
+    rc = CORNERS[corner][2]
+    if rc != "typical":
+        text = text.replace("res_nom", f"res_{rc}").replace("cap_nom", f"cap_{rc}")
+        text = text.replace("res_typical__cap_typical", f"res_{rc}__cap_{rc}")
+    return f"{text}\n.option seed=1\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+def kit_cells():
+    text = KIT_CELL_FILE.read_text()
+    return "\n".join(re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends", text)[0] for name in KIT_CELLS) + "\n"
+
+
+def subcircuits_less(text, names):
     for name in names:
         text = re.sub(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n?", "", text)
     return text
 
 
-def behavioural_cells(blocks, source="model/behavioural.spice"):
-    """The stand-ins' shared lines and the subcircuits of the named blocks, from a file of stand-ins."""
-    text = (ROOT / source).read_text()
-    return subcircuits(text, [f"norva_{block}" for block in BLOCKS if block not in blocks])
-
-
 class Setup:
-    """The corner's header, the cells' netlists and the run folder, from sign-off or from the command line."""
+    """Corner, run folder, header and cells, from sign-off or from the command line."""
 
-    def __init__(self, args):
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
+    def __init__(self, args, temp=None, tag=""):
         self.corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-        self.dir = Path(os.environ.get("SIGNOFF_DIR", args.out or ROOT / "build/loop" / self.corner)).resolve()
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", CORNERS[self.corner][0]))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", CORNERS[self.corner][1])) if temp is None else temp
+        base = Path(os.environ.get("SIGNOFF_DIR", args.out or ROOT / "build/model" / f"{args.mode}_{self.corner}"))
+        self.dir = (base / tag if tag else base).resolve()
         self.dir.mkdir(parents=True, exist_ok=True)
         (self.dir / ".spiceinit").write_text(SPICEINIT)
-        if "SIGNOFF_HEADER" in os.environ:
+        if "SIGNOFF_HEADER" in os.environ and temp is None:
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             self.transistors = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         else:
-            temp = args.temp if args.temp is not None else {"tt": 27, "ss": 90, "ff": -40}[args.corner]
-            header = f".lib {PDK}/libs.tech/combined/sky130.lib.spice {args.corner}\n.temp {temp}\n.param vdd={self.vdd}\n"
+            header = kit_header(self.corner, self.temp, self.vdd)
             self.transistors = "\n".join((ROOT / f"spice/norva_{block}.spice").read_text() for block in BLOCKS)
         (self.dir / "header.spice").write_text(header)
         (self.dir / "kitcells.spice").write_text(kit_cells())
-        self.behavioural = args.behavioural
-        self.cells = self.netlist("cells", args.behavioural)
+        self.cells = self.netlist("cells", [])
+        self.seconds = {}
+        # starting guesses for the oscillator's varactor gates and well bias, where the netlist has them: Newton's
+        # first steps otherwise throw them far out, where the kit's varactor model overflows (cosh)
+        vco = re.search(r"(?ims)^\.subckt\s+norva_vco\b.*?^\.ends", self.transistors)
+        guesses = {"vp": 0.5, "gt1": 0.61, "gt2": 0.61, "gb1": 0.61, "gb2": 0.61, "gc1": 0.92, "gc2": 0.92}
+        self.guesses = {n: share * self.vdd for n, share in guesses.items() if vco and re.search(rf"\s{n}\s", vco[0])}
 
-    def netlist(self, name, stand_ins, source="model/behavioural.spice"):
-        """Write a cells file with the named blocks on their stand-ins (from source); return its name."""
-        text = subcircuits(self.transistors, [f"norva_{block}" for block in stand_ins])
+    def nodeset(self, prefix):
+        if not self.guesses:
+            return ""
+        return ".nodeset " + " ".join(f"v({prefix}xvco.{n})={v:.4f}" for n, v in self.guesses.items())
+
+    def netlist(self, name, stand_ins, source="model/behavioural_fb.spice"):
+        """A cells file with the named blocks on their stand-ins, and norva_pll."""
+        text = subcircuits_less(self.transistors, [f"norva_{block}" for block in stand_ins])
         if stand_ins:
-            text += "\n" + behavioural_cells(stand_ins, source)
+            keep = (ROOT / source).read_text()
+            text += "\n" + subcircuits_less(keep, [f"norva_{b}" for b in BLOCKS if b not in stand_ins])
         text += "\n" + (ROOT / "spice/norva_pll.spice").read_text()
         (self.dir / f"{name}.spice").write_text(text)
         return f"{name}.spice"
 
+    def run(self, name, body, cells=None, group="other", raw=False):
+        """One ngspice deck in the run folder; any error stops the bench."""
+        deck = self.dir / f"{name}.sp"
+        if raw:
+            deck.write_text(f"* NORVA {name} at {self.corner}\n{body}\n.end\n")
+        else:
+            deck.write_text(f"* NORVA {name} at {self.corner}\n.include header.spice\n.include {cells or self.cells}\n"
+                            f".include kitcells.spice\n.param vdd={self.vdd}\n{body}\n.end\n")
+        start = time.time()
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=self.dir, capture_output=True, text=True,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(self.dir)})
+        log = done.stdout + done.stderr
+        (self.dir / f"{name}.log").write_text(log)
+        seconds = time.time() - start
+        self.seconds[group] = self.seconds.get(group, 0) + seconds
+        bad = [line for line in log.split("\n")
+               if re.search(r"(?i)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|no such vector|"
+                            r"failed!|undefined parameter", line)]
+        if done.returncode != 0 or bad:
+            fail(f"ngspice failed in {name} (exit {done.returncode}): {bad[:3]}; see {self.dir / (name + '.log')}")
+        return log
 
-def kit_cells():
-    """The few kit standard cells that drive and load the loop, taken from the kit's SPICE."""
-    text = KIT_CELL_FILE.read_text()
-    return "\n".join(re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends", text)[0] for name in KIT_CELLS) + "\n"
+    def run_many(self, jobs, group):
+        """(name, body[, cells]) jobs, two ngspice at a time; logs in order."""
+        with concurrent.futures.ThreadPoolExecutor(int(os.environ.get("NORVA_JOBS", "2"))) as pool:
+            return list(pool.map(lambda job: self.run(job[0], job[1], job[2] if len(job) > 2 else None, group), jobs))
 
 
-def ngspice(setup, name, body, cells=None):
-    """Run a deck in the run folder; return its log and its time. A failed run stops the bench (exit 1)."""
-    deck = setup.dir / f"{name}.sp"
-    deck.write_text(f"* NORVA loop bench: {name} at {setup.corner}\n.include header.spice\n"
-                    f".include {cells or setup.cells}\n.include kitcells.spice\n.param vdd={setup.vdd}\n{body}\n.end\n")
-    start = time.time()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(setup.dir)})
-    log = done.stdout + done.stderr
-    (setup.dir / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n") if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode != 0 or bad:
-        fail(f"ngspice failed in {name} (exit {done.returncode}): {bad[:3]}; see {setup.dir / (name + '.log')}")
-    return log, time.time() - start
+def value(log, name):
+    match = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.M)
+    if not match:
+        fail(f"no figure {name} in the log")
+    return float(match[1])
 
 
 def crossings(t, v, level, rising=True):
-    """Times where v crosses level, by linear interpolation."""
     a, b = v[:-1] - level, v[1:] - level
     idx = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
     return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
 
 
+def check_compiled():
+    """The model's compiled parts exist and match their sources (make build)."""
+    for name, path in COMPILED.items():
+        if not path.exists():
+            fail(f"{path.relative_to(ROOT)} is missing: run `make build`")
+    stamp = BUILD / "sources.sha256"
+    if not stamp.exists() or stamp.read_text().split() != sources_digest().split():
+        fail("the model's compiled parts are older than their sources: run `make build`")
+
+
+def sources_digest():
+    files = sorted(ROOT.glob("model/*.va")) + [ROOT / "model/norva_ctrl_cosim.v"] + sorted(ROOT.glob("rtl/*.sv*"))
+    return "\n".join(f"{hashlib.sha256(f.read_bytes()).hexdigest()}  {f.relative_to(ROOT)}" for f in files) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# block decks
+# ------------------------------------------------------------------------------
 def drivers(codes, vdd):
-    """Each code reaches its block through a kit inverter fed from the drivers' own supply."""
+    """Static codes through kit inverters from the drivers' own supply."""
     lines = []
     for net, level in codes.items():
         lines += [f"Vc_{net} {net}_n 0 {vdd * (1 - level):g}", f"Xd_{net} {net}_n 0 0 vddd vddd {net} sky130_fd_sc_hd__inv_2"]
     return lines
 
 
-LOADS = ["* the transmitters' clock inverters and 20 fF of wire; a kit inverter for the logic's fb input",
-         "Xlp ckp 0 0 vddd vddd ckp_l sky130_fd_sc_hd__clkinv_4", "Cwp ckp 0 20f",
+LOADS = ["Xlp ckp 0 0 vddd vddd ckp_l sky130_fd_sc_hd__clkinv_4", "Cwp ckp 0 20f",
          "Xln ckn 0 0 vddd vddd ckn_l sky130_fd_sc_hd__clkinv_4", "Cwn ckn 0 20f",
          "Xlfb fb 0 0 vddd vddd fb_l sky130_fd_sc_hd__inv_2"]
+# the bias block for the pump, its other outputs into stand-ins of their users' diodes
+PUMP_BIAS = ["Xbias vdd 0 pd i_vco i_div i_buf i_ota i_cp norva_bias",
+             "XDv i_vco i_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+             "XDd i_div i_div 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+             "XDb i_buf i_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58"]
+BIAS_LOADS = ["XDota i_ota i_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+              "XDcp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
 
 
-def start_lines(setup, prefix, stand_ins):
-    """A small imbalance on the tank starts the oscillator; the stand-in oscillator starts on its own circle."""
-    lines = [f".ic v({prefix}tp)={0.5 * setup.vdd + 0.05:g} v({prefix}tn)={0.5 * setup.vdd - 0.05:g}"]
-    if "vco" in stand_ins:
-        lines.append(f".ic v({prefix}xvco.x)=1 v({prefix}xvco.y)=0")
-    return lines
-
-
-def oscillator_deck(setup, band, vctrl, stop=12e-9):
-    """The oscillator with its loads at a held control voltage; prints its frequency."""
+def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True):
+    """Oscillator with coil, bias, dividers and buffer at a held control voltage."""
+    vdd = setup.vdd
     codes = {f"b{k}": band >> k & 1 for k in range(4)} | {"pd": 0, "oben": 1, "rstb": 1}
-    lines = [f"Vdd vdd 0 {setup.vdd}", f"Vddd vddd 0 {setup.vdd}", f"Vctrl vctrl 0 {vctrl}", *drivers(codes, setup.vdd),
+    lines = [f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vdd}", f"Vctrl vctrl 0 {vctrl}", *drivers(codes, vdd),
              "Xbias vdd 0 pd i_vco i_div i_buf i_ota i_cp norva_bias",
              "Xvco vdd 0 vctrl b0 b1 b2 b3 i_vco tp tn norva_vco", "Xcoil tp tn norva_coil",
              "Xdiv2 vdd 0 tp tn i_div c2g norva_div2", "Xdiv16 vdd 0 c2g rstb fb norva_div16",
-             "Xobuf vdd 0 tp tn i_buf oben ckp ckn norva_obuf", *LOADS,
-             "* the pump's bias outputs, unused here, run into stand-ins of its diodes",
-             "XDota i_ota i_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             "XDcp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             *start_lines(setup, "", setup.behavioural), OPTIONS, f".tran 2p {stop:g} 0 5p",
-             ".control", "run", "meas tran tcross1 when v(tp)=v(tn) rise=10", "meas tran tcross2 when v(tp)=v(tn) rise=36",
-             "let fosc = 26/(tcross2-tcross1)", "print fosc", ".endc"]
+             "Xobuf vdd 0 tp tn i_buf oben ckp ckn norva_obuf", *LOADS, *BIAS_LOADS,
+             f".ic v(tp)={0.5 * vdd + 0.05:g} v(tn)={0.5 * vdd - 0.05:g}", setup.nodeset(""), OPTIONS,
+             f".tran 2p {stop:g} 0 5p", ".control", "run"]
+    if measure:
+        lines += ["meas tran tc1 when v(tp)=v(tn) rise=6", "meas tran tc2 when v(tp)=v(tn) rise=15",
+                  "let fosc = 9/(tc2-tc1)", "print fosc"]
+    return lines
+
+
+def settle_deck(setup, band, vlock):
+    """Slow settling at a held control voltage, then a 10 mV step for the control node's capacitance."""
+    t1 = SETTLE_NS * 1e-9
+    lines = oscillator_deck(setup, band, f"PWL(0 {vlock:.5f} {t1:g} {vlock:.5f} {t1 + 50e-12:g} {vlock + 0.01:.5f})",
+                            t1 + 12e-9, measure=False)
+    return "\n".join(lines + ["wrdata settle.txt v(tp)-v(tn) i(vctrl)", ".endc"])
+
+
+def pump_dc_deck(vdd, vp):
+    """Pump at every trim code, UP alone then DN alone (one operating point each, as the cp_trim bench does); the
+    preset's resistance; the output's capacitance."""
+    lines = [f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vdd}",
+             *drivers({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "pre": 0, "pd": 0, "t0": 0, "t1": 0, "t2": 0, "t3": 1}, vdd),
+             *PUMP_BIAS,
+             "Xcp vdd 0 up upb dn dnb i_cp i_ota t0 t1 t2 t3 pre out norva_cp",
+             f"Vout out 0 dc {vp:.4f} ac 1", ".control"]
+
+    def level(net, on):
+        return f"alter vc_{net} dc = {0 if on else vdd}"
+
+    for side, other in (("up", "dn"), ("dn", "up")):
+        lines += [level(side, 1), level(side + "b", 0), level(other, 0), level(other + "b", 1)]
+        for code in range(16):
+            lines += [level(f"t{k}", code >> k & 1) for k in range(4)]
+            lines += ["op", f"let i{side}_c{code:02d} = {'' if side == 'up' else '-'}i(vout)", f"print i{side}_c{code:02d}"]
+    lines += [level("dn", 0), level("dnb", 1), level("pre", 1)]
+    for k, v in enumerate((vp - 0.05, vp + 0.05)):
+        lines += [f"alter vout dc = {v:.4f}", "op", f"let ipre{k} = i(vout)", f"print ipre{k}"]
+    lines += [level("pre", 0), f"alter vout dc = {vp:.4f}", *(level(f"t{k}", 8 >> k & 1) for k in range(4)),
+              "ac lin 1 1e8 1e8", "let cout = -imag(i(vout))/(2*pi*1e8)", "print cout", ".endc"]
     return "\n".join(lines)
 
 
-def frequency(setup, band, vctrl, seen={}):
-    """The oscillator's frequency in a band at a held control voltage (each point simulated once)."""
-    key = (band, round(vctrl, 4))
-    if key not in seen:
-        log, _ = ngspice(setup, f"osc_b{band}_v{vctrl:.4f}", oscillator_deck(setup, band, vctrl))
-        match = re.search(r"^fosc\s*=\s*(\S+)", log, re.M)
-        if not match:
-            fail(f"no oscillation measured in band {band} at {vctrl:.4f} V")
-        seen[key] = float(match[1])
-        say(f"  band {band:2d} vctrl {vctrl:.4f} V: {seen[key] / 1e9:.5f} GHz")
-    return seen[key]
+def filter_ac_deck(vp):
+    """The filter alone: admittance at 1 MHz and 1 GHz."""
+    return "\n".join([f"Vac vctrl 0 dc {vp:.4f} ac 1", "Xlf vctrl 0 norva_lf", ".control",
+                      "ac lin 1 1e6 1e6", "let ym_re = real(-i(vac))", "let ym_im = imag(-i(vac))", "print ym_re ym_im",
+                      "ac lin 1 1e9 1e9", "let yh_re = real(-i(vac))", "let yh_im = imag(-i(vac))", "print yh_re yh_im",
+                      ".endc"])
 
 
-def preset(setup):
-    """Band by successive approximation at the window's centre (a higher code is a lower frequency): the band
-    that holds 4.000 GHz nearer the centre of the two that bracket it; then Kvco and the lock voltage."""
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if frequency(setup, band | bit, CENTRE) >= F_TARGET:
-            band |= bit
-    if band < 15 and frequency(setup, band, CENTRE) - F_TARGET > F_TARGET - frequency(setup, band + 1, CENTRE):
-        band += 1
-    f_c, f_hi = frequency(setup, band, CENTRE), frequency(setup, band, CENTRE + 0.1)
-    kvco = (f_hi - f_c) / 0.1
-    if kvco <= 0:
-        fail(f"Kvco measured {kvco / 1e6:.1f} MHz/V in band {band}: the oscillator does not tune upward")
-    points = [(CENTRE, f_c), (CENTRE + 0.1, f_hi)]
-    for _ in range(3):  # secant steps on the measured curve
-        (v1, f1), (v2, f2) = points[-2], points[-1]
-        v = min(1.4, max(0.3, v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1)))
-        points.append((v, frequency(setup, band, v)))
-        if abs(points[-1][1] - F_TARGET) < 0.4e6:
+def charge_deck(vdd, offset, vlock, cv, code=8):
+    """Detector, pump and filter: net charge per cycle with fb offset from ref; the overlap pulse."""
+    codes = {f"t{k}": code >> k & 1 for k in range(4)} | {"pre": 0, "pd": 0}
+    short = "dn" if offset > 0 else "up"
+    lines = [f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vdd}",
+             f"Vr rs 0 PULSE(0 {vdd} 2n 40p 40p 3.96n 8n)", f"Vf fs 0 PULSE(0 {vdd} {2e-9 + offset:g} 40p 40p 3.96n 8n)",
+             "Xr rs 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_4", "Xf fs 0 0 vddd vddd fb sky130_fd_sc_hd__clkbuf_4",
+             f"Ven en_n 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)", "Xen en_n 0 0 vddd vddd en sky130_fd_sc_hd__inv_2",
+             *drivers(codes, vdd),
+             *PUMP_BIAS,
+             "Xpfd vdd 0 ref fb en up upb dn dnb norva_pfd",
+             "Xcp vdd 0 up upb dn dnb i_cp i_ota t0 t1 t2 t3 pre out norva_cp",
+             "Vsense out vctrl 0", "Xlf vctrl 0 norva_lf", f"Cvar vctrl 0 {cv:.4g}",
+             f".ic v(vctrl)={vlock:.4f} v(xlf.nrc)={vlock:.4f}", ".option method=trap", ".tran 2p 82n 0 10p", ".control", "run",
+             "meas tran q integ i(vsense) from=40n to=80n",
+             f"meas tran tr when v(ref)={vdd / 2} rise=6", f"meas tran tf when v(fb)={vdd / 2} rise=6",
+             f"meas tran wa when v({short})={vdd / 2} rise=6", f"meas tran wb when v({short})={vdd / 2} fall=6",
+             "let off = tf - tr", "let pulse = wb - wa", "print q off pulse", ".endc"]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# measurement
+# ------------------------------------------------------------------------------
+def frequencies(setup, points, group="oscillator"):
+    """f(band, vctrl) at each point, each its own run."""
+    jobs = [(f"osc_b{b}_v{v:.4f}", "\n".join(oscillator_deck(setup, b, v) + [".endc"])) for b, v in points]
+    logs = setup.run_many(jobs, group)
+    return {point: value(log, "fosc") for point, log in zip(points, logs)}
+
+
+def fit_settling(path):
+    """f(t) = f_inf + dfs exp(-t/taus) over 5 ns..end of the held run; the step's charge gives cv."""
+    data = np.loadtxt(path)
+    t, x, i = data[:, 0], data[:, 1], data[:, 3]
+    t1 = SETTLE_NS * 1e-9
+    edges = crossings(t, x, 0.0)
+    bounds = np.linspace(5e-9, t1, 9)
+    win = []
+    for a, b in zip(bounds[:-1], bounds[1:]):
+        e = edges[(edges >= a) & (edges < b)]
+        win.append(((e[0] + e[-1]) / 2, (len(e) - 1) / (e[-1] - e[0])))
+    win = np.array(win)
+    best = None
+    for tau in np.geomspace(10e-9, TAU_MAX, 300):
+        a = np.vstack([np.ones(len(win)), np.exp(-win[:, 0] / tau)]).T
+        sol = np.linalg.lstsq(a, win[:, 1], rcond=None)[0]
+        res = float(np.sum((a @ sol - win[:, 1]) ** 2))
+        if best is None or res < best[0]:
+            best = (res, tau, sol)
+    _, tau, (f_inf, dfs) = best
+    # current into vctrl in oscillation: the held source's, over the run's last 20 ns
+    late = (t > t1 - 20e-9) & (t < t1)
+    iq = np.trapezoid(i[late], t[late]) / (t[late][-1] - t[late][0])
+    base = (t > t1 - 10e-9) & (t < t1)
+    i0 = np.trapezoid(i[base], t[base]) / (t[base][-1] - t[base][0])
+    after = t >= t1
+    charge = -np.trapezoid(i[after] - i0, t[after])
+    if tau >= TAU_MAX * 0.999:
+        say(f"  note: the settling's time constant reached the fit's limit ({TAU_MAX * 1e9:.0f} ns): the settled "
+            f"frequency is extrapolated from {SETTLE_NS:.0f} ns")
+    return {"f_inf": float(f_inf), "dfs": float(dfs), "taus": float(tau), "cv": float(charge / 0.01),
+            "iq": float(iq),
+            "rms_hz": math.sqrt(best[0] / len(win))}
+
+
+def fit_filter(log):
+    """R, C1, C2 from Y = jwC2 + jwC1/(1 + jwRC1) at 1 MHz and 1 GHz."""
+    wm, wh = 2 * math.pi * 1e6, 2 * math.pi * 1e9
+    ym = complex(value(log, "ym_re"), value(log, "ym_im"))
+    yh = complex(value(log, "yh_re"), value(log, "yh_im"))
+    c2 = yh.imag / wh
+    for _ in range(6):
+        z = 1 / (ym - 1j * wm * c2)
+        r, c1 = z.real, -1 / (wm * z.imag)
+        c2 = (yh - 1j * wh * c1 / (1 + 1j * wh * r * c1)).imag / wh
+    return r, c1, c2
+
+
+def curve_fit(points):
+    """Cubic in (v - 0.85) through a band's measured points: f(v) and Kvco(v)."""
+    v = np.array([p[0] for p in points])
+    f = np.array([p[1] for p in points])
+    return np.polynomial.Polynomial.fit(v - 0.85, f, min(3, len(v) - 1)).convert()
+
+
+def lock_point(poly, f=F_TARGET):
+    """Control voltage of f on a fitted curve, if inside the window."""
+    roots = [r.real + 0.85 for r in (poly - f).roots() if abs(r.imag) < 1e-9 and WINDOW[0] <= r.real + 0.85 <= WINDOW[1]]
+    return min(roots, key=lambda v: abs(v - 0.85)) if roots else None
+
+
+def measure(setup, lock_band=None, span=80e6):
+    """Every block figure the model takes, at this corner."""
+    vdd, vp = setup.vdd, 0.5 * setup.vdd
+    m = {"vdd": vdd, "vp": vp}
+    say(f"measure at {setup.corner} ({vdd} V, {setup.temp:g} C): oscillator bands at the preset {vp:.3f} V, pump, filter")
+    # bands at the preset, pump and filter, two at a time
+    jobs = [(f"osc_b{b}_v{vp:.4f}", "\n".join(oscillator_deck(setup, b, vp) + [".endc"])) for b in range(16)]
+    jobs += [("pump_dc", pump_dc_deck(vdd, vp)), ("filter_ac", filter_ac_deck(vp))]
+    started = time.time()
+    logs = setup.run_many(jobs, "oscillator")
+    f_pre = {b: value(log, "fosc") for b, log in zip(range(16), logs)}
+    pump = logs[16]
+    up = np.array([value(pump, f"iup_c{c:02d}") for c in range(16)])
+    dn = np.array([value(pump, f"idn_c{c:02d}") for c in range(16)])
+    m["icp_up"], m["icp_dn"], m["icp"] = up, dn, (up + dn) / 2
+    worst = float(np.max(np.abs(up - dn) / m["icp"]))
+    if worst > 0.1 or np.any(np.diff(m["icp"]) <= 0):
+        fail("the pump's currents are not a rising table with UP and DN within 10 %: "
+             + " ".join(f"{c}:{u * 1e6:.0f}/{d * 1e6:.0f}" for c, (u, d) in enumerate(zip(up, dn))) + " uA")
+    ipre = [value(pump, f"ipre{k}") for k in range(2)]
+    m["rpre"] = -0.1 / (ipre[1] - ipre[0])
+    m["vtap"] = vp - 0.05 + ipre[0] * m["rpre"]
+    m["c_pump"] = value(logs[16], "cout")
+    m["r"], m["c1"], m["c2_lf"] = fit_filter(logs[17])
+    say(f"  bands at the preset: " + " ".join(f"{b}:{f_pre[b] / 1e9:.4f}" for b in range(16)) + " GHz")
+    say(f"  pump: Icp code 0 {m['icp'][0] * 1e6:.1f} uA, code 8 {m['icp'][8] * 1e6:.1f} uA, code 15 {m['icp'][15] * 1e6:.1f} uA; "
+        f"UP/DN at code 8 {m['icp_up'][8] * 1e6:.1f}/{m['icp_dn'][8] * 1e6:.1f} uA; preset {m['rpre'] / 1e3:.2f} kohm to "
+        f"{m['vtap']:.4f} V; output {m['c_pump'] * 1e15:.0f} fF")
+    say(f"  filter (AC of norva_lf): R {m['r'] / 1e3:.3f} kohm, C1 {m['c1'] * 1e12:.2f} pF, C2 {m['c2_lf'] * 1e12:.3f} pF")
+
+    # tuning curves of the bands that may hold 4 GHz, and their neighbours on the nearer side
+    near = min(range(16), key=lambda b: abs(f_pre[b] - F_TARGET))
+    cands = sorted(b for b in range(16) if abs(f_pre[b] - F_TARGET) < span)
+    cands = sorted(set(cands) | {near})
+    f_pts = frequencies(setup, [(b, v) for b in cands for v in CURVE])
+    curves = {}
+    for b in cands:
+        pts = sorted([(vp, f_pre[b])] + [(v, f_pts[(b, v)]) for v in CURVE])
+        curves[b] = pts
+        say(f"  band {b:2d}: " + " ".join(f"{v:.2f} V {f / 1e9:.4f}" for v, f in pts) + " GHz")
+    m["f_pre"], m["curves"], m["near"] = f_pre, curves, near
+
+    # slow settling and the control node's capacitance, in the band the search will pick, at its lock point
+    shape_band = lock_band if lock_band in curves else near
+    poly = curve_fit(curves[shape_band])
+    vlock = lock_point(poly) or vp
+    m["shape_band"] = shape_band
+    setup.run("settle", settle_deck(setup, shape_band, vlock), group="oscillator")
+    s = fit_settling(setup.dir / "settle.txt")
+    m |= s
+    # every curve point was read 1.5-3.8 ns after its start: take off the settling left there
+    early = s["dfs"] * math.exp(-2.6e-9 / s["taus"])
+    m["early"] = early
+    m["f_pre_s"] = {b: f - early for b, f in f_pre.items()}
+    m["curves_s"] = {b: [(v, f - early) for v, f in pts] for b, pts in curves.items()}
+    say(f"  settling (band {shape_band}, held at {vlock:.4f} V, {SETTLE_NS:.0f} ns): f = {s['f_inf'] / 1e9:.5f} GHz + "
+        f"{s['dfs'] / 1e6:.2f} MHz exp(-t/{s['taus'] * 1e9:.0f} ns) (rms {s['rms_hz'] / 1e3:.0f} kHz); "
+        f"{early / 1e6:.2f} MHz taken off the curve points; vctrl capacitance {s['cv'] * 1e12:.3f} pF; current into vctrl "
+        f"{s['iq'] * 1e9:+.0f} nA")
+
+    # detector and pump at the settled lock point: net charge per cycle at two offsets
+    vlock = lock_point(curve_fit(m["curves_s"][shape_band])) or vlock
+    cv = s["cv"]
+    # ngspice sometimes stops these runs with "Timestep too small" at a clock edge (seen at +-25 ps at tt, and at
+    # +-20 ps at tt -40 C): the same measure is tried at two other offsets before the bench fails
+    for attempt, step in enumerate((20e-12, 21e-12, 23e-12)):
+        try:
+            logs = setup.run_many([(f"charge_{k}", charge_deck(vdd, off, vlock, cv)) for k, off in enumerate((-step, step))],
+                                  "pump")
             break
-    return {"band": band, "kvco": kvco, "f_centre": f_c, "vlock": points[-1][0], "f_lock": points[-1][1]}
+        except SystemExit:
+            if attempt == 2:
+                raise
+            say(f"  note: the charge runs at +-{step * 1e12:.0f} ps stopped; trying other offsets")
+    q = [value(log, "q") / 5 for log in logs]
+    off = [value(log, "off") for log in logs]
+    pulse = [value(log, "pulse") for log in logs]
+    slope = (q[1] - q[0]) / (off[1] - off[0])
+    m["kd"] = slope / m["icp"][8]
+    m["tos"] = off[0] - q[0] / slope
+    m["pulse"] = float(np.mean(pulse))
+    m["c2"] = m["c2_lf"] + cv + m["c_pump"]
+    say(f"  detector and pump (code 8, {vlock:.3f} V): {q[0] * 1e15:+.2f} fC at {off[0] * 1e12:+.1f} ps, {q[1] * 1e15:+.2f} fC "
+        f"at {off[1] * 1e12:+.1f} ps: gain {m['kd']:.3f}, static offset {m['tos'] * 1e12:+.2f} ps (fb late), overlap pulse "
+        f"{m['pulse'] * 1e12:.1f} ps")
+    say(f"  vctrl's capacitance C2 = {m['c2_lf'] * 1e12:.3f} (filter) + {cv * 1e12:.3f} (oscillator) + "
+        f"{m['c_pump'] * 1e12:.3f} (pump) = {m['c2'] * 1e12:.3f} pF")
+    say(f"  measurement: {(time.time() - started) / 60:.1f} minutes wall, "
+        + ", ".join(f"{k} {v / 60:.1f}" for k, v in setup.seconds.items()) + " run-minutes")
+    m["vlock_shape"] = vlock
+    record = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in m.items()}
+    (setup.dir / "model.json").write_text(json.dumps(record, indent=1, default=str))
+    return m
 
 
-def trim_code(kvco):
-    """norva_cp's nominal schedule: Icp = 200 uA + 40 uA a code (binary legs; the geometric decode is pending)."""
-    icp = 400e-6 * 130e6 / kvco
-    return int(min(15, max(0, round((icp - 200e-6) / 40e-6))))
+# ------------------------------------------------------------------------------
+# model: tuning, loop equations, trim
+# ------------------------------------------------------------------------------
+def band_curve(m, band):
+    """Settled f(v) of a band: its own cubic where measured, else the model's curve."""
+    if band in m["curves_s"]:
+        return curve_fit(m["curves_s"][band])
+    return va_curve(m, band)
 
 
-def loop_deck(setup, p, ref_delay, en_time, stop, stand_ins, fitted="", tmax=5e-12):
+def va_terms(m):
+    """The Verilog-A oscillator's curve: f = fp(b) + ks(b) g(v - vp), g from the shape band; ks(b) fitted to a
+    measured band's own points, else (fp(b)/fp(shape))^3 (same varactor, tank C scales as 1/f^2)."""
+    shape = curve_fit(m["curves_s"][m["shape_band"]])
+    x0 = m["vp"] - 0.85
+    d = shape.deriv()
+    a = (float(d(x0)), float(d.deriv()(x0) / 2), float(d.deriv(2)(x0) / 6))
+
+    def g(v):
+        u = np.asarray(v) - m["vp"]
+        return a[0] * u + a[1] * u ** 2 + a[2] * u ** 3
+
+    fs = m["f_pre_s"][m["shape_band"]]
+    ks = {}
+    for b in range(16):
+        if b in m["curves_s"]:
+            v, f = np.array(m["curves_s"][b]).T
+            ks[b] = float(np.sum(g(v) * (f - m["f_pre_s"][b])) / np.sum(g(v) ** 2))
+        else:
+            ks[b] = (m["f_pre_s"][b] / fs) ** 3
+    return a, g, ks
+
+
+def va_curve(m, band):
+    a, _, ks = va_terms(m)
+    u = np.polynomial.Polynomial([-m["vp"] + 0.85, 1])  # v - vp in terms of x = v - 0.85
+    return m["f_pre_s"][band] + ks[band] * (a[0] * u + a[1] * u ** 2 + a[2] * u ** 3)
+
+
+def vco_model_card(m, name="norva_vco_m", drift=None, extra=""):
+    """The Verilog-A oscillator's parameters: band table at vp, curve, settling, capacitance."""
+    a, _, ks = va_terms(m)
+    words = [f"vdd={m['vdd']}", f"vp={m['vp']:.5f}", f"a1={a[0]:.6e}", f"a2={a[1]:.6e}", f"a3={a[2]:.6e}",
+             f"dfs={m['dfs']:.5e}", f"taus={m['taus']:.5e}", f"cv={m['cv']:.5e}", f"iq={m['iq']:.5e}"]
+    words += [f"fp{b}={m['f_pre_s'][b]:.7e}" for b in range(16)] + [f"ks{b}={ks[b]:.5f}" for b in range(16)]
+    if drift:
+        other, twarm, tramp = drift
+        oa = va_terms(other)[0]
+        words += [f"da{k + 1}={oa[k] - a[k]:.6e}" for k in range(3)] + [f"twarm={twarm:.4e}", f"tramp={tramp:.4e}"]
+        words += [f"dfp{b}={other['f_pre_s'][b] - m['f_pre_s'][b]:.6e}" for b in range(16)]
+    return f".model {name} norva_vco_model {' '.join(words)} {extra}"
+
+
+def open_loop(f, kd, icp, r, c1, c2, kvco):
+    """G = kd Icp Z(s) Kvco / (s N) exp(-s T/2); Z of R-C1 with C2."""
+    s = 2j * np.pi * f
+    z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    return kd * icp * z * kvco / (s * N_DIV) * np.exp(-s * T_REF / 2)
+
+
+def loop_figures(kd, icp, r, c1, c2, kvco):
+    """Crossover (|G| = 1), phase margin there, closed-loop -3 dB."""
+    lo, hi = 1e4, 1e9
+    for _ in range(100):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if abs(open_loop(mid, kd, icp, r, c1, c2, kvco)) > 1 else (lo, mid)
+    fc = math.sqrt(lo * hi)
+    pm = 180 + math.degrees(np.angle(open_loop(fc, kd, icp, r, c1, c2, kvco)))
+    f = np.geomspace(1e4, 1e9, 20001)
+    g = open_loop(f, kd, icp, r, c1, c2, kvco)
+    h = np.abs(g / (1 + g))
+    f3 = float(f[np.nonzero(h >= 1 / math.sqrt(2))[0][-1]])
+    return fc, pm, f3
+
+
+def trim_table():
+    text = (ROOT / "rtl/norva_trim_table.svh").read_text()
+    match = re.search(r"TRIM_TABLE\s*\[0:15\]\s*=\s*'\{([^}]*)\}", text)
+    if not match:
+        fail("rtl/norva_trim_table.svh holds no TRIM_TABLE [0:15]")
+    codes = [int(c) for c in re.findall(r"4'd(\d+)", match[1])]
+    if len(codes) != 16:
+        fail(f"the trim table has {len(codes)} entries, not 16")
+    return codes
+
+
+def residual(f):
+    """The fine count's residual at the preset: fb edges in 512 reference cycles, less 512."""
+    return math.floor(f / F_COUNT) - 512
+
+
+def model_rows(m):
+    """Bandwidth and margin of each band that can lock 4 GHz, with its trim from the logic's table."""
+    table = trim_table()
+    rows = []
+    for b in sorted(m["curves_s"]):
+        poly = curve_fit(m["curves_s"][b])
+        v = lock_point(poly)
+        if v is None:
+            continue
+        kvco = poly.deriv()(v - 0.85)
+        res = residual(m["f_pre_s"][b])
+        trim = table[min(7, max(-8, res)) + 8]
+        icp = m["icp"][trim]
+        fc, pm, f3 = loop_figures(m["kd"], icp, m["r"], m["c1"], m["c2"], kvco)
+        rows.append({"band": b, "vlock": v, "kvco": kvco, "residual": res, "trim": trim, "icp": icp, "fc": fc, "pm": pm, "f3": f3})
+        say(f"  band {b:2d}: lock {v:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V, residual {res:+d}, trim {trim}, Icp {icp * 1e6:.1f} uA: "
+            f"bandwidth {fc / 1e6:.3f} MHz, margin {pm:.1f} deg, closed-loop -3 dB {f3 / 1e6:.3f} MHz")
+    if not rows:
+        fail("no measured band holds 4.000 GHz inside 0.45-1.25 V")
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# model decks
+# ------------------------------------------------------------------------------
+def model_params(m):
+    words = [f"vdd={m['vdd']}", f"tpulse={m['pulse']:.5e}", f"tos={m['tos']:.5e}", f"kd={m['kd']:.5f}",
+             f"rpre={m['rpre']:.5e}", f"vtap={m['vtap']:.5f}"] + [f"icp{c}={m['icp'][c]:.5e}" for c in range(16)]
+    return ".param " + " ".join(words)
+
+
+def model_head(m, vco_card):
+    return "\n".join([".control", f"pre_osdi {COMPILED['vco']}", f"pre_osdi {COMPILED['lf']}", ".endc",
+                      model_params(m), f".include {ROOT / 'model/norva_model.spice'}", vco_card,
+                      f".model norva_lf_m norva_lf_model r={m['r']:.5e} c1={m['c1']:.5e} c2={m['c2_lf'] + m['c_pump']:.5e}"])
+
+
+def cold_deck(m, stop_us, vco_card):
+    """The model's cold start: the logic through d_cosim closes the loop from reset."""
+    v = m["vdd"]
+    outs = "dclk62 db3 db2 db1 db0 dt3 dt2 dt1 dt0 dpre den ddivrstb dpd dlock dcal"
+    lines = [model_head(m, vco_card), f".model norva_m_ctrl d_cosim simulation=\"{COMPILED['ctrl']}\"",
+             f"Vref ref 0 PULSE(0 {v} 20n 1p 1p {T_REF / 2 - 1e-12:g} {T_REF:g})",
+             f"Vrst rst 0 PWL(0 0 10n 0 10.001n {v})",
+             "Ain [rst fb ref] [drst dfb dref] norva_m_adc",
+             f"Actrl [drst dfb dref] [{outs}] norva_m_ctrl",
+             "Aout [db3 db2 db1 db0 dt3 dt2 dt1 dt0 dpre ddivrstb dlock dcal den] [b3 b2 b1 b0 t3 t2 t1 t0 pre divrstb lock cal en] norva_m_dac",
+             "Xpfd dref dfb den dup ddn norva_pfd_m", "Aud [dup ddn] [up dn] norva_m_dac",
+             "Xcp up dn t0 t1 t2 t3 pre vctrl norva_cp_m", "Nlf vctrl nrc 0 norva_lf_m",
+             "Nvco vctrl b0 b1 b2 b3 divrstb fb 0 norva_vco_m",
+             f".tran 1n {stop_us * 1e-6:g} 0 0.5n", ".control", "run",
+             "wrdata cold.txt v(ref) v(fb) v(vctrl) v(lock) v(cal) v(en) v(pre) v(b3) v(b2) v(b1) v(b0) v(t3) v(t2) v(t1) v(t0)",
+             ".endc"]
+    return "\n".join(lines)
+
+
+def edge_errors(t, ref, fb, after, vdd):
+    """fb - ref at each reference edge after a time (nearest fb edge)."""
+    r = crossings(t, ref, vdd / 2)
+    f = crossings(t, fb, vdd / 2)
+    r = r[r > after]
+    if len(r) < 2 or len(f) < 2:
+        return r, np.array([])
+    idx = np.clip(np.searchsorted(f, r), 1, len(f) - 1)
+    near = np.where(np.abs(f[idx] - r) < np.abs(f[idx - 1] - r), f[idx], f[idx - 1])
+    return r, near - r
+
+
+def cold_start(setup, m, vco_card=None, stop_us=COLD_US, name="cold"):
+    """Run the cold start; return band, trim, lock time and the waves' summary."""
+    vco_card = vco_card or vco_model_card(m)
+    setup.run(name, cold_deck(m, stop_us, vco_card), group="model", raw=True)
+    data = np.loadtxt(setup.dir / "cold.txt")
+    (setup.dir / "cold.txt").unlink()
+    t = data[:, 0]
+    col = {k: data[:, 2 * i + 1] for i, k in enumerate(["ref", "fb", "vctrl", "lock", "cal", "en", "pre",
+                                                          "b3", "b2", "b1", "b0", "t3", "t2", "t1", "t0"])}
+    half = m["vdd"] / 2
+    band = sum(int(col[f"b{k}"][-1] > half) << k for k in range(4))
+    trim = sum(int(col[f"t{k}"][-1] > half) << k for k in range(4))
+    t0 = 10e-9  # rst_n rises
+    up = np.nonzero(col["lock"] > half)[0]
+    en = np.nonzero(col["en"] > half)[0]
+    out = {"band": band, "trim": trim, "cal_fail": bool(col["cal"][-1] > half), "t": t, "col": col,
+           "vctrl_end": float(col["vctrl"][-1])}
+    out["t_en"] = float(t[en[0]]) if len(en) else None
+    # lock flag: the last rise, if it stays up to the end
+    if len(up) and col["lock"][-1] > half:
+        down = np.nonzero(col["lock"] <= half)[0]
+        out["t_lock"] = float(t[down[-1] + 1]) if len(down) else float(t[0])
+    else:
+        out["t_lock"] = None
+    if out["t_en"] is not None:
+        r, e = edge_errors(t, col["ref"], col["fb"], out["t_en"], m["vdd"])
+        out["edges"], out["errors"] = r, e
+        over = np.nonzero(np.abs(e) >= LOCK_PS * 1e-12)[0]
+        if len(e) and (not len(over) or over[-1] + 1 < len(r)):
+            out["t_phase"] = float(r[over[-1] + 1]) if len(over) else float(r[0])
+        else:
+            out["t_phase"] = None
+    else:
+        out["edges"], out["errors"], out["t_phase"] = np.array([]), np.array([]), None
+    if out["t_lock"] is not None and out["t_phase"] is not None:
+        out["lock_time_us"] = (max(out["t_lock"], out["t_phase"]) - t0) * 1e6
+    else:
+        out["lock_time_us"] = None
+    # tail of the phase error: last 2 us
+    tail = out["edges"] > t[-1] - 2e-6
+    out["tail_ps"] = float(np.max(np.abs(out["errors"][tail]))) * 1e12 if tail.any() else math.nan
+    np.savetxt(setup.dir / f"{name}_errors.txt", np.column_stack([out["edges"] * 1e9, out["errors"] * 1e12]), fmt="%.4f")
+    step = max(1, len(t) // 20000)
+    np.savetxt(setup.dir / f"{name}_waves.txt",
+               np.column_stack([t[::step] * 1e6, col["vctrl"][::step], col["lock"][::step] / m["vdd"],
+                                sum((col[f"b{k}"][::step] > half) * (1 << k) for k in range(4))]), fmt="%.6g")
+    return out
+
+
+def report_cold(c, label="cold start"):
+    say(f"{label}: band {c['band']}, trim {c['trim']}, cal_fail {int(c['cal_fail'])}, detector on at "
+        f"{(c['t_en'] or math.nan) * 1e6:.3f} us, lock flag at {(c['t_lock'] or math.nan) * 1e6:.3f} us, phase error under "
+        f"{LOCK_PS:.0f} ps from {(c['t_phase'] or math.nan) * 1e6:.3f} us, control {c['vctrl_end']:.4f} V at the end, "
+        f"largest error over the last 2 us {c['tail_ps']:.2f} ps")
+
+
+# ------------------------------------------------------------------------------
+# closed loops: transistor runs and the model's twin
+# ------------------------------------------------------------------------------
+def loop_deck(setup, p, ref_delay, en_time, stop, stand_ins, head="", tmax=5e-12):
     codes = {f"b{k}": p["band"] >> k & 1 for k in range(4)} | {f"t{k}": p["trim"] >> k & 1 for k in range(4)}
     codes |= {"pd": 0, "oben": 1, "pre": 0}
     v = setup.vdd
-    lines = [fitted, f"Vdd vdd 0 {v}", f"Vddd vddd 0 {v}", *drivers(codes, v),
-             "* the logic's pfd_en and div_rstb, through kit inverters",
+    ic = p["vpreset"]
+    lines = [head, f"Vdd vdd 0 {v}", f"Vddd vddd 0 {v}", *drivers(codes, v),
              f"Ven en_n 0 PWL(0 {v} {en_time:g} {v} {en_time + 50e-12:g} 0)",
              "Xd_en en_n 0 0 vddd vddd pfd_en sky130_fd_sc_hd__inv_2",
              f"Vrst rstb_n 0 PWL(0 {v} 4n {v} 4.05n 0)", "Xd_rst rstb_n 0 0 vddd vddd rstb sky130_fd_sc_hd__inv_2",
-             "* the 125 MHz reference: 40 ps edges into a kit clock buffer",
              f"Vref ref_s 0 PULSE(0 {v} {ref_delay:g} 40p 40p {T_REF / 2 - 40e-12:g} {T_REF:g})",
              "Xd_ref ref_s 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_4",
              "Xpll vdd 0 ref pd pfd_en pre t0 t1 t2 t3 b0 b1 b2 b3 rstb oben ckp ckn fb vctrl norva_pll", *LOADS,
-             f".ic v(vctrl)={p.get('vpreset', p['vlock']):.4f} v(xpll.xlf.nrc)={p.get('vpreset', p['vlock']):.4f}",
-             *start_lines(setup, "xpll.", stand_ins), OPTIONS, f".tran 2p {stop:g} 0 {tmax:g}",
-             ".control", "run", "wrdata waves.txt " + " ".join(VECTORS), ".endc"]
+             f".ic v(vctrl)={ic:.4f} v(xpll.xlf.nrc)={ic:.4f}",
+             f".ic v(xpll.tp)={0.5 * v + 0.05:g} v(xpll.tn)={0.5 * v - 0.05:g}",
+             "" if stand_ins else setup.nodeset("xpll."), OPTIONS, f".tran 2p {stop:g} 0 {tmax:g}",
+             ".control", "run", "wrdata waves.txt v(ref) v(fb) v(vctrl) v(ckp) i(vdd)", ".endc"]
     return "\n".join(lines)
 
 
-def waves(setup):
-    data = np.loadtxt(setup.dir / "waves.txt")
-    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(VECTORS)}
+def waves(path):
+    data = np.loadtxt(path)
+    names = ["v(ref)", "v(fb)", "v(vctrl)", "v(ckp)", "i(vdd)"]
+    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
-def closed_run(setup, p, name, stand_ins, phase_error, settle, cells, fitted="", tmax=5e-12, count=True):
-    """Align the reference to the divider's edges (open-loop probe), then run the loop; return its figures."""
+def closed_run(setup, p, name, phase_error, settle, cells, stand_ins=(), head="", tmax=5e-12, count=True):
+    """Open-loop probes set the preset and the reference's delay; then the closed run and its figures."""
     half = setup.vdd / 2
-    # Open-loop probes (phase detector off, 45 ns): the tank's start moves charge onto the varactors' wells and the
-    # control voltage drifts while the tank settles, so the filter's preset is corrected by Kvco until the divider's
-    # period over the first compared edges is 8 ns within 0.5 ps (60 ppm; four probes at most). The last probe,
-    # whose preset the closed run keeps, gives the divider's edges and the open-loop drift of the control voltage.
-    p = p | {"vpreset": p["vlock"]}
+    p = dict(p)
     for probe in range(4):
-        ngspice(setup, f"{name}_probe{probe}", loop_deck(setup, p, 1e-9, PROBE, PROBE, stand_ins, fitted, tmax), cells)
-        t_open, w_open = waves(setup)
+        setup.run(f"{name}_probe{probe}", loop_deck(setup, p, 1e-9, PROBE, PROBE, stand_ins, head, tmax), cells, group=name)
+        t_open, w_open = waves(setup.dir / "waves.txt")
         fb_edges, ref_edges = crossings(t_open, w_open["v(fb)"], half), crossings(t_open, w_open["v(ref)"], half)
         fb_edges = fb_edges[fb_edges > 5e-9]
         if len(fb_edges) < 3 or len(ref_edges) < 1:
@@ -276,110 +722,266 @@ def closed_run(setup, p, name, stand_ins, phase_error, settle, cells, fitted="",
         period = fb_edges[2] - fb_edges[1]
         if abs(period - T_REF) < 0.5e-12 or probe == 3:
             break
-        p["vpreset"] += (F_TARGET - 32 / period) / p["kvco"]
+        p["vpreset"] += (F_TARGET - N_DIV / period) / p["kvco"]
     target = fb_edges[1] - phase_error
     ref_delay = 1e-9 + (target - ref_edges[0]) % T_REF
     en_time = target - 3e-9
     stop = en_time + settle
-    say(f"{name}: filter preset {p['vpreset']:.4f} V (divider period {period * 1e9:.4f} ns open-loop); second feedback edge at {fb_edges[1] * 1e9:.3f} ns; reference delayed to {ref_delay * 1e9:.3f} ns; "
-        f"phase detector on at {en_time * 1e9:.3f} ns; run to {stop * 1e6:.3f} us")
-    _, seconds = ngspice(setup, name, loop_deck(setup, p, ref_delay, en_time, stop, stand_ins, fitted, tmax), cells)
-    t, w = waves(setup)
-    (setup.dir / f"{name}_waves.txt").write_bytes((setup.dir / "waves.txt").read_bytes())
-    ref_edges = crossings(t, w["v(ref)"], half)
-    fb_edges = crossings(t, w["v(fb)"], half)
-    ref_edges = ref_edges[ref_edges > en_time]
-    if len(ref_edges) < 11 or len(fb_edges) < 11:
-        fail(f"{name}: too few edges ({len(ref_edges)} reference, {len(fb_edges)} feedback) to judge the loop")
-    errors = np.array([fb_edges[np.argmin(np.abs(fb_edges - r))] - r for r in ref_edges])
-    (setup.dir / f"{name}_errors.txt").write_text("".join(f"{r * 1e9:.4f} {e * 1e12:.3f}\n" for r, e in zip(ref_edges, errors)))
-
+    say(f"{name}: preset {p['vpreset']:.4f} V (divider period {period * 1e9:.4f} ns open-loop); reference delayed to "
+        f"{ref_delay * 1e9:.3f} ns; detector on at {en_time * 1e9:.3f} ns; run to {stop * 1e6:.3f} us")
+    setup.run(name, loop_deck(setup, p, ref_delay, en_time, stop, stand_ins, head, tmax), cells, group=name)
+    t, w = waves(setup.dir / "waves.txt")
+    (setup.dir / "waves.txt").rename(setup.dir / f"{name}_waves.txt")
+    ref_edges, errors = edge_errors(t, w["v(ref)"], w["v(fb)"], en_time, setup.vdd)
+    if len(ref_edges) < 11 or len(errors) < 11:
+        fail(f"{name}: too few edges to judge the loop")
+    np.savetxt(setup.dir / f"{name}_errors.txt", np.column_stack([ref_edges * 1e9, errors * 1e12]), fmt="%.4f")
     window = (ref_edges[-11], ref_edges[-1])
-    cycles = math.nan  # a run whose oscillator and dividers are one stand-in at the feedback rate counts nothing
+    cycles = math.nan
     if count:
         ck = crossings(t, w["v(ckp)"], half)
         ck = ck[(ck >= window[0]) & (ck < window[1])]
         if len(ck) < 100:
             fail(f"{name}: only {len(ck)} output edges over the last 10 reference cycles")
-        period = float(np.mean(np.diff(ck)))
-        cycles = (len(ck) - 1) + (ck[0] - window[0]) / period + (window[1] - ck[-1]) / period
-
+        per = float(np.mean(np.diff(ck)))
+        cycles = (len(ck) - 1) + (ck[0] - window[0]) / per + (window[1] - ck[-1]) / per
     first = ref_edges[0]
-    if first + 3 * T_REF > PROBE:
-        fail(f"{name}: the first three compared cycles end after the open-loop probe")
-    # The correction: the control voltage's move over the first three compared cycles, less the open-loop drift
-    # over the same time in the probe, which is the same circuit with the phase detector off.
     v0, v3 = (float(np.interp(first + k * T_REF, t, w["v(vctrl)"])) for k in (0, 3))
     drift = float(np.interp(first + 3 * T_REF, t_open, w_open["v(vctrl)"]) - np.interp(first, t_open, w_open["v(vctrl)"]))
-    needed = math.copysign(1, errors[0])  # +1: the feedback lags, so the oscillator must speed up
+    needed = math.copysign(1, errors[0])
     inside = (t >= window[0]) & (t <= window[1])
     power = -float(np.trapezoid(w["i(vdd)"][inside], t[inside]) / (window[1] - window[0])) * setup.vdd
-    over = np.nonzero(np.abs(errors) >= 25e-12)[0]
-    # time after which |error| stays under 25 ps (None: it never does by the end)
+    over = np.nonzero(np.abs(errors) >= LOCK_PS * 1e-12)[0]
     settle_ns = 0.0 if not len(over) else None if over[-1] + 1 >= len(ref_edges) else (ref_edges[over[-1] + 1] - first) * 1e9
-    say(f"{name}: first compared error {errors[0] * 1e12:.1f} ps (positive: feedback lags); control {v0:.4f} V -> "
-        f"{v3:.4f} V over 3 cycles ({drift * 1e3:+.1f} mV of it open-loop drift), {float(w['v(vctrl)'][-1]):.4f} V at "
-        f"the end; {seconds:.0f} s of ngspice")
+    say(f"{name}: first compared error {errors[0] * 1e12:+.1f} ps (positive: fb lags); control {v0:.4f} -> {v3:.4f} V over 3 "
+        f"cycles ({drift * 1e3:+.1f} mV open-loop drift), {float(w['v(vctrl)'][-1]):.4f} V at the end; "
+        f"{setup.seconds[name] / 60:.1f} run-minutes")
     return {"lock_error_ps": float(np.max(np.abs(errors[-10:]))) * 1e12, "cycles_per_ref": cycles / 10,
-            "correction_sign": 1 if (v3 - v0 - drift) * p["kvco"] * needed > 0 else -1, "power_mw": power * 1e3,
-            "initial_error_ps": abs(errors[0]) * 1e12, "settle_ns": settle_ns, "minutes": seconds / 60}
+            "correction_sign": 1 if (v3 - v0 - drift) * needed > 0 else -1, "power_mw": power * 1e3,
+            "edges": ref_edges, "errors": errors, "settle_ns": settle_ns, "en_time": en_time, "ref_delay": ref_delay,
+            "vpreset": p["vpreset"], "stop": stop}
+
+
+def model_twin_deck(m, p, run, vco_card):
+    """The model from run B's state: same band, trim, reference edges, detector start and first error."""
+    v = m["vdd"]
+    bits = {f"b{k}": p["band"] >> k & 1 for k in range(4)} | {f"t{k}": p["trim"] >> k & 1 for k in range(4)}
+    lines = [model_head(m, vco_card)]
+    lines += [f"V{n} {n} 0 {v * level:g}" for n, level in bits.items()]
+    lines += ["Vpre pre 0 0", f"Vrstb rstb 0 {v}", f"Ven en 0 PWL(0 0 {run['en_time']:g} 0 {run['en_time'] + 1e-12:g} {v})",
+              f"Vref ref 0 PULSE(0 {v} {run['edges'][0] % T_REF - 1e-12:g} 1p 1p {T_REF / 2 - 1e-12:g} {T_REF:g})",
+              "Ain [ref fb en] [dref dfb den] norva_m_adc",
+              "Xpfd dref dfb den dup ddn norva_pfd_m", "Aud [dup ddn] [up dn] norva_m_dac",
+              "Xcp up dn t0 t1 t2 t3 pre vctrl norva_cp_m", "Nlf vctrl nrc 0 norva_lf_m",
+              "Nvco vctrl b0 b1 b2 b3 rstb fb 0 norva_vco_m",
+              f".ic v(vctrl)={p['v_twin']:.5f} v(nrc)={p['v_twin']:.5f}",
+              f".tran 1p {run['stop']:g} 0 20p", ".control", "run", "wrdata twin.txt v(ref) v(fb) v(vctrl)", ".endc"]
+    return "\n".join(lines)
+
+
+def model_twin(setup, m, p, run):
+    """The model's response to run B's step: its errors at run B's reference edges."""
+    t0, e0 = run["edges"][0], run["errors"][0]
+    # control voltage whose model frequency, settling included, is 4.000 GHz at the first compared edge
+    f_settle = m["dfs"] * math.exp(-t0 / m["taus"])
+    v_twin = lock_point(va_curve(m, p["band"]), F_TARGET - f_settle)
+    if v_twin is None:
+        fail("the model's band holds no lock point for run B")
+    # phase: fb rises where 2 pi fnom t / n + phx + ph0 = 2 pi k; phx from the settling term up to t0
+    tau, dfs = m["taus"], m["dfs"]
+    phx = 2 * math.pi / N_DIV * dfs * (tau * (1 - math.exp(-t0 / tau)) - t0 * math.exp(-t0 / tau))
+    ph0 = (-2 * math.pi * (t0 + e0) / T_REF - phx) % (2 * math.pi)
+    card = vco_model_card(m, extra=f"ph0={ph0:.6f}")
+    setup.run("twin", model_twin_deck(m, p | {"v_twin": v_twin}, run, card), group="model", raw=True)
+    data = np.loadtxt(setup.dir / "twin.txt")
+    return edge_errors(data[:, 0], data[:, 1], data[:, 3], run["en_time"], m["vdd"])
+
+
+def compare(run, twin_edges, twin_errors):
+    """rms(model - transistors) / rms(transistors) over the whole run (design review C2)."""
+    k = min(len(run["errors"]), len(twin_errors))
+    tr, mo = run["errors"][:k], twin_errors[:k]
+    err = float(np.sqrt(np.mean((mo - tr) ** 2)) / np.sqrt(np.mean(tr ** 2))) * 100
+    return err, k
+
+
+# ------------------------------------------------------------------------------
+# modes
+# ------------------------------------------------------------------------------
+def fitted(setup):
+    """Measure, fit, print the rows and run the cold start."""
+    m = measure(setup)
+    rows, cold = rows_and_cold(setup, m)
+    return m, rows, cold
+
+
+def rows_and_cold(setup, m):
+    say("model rows (exact loop equations with the sampling delay T/2; bandwidth = open-loop unity-gain frequency):")
+    rows = model_rows(m)
+    cold = cold_start(setup, m)
+    report_cold(cold)
+    return rows, cold
+
+
+def print_model(rows, cold):
+    fc = [r["fc"] for r in rows]
+    say(f"bw_min_mhz = {min(fc) / 1e6:.4f}")
+    say(f"bw_max_mhz = {max(fc) / 1e6:.4f}")
+    say(f"pm_min_deg = {min(r['pm'] for r in rows):.3f}")
+    say(f"f3db_min_mhz = {min(r['f3'] for r in rows) / 1e6:.4f}")
+    say(f"f3db_max_mhz = {max(r['f3'] for r in rows) / 1e6:.4f}")
+    say(f"band = {cold['band']}")
+    say(f"trim = {cold['trim']}")
+    say(f"vctrl_lock_v = {cold['vctrl_end']:.4f}")
+    if cold["lock_time_us"] is None:
+        say(f"the model did not lock within {COLD_US:.0f} us (cal_fail {int(cold['cal_fail'])}): lock_time_us is the run's length")
+        say(f"lock_time_us = {COLD_US + 1:.1f}")
+    else:
+        say(f"lock_time_us = {cold['lock_time_us']:.3f}")
+
+
+def mode_model(setup, args):
+    m, rows, cold = fitted(setup)
+    if cold["band"] != m["shape_band"] and cold["band"] in m["curves"]:
+        say(f"note: the logic chose band {cold['band']}; the shape and settling were measured in band {m['shape_band']}")
+    print_model(rows, cold)
+    say(f"run_minutes = {sum(setup.seconds.values()) / 60:.2f}")
+
+
+def mode_noise(setup, args):
+    m, rows, cold = fitted(setup)
+    sys.path.insert(0, str(ROOT / "model"))
+    try:
+        import noise_budget
+    except ImportError as error:
+        fail(f"model/noise_budget.py cannot be imported: {error}")
+    row = next((r for r in rows if r["band"] == cold["band"]), None)
+    if row is None:
+        fail(f"the logic's band {cold['band']} holds no measured lock point")
+    loop = {"corner": setup.corner, "vdd": setup.vdd, "kvco_hz_per_v": row["kvco"], "icp_a": row["icp"], "kd": m["kd"],
+            "r_ohm": m["r"], "c1_f": m["c1"], "c2_f": m["c2"], "n": N_DIV, "fref_hz": 1 / T_REF, "band": cold["band"],
+            "trim": cold["trim"], "vlock_v": row["vlock"], "pulse_s": m["pulse"]}
+    say("noise budget: " + ", ".join(f"{k} {v:.4g}" if isinstance(v, float) else f"{k} {v}" for k, v in loop.items()))
+    outdir = setup.dir / "noise"
+    outdir.mkdir(exist_ok=True)
+    result = noise_budget.estimate(lambda name, body: setup.run(name, body, group="noise"), loop, outdir)
+    if not isinstance(result.get("jitter_ps"), float) or not math.isfinite(result["jitter_ps"]):
+        fail(f"the noise budget returned no jitter: {result!r}")
+    say("jitter is an estimate from simulated sensitivities and device noise (the reference is the SoC's and not counted)")
+    say(f"jitter_ps = {result['jitter_ps']:.4f}")
+    for name, ps in result.get("sources", {}).items():
+        label = re.sub(r"\W", "_", name)
+        say(f"noise_{label}_ps = {ps:.4f}")
+    say(f"run_minutes = {sum(setup.seconds.values()) / 60:.2f}")
+
+
+def run_b(setup, m, cold):
+    """Run B: all nine blocks on transistors, in lock from the logic's band and trim, with a phase step."""
+    poly = band_curve(m, cold["band"])
+    vlock = lock_point(poly)
+    if vlock is None:
+        fail(f"band {cold['band']} holds no lock point on its measured curve")
+    p = {"band": cold["band"], "trim": cold["trim"], "kvco": poly.deriv()(vlock - 0.85), "vpreset": vlock}
+    run = closed_run(setup, p, "run_b", START_PS * 1e-12, RUN_B_NS * 1e-9, setup.cells)
+    return p, run
+
+
+def mode_split(setup, args):
+    m, rows, cold = fitted(setup)
+    if cold["lock_time_us"] is None:
+        say("note: the model's cold start did not lock; run A and run B start from its last band and trim")
+    # run A: transistor bias, detector, pump, filter; oscillator and dividers on the model
+    poly = band_curve(m, cold["band"])
+    vlock = lock_point(poly) or m["vp"]
+    stand = ["vco", "coil", "div2", "div16", "obuf"]
+    cells = setup.netlist("cells_a", stand)
+    head = "\n".join([".control", f"pre_osdi {COMPILED['vco']}", ".endc", vco_model_card(m)])
+    pa = {"band": cold["band"], "trim": cold["trim"], "kvco": poly.deriv()(vlock - 0.85), "vpreset": vlock}
+    run_a = closed_run(setup, pa, "run_a", 250e-12, args.settle, cells, stand, head, 50e-12, count=False)
+    # run B and the model's twin
+    p, b = run_b(setup, m, cold)
+    edges, twin = model_twin(setup, m, p, b)
+    err, k = compare(b, edges, twin)
+    np.savetxt(setup.dir / "compare.txt", np.column_stack([b["edges"][:k] * 1e9, b["errors"][:k] * 1e12, twin[:k] * 1e12]),
+               fmt="%.4f", header="t_ns transistors_ps model_ps")
+    say(f"run B against the model over {k} reference cycles ({(b['edges'][k - 1] - b['edges'][0]) * 1e9:.0f} ns): "
+        f"rms transistors {np.sqrt(np.mean(b['errors'][:k] ** 2)) * 1e12:.2f} ps, rms difference "
+        f"{np.sqrt(np.mean((twin[:k] - b['errors'][:k]) ** 2)) * 1e12:.2f} ps")
+    say("lock_error_ps comes from run A (settling; oscillator and dividers on the model fitted at this corner, with the "
+        "measured vctrl capacitance and slow settling)")
+    say("cycles_per_ref, correction_sign, power_mw come from run B (all nine blocks on transistors, started in lock from "
+        f"the logic's band {cold['band']} and trim {cold['trim']}, {START_PS:.0f} ps phase step, {RUN_B_NS:.0f} ns)")
+    say("model_error_pct compares run B with the model's response to the same step from the same state")
+    print_model(rows, cold)
+    say(f"settle_a_ns = {run_a['settle_ns'] if run_a['settle_ns'] is not None else math.nan:.1f}")
+    say(f"lock_error_ps = {run_a['lock_error_ps']:.3f}")
+    say(f"cycles_per_ref = {b['cycles_per_ref']:.5f}")
+    say(f"correction_sign = {b['correction_sign']}")
+    say(f"power_mw = {b['power_mw']:.3f}")
+    say(f"model_error_pct = {err:.2f}")
+    say("cost: " + ", ".join(f"{k} {v / 60:.1f}" for k, v in setup.seconds.items()) + " run-minutes")
+    say(f"run_minutes = {sum(setup.seconds.values()) / 60:.2f}")
+
+
+def mode_full(setup, args):
+    m, rows, cold = fitted(setup)
+    poly = band_curve(m, cold["band"])
+    vlock = lock_point(poly) or m["vp"]
+    p = {"band": cold["band"], "trim": cold["trim"], "kvco": poly.deriv()(vlock - 0.85), "vpreset": vlock}
+    run = closed_run(setup, p, "loop", 250e-12, args.settle, setup.cells)
+    say(f"the transistor loop: all nine blocks from the logic's band {cold['band']} and trim {cold['trim']}, 250 ps, "
+        f"{args.settle * 1e6:.2f} us")
+    say(f"settle_ns = {run['settle_ns'] if run['settle_ns'] is not None else math.nan:.1f}")
+    for key in ("lock_error_ps", "cycles_per_ref", "power_mw"):
+        say(f"{key} = {run[key]:.5f}")
+    say(f"correction_sign = {run['correction_sign']}")
+    say(f"run_minutes = {sum(setup.seconds.values()) / 60:.2f}")
+
+
+def mode_drift(setup, args):
+    """A part calibrated at one end of the range, then taken to the other, in the model."""
+    cold = Setup(args, temp=-40.0, tag="t-40")
+    hot = Setup(args, temp=90.0, tag="t+90")
+    mc = measure(cold, span=110e6)
+    mh = measure(hot, span=110e6, lock_band=mc["near"])
+    results = []
+    for (s, m, start), (o, end) in (((cold, mc, -40), (mh, 90)), ((hot, mh, 90), (mc, -40))):
+        band = m["near"]
+        if band not in o["curves_s"]:
+            fail(f"band {band} has no curve at {end} C")
+        m2, o2 = m | {"shape_band": band}, o | {"shape_band": band}
+        v_end = lock_point(curve_fit(o2["curves_s"][band]))
+        say(f"calibrated at {start:+d} C in band {band}: 4.000 GHz at {lock_point(curve_fit(m2['curves_s'][band])) or math.nan:.3f} V; "
+            f"at {end:+d} C at {v_end or math.nan:.3f} V (static curves)")
+        card = vco_model_card(m2, drift=(o2, 24e-6, 16e-6))
+        c = cold_start(s, m2, card, stop_us=44.0, name=f"drift_from_{start:+d}")
+        report_cold(c, f"calibrated at {start:+d} C, taken to {end:+d} C from 24 to 40 us")
+        held = (c["t_lock"] is not None and c["t_lock"] < 24e-6 and c["tail_ps"] < LOCK_PS
+                and WINDOW[0] <= c["vctrl_end"] <= WINDOW[1])
+        results.append(held)
+        tag = "warm" if start < end else "cool"
+        say(f"drift_{tag}_locked = {int(held)}")
+        say(f"drift_{tag}_vctrl_v = {c['vctrl_end']:.4f}")
+    say(f"drift_locked = {int(all(results))}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
-    parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--temp", type=float)
+    parser.add_argument("--mode", default="model", choices=["model", "noise", "split", "full", "drift"])
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--out")
-    parser.add_argument("--mode", default="full", choices=["full", "split"])
-    parser.add_argument("--behavioural", default="", help="comma-separated blocks replaced by their stand-ins")
-    parser.add_argument("--settle", type=float, default=1.2e-6, help="closed-loop time after the phase detector starts (s)")
+    parser.add_argument("--settle", type=float, default=1.0e-6, help="closed-loop time of run A and mode full (s)")
+    parser.add_argument("--stamp", action="store_true", help="record the compiled parts' sources (make build)")
     args = parser.parse_args()
-    args.behavioural = [block for block in args.behavioural.split(",") if block]
-    if unknown := set(args.behavioural) - set(BLOCKS):
-        parser.error(f"unknown blocks {sorted(unknown)}")
+    if args.stamp:
+        (BUILD / "sources.sha256").write_text(sources_digest())
+        return
+    check_compiled()
     setup = Setup(args)
+    say(f"loop bench at {setup.corner}, {setup.vdd} V, {setup.temp:g} C, mode {args.mode}; run folder {setup.dir}")
     started = time.time()
-    say(f"loop bench at {setup.corner}, vdd {setup.vdd} V, mode {args.mode}; stand-ins: {', '.join(setup.behavioural) or 'none'}")
-
-    p = preset(setup)
-    p["trim"] = trim_code(p["kvco"])
-    say(f"preset: band {p['band']}, Kvco {p['kvco'] / 1e6:.1f} MHz/V, control {p['vlock']:.4f} V "
-        f"({p['f_lock'] / 1e9:.5f} GHz), trim {p['trim']}")
-    if not 0.45 <= p["vlock"] <= 1.25:
-        say(f"note: the control voltage of 4.000 GHz, {p['vlock']:.3f} V, lies outside 0.45-1.25 V in band {p['band']}")
-
-    if args.mode == "full":
-        result = closed_run(setup, p, "loop", setup.behavioural, 250e-12, args.settle, setup.cells)
-        runs = dict.fromkeys(["lock_error_ps", "cycles_per_ref", "correction_sign", "power_mw"], "the transistor loop")
-    else:
-        cells = setup.netlist("cells_settling", SETTLING_STAND_INS, "model/behavioural_fb.spice")
-        fitted = f".param bf0={p['f_centre']:.6g} bkv={p['kvco']:.6g} bvc0={CENTRE}"
-        settling = closed_run(setup, p, "settling", SETTLING_STAND_INS, 250e-12, args.settle, cells, fitted, 50e-12,
-                              count=False)
-        in_lock = closed_run(setup, p, "inlock", setup.behavioural, 50e-12, 24 * T_REF, setup.cells)
-        result = in_lock | {"lock_error_ps": settling["lock_error_ps"], "settle_ns": settling["settle_ns"],
-                            "initial_error_ps": settling["initial_error_ps"],
-                            "minutes": settling["minutes"] + in_lock["minutes"]}
-        runs = {"lock_error_ps": "run A (settling; oscillator and dividers on a stand-in fitted at this corner)"} | dict.fromkeys(
-            ["cycles_per_ref", "correction_sign", "power_mw"], "run B (on transistors, started near lock; count over its last ten cycles)")
-    for name, run in runs.items():
-        say(f"{name} comes from {run}")
-    say(f"bench total {(time.time() - started) / 60:.1f} minutes")
-    for key in ("band", "trim"):
-        say(f"{key} = {p[key]}")
-    say(f"kvco_mhz_per_v = {p['kvco'] / 1e6:.2f}")
-    say(f"vctrl_lock_v = {p['vlock']:.4f}")
-    say(f"initial_error_ps = {result['initial_error_ps']:.2f}")
-    if result["settle_ns"] is None:
-        say("the phase error was not below 25 ps at the end of the settling run")
-    else:
-        say(f"settle_ns = {result['settle_ns']:.1f}")
-    say(f"run_minutes = {result['minutes']:.2f}")
-    say(f"power_mw = {result['power_mw']:.3f}")
-    say(f"lock_error_ps = {result['lock_error_ps']:.3f}")
-    say(f"cycles_per_ref = {result['cycles_per_ref']:.5f}")
-    say(f"correction_sign = {result['correction_sign']}")
+    {"model": mode_model, "noise": mode_noise, "split": mode_split, "full": mode_full, "drift": mode_drift}[args.mode](setup, args)
+    say(f"bench total {(time.time() - started) / 60:.1f} minutes wall")
 
 
 if __name__ == "__main__":
