@@ -31,23 +31,30 @@ Xira  sr0 0 0 vclk vclk ref_a  sky130_fd_sc_hd__inv_2
 Xifa  sr0 0 0 vclk vclk fb_a   sky130_fd_sc_hd__inv_2
 
 *------------------------------------------------------------------------------
-* detectors and loads (20 fF: the pump's switch gates, estimate)
+* detectors, each output loaded by the pump's local driver (8/16 um inverter
+* into its 32 um of switch gate, estimate 60 fF) and its wire (8 fF, estimate)
 *------------------------------------------------------------------------------
+.subckt ldrv in vdd
+XN  o in 0   0   sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XP  o in vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
+Co  o 0 60f
+Cw  in 0 8f
+.ends ldrv
 Xl  vdd_l 0 ref_l fb_l en up_l upb_l dn_l dnb_l  norva_pfd
 Xg  vdd_g 0 ref_g fb_g en up_g upb_g dn_g dnb_g  norva_pfd
 Xa  vdd_a 0 ref_a fb_a en up_a upb_a dn_a dnb_a  norva_pfd
-Cupl up_l  0 20f
-Cubl upb_l 0 20f
-Cdnl dn_l  0 20f
-Cdbl dnb_l 0 20f
-Cupg up_g  0 20f
-Cubg upb_g 0 20f
-Cdng dn_g  0 20f
-Cdbg dnb_g 0 20f
-Cupa up_a  0 20f
-Cuba upb_a 0 20f
-Cdna dn_a  0 20f
-Cdba dnb_a 0 20f
+XLul up_l  vclk ldrv
+XLbl upb_l vclk ldrv
+XLdl dn_l  vclk ldrv
+XLel dnb_l vclk ldrv
+XLug up_g  vclk ldrv
+XLbg upb_g vclk ldrv
+XLdg dn_g  vclk ldrv
+XLeg dnb_g vclk ldrv
+XLua up_a  vclk ldrv
+XLba upb_a vclk ldrv
+XLda dn_a  vclk ldrv
+XLea dnb_a vclk ldrv
 
 *------------------------------------------------------------------------------
 * measures: second reference cycle, 8.5-17 ns

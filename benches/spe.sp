@@ -10,7 +10,7 @@ NORVA spe bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd=1.8 dly=-20p vc=0.85
-.option method=trap
+.option method=trap reltol=1e-4                 $ net charge: a difference of two 75 fC pulses; 1e-3 left 3 fC a cycle
 
 *------------------------------------------------------------------------------------------------------------------
 * clocks: 125 MHz, 40 ps edges into kit clock buffers; fb offset by dly
@@ -59,15 +59,25 @@ XCvar  vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=24 l=24 mult=1 m=1
 .control
 *------------------------------------------------------------------------------------------------------------------
 * at each out: net charge over five settled cycles (40-80 ns) at dly -20, 0 and +20 ps; zero by interpolation on
-* the segment where it changes sign (the curve bends at zero offset, so no straight line through the ends)
+* the segment where it changes sign. Last pass (mv 0) at out 0.85 V: the zero -15 ps and +15 ps (local slope at
+* lock), then a 1 ns offset for Icp (UP width grows 1:1 with it there)
 *------------------------------------------------------------------------------------------------------------------
 set worst = 0
 set failed = 0
-foreach mv 450 850 1250
+foreach mv 450 850 1250 0
   let x = $mv/1000
+  if $mv = 0
+    let x = 0.85
+  end
   alterparam vc = $&x
   foreach k 1 2 3
     let x = ($k - 2)*20e-12
+    if $mv = 0
+      let x = $spe850 + ($k - 1.5)*30e-12
+      if $k = 3
+        let x = 1e-9
+      end
+    end
     alterparam dly = $&x
     reset
     run
@@ -84,50 +94,36 @@ foreach mv 450 850 1250
     set off$k = "$&x"
     set q$k = "$&q"
   end
-  let slo = ($q2 - $q1)/($off2 - $off1)
-  let shi = ($q3 - $q2)/($off3 - $off2)
-  let spe = $off2 - $q2/shi
-  if $q2 > 0
-    let spe = $off2 - $q2/slo
-  end
-  let e = abs(spe)*1e12
-  echo "spe_{$mv}_ps = $&e"
-  if e gt $worst
-    set worst = "$&e"
-  end
-  if $mv = 850
-    set slo850 = "$&slo"
-    set shi850 = "$&shi"
-    set spe850 = "$&spe"
+  if $mv > 0
+    let slo = ($q2 - $q1)/($off2 - $off1)
+    let shi = ($q3 - $q2)/($off3 - $off2)
+    let spe = $off2 - $q2/shi
+    if $q2 > 0
+      let spe = $off2 - $q2/slo
+    end
+    let e = abs(spe)*1e12
+    echo "spe_{$mv}_ps = $&e"
+    if e gt $worst
+      set worst = "$&e"
+    end
+    if $mv = 850
+      set spe850 = "$&spe"
+    end
   end
 end
 
 *------------------------------------------------------------------------------------------------------------------
-* Icp at out 0.85 V from a 1 ns offset (UP width grows 1:1 with it there); pd_gain = slope per cycle / Icp,
-* over -20..+20 ps, and each side's
+* pd_gain: mean of the two sides' slopes per cycle about the zero, over Icp
 *------------------------------------------------------------------------------------------------------------------
-alterparam vc = 0.85
-alterparam dly = 1n
-reset
-run
-let q = 1e3
-let tr = 1e3
-let tf = 1e3
-meas tran q integ i(vsense) from=40n to=80n
-meas tran tr when v(ref)=0.9 rise=6
-meas tran tf when v(fb)=0.9 rise=6
-if (q = 1e3) | (tr = 1e3) | (tf = 1e3)
-  set failed = 1
-end
-let icp = (q/5)/((tf - tr) - $spe850)
+let icp = ($q3/5)/($off3 - $spe850)
 let x = icp*1e6
 echo "spe_icp_ua = $&x"
-let pd_gain = (($slo850 + $shi850)/10)/icp
+let gdn = (0 - $q1/5)/($spe850 - $off1)/icp
+let gup = ($q2/5)/($off2 - $spe850)/icp
+let pd_gain = (gdn + gup)/2
 echo "pd_gain = $&pd_gain"
-let x = ($slo850/5)/icp
-echo "pd_gain_dn_side = $&x"
-let x = ($shi850/5)/icp
-echo "pd_gain_up_side = $&x"
+echo "pd_gain_dn_side = $&gdn"
+echo "pd_gain_up_side = $&gup"
 echo "spe_failed = $failed"
 if $failed > 0
   set worst = 999

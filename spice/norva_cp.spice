@@ -190,15 +190,16 @@ XSDON  out   dnl   an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 a
 XSDOP  out   dnbl  an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
 XSDDN  nd    dnbl  an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
 XSDDP  nd    dnl   an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-* local drivers: one small inverter on each detector output
-XIU1N  upl   upb   vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58  pd=4.58  ps=4.58  mult=1 m=1   $ about 10 fF input
-XIU1P  upl   upb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=4   l=0.15 ad=1.16 as=1.16  pd=8.58  ps=8.58  mult=1 m=1
-XIU2N  upbl  up    vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58  pd=4.58  ps=4.58  mult=1 m=1
-XIU2P  upbl  up    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4   l=0.15 ad=1.16 as=1.16  pd=8.58  ps=8.58  mult=1 m=1
-XID1N  dnl   dnb   vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58  pd=4.58  ps=4.58  mult=1 m=1
-XID1P  dnl   dnb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=4   l=0.15 ad=1.16 as=1.16  pd=8.58  ps=8.58  mult=1 m=1
-XID2N  dnbl  dn    vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58  pd=4.58  ps=4.58  mult=1 m=1
-XID2P  dnbl  dn    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4   l=0.15 ad=1.16 as=1.16  pd=8.58  ps=8.58  mult=1 m=1
+* local drivers: one inverter on each detector output; 2/4 um gave 80 ps edges, so the switches spent most of
+* the overlap pulse in transition
+XIU1N  upl   upb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ 35 ps edges into 32 um of switch gate
+XIU1P  upl   upb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1   $ 2x for balance
+XIU2N  upbl  up    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XIU2P  upbl  up    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
+XID1N  dnl   dnb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XID1P  dnl   dnb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
+XID2N  dnbl  dn    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XID2P  dnbl  dn    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
 
 *------------------------------------------------------------------------------------------------------------------
 * booster n (gn): pfet pair folded into nfet sinks, bulk-driven common-gate pfets (reference, Section 2.2)
