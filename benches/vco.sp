@@ -21,7 +21,7 @@ Vsv  vdd   vddv 0                                $ oscillator's own supply
 Vpd  pd    0    0
 Ven  en    0    {vdd}
 Vct  vcs   0    0.45                             $ vctrl, stiff: static curves
-Vstp vctrl vcs  PULSE(0 0 4.6n 50p 50p 10n 40n)  $ steps and charge sense
+Vstp vctrl vcs  PULSE(0 0 30.6n 50p 50p 10n 40n) $ steps and charge sense
 
 * band code: CMOS levels through 1 kohm
 Vb0 b0s 0 0
@@ -59,8 +59,8 @@ Cwn ckn 0 20f
 * measures
 *------------------------------------------------------------------------------
 * Points 0-31: bands 0-15 at 0.45 and 1.25 V, 5 ns. Points 32-34, band4g at
-* 0.45, 0.85 and 1.25 V, 24.6 ns: vctrl charge of a 20 mV step up at 4.6 ns
-* and down at 14.6 ns; the mean of the two cancels the taps' slow drift.
+* 0.45, 0.85 and 1.25 V, 50.6 ns: vctrl charge of a 20 mV step up at 30.6 ns
+* and down at 40.6 ns, after the gates' start-up charge has settled.
 * Points 35-40, band4g at 0.55-1.15 V, 5 ns. Frequency: rises 6-16 of tp - tn.
 .control
 set noaskquit
@@ -101,7 +101,7 @@ while n < 41
     let k = kb
     if n < 35
       let vc = 0.45 + 0.4*(n - 32)
-      let tstop = 24.6e-9
+      let tstop = 50.6e-9
     else
       let vc = 0.55 + 0.1*(n - 35)
       if n > 37
@@ -123,7 +123,7 @@ while n < 41
   if tstop > 6e-9
     let st = dv
   end
-  alter @vstp[pulse] = [ 0 $&st 4.6e-9 5e-11 5e-11 1e-8 4e-8 ]
+  alter @vstp[pulse] = [ 0 $&st 30.6e-9 5e-11 5e-11 1e-8 4e-8 ]
   tran 5p $&tstop 0 5p
   let vd = v(tp) - v(tn)
   let t1 = -1
@@ -182,9 +182,9 @@ while n < 41
       let qa = 0
       let qb = 0
       let qc = 0
-      meas tran qa avg qv from=3.6n to=4.6n
-      meas tran qb avg qv from=12.6n to=14.6n
-      meas tran qc avg qv from=22.6n to=24.6n
+      meas tran qa avg qv from=29.6n to=30.6n
+      meas tran qb avg qv from=38.6n to=40.6n
+      meas tran qc avg qv from=48.6n to=50.6n
       let ci = n - 32
       let const.cc[ci] = (2*qb - qa - qc)/(2*const.dv)*1e12
       if n = 33
@@ -192,9 +192,9 @@ while n < 41
         let swp = 0
         let swn = 0
         let isv = 0
-        meas tran swp max vdw from=3.6n to=4.6n
-        meas tran swn min vdw from=3.6n to=4.6n
-        meas tran isv avg i(vsv) from=3.6n to=4.6n
+        meas tran swp max vdw from=29.6n to=30.6n
+        meas tran swn min vdw from=29.6n to=30.6n
+        meas tran isv avg i(vsv) from=29.6n to=30.6n
         let const.sw = (swp - swn)/2
         let const.iv = abs(isv)*1000
       end

@@ -152,7 +152,10 @@ def main():
     dn = need(trim, [f"icp_dn_c{c:02d}_ua" for c in range(16)], trim_log)
     icp = [(u + d) / 2 * 1e-6 for u, d in zip(up, dn)]
     spe, spe_log = bench_figures("spe", "tt", args.logs)
-    (kd,) = need(spe, ["pd_gain"], spe_log)
+    # pd_gain is the charge-against-offset slope over the spe bench's own pulsed Icp at code 8; the loop's gain
+    # is that slope over the pump's DC Icp, which the table multiplies by each code's DC current
+    kd_spe, icp_spe = need(spe, ["pd_gain", "spe_icp_ua"], spe_log)
+    kd = kd_spe * icp_spe * 1e-6 / icp[8]
     r, c1, c2_lf = filter_rc(ROOT / "build/logic/gen")
     c2 = c2_lf + c_vctrl * 1e-12
 
