@@ -45,11 +45,12 @@ WINDOW = (0.45, 1.25)               # control window (V)
 CURVE = (0.45, 0.65, 1.05, 1.25)    # curve points besides the preset
 LOCK_PS = 25.0
 START_PS = 100.0                    # run B's phase step
-RUN_B_NS = 360.0                    # run B after the detector starts
+RUN_B_NS = 320.0                    # run B after the detector starts: the step's rise and first overshoot
 COLD_US = 32.0                      # cold start run
-SETTLE_NS = 100.0                   # slow-settling run
+SETTLE_NS = 60.0                    # slow-settling run: the oscillator settles within 1 MHz in 20-52 ns
 TAU_MAX = 400e-9                    # longest settling fitted: the slowest bias filters are about 0.3 us
-PROBE = 45e-9                       # open-loop probe
+LEAD = 60e-9                        # open loop before the detector starts: the oscillator settles in 20-52 ns
+PROBE = LEAD + 40e-9                # open-loop probe: the lead and the first three compared cycles
 OPTIONS = ".option method=trap gminsteps=0"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
 
@@ -238,10 +239,12 @@ def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True):
 
 
 def settle_deck(setup, band, vlock):
-    """Slow settling at a held control voltage, then a 10 mV step for the control node's capacitance."""
-    t1 = SETTLE_NS * 1e-9
-    lines = oscillator_deck(setup, band, f"PWL(0 {vlock:.5f} {t1:g} {vlock:.5f} {t1 + 50e-12:g} {vlock + 0.01:.5f})",
-                            t1 + 12e-9, measure=False)
+    """Settling at a held control voltage, then 10 mV up and, 10 ns later, down again for the control node's
+    capacitance (the mean of the two steps' charges: a drift of the wells' current cancels)."""
+    t1, t2 = SETTLE_NS * 1e-9, (SETTLE_NS + 10) * 1e-9
+    hi = vlock + 0.01
+    lines = oscillator_deck(setup, band, f"PWL(0 {vlock:.5f} {t1:g} {vlock:.5f} {t1 + 50e-12:g} {hi:.5f} "
+                            f"{t2:g} {hi:.5f} {t2 + 50e-12:g} {vlock:.5f})", t2 + 10e-9, measure=False)
     return "\n".join(lines + ["wrdata settle.txt v(tp)-v(tn) i(vctrl)", ".endc"])
 
 
@@ -310,7 +313,7 @@ def frequencies(setup, points, group="oscillator"):
 
 
 def fit_settling(path):
-    """f(t) = f_inf + dfs exp(-t/taus) over 5 ns..end of the held run; the step's charge gives cv."""
+    """f(t) = f_inf + dfs exp(-t/taus) over 5 ns..the first step; the two steps' charges give cv."""
     data = np.loadtxt(path)
     t, x, i = data[:, 0], data[:, 1], data[:, 3]
     t1 = SETTLE_NS * 1e-9
@@ -329,13 +332,16 @@ def fit_settling(path):
         if best is None or res < best[0]:
             best = (res, tau, sol)
     _, tau, (f_inf, dfs) = best
-    # current into vctrl in oscillation: the held source's, over the run's last 20 ns
-    late = (t > t1 - 20e-9) & (t < t1)
-    iq = np.trapezoid(i[late], t[late]) / (t[late][-1] - t[late][0])
+    # current into vctrl in oscillation: the held source's, over whole cycles of the 20 ns before the step (the
+    # wells carry a 4 GHz current of microamperes, which a window of part cycles does not cancel)
+    whole = edges[(edges > t1 - 20e-9) & (edges < t1)]
+    late = (t >= whole[0]) & (t <= whole[-1])
+    iq = np.trapezoid(i[late], t[late]) / (whole[-1] - whole[0])
     base = (t > t1 - 10e-9) & (t < t1)
     i0 = np.trapezoid(i[base], t[base]) / (t[base][-1] - t[base][0])
-    after = t >= t1
-    charge = -np.trapezoid(i[after] - i0, t[after])
+    t2 = t1 + 10e-9
+    up, down = (t >= t1) & (t <= t2), t >= t2
+    charge = (-np.trapezoid(i[up] - i0, t[up]) + np.trapezoid(i[down] - i0, t[down])) / 2
     if tau >= TAU_MAX * 0.999:
         say(f"  note: the settling's time constant reached the fit's limit ({TAU_MAX * 1e9:.0f} ns): the settled "
             f"frequency is extrapolated from {SETTLE_NS:.0f} ns")
@@ -712,15 +718,17 @@ def closed_run(setup, p, name, phase_error, settle, cells, stand_ins=(), head=""
     """Open-loop probes set the preset and the reference's delay; then the closed run and its figures."""
     half = setup.vdd / 2
     p = dict(p)
-    for probe in range(4):
+    # the preset comes from the model's settled curve: one correction at most (the twin starts from the
+    # transistors' open-loop period, so what is left of the error is the same in both)
+    for probe in range(2):
         setup.run(f"{name}_probe{probe}", loop_deck(setup, p, 1e-9, PROBE, PROBE, stand_ins, head, tmax), cells, group=name)
         t_open, w_open = waves(setup.dir / "waves.txt")
         fb_edges, ref_edges = crossings(t_open, w_open["v(fb)"], half), crossings(t_open, w_open["v(ref)"], half)
-        fb_edges = fb_edges[fb_edges > 5e-9]
+        fb_edges = fb_edges[fb_edges > LEAD]
         if len(fb_edges) < 3 or len(ref_edges) < 1:
             fail(f"{name}: the open-loop run shows {len(fb_edges)} feedback and {len(ref_edges)} reference edges")
         period = fb_edges[2] - fb_edges[1]
-        if abs(period - T_REF) < 0.5e-12 or probe == 3:
+        if abs(period - T_REF) < 2e-12 or probe == 1:
             break
         p["vpreset"] += (F_TARGET - N_DIV / period) / p["kvco"]
     target = fb_edges[1] - phase_error
@@ -746,6 +754,8 @@ def closed_run(setup, p, name, phase_error, settle, cells, stand_ins=(), head=""
         per = float(np.mean(np.diff(ck)))
         cycles = (len(ck) - 1) + (ck[0] - window[0]) / per + (window[1] - ck[-1]) / per
     first = ref_edges[0]
+    if first + 3 * T_REF > t_open[-1]:
+        fail(f"{name}: the first three compared cycles end after the open-loop probe")
     v0, v3 = (float(np.interp(first + k * T_REF, t, w["v(vctrl)"])) for k in (0, 3))
     drift = float(np.interp(first + 3 * T_REF, t_open, w_open["v(vctrl)"]) - np.interp(first, t_open, w_open["v(vctrl)"]))
     needed = math.copysign(1, errors[0])
@@ -759,7 +769,7 @@ def closed_run(setup, p, name, phase_error, settle, cells, stand_ins=(), head=""
     return {"lock_error_ps": float(np.max(np.abs(errors[-10:]))) * 1e12, "cycles_per_ref": cycles / 10,
             "correction_sign": 1 if (v3 - v0 - drift) * needed > 0 else -1, "power_mw": power * 1e3,
             "edges": ref_edges, "errors": errors, "settle_ns": settle_ns, "en_time": en_time, "ref_delay": ref_delay,
-            "vpreset": p["vpreset"], "stop": stop}
+            "vpreset": p["vpreset"], "stop": stop, "period_open": period}
 
 
 def model_twin_deck(m, p, run, vco_card):
@@ -782,9 +792,9 @@ def model_twin_deck(m, p, run, vco_card):
 def model_twin(setup, m, p, run):
     """The model's response to run B's step: its errors at run B's reference edges."""
     t0, e0 = run["edges"][0], run["errors"][0]
-    # control voltage whose model frequency, settling included, is 4.000 GHz at the first compared edge
+    # control voltage whose model frequency, settling included, is the transistors' open-loop frequency there
     f_settle = m["dfs"] * math.exp(-t0 / m["taus"])
-    v_twin = lock_point(va_curve(m, p["band"]), F_TARGET - f_settle)
+    v_twin = lock_point(va_curve(m, p["band"]), N_DIV / run["period_open"] - f_settle)
     if v_twin is None:
         fail("the model's band holds no lock point for run B")
     # phase: fb rises where 2 pi fnom t / n + phx + ph0 = 2 pi k; phx from the settling term up to t0

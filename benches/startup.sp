@@ -1,28 +1,15 @@
 NORVA startup bench
 *------------------------------------------------------------------------------
-* startup.sp: bias, then oscillator and dividers, from a supply ramp
+* startup.sp: norva_bias from a supply ramp
 *------------------------------------------------------------------------------
 * Runs 1, 2: norva_bias alone into its users' diodes, 1 us and 100 us ramps;
 *   bias_settle_us: pd release to the last output current 2 % off its end value.
-* Run 3: bias, oscillator (band 8, vctrl preset 0.5 vdd on the filter), coil,
-*   dividers and buffer (off), 1 us ramp, pd and div_rstb released at 1 us;
-*   osc_settle_us: pd release to the first fb edge after which every fb period
-*   is within 1 % of the final one (steady: last 16 within 0.2 %).
-* Each run powers its own circuit; the other one's supply stays at 0 V.
 .include ../spice/norva_bias.spice
-.include ../spice/norva_lf.spice
-.include ../spice/norva_vco.spice
-.include ../spice/norva_coil.spice
-.include ../spice/norva_div2.spice
-.include ../spice/norva_div16.spice
-.include ../spice/norva_obuf.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param tr=1u
 .param trel=2u
-.param ona=1
-.param onb=0
 .option method=trap xmu=0.45 klu
 * xmu 0.45 damps trap ringing: at 0.5 the diode currents alternate by 6 %
 * from step to step while every node voltage is steady
@@ -30,7 +17,7 @@ NORVA startup bench
 *------------------------------------------------------------------------------
 * runs 1, 2: bias alone
 *------------------------------------------------------------------------------
-Vdda  vdda  0  PWL(0 0 {tr} {vdd*ona})
+Vdda  vdda  0  PWL(0 0 {tr} {vdd})
 Vsup  vdda  vddba 0
 XDUT  vddba 0 pd i_vco i_div i_buf i_ota i_cp  norva_bias
 Vpdb  pdin  0  PWL(0 0 {trel} 0 {trel+100p} {vdd})
@@ -47,33 +34,10 @@ Vac   i_cp  nc    0
 XLC   nc nc 0 0        sky130_fd_pr__nfet_01v8  w=5  l=1   ad=1.45 as=1.45 pd=10.58 ps=10.58 $ i_cp
 
 *------------------------------------------------------------------------------
-* run 3: bias, oscillator, dividers; codes from kit cells on its own supply
-*------------------------------------------------------------------------------
-Vddb  vddb  0  PWL(0 0 1u {vdd*onb})
-Vrel  relin 0  PWL(0 0 1u 0 1.0001u {vdd})
-Xpdi  relin 0 0 vddb vddb pdl   sky130_fd_sc_hd__inv_2   $ pd low from 1 us
-Xrsb  relin 0 0 vddb vddb rstb  sky130_fd_sc_hd__buf_2   $ div_rstb high from 1 us
-Xhi   0     0 0 vddb vddb hi    sky130_fd_sc_hd__inv_2
-Xlo   vddb  0 0 vddb vddb lo    sky130_fd_sc_hd__inv_2
-Xbias vddb 0 pdl i_vcob i_divb i_bufb i_otab i_cpb  norva_bias
-Xvco  vddb 0 vctrl lo lo lo hi i_vcob tp tn      norva_vco     $ band 8
-Xcoil tp tn                                      norva_coil
-Xlf   vctrl 0                                    norva_lf      $ preset 0.5 vdd (.ic)
-Xdiv2 vddb 0 tp tn i_divb c2g                    norva_div2
-Xd16  vddb 0 c2g rstb fb                         norva_div16
-Xobuf vddb 0 tp tn i_bufb lo ckp ckn             norva_obuf    $ off: a load on the tank
-XDo   i_otab i_otab 0 0  sky130_fd_pr__nfet_01v8  w=4 l=1    $ norva_cp's diodes
-XDc   i_cpb  i_cpb  0 0  sky130_fd_pr__nfet_01v8  w=4 l=1
-Cfb   fb    0  20f                                          $ norva_pfd and the logic
-Ckick tp    0  1f                                           $ the tank's routes differ by 1 fF: the start's seed
-.ic v(vctrl)={0.5*vdd} v(xlf.nrc)={0.5*vdd}
-
-*------------------------------------------------------------------------------
 * measures
 *------------------------------------------------------------------------------
 .control
-* save holds for every run: the sense currents and run 3's nodes only
-save vav#branch vad#branch vab#branch vao#branch vac#branch fb vddb tp tn vctrl
+save vav#branch vad#branch vab#branch vao#branch vac#branch
 * ---- runs 1 and 2: bias alone
 foreach run 1 2
   if $run = 2
@@ -116,93 +80,5 @@ foreach run 1 2
   end
 end
 
-* ---- run 3: the loop; checked every 0.25 us from 1.5 us, stopped once steady
-alterparam ona=0
-alterparam onb=1
-reset
-stop when time > 1.5e-6
-tran 25p 4.2u 0 25p uic
-* vectors of this run live in its plot, so they are made after tran starts
-let trel = 1e-6
-let tend = 4.2e-6
-let tchk = 1.5e-6
-let te = vector(1000)
-let n = 0
-let steady = 0
-let osc_fb_ratio = 0
-while (steady = 0) & (tchk < tend)
-  let vh = 0.5*v(vddb)[length(time)-1]
-  * new rising edges of fb
-  let tk = 1
-  while (tk > 0) & (n < 1000)
-    let tk = -1
-    * from 1 ns past the last edge: an edge interpolated between two steps
-    * can fall before a nearer from and be found again
-    let tfrom = 0
-    if n > 0
-      let tfrom = te[n-1] + 1e-9
-    end
-    meas tran tk when v(fb)=$&vh rise=1 from=$&tfrom
-    if tk > tfrom
-      let te[n] = tk
-      let n = n + 1
-    else
-      let tk = -1
-    end
-  end
-  if n > 20
-    let pf = (te[n-1] - te[n-17])/16
-    let steady = 1
-    let j = n - 17
-    while j < n - 1
-      if abs((te[j+1] - te[j])/pf - 1) > 0.002
-        let steady = 0
-      end
-      let j = j + 1
-    end
-    * and counting right: 64 oscillator periods in the last two fb periods
-    * (the CML divider runs on its own before the tank starts)
-    let osc_fb_ratio = 0
-    let ta = te[n-3]
-    let tv1 = -1
-    let tv2 = -1
-    meas tran tv1 when v(tp)=v(tn) rise=1 from=$&ta
-    meas tran tv2 when v(tp)=v(tn) rise=65 from=$&ta
-    if tv2 > tv1
-      let osc_fb_ratio = 2*pf/((tv2 - tv1)/64)
-    end
-    if abs(osc_fb_ratio - 32) > 0.1
-      let steady = 0
-    end
-  end
-  let tnow = tchk*1e6
-  echo "startup: $&n fb edges by $&tnow us, steady $&steady"
-  if steady = 0
-    let tchk = tchk + 0.25e-6
-    if tchk < tend
-      delete all
-      stop when time > $&tchk
-      resume
-    end
-  end
-end
-let osc_settle_us = 999
-if steady
-  * the first edge after the last period more than 1 % off
-  let j0 = 0
-  let j = n - 2
-  while j >= 0
-    if abs((te[j+1] - te[j])/pf - 1) > 0.01
-      let j0 = j + 1
-      let j = -1
-    end
-    let j = j - 1
-  end
-  let osc_settle_us = (te[j0] - trel)*1e6
-  let fb_mhz = 1e-6/pf
-  echo "fb_mhz = $&fb_mhz"
-end
-echo "osc_settle_us = $&osc_settle_us"
-echo "osc_fb_ratio = $&osc_fb_ratio"
 .endc
 .end

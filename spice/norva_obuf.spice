@@ -47,10 +47,27 @@ Cwout out  vss  3f     $ estimate: output stage to the port
 XMen_p enb  en    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static: small
 XMen_n enb  en    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static: minimum
 
-* tail bias
-XMdio  i_buf i_buf vss  vss sky130_fd_pr__nfet_01v8  w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ 50 uA at Vov 0.2 V
-XMtail ntail i_buf vss  vss sky130_fd_pr__nfet_01v8  w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=16 m=16  $ 0.8 mA: 0.88 V swing on 1.1 kohm
+* tail bias: a loop holds the CML outputs' mean at 0.75 vdd, so the swing is
+* 0.5 vdd whatever i_buf and the load resistors do over corners and temperature
+XMdio  i_buf i_buf vss  vss sky130_fd_pr__nfet_01v8  w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ 50 uA: the OTAs' tails
 XMtoff i_buf enb   vss  vss sky130_fd_pr__nfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ en low: mirrors off
+XRt1   vdd  vt    vss  sky130_fd_pr__res_xhigh_po_0p35  l=10                                   $ 57 kohm a section
+XRt2   vt   vt2   vss  sky130_fd_pr__res_xhigh_po_0p35  l=10                                   $ four equal sections: vt = 0.75 vdd
+XRt3   vt2  vt3   vss  sky130_fd_pr__res_xhigh_po_0p35  l=10
+XRt4   vt3  vss   vss  sky130_fd_pr__res_xhigh_po_0p35  l=10
+XRsp   cp   cm    vss  sky130_fd_pr__res_xhigh_po_0p35  l=10                                   $ 57 kohm: 2 % of the load at 4 GHz
+XRsn   cn   cm    vss  sky130_fd_pr__res_xhigh_po_0p35  l=10                                   $ cm: mean of cp and cn
+XCcm   cm   vss   sky130_fd_pr__cap_mim_m3_1  w=11 l=11 m=1                                   $ 0.25 pF: pole near 22 MHz
+XMa1   oa   vt    sa   vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt: inputs at 0.75 vdd
+XMa2   ob   cm    sa   vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cm high: ob falls, tail rises
+XMa3   oa   oa    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ lvt: keeps XMa1 saturated
+XMa4   ob   oa    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ as XMa3
+XMa5   sa   i_buf vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2  $ 2.6 uA
+XCc    ob   vdd   sky130_fd_pr__cap_mim_m3_1  w=27.4 l=27.4 mult=2 m=2                         $ 3 pF: crossover near 10 MHz
+XMs    ntg  ob    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 25 uA into the tail's diode; wide: ob keeps XMa2 saturated
+XMtd   ntg  ntg   vss  vss  sky130_fd_pr__nfet_01v8  w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 1/32 of the tail
+XMsoff ob   en    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ en low: XMs off
+XMtail ntail ntg  vss  vss sky130_fd_pr__nfet_01v8  w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=16 m=16  $ 0.8 mA at tt: 0.9 V swing on 1.1 kohm
 
 * input coupling: re-biased at 0.7 vdd, where the pair keeps its tail headroom
 XRd1   vdd  vbi   vss  sky130_fd_pr__res_xhigh_po_0p35  l=25                                   $ 140 kohm
@@ -86,6 +103,8 @@ Cwgp   gp    vss  3f     $ estimate: coupling cap plate and gate wiring
 Cwgn   gn    vss  3f     $ estimate
 Cwcp   cp    vss  3f     $ estimate: CML output to its converter
 Cwcn   cn    vss  3f     $ estimate
+Cwcm   cm    vss  2f     $ estimate: swing sense
+Cwtg   ntg   vss  3f     $ estimate: tail gate
 Cwref  vref  vss  3f     $ estimate: to both OTAs
 
 .ends norva_obuf

@@ -1,7 +1,8 @@
-* norva_pll: the NORVA loop, wiring the nine leaf blocks of the NORVA architecture (section Blocks).
-* Not a listed cell: sign-off judges the leaves; benches wire them themselves or include this file.
-* Ports: supply; the 125 MHz reference; the logic's controls (pd, pfd_en, pre, trim t0..t3, band b0..b3,
-* div_rstb, obuf enable oben); the outputs ckp ckn (4.000 GHz), fb (125 MHz, to the logic) and vctrl (observed).
+*------------------------------------------------------------------------------
+* norva_pll.spice: the nine leaf blocks wired (not a listed cell)
+*------------------------------------------------------------------------------
+* ports: supply; reference; the controller's pd pfd_en pre t0..t3 b0..b3 div_rstb
+* oben; outputs ckp ckn (4.000 GHz), fb (125 MHz) and vctrl (observed)
 .subckt norva_pll vdd vss ref pd pfd_en pre t0 t1 t2 t3 b0 b1 b2 b3 rstb oben ckp ckn fb vctrl
 Xbias vdd vss pd i_vco i_div i_buf i_ota i_cp norva_bias
 Xpfd vdd vss ref fb pfd_en up upb dn dnb norva_pfd

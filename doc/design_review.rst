@@ -1,0 +1,192 @@
+=====================
+NORVA review table
+=====================
+
+Each finding of the NORVA design review (the review of the plan, R1–R12; the review of the first loop,
+R13–R21) and each case of the second review of the plan (C1, C2), with its severity, its fix or the reason for
+none, the test or run that covers it, and where it stands. "Schematic" means the blocks' hand-written SPICE
+simulated with junction areas and estimated wire loads; nothing is drawn yet. "Model" means the behavioural loop
+of ``model/``, fitted at each corner to that corner's block simulations. A finding is closed only by a run that
+was made; the run is named.
+
+Severity: **high**, the loop cannot lock, calibrate or meet a binding row; **medium**, a binding row is met only
+by luck or by a figure that a bench does not measure; **low**, a rule of the specification is broken without a
+row moving.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 25 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+     - Status
+   * - R1
+     - The pump's flipped-voltage-follower mirrors are nonlinear, so a V/R reference alone does not make Icp·R
+       follow vdd: the bandwidth lands near 2.9 MHz at ss and 1.2 MHz at ff after a typical-corner trim table.
+     - high
+     - A servo sets the mirrors' bias so that a replica leg carries exactly the V/R reference (vdd/9 across a
+       twin of the filter resistor); the UP and DN legs copy the replica.
+     - Bench ``bias`` (i_cp·R against vdd/9 at each corner); bench ``cp_trim`` (Icp at every code and corner);
+       model rows bw_min, bw_max at every corner.
+     - closed on the schematic and the model: i_cp·R follows vdd/9 (bench ``bias``); Icp at every code and corner from the pump itself; bandwidth @BW@ at tt / ss / ff (model rows bw_min, bw_max)
+   * - R2
+     - A feedback margin of 0.1 turns negative at ff −40 °C and in mismatch samples: the booster latches and
+       the loop cannot lock.
+     - high
+     - k of the bulk dividers sets the margin 1 − g_mb·k·r_o ≥ 0.35 at tt, designed at ff first.
+     - Rows cp_margin (every corner) and cp_margin_mc (20 samples at each corner), bench ``cp``.
+     - closed on the schematic: margin 0.358 / 0.366 / 0.347 at tt / ss / ff, worst of 20 samples 0.291 / 0.293 / 0.290, over out 0.45–1.25 V and the top code (rows cp_margin, cp_margin_mc)
+   * - R3
+     - The margin as first planned read 1/(1 − x): a margin of 0.005 printed as 200, and a latched booster
+       could pass.
+     - high
+     - fb_margin = 1 − L, L read by a series injection between each divider tap and its well, the loop broken
+       there and driven at its DC point; both unbalanced starts; −1 when latched or when the two breaks of one
+       booster disagree. The planted slip swaps a divider's resistors (k → 1 − k).
+     - Bench ``cp``; the faults check (bulk_divider_swapped caught by cp_margin).
+     - closed on the schematic: the planted swap reads L = −5.82 and 0.22 on the n booster's breaks and fb_margin −1 (faults check, bulk_divider_swapped)
+   * - R4
+     - One count of a 256-cycle window was coarser than the band overlap; the preset sat too low; a band chosen
+       fast needed vctrl ≈ 0.3 V and never locked.
+     - high
+     - Preset at 0.5·vdd; successive approximation on 128-cycle windows, then a 512-cycle fine count with one
+       step and a recount; Kvco 100–180 MHz/V; overlap ≥ 40 % of a step.
+     - Rows vco_overlap, vco_fmin, vco_fmax at both temperatures; the logic bench's band-edge case; model row
+       cold_lock at every corner.
+     - closed: overlap ≥ 44.7 MHz at every corner and temperature (row vco_overlap); the logic bench's band-edge and range-edge cases; cold start @LOCK@ µs at tt / ss / ff in the model (row cold_lock)
+   * - R5
+     - The fb counter was sampled as it changed: windows read 31, 32 or 33 in lock, so loss of lock was flagged
+       while locked and recalibration dropped the transmitters' clock.
+     - high
+     - Sample on the opposite reference edge; lock within ±1 count; loss of lock only when the accumulated
+       difference reaches 2.
+     - Logic bench case "fb aligned to ref with jitter" (no false unlock); the model's cold start.
+     - closed in the logic bench: fb aligned to ref with 40 ps rms jitter over 2000 windows, no false unlock; a slow slip drops lock at 1.5 cycles
+   * - R6
+     - A part calibrated at −40 °C drifts out of the control window at 90 °C and unlocks in service.
+     - high
+     - A temperature-compensating varactor slice (slice T, 480 units a side) whose wells sit on a voltage that rises with temperature (a copy of the bias's current into positive-coefficient poly), buffered so that it settles fast.
+     - Rows vco_drift_low and vco_drift_high (bench ``vco_temp``); ``make drift`` in the model.
+     - closed on the schematic: drift at the preset −4.3 / −14.5 / +26.1 MHz at tt / ss / ff (was −70 MHz), lock points of a band chosen at one end within 0.777–1.081 V at the other (rows vco_drift_low, vco_drift_high); ``make drift`` in the model: @DRIFT@
+   * - R7
+     - With b = 16 and the sampling lag the margin misses 55° at 2× bandwidth; a binary trim has a 20 % step
+       at its bottom.
+     - medium
+     - b = C1/C2 ≈ 20 counting everything on vctrl; the trim decoded geometrically, ≈ 9.7 % a code.
+     - Model rows phase_margin, bw_min, bw_max at every corner; bench ``cp_trim`` (Icp at all 16 codes).
+     - closed: b = 20 at tt counting vctrl's capacitance as the oscillator bench reads it; the trim is geometric (209.7–831.4 µA at tt, 8.7–10.6 % a step, bench ``cp_trim``); phase margin @PM@ at tt / ss / ff (model row phase_margin)
+   * - R8
+     - At ss a kit-cell TSPC stage and a 4 GHz CMOS buffer run out of speed.
+     - high
+     - The project's own TSPC sized for ≥ 2.6 GHz at ss; buffer stages of fanout ≤ 2 sized at ss with a duty
+       loop.
+     - Rows div16_2p6, div2_4p6, div2_3p5, obuf_duty, count_corners.
+     - closed on the schematic: rows div16_2p6, div2_4p6, div2_3p5, obuf_duty met at every corner (obuf duty error ≤ 0.78 %) and at the four crossing corners; count_corners @COUNT@
+   * - R9
+     - The overlap pulse grows to 450–600 ps at ss and the switches' net charge was left out: static phase
+       error 16–18 ps against 15.
+     - high
+     - Overlap pulse 120–250 ps over the corners; every term budgeted at ss; dummy switches.
+     - Rows pfd_pulse and static_phase (worst over the window at ss).
+     - closed on the schematic: overlap pulse 168.5 / 220.5 / 129.1 ps (row pfd_pulse); static phase error at ss 4.9 ps worst over the window (row static_phase)
+   * - R10
+     - The static phase error row names an extracted detector, while the plan drew only the pump.
+     - medium
+     - The detector is drawn in the last step; until then the pending key static_phase_extracted says that the
+       row runs on the schematics.
+     - The detector's and the pump's analog configurations, later.
+     - open: nothing is drawn yet
+   * - R11
+     - The register bus had no clock; a ref/2 logic clock catches a one-cycle strobe only half the time.
+     - medium
+     - The bus is synchronous to clk62, which the IP exports.
+     - Logic bench register cases.
+     - closed in the logic bench: register writes, reads, overrides and an unknown address (ignored, reads zero)
+   * - R12
+     - At 800 µA (2× trim) the UP side has about 0.46 V of headroom at 1.71 V.
+     - medium
+     - Sizes checked at the top code at ss.
+     - Row cp_top_code (bench ``cp_trim`` at ss).
+     - closed on the schematic: 1.57 % at the top code at ss (row cp_top_code)
+   * - R13
+     - Kit transistors carried ``m=N`` without ``mult=N``, so N copies had one copy's mismatch: cp_mismatch and
+       cp_margin_mc were measured on a far worse matched pump than the one drawn; with mult added the pump still
+       gave 0.9–6.3 % in 8 samples at ss.
+     - high
+     - ``mult=N m=N`` on every kit transistor of N copies; matching area in the replicas, legs, servos and FVF
+       mirrors.
+     - Rows cp_mismatch (attempt 2) and cp_margin_mc rerun.
+     - closed on the schematic: ``mult=N m=N`` everywhere (varactors ``vm=N``, the kit's own multiplier); cp_mismatch attempt 2: 1.68 % worst of 20 samples at ss (limit 2 %; design target 1.5 % missed); cp_margin_mc worst 0.290
+   * - R14
+     - The bank switches exceed the 1.8 V devices' rating whenever their bit is off: 2.19–2.56 V every cycle.
+     - high
+     - The off bank nodes biased at 0.5·vdd from a buffered ladder tap; the on switches' gates driven to 0.92·vdd.
+     - Row vco_stress (worst terminal voltage of the bank switches and the pair over a cycle, every corner,
+       −40 and 90 °C, ≤ 1.95 V).
+     - closed on the schematic: 1.645–1.780 V at every corner and both temperatures (row vco_stress; was 2.19–2.56 V)
+   * - R15
+     - The loop bandwidth landed 17–23 % above the 2.0 MHz centre: the detector's gain is 1.13, the pump gives
+       415 µA at the nominal code, and the trim used Kvco away from the lock point; bw_max failed at ff.
+     - high
+     - The trim table targets Kd·Icp(code)·R·Kvco at the lock point as measured.
+     - Model rows bw_min, bw_max, phase_margin at every corner.
+     - closed in the model: trim table generated from the measured Kd·Icp(code)·R·Kvco at the lock point (codes 3–5); bandwidth @BW@, margin @PM@ (model rows)
+   * - R16
+     - The static phase error bench ran at one control voltage; at ss it read about 35 ps at 1.25 V.
+     - high
+     - Equal 16 µm steering switches on both sides; the dummy-node buffer's cascodes at l 1 and its nfet pair widened (2–4 mV offset); 8/16 µm local switch drivers, so the steering edges are short against the overlap pulse.
+     - Row static_phase, the worst of out = 0.45, 0.85 and 1.25 V at ss; the same at tt and ff outside the row.
+     - closed on the schematic: worst of 0.45 / 0.85 / 1.25 V at ss 4.9 ps (row static_phase); tt 6.3 ps, ff 4.7 ps outside the row
+   * - R17
+     - The capacitance on vctrl is about twice the planned 0.5 pF, so b fell to 13–15 and the run-A stand-in
+       settled a different loop.
+     - medium
+     - The oscillator bench prints vctrl_cap_pf (a step up and down, in oscillation); norva_lf's C2 drawn 1.13 pF; the model and the spe bench carry the measured value; the slices' gate resistors 5 kΩ and 2.3 kΩ, so the capacitance is one value across the loop's band.
+     - The oscillator bench's vctrl_cap_pf; model row phase_margin at every corner.
+     - open in part: the oscillator bench reads 0.83–1.20 pF over the corners (C2 drawn 1.13 pF for b = 20 at tt), but the model's measurement over 10 ns windows, which lets the AC-coupled slices' gates relax, reads @CV@ pF at tt / ss / ff, so b is @B@ in the model; the phase margin row holds with it (@PM@)
+   * - R18
+     - The pump's margin was measured at one operating point; at ss the p booster's loop gain reached 0.98 in a
+       sample and the margin fell to 0.068 at out 0.45 V; a positive-feedback booster has a second DC state.
+     - high
+     - Margin and latch test at out 0.45, 0.9, 1.25 V at codes 8 and 15, worst taken; common-mode feedback of the p booster referred to a replica of a cascode finger; the servos' capacitors split between the rails for start-up.
+     - Rows cp_margin and cp_margin_mc over out 0.45, 0.9, 1.25 V and the top code; row cp_startup.
+     - closed on the schematic but for convergence: margin worst of six points per run; row cp_startup met at every corner at −40 and 90 °C; every DC point of the pump still needs gmin stepping (open, design notes)
+   * - R19
+     - The divider and buffer benches biased their blocks from ideal sources and drove them with ideal sines.
+     - low
+     - The divider and buffer benches take their bias from norva_bias and their input from a driven tank (a sine behind the tank's loss resistance and capacitance, kit poly and MIM); div16 from a kit clock buffer.
+     - Rows div2_4p6, div2_3p5, div16_2p6, obuf_duty rerun.
+     - closed on the schematic: rows met at tt, ss, ff
+   * - R20
+     - The detector, pump, oscillator and bias schematics carried no estimated wire loads, and project files
+       cited issue numbers.
+     - low
+     - Estimated wire loads, marked as such, on every net that leaves or crosses a block; files cite the review
+       table's items.
+     - Every block bench and the loop rerun in the whole sign-off run.
+     - closed: estimated wire loads on every block's nets, marked as such; files cite the review table's items
+   * - R21
+     - The full transistor loop at ff ended at 41 ps and drifting; the two-run substitute read 15 ps there,
+       since its stand-in lacked the varactors' charge on vctrl and the tank's slow settling; the pump's static
+       offset at ff (26 ps) alone exceeded lock_corners.
+     - high
+     - The pump's static offset brought to ≤ 8.6 ps at every out and corner (local drivers); the oscillator settles within 1 MHz in 20–52 ns after start (buffered slice and bank bias); run A's oscillator is the model's, fitted at the corner with vctrl's capacitance and the settling; the loop bench leaves the oscillator 60 ns open loop before the detector starts.
+     - Row lock_corners; spe at ff outside the row; ``make loop-full C=ff``.
+     - @R21@
+   * - C1
+     - No bench started the bias and the oscillator; the search trusted a fixed 3 µs start wait.
+     - medium
+     - A start-up bench of the bias, oscillator and dividers after a supply ramp and pd release, at every corner
+       at −40 and 90 °C; the logic's start wait exceeds its worst with margin.
+     - Rows bias_startup, bias_startup_slow, osc_startup.
+     - open: bias 0.85–1.76 µs at every corner and temperature (rows bias_startup, bias_startup_slow met); oscillator and dividers 2.06 / 2.18 µs at tt, 1.47 µs at ff −40 °C, not steady by 3 µs at ss and the run stops at ff 90 °C (row osc_startup, pending)
+   * - C2
+     - model_error_pct divided by the step is diluted by the settled tail, so an absurd model passes.
+     - high
+     - The rms difference of the two phase-error responses over a window that covers the rise and the first
+       overshoot (at least 300 ns), divided by the rms of the transistor response over the same window.
+     - Row model_agreement (bench ``loop``).
+     - @C2@

@@ -7,8 +7,8 @@ low).
 
 ## The loop, closed on stand-ins first and then on transistors
 
-The loop was first closed on behavioural stand-ins (model/behavioural.spice: an XSPICE phase detector and
-dividers, a current-source pump, a quadrature-integrator oscillator) around the real filter, then the
+The first loop was first closed on behavioural stand-ins (model/behavioural.spice, since removed: an XSPICE phase
+detector and dividers, a current-source pump, a quadrature-integrator oscillator) around the real filter, then the
 transistors went in one block at a time, each step a run of `benches/loop.py --behavioural ...` at tt, 250 ps
 phase error at the start:
 
@@ -21,7 +21,7 @@ phase error at the start:
 | 5 | all nine | `make sim` (no stand-in), 1.0 µs | 2.8 ps | 120 ns |
 
 Step 4 first failed (a false lock with the first pump, see norva_cp below) and passed once the pump was mended;
-step 5 is the main job, whose lock transient is doc/plots/lock_transient_tt.png (schematic).
+step 5 was the first loop's main job (now `make loop-full C=tt`).
 
 - What failed: the first all-stand-in deck crashed ngspice (exit −11, no message). Cause: the stand-in bias's
   current sources ran into nodes that nothing else loaded once their users were stand-ins too (a singular
@@ -38,7 +38,7 @@ step 5 is the main job, whose lock transient is doc/plots/lock_transient_tt.png 
   through depends on every code. Fix: the tank nodes and the filter get initial conditions (.ic) in every deck
   that starts the oscillator, as the loop bench does; the build check does the same.
 
-## Cost of the transistor loop (issue 2, item 4)
+## Cost of the transistor loop
 
 - The transistor loop at tt with all nine blocks, 1.0 µs after the phase detector starts, in CI's (stock)
   ngspice: 26.2 minutes of ngspice for the closed run, 30.6 minutes for the whole bench with its oscillator
@@ -52,7 +52,8 @@ step 5 is the main job, whose lock transient is doc/plots/lock_transient_tt.png 
   feedback rate (model/behavioural_fb.spice) fitted to that corner's oscillator measurement, which needs no
   4 GHz time steps (about 1 minute of the session's ngspice for 1 µs); run B, 24 reference cycles on all nine
   blocks' transistors from near lock, counted over its last ten. The bench's log names each figure's run. The
-  full transistor loop is the main job (`make sim`).
+  full transistor loop was then the main job; it is now `make loop-full C=...`, and run A's stand-in is the
+  model's oscillator (see the model's section below).
 - With the two-run substitute, the whole CI (`bash .ci/run` on a clean clone, stock ngspice, 8 cores) took
   17 minutes, of which `signoff run` took 1044 s; the loop bench took about 15 minutes a corner, the three
   corners side by side.
@@ -85,6 +86,14 @@ step 5 is the main job, whose lock transient is doc/plots/lock_transient_tt.png 
 - Settling took 2.0 µs at ss 90 °C with a 10 µA core. Cause: the core charges about 25 pF of mirror gates.
   Fix: a 20 µA core (1.75 µs) for 36 µW more.
 
+Second round (design review R13, R20; oscillator's temperature compensation):
+- `mult=N m=N` on every device of N copies; estimated wire loads (20 fF each output line, 10 fF on pd). No change
+  of function. Start-up after the change (`signoff sim signoff/norva.toml startup --corner ss`): 1.41 / 1.75 µs at
+  −40 / 90 °C (limit 3 µs).
+- Found at the crossing ss, 1.71 V, −40 °C (`make crossings`): the core's outputs move 2.1× over temperature at ss
+  (i_buf 34.8 µA at −40 °C, 73.3 µA at 90 °C), since the beta multiplier's current goes as 1/(µ·R²). The CML
+  blocks' swings follow it; see norva_obuf.
+
 ## norva_pfd
 
 - Overlap pulse 321 ps at tt. Cause: the flip-flop outputs were loaded by the AND, the output inverter and the
@@ -102,6 +111,14 @@ step 5 is the main job, whose lock transient is doc/plots/lock_transient_tt.png 
 - Detector gain 1.18 near zero error (1.0 for large errors). Cause: the AND loaded qb differently in its two
   states, so the later edge was up to 10 ps slower. Fix: a NAND on the buffered q nodes: gain 1.13 (the model
   must use the measured small-signal gain; not removed).
+
+Second round (design review R20):
+- What failed: with estimated wire loads added (3 fF on rst and rstb, which cross the block to both flip-flops;
+  1.5 fF on qu and qd, to the central NAND; 2 fF on ref, fb, en; 5 fF on each output), the overlap pulse grew from
+  177.5 to 216.3 ps at tt and about 272 ps at ss (row pfd_pulse: 250). Cause: the reset loop's own gates are the
+  reset delay, and its nodes are small (a 3 fF wire is a third of rst's load). A wider rstb inverter made it worse
+  (+8 ps): its gates load rst. Fix: q inverters 1.4/1.7 µm, rst pull-up 3.5 µm, rstb pull-down nfet 3 µm: 171.2 ps
+  at tt, 223.8 at ss, 131.5 at ff, the window's geometric centre for this ss/ff ratio (bench `pfd` at each corner).
 
 ## norva_cp
 
@@ -175,6 +192,80 @@ step 5 is the main job, whose lock transient is doc/plots/lock_transient_tt.png 
   DC level sets the wells' bias, which moves the booster's output common mode. Fix pending: a common-mode
   feedback referred to a replica of the cascode gate.
 
+Second round (design review R7, R12, R13, R16, R18, R20, R21):
+- What failed: cp_mismatch was measured on a pump without `mult` (R13), so N copies had one copy's mismatch. Fix:
+  every device of N copies carries `mult=N m=N`.
+- What failed: random UP/DN mismatch 0.9–6.3 % in 8 samples at ss once `mult` was added. Cause: the kit's mismatch
+  is a threshold shift alone, σ(Vt) = A/sqrt(l·w·mult), with A = 3.36 mV·µm (nfet_01v8), 5.86 (pfet_01v8), 5.46
+  (nfet_01v8_lvt) and 10.9 (pfet_01v8_lvt); the UP legs and the UP replica were lvt pfets (3.2× the nfet's A), and
+  the replicas were 12.5 µm² at 25 µA. At fixed overdrive σ(I)/I = (gm/I)·σ(Vt) goes as 1/(L·sqrt(I)). Fix
+  (cp_mismatch attempt 2): UP legs and replica pfet_01v8, unit legs w 10 l 1 (4× the area at the same 5 µA),
+  replicas 20 units at 100 µA fed from a ×4 copy of the reference, servo and booster input pairs 20 µm². Worst of
+  20 samples at ss: 1.68 % (sample 13; limit 2 %, design target 1.5 %); the same sample reads 1.96 % at tt and
+  2.43 % at ff, where no row applies. Run: `signoff sim signoff/norva.toml cp --corner ss --samples 20`.
+- What failed: with the legs at l 1 the DN replica fell into triode (rn 0.08 V) and its servo railed. Cause: at
+  l 0.5 the kit's nfet has a higher threshold than at l 1, so an l 0.5 FVF device could not set an l 1 leg low
+  enough. Fix: XM10N w 10 l 1, like the legs.
+- What failed: the p booster ran 0.11 V off balance and its margin at ss was 0.149 (R18). Cause: its output common
+  mode was the sinks' own Vgs (1.06 V at tt) while gp had to sit at 1.116 V. Fix: common-mode feedback referred to
+  a replica of one XMP3 finger (XMP3R at 10 µA, source at vdd − 0.2 V): an nfet-pair amplifier compares pcm with
+  the replica's gate and sets the sinks. pcm now sits within 2.3 mV of it at tt; margin at ss 0.16 → 0.37.
+- Trim made geometric (R7): Icp = 200 µA × 1.0968^c, the product of a fine factor 1.0968^(t0+2t1) (switched groups
+  of the reference copy: 40, 44, 48, 53 units) and a coarse factor 1.0968^(4t2+8t3) (switched output legs: 40, 58,
+  84, 121 units), decoded by two static 2-bit thermometers. Rounding error at most 0.42 % (fine) and 0.27 %
+  (coarse). The fine factor acts on the reference, common to UP and DN, so it adds no UP/DN mismatch. Measured at
+  tt: 209.7 to 831.4 µA, 8.7–10.6 % a step (bench cp_trim). Code 8 gives 440 µA at tt, 5 % above 200 × 1.0968^8,
+  since the ×4 copy works at 1.6 V of Vsd against its diode's 0.82 V; the trim table and the model use the measured
+  current of each code.
+- What failed: the servo loops rang at 1.4–5 MHz once the leg gates grew to 12 pF (the UP current 45 % off its DC
+  value 10 µs after a supply ramp). This was the 4 MHz mode that the loop bench's run A met at tt (a phase error
+  growing to ±75 ps by 1 µs). Cause: each servo loop had two high-impedance nodes (the amplifier's output with its
+  21.6 pF, and the replica drain where two current sources meet); an AC loop-gain run (voltage injection at vb1p)
+  read −195° at a 7.5 MHz crossover. Fix: leg gates fed from the FVF nodes through 50 kΩ (the 12 pF leaves the
+  loop); a series 5 kΩ + 10.8 pF (DN) and 25 kΩ + 12.6 pF (UP) on the replica drains; the servo pairs degenerated
+  by 50 kΩ and 100 kΩ. Loop gain now crosses at 1.3 MHz with 36° (DN) and 2.7 MHz with 35° (UP) at tt. A 1 µs
+  pulsed run (detector, pump, filter at 125 MHz) shows no oscillation at tt and ss.
+- What failed: at power-up the servo outputs started from their capacitors' rails and slewed about 0.1 V/µs, so
+  the UP current was still 13 % off 10 µs after pd release (R18, start-up). Fix: each 21.6 pF split between vss and
+  vdd (7:5 on vb1n, 3:9 on vb1p) so that the supply ramp leaves each near its operating point: row cp_startup met
+  at every corner at −40 and 90 °C, settled 3.8–8.7 µs after pd release (ss −40 °C slowest). The logic enables the
+  detector only after its start wait, search and fine count (about 11.8 µs after pd release), so the pump has
+  settled by then.
+- What failed: the dummy-node buffer held nd 9–13 mV above out over the window and 23–30 mV at 0.45 V (R16).
+  Cause: summing cascodes at l 0.5 whose drains sit at different voltages, and the nfet pair short of tail headroom
+  at 0.45 V. Fix: cascodes w 8 l 1, nfet pair w 16: 2–4 mV over 0.65–1.25 V, 5.5–8.6 mV at 0.45 V.
+- What failed: the static phase error ran from +16.6 ps (0.45 V) to −17.4 ps (1.25 V) at ss. Cause: the steering
+  switches' channel charge moved with out (UP had an 8 µm nfet with a 40 µm pfet, DN a 20 µm nfet with a 10 µm
+  pfet). Fix: every switch a 16 µm nfet with a 16 µm pfet: ss −2.9 / +9.7 / −7.3 ps at 0.45 / 0.85 / 1.25 V.
+- Open at this point: a mid-window offset of +20.5 ps at tt and +24.8 ps at ff (0.85 V), traced to the unequal
+  capacitance of the cascode drains ap and an (XMP3 has about twice the drain of XMN3); a trim capacitor on an
+  helped one corner and hurt ss, so it was not kept.
+- Every DC point of the pump still needs gmin stepping (77 of 77 in the cp bench at tt); plain Newton does not
+  converge even from the neighbouring point. Open (R18's second part); it sets the benches' cost.
+
+Third round (the detector-and-pump transfer curve; design review R16, R21):
+- What failed: the detector and pump's net charge per cycle against the fb offset was 1.5× too steep over ±20 ps
+  (0.65 fC/ps at tt, out 0.85 V, against Icp 0.44 fC/ps), 0.86× beyond −40 ps, crossed zero at +20 to +35 ps, and
+  depended on the offsets before (−11 fC at 0 ps from a fresh start, −22 fC after a sweep): pd_gain read 1.86 at
+  tt and the trim table was stuck at code 0; the static offset mid-window was +20.5 ps at tt and +24.8 ps at ff.
+  Cause: the local steering drivers (2/4 µm inverters into 32 µm of switch gate) gave 80 ps rising and 55 ps
+  falling edges against a 170 ps overlap pulse, so the switches spent most of each pulse in transition and the
+  cascode drains did not follow out (ap swung 1.05–1.25 V, an 0.58–0.77 V with out at 0.845 V); the charge of a
+  pulse became a filtered, nonlinear function of its width, different for UP and DN. Fix: local drivers 8/16 µm
+  (35 ps rising, 28 ps falling at the switch gates): ap and an now swing about 0.09 V. Static phase error over
+  0.45 / 0.85 / 1.25 V: tt 0.2 / 6.3 / 2.2 ps, ss 4.9 / 3.0 / 4.7, ff 3.0 / 4.7 / 1.6 (bench spe; curve over
+  ±100 ps at all nine out-corner pairs: zero between −4.2 and +8.6 ps). Tried and not kept: 12/24 µm drivers
+  (no gain, more load on the detector), 32 µm switches (more channel charge: zero at about +20 ps).
+- Found: the detector alone has a gain of 1.13–1.17 near zero (the later pulse is 6–7 ps longer when ref and fb
+  arrive together, a change of the flip-flops' clock-to-output with the other side's state); linear and odd, so
+  it adds gain and no offset; left as is. The local slope over ±40 ps of the crossing is 0.89–1.31× Icp
+  (the aim of ±20 % holds only at ff 0.45 and 0.85 V).
+- What failed: at ff, out 0.45 V the charge per cycle was not monotonic in the offset at the default tolerances
+  (errors of about 3 fC, 5 ps): the net charge is the small difference of two 75 fC pulses. Fix: the spe bench
+  runs at reltol 1e-4 with a 2 ps maximum step.
+- Open: the spe bench's pulsed Icp reads 11 % under the pump's DC Icp (tt 392.7 against 440 µA), not traced;
+  the trim table's generator takes the slope over the DC Icp, and the model measures the slope itself.
+
 ## norva_vco
 
 - The tail was starved (0.44 mA), the pfet tail deep in triode. Cause: pfet_01v8 needed Vsg 1.57 V for
@@ -194,6 +285,80 @@ step 5 is the main job, whose lock transient is doc/plots/lock_transient_tt.png 
   slice or a flatter i_vco is needed (pending).
 - Power at ff 90 °C is 7.28 mW against the plan's 7.2 mW for the block (the specification's 36 mW limit is on
   the whole loop at tt). Pending with the drift fix.
+
+Second round (design review R6, R13, R14, R17, R20):
+- What failed: the bank switches saw up to 2.56 V when their bit was off (R14). Cause: the off nodes sat at vdd
+  through 130 kΩ and the tank lifted them by about 0.6 V. Fix: the pull resistors go to a node that is the bit
+  inverted between vss and a ladder tap at 0.5·vdd; the off nodes sit at 0.5·vdd.
+- What failed: the first version of that fix drove the switch gates from the same 0.5·vdd-high node: the gates sat
+  at 0.29–0.65 V, the off switches conducted in the swing's troughs and the oscillator stopped. Fix: the gate path
+  is rail to rail from the bit; the pull node has its own inverter.
+- What failed: with the off nodes lowered, the on switches became the worst devices: Vgd 1.886 V at tt (about
+  1.97 V at 1.89 V). Fix: the gate driver's pull-up sits on the 0.92·vdd tap; Ron rises about 13 %. Row vco_stress
+  (worst terminal voltage of the pair, tail and bank switches over a cycle): 1.645–1.792 V at every corner and
+  both temperatures (was 2.19–2.56 V).
+- What failed: `vm=N m=N` on the varactors stopped the oscillator. Cause: the kit's varactor takes vm as its own
+  multiplier of capacitance, resistance and mismatch, so both gave N² units. Fix: `vm=N` alone (also the form that
+  divides the varactor's mismatch by sqrt(N)).
+- What failed: the slices' AC-coupled gates (130 kΩ bias resistors) relaxed with about 80 ns after each step, and
+  the same time constant put a corner near 1.4 MHz into vctrl's impedance, inside the loop's band. Fix: 5 kΩ of
+  linear poly; each costs about 1 % of the tank's loss.
+- What failed: runs with res_high_po_0p35 on the slice gates, and with res_generic_pd as the temperature-tracking
+  resistor, did not finish in 10 minutes (operating point by pseudo-transient). Fix: the generic
+  sky130_fd_pr__res_high_po (w, l; linear body with its temperature coefficient) for both.
+- What failed: the frequency drifted −70 MHz from −40 to 90 °C in one band (R6), about 0.5 V of control. Cause,
+  measured at tt in band 8 at 0.9 V: the tail current rises 2.61 → 3.09 mA and the frequency falls about 47 MHz/mA
+  (about −23 MHz); the rest (about −47 MHz) is the devices' capacitance rising with temperature, nearly the same
+  absolute ΔC (about 74 fF a side) in every band. Fix: slice T, a varactor slice whose capacitance falls as the
+  rest rises: 480 hvt units a side, AC-coupled by 3 pF, gates at vbb, wells on vp, a 1/5 copy of the i_vco diode's
+  current (which rises with temperature) into 45 kΩ of high_po (positive temperature coefficient): vp 0.88 → 1.17 V
+  over −40..90 °C at tt. Sizing runs (tt, band 8, 0.9 V): 100 units −52 MHz, 400 −24, 500 −6, 600 +4; 600 gave
+  +33 MHz at ff and −6 at ss, so 480 balances the corners. The fixed MIM went from 354 to 72 fF to keep 4 GHz in
+  band 7–8 at tt. Bench vco_temp: drift at the preset −9 (tt), −19 (ss), +22 MHz (ff); the 4 GHz control voltage
+  of a band chosen at one end of the range lies within 0.754–1.070 V at the other end at every corner.
+- What failed: vctrl's capacitance read with one 20 mV step fell from 0.68 to 0.21 pF at tt −40 °C once the ladder
+  was stiffened. Cause: the ladder taps' recovery after start-up moves charge through the slices into vctrl in the
+  measuring window. Fix: a step up and a step down 10 ns apart, and the mean of the two charges.
+- What failed: after start-up the frequency kept moving for about a microsecond. Cause: as the swing builds, the
+  AC-coupled slice gates' average moves (the varactors are nonlinear) and pulls charge from the ladder taps; vbb
+  dipped 55 mV and, with the first ladder (xhigh poly, 265 kΩ), recovered with about 450 ns. Fix, partial: the
+  ladder in linear high_po, 40 kΩ (45 µA). What remained is in the next round below.
+- Not met, a design target (no row): the swing at ss 90 °C is 0.66 V differential peak in the 4 GHz band (plan
+  ≥ 0.8 V; 1.05 V at tt). Cause: slice T's varactors add about a fifth of the tank's loss, and at ss the tail is
+  headroom-limited (a ×48 tail gave 0.72 V for 9 % more power, not taken).
+- Power at ff 90 °C: 7.52 mW against the plan's 7.2 mW.
+
+Third round (the oscillator's settling after start; design review R21):
+- What failed: after the tank starts, the frequency kept moving for 300–400 ns (within 1 MHz of final only after
+  364 ns at tt, 378 at ss, 322 at ff), so every transistor loop run that starts the oscillator at t = 0 measured
+  the drift, not the loop: the loop bench read 67.7 ps (tt) and 127 ps (ff) in run A and counted 31.981 (tt) and
+  31.963 (ff) in run B. Cause: the tank's common mode falls about 0.2 V as the swing builds; the AC-coupled slice
+  gates and the off bank nodes follow it at once and then draw their charge back through their bias resistors
+  from high-impedance taps (vbb 9.4 kΩ with about 8 pF of coupling capacitors behind it, about 130 ns; bank
+  nodes behind 130 kΩ). Not the varactors' rectified charge on vp (1–6 mV). Fix: vbb and vp driven by
+  native-nfet followers whose gates an OTA holds at the unloaded references (the ladder's vbr; vpr, the former
+  20 µA × 45 kΩ node with its 7.2 pF); vbs (0.5·vdd) from a tap of the follower's 40 µA sink; slice T's gate
+  resistors halved (2.3 kΩ); the bank's bias resistors scaled with the bit (130/65/32/16 kΩ). Within 1 MHz of
+  final after 24 ns (tt), 52 ns (ss), 20 ns (ff); vctrl's current in steady oscillation −0.2 to +0.1 nA.
+- What failed: a stiffer ladder instead of a buffer (3× and 4× the current): still 162 and 124 ns. Cause: vbb's
+  Thevenin resistance times about 8 pF stays tens of ns unless the ladder draws about 0.3 mA.
+- What failed: the first OTA left vbb 19 mV and vp 41 mV below their references. Cause: the regular pfet loads'
+  Vsg (1.38 V at 11 µA) put the input device in triode. Fix: lvt loads: offsets −0.4 and +0.9 mV at tt.
+- What failed: with a 20 µA follower sink, vbb stayed 5.5 mV high for about 40 ns after start (a follower cannot
+  pull its node down). Fix: 40 µA sink, 20 µA OTA tails, 0.5 pF on the follower gates.
+- Costs and open: power 5.67 mW at tt, 7.88 mW at ff 90 °C (plan 7.2–7.5); the swing at ss is 0.59–0.60 V
+  (plan 0.8 V); the followers' noise reaches the frequency through vbb (−393 MHz/V) and vp (+344 MHz/V): the
+  noise budget counts it. The vco bench still reads its band points 10–16 MHz above the settled values (the
+  gates return from the common-mode step in about 10 ns); the model's measurement takes the settling off.
+
+## norva_lf
+
+- What failed: the filter's ratio b = C1/C2 fell to about 13–15 (design review R17). Cause: the varactors' wells
+  load vctrl with their whole gate-to-well capacitance at loop frequencies, about twice the 0.5 pF planned.
+  Fix: C2 drawn 1.25 pF (was 1.8) with the first compensated oscillator (0.90 pF on vctrl), then 1.13 pF once the
+  oscillator's bias was buffered (vctrl's capacitance in oscillation 1.01 pF at tt 27 °C in band 7 at 0.85 V,
+  0.83–1.20 pF over the corners and temperatures), so that C2 with vctrl's loads (about 0.10 pF of pump output
+  and 30 fF of estimated wire) is C1/20 = 2.27 pF at tt.
 
 ## norva_div2
 
@@ -230,3 +395,173 @@ step 5 is the main job, whose lock transient is doc/plots/lock_transient_tt.png 
   resistor: settles in about 40 ns without ringing.
 - Input capacitance 15.3 fF a side, over the 15 fF target. Cause: the pair's Miller capacitance behind a
   128 fF coupling capacitor. Fix: 60 fF: 13.6 fF small-signal, 12.3 fF large-signal.
+
+Second round (the crossing ss, 1.71 V, −40 °C):
+- What failed: the buffer's ckp stopped toggling at 4 GHz there (duty error 50 %). Cause: the CML tail was a 16×
+  copy of i_buf, which falls to 34.8 µA there (73.3 µA at ss 90 °C), so the swing fell to about 0.6 V, too little
+  for the converter. Fix: a loop holds the mean of the CML outputs (two 57 kΩ taps, 0.25 pF) at 0.75·vdd (four
+  equal xhigh-poly sections), so the swing is 0.5·vdd whatever i_buf and the load resistors do: a 2.6 µA lvt OTA
+  (3 pF, crossover near 10 MHz) drives a pfet into a 1/32 diode of the tail; i_buf only biases the OTAs. Duty
+  error 0.76 / 0.78 / 0.78 % at tt / ss / ff and 0.63–0.87 % at the four crossings; supply 2.36 mA at tt (was
+  2.26). A ±20 mV supply step at tt settles within 100 ns with one small overshoot (stability checked at tt only).
+- What failed: the first revision drew 3.21 mA at tt. Cause: the loop's target was the divider's middle
+  (0.5·vdd), so it set a 1.8 V mean drop, twice the current. Fix: the target after the first of four sections.
+
+
+## Start-up of the bias, oscillator and dividers (review item C1)
+
+- What failed: the first start-up run with the whole loop (detector and pump in, 10 ps steps) had not finished
+  5 µs of a supply ramp after 28 minutes at tt. Cause: not isolated; without norva_cp and norva_pfd the same
+  0.25 µs took about 20 s. Fix: the start-up run holds vctrl at the preset on the filter itself (.ic 0.5·vdd on
+  both its nodes), leaves the detector out (off in start-up) and the buffer off (a load on the tank).
+- What failed: the run printed 999 at tt. Cause: its count check divided two fb periods by one tank period (64
+  where the chain divides by 32). Fix: one fb period over one tank period, held to 32 ± 0.1. The chain divides by
+  32 while starting: fb 8.334 ns against 32 tank periods of 8.330 ns.
+- What failed: the tank took over the dividers 2.0 µs after pd release at tt, and with larger steps it never
+  started. Cause: the bench's `.option xmu=0.45` (set against the bias runs' trapezoidal ringing) damped the
+  4 GHz tank numerically by about 16 % a cycle at 25 ps steps, of the order of the tank's start margin. Fix: the
+  oscillator's start-up is a bench of its own (osc_start) with plain trapezoidal integration; the tank grows from
+  12 µV to 0.7 V between 1.0 and 1.5 µs after release at tt.
+- What failed: the run cost 11 minutes at tt with 25 ps steps from t = 0. Fix: steps up to 200 ps until 0.8 µs
+  after release (the bias settles 0.85–1.75 µs after release at every corner, so the tank cannot start before),
+  then a step pacer (a 4 GHz source on a capacitor, connected to nothing) and a 0.5 µV kick on the tank every
+  50 ns (40 dB under its kT/C noise, so the start is not earlier than a real one); the run stops 3 µs after
+  release or once fb is steady.
+- Before the tank starts, the CML divide-by-2 runs on its own (near 4.6 GHz at tt, near the right rate at ss
+  90 °C) and the TSPC chain counts it; the bench's count check rejects that, but the logic's frequency count
+  would not, which is one more reason for the start wait.
+- Not met: at ss the tank takes over only 2.0–2.3 µs after release (it sits near 20 µV for about 0.75 µs after
+  the bias has settled: a small start margin, with the swing at ss only 0.6 V) and fb's period still moves
+  0.6 % per 0.25 µs at 3 µs, so osc_settle_us prints 999 at ss; at ff 90 °C the run stops in the supply ramp
+  with the varactor model's "out of range for cosh" on the tail node (100, 50 and 25 ps steps alike). tt reads
+  2.06 µs (−40 °C) and 2.18 µs (90 °C), ff −40 °C 1.47 µs (an upper bound). The logic's start wait (3.0 µs)
+  is therefore not yet shown to cover ss.
+
+## Benches of the dividers and buffer (design review R19)
+
+- The divider and buffer benches biased their blocks from ideal current sources and drove them with ideal sines.
+  Fix: `div` and `obuf` take their bias from norva_bias (its other outputs into their users' kit diodes) and drive
+  the block from a driven tank: each side a sine behind the tank's loss resistance and capacitance (188 Ω in
+  parallel with 2.1 pF, kit poly and MIM); `div16` keeps a kit clkbuf_4 driver (2.6 GHz must be reached at every
+  corner). Rows div2_4p6, div2_3p5, div16_2p6 and obuf_duty met at tt, ss and ff.
+- What failed: the buffer's bench ran 124 ns a frequency (221 s at tt). Its duty loops settle within 0.02 % of
+  duty by 60 ns at tt, ss and ff (a trial reading the duty every 20 ns to 120 ns), so the bench reads eight cycles
+  from 64 ns and stops at 68 ns: 110 s at tt.
+- What failed: at the crossing ss, 1.71 V, −40 °C the `div` bench's 5.2 GHz margin trial did not divide, its
+  measures found nothing and the run was voided. Fix: those measures are the bench's may_fail; a frequency that
+  does not divide prints 0 and fails its row plainly.
+
+## Logic (rtl/norva_ctrl.sv)
+
+- What failed: the bank search always ended one band too fast, so every cold start took the fine count's step and
+  a recount (17.7 µs to lock in the logic bench at tt). Cause: a successive approximation that keeps a bit when the
+  128-cycle count is above 128 ends on the last band found too fast, 4 to 10 fine counts fast, beyond the half
+  step of 3. Fix: the fine count starts on the next band, the first one not too fast (band 0 if none was too fast):
+  13.4 µs to lock; the recount is left for the targets that fall in the threshold's 31 MHz.
+- What failed: the Icarus reset test read every output unknown during reset. Cause: rst_n started at 0, so the
+  asynchronous resets saw no edge. Fix in the bench: rst_n starts unknown and falls at power-up, as a real reset
+  line does: 0 unknowns in 205 checks of all 23 output bits.
+- What failed: with auto-recalibration written right after reset, the logic never recalibrated on loss of lock.
+  Cause: the register block sits behind a two-stage reset synchroniser on clk62, so a write in the first two clk62
+  cycles after rst_n rises is lost. Fix: documented in the register table; the bench waits three clk62 cycles.
+- What failed: the bench's "band right" check failed at ss after a frequency step. Cause: it allowed half a step
+  plus one count, but at ss the band step is 57 MHz (over 7 counts), so no band is within 4 counts; the logic's one
+  step and recount were right. Fix: the check accepts the band nearest 4 GHz or one within a count of it.
+- Icarus 13 accepts no array parameter: the generated trim table carries `localparam logic [3:0] TRIM_TABLE
+  [0:15]` for Verilator, Yosys and d_cosim, and under `ifdef __ICARUS__` the same entries as one 64-bit vector;
+  the RTL reads it through the macro NORVA_TRIM(i).
+- Choices: every control output is registered (no decode glitches into the analog blocks); rdata is registered
+  (one clk62 cycle after addr); clk62 is a ref-clocked toggle flop; the fb Gray counter has its own reset
+  synchroniser on fb; lock needs 4 windows each within ±1 of 32 and their sum within ±1, so a steady slip of one
+  count a window cannot flap lock on; loss of lock is the sum of (count − 32) since lock reaching ±2. In the
+  bench, loss of lock falls at 1.5 cycles of true slip (the count is sampled half a reference cycle from fb's
+  edge, so a count difference of 2 means 1.5 cycles).
+- The Yosys check counts logic loops as latches: read_slang turns an incomplete always_comb into a loop rather
+  than a latch cell. Ten slips were planted on copies while the bench was built; the nine that break behaviour
+  (sampling fb on the wrong edge, losing lock at 3 counts, ...) were caught; the tenth (the search change above
+  undone) still locks, later.
+
+## The model and the loop bench (benches/loop.py, model/)
+
+The first loop's stand-ins (model/behavioural.spice) are removed; the model of model/ replaces them: the oscillator
+and dividers as one Verilog-A excess-phase model, the filter in Verilog-A, an XSPICE detector, a behavioural pump
+and the SystemVerilog logic through d_cosim, every parameter measured at the corner by the same script.
+- What failed: a staircase of control voltages in one oscillator transient read band 8 at 0.85 V 5 MHz below a run
+  held at 0.85 V. Cause: the slices' gates (then behind 130 kΩ) relaxed over tens of ns after each step. Fix: one
+  run a point, each from its own operating point.
+- What failed: an oscillator held at a fixed control voltage is not settled where a tuning point is read (2–4 ns):
+  at tt it fell 32.8 MHz with 149 ns; at ff a steady 60 kHz/ns over 100 ns. Fix in the model: the bench holds the
+  band nearest 4 GHz at its lock point for 100 ns, fits f = f_inf + dfs·exp(−t/τs) (τs at most 400 ns, saying so
+  when the limit is reached), and gives the model's oscillator the same settling from its start (design review
+  R21). The circuit's side of it is in norva_vco's next round.
+- What failed: the detector-and-pump charge runs stopped with "Timestep too small" at the ninth edge with offsets
+  of ±25 ps; at ±20 ps they run. Cause not found (the two clock sources' breakpoints 25 ps apart). Fix: ±20 ps,
+  and the bench tries ±21 and ±23 ps before it fails, saying so in its log.
+- What failed: OpenVAF refused `parameter real tab[0:3]` (no array parameters) and the name `edge` (a keyword).
+  Fix: 16 scalars a table, selected by one analog function of the smooth band bits.
+- What failed: the model's cold start settled into a +6/−14 ps limit cycle instead of its 2 ps static offset.
+  Cause: the detector's adc_bridge reads fb only at the analog time points, and steps of about 20 ps crossed fb's
+  edges. Fix: the oscillator model bounds the time step ($bound_step) to a quarter of the time left to fb's next
+  rising edge, down to 0.5 ps: the tail is then steady (2.03 ps against the measured 2.24 ps offset at tt).
+- What failed: the model's operating point was singular at the filter's inner node, and with the oscillator's
+  current into vctrl added it put vctrl at tens of kV. Cause: vctrl is fed only by current sources and capacitors
+  at DC. Fix: a 1 TΩ DC path in the pump model, and that current starts from zero at the operating point.
+- What failed: the oscillator decks at ss and ff printed "Error: ... out of range for cosh" once slice T was in.
+  Cause: Newton's first source-stepping iterations threw the new varactor gates far out. Fix: .nodeset guesses for
+  the varactor gates and vp (0.5, 0.61, 0.92 of vdd).
+- Found: the detector-and-pump small-signal gain read about 1.5 (tt 1.54, ss 1.50, ff 1.57 at ±20 ps), not the
+  first loop's 1.13; run B on transistors agreed with the model at that gain over the first 10 cycles of a 100 ps
+  step. The curve behind it is in norva_cp's next round.
+- Found: the oscillator puts a current into vctrl in oscillation (+0.3–0.47 µA at tt, 14–68 nA at ss and ff on the
+  second-round oscillator): about 5 ps of static phase error at tt at the pump's gain. The model carries it.
+
+## Noise budget (model/noise_budget.py)
+
+An estimate from simulated sensitivities and device noise, not a measured jitter: ngspice has no periodic noise
+analysis and its devices are silent in transient.
+- Method. The oscillator's impulse sensitivity function from one transistor transient (trap, 200 steps a cycle)
+  of two copies of the oscillator with its real loads: one takes 20 kicks of 20 fC (about 1.7 % of q_max) at phases
+  stepped by the golden ratio, the other is the unkicked twin on the same time grid; each kick's phase step is
+  fitted with its amplitude-to-phase tail (one shared time constant), so kicks can be 3 cycles apart; h(θ) with 7
+  harmonics, Γ = h·q_max. Device noise: .noise (no KLU) of the current into tp, into tn and into both, at 10 held
+  points over one steady cycle (the tank held by sources whose currents are the outputs, every inner node of
+  norva_vco through a 1 GH inductor, which holds it at DC and frees it at noise frequencies); white from the cycle
+  average weighted by Γ², flicker and the bias's low-frequency noise through Γ_dc. Varactor bias nodes: each
+  varactor stepped alone for its gain, its bias node's noise added with its sign. Pump: .noise of the current into
+  out held at 0.9 V with UP and DN on, weighted by the overlap pulse's duty (S = d²S(f) + 2Σ|d·sinc(kd)|²S(k·fref)).
+  Filter resistor: .noise of norva_lf's short-circuit current. Loop: G = (Kd·Icp/2π)·Z(s)·2π·Kvco/(s·N)·e^(−sT/2);
+  the oscillator's noise through 1/(1+G), currents into vctrl through Z·2π·Kvco/s/(1+G); integrated 10 kHz–62.5 MHz.
+  Not counted: the reference (the SoC's), the dividers and detector (hand estimate under 0.01 ps, not a figure),
+  the varactors' own noise (the kit's model has none).
+- Checks: Γ_dc against a direct common-mode injection (0.2 mA into both tank nodes: −5.56 MHz measured, −5.55
+  predicted); 10 against 20 fC kicks changes h_rms by 0.2 %; 10 against 20 held points changes the jitter by 0.1 %.
+- What failed: the first ISF run put all 20 kicks within 0.8 rad of one phase. Cause: the kicks' step of 1/20 of a
+  cycle was cancelled by the oscillator's period error. Fix: phases stepped by the golden ratio, and the module
+  fails when the kicks leave a gap over 3·2π/20.
+- What failed: kicks 12 cycles apart cost 24 minutes of transient. Fix: the step-plus-tail fit; 20 kicks 3 cycles
+  apart after 3 ns: about 5 minutes.
+- What failed: a device whose noise goes mostly into tn got a random sign on its low-frequency weight. Cause: the
+  sign of the smaller node's share was taken against the tp share even when that share was nil. Fix: the node that
+  takes most of a generator's current sets the sign.
+- What failed: under sign-off's header the ISF deck sat 30 minutes in its operating point. Cause: with
+  `gminsteps=0` source stepping failed on the two oscillator copies and ngspice fell back to its transient
+  operating point. Fix: the ISF deck keeps ngspice's default gmin stepping and .nodeset guesses.
+- Found (design targets, no rows): free-running L(1 MHz) about −105 dBc/Hz against the plan's −115, 1/f³ corner
+  5–6 MHz against 300 kHz; the bias block's noise through the tail and slice T's vp sets it up to a few MHz. The
+  pump's output noise peaks near its servo loops' crossovers (9.7e−10 A/√Hz at 1.3 MHz, against 6.5e−11 for the
+  first pump): its followers' bias path from i_ota. Both stay inside the jitter row.
+
+## ngspice habits learnt in the benches
+
+- `if` lines in a .control block do not expand `{$var}` inside vector names; `let` lines do: copy the measure into
+  a fixed name with `let` first.
+- `let ok = (a > b) & (c < d)` in .control: `>` is taken as output redirection. Use `gt`, `lt`.
+- `save` in a .control block holds for every analysis of the deck, even one run before it, and `if $s = name`
+  compares vectors, not strings.
+- An operating point at 0 V supply printed `Error: ... out of range for cosh` (the varactor model) before
+  converging by gmin stepping, and signoff voids a run with an ngspice error line. Fix: runs from a supply ramp
+  start at 0 V with uic; the oscillator decks carry .nodeset starting guesses for the varactor gates and vp.
+- A .dc sweep over the pump's trim code lands in false operating points of the pump's nested loops (each code
+  switches whole legs): one operating point a code.
+- A staircase of control voltages in one oscillator transient reads a different curve from runs held at each
+  point: the slices' bias nodes take time to follow a step. One run a point, each from its own operating point.

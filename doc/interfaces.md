@@ -15,7 +15,7 @@ user's mirror sets its own ratio. Nominal values at tt:
 | i_div | sources (pfet output) | 50 µA | nfet diode to vss in norva_div2 | CML divider tails |
 | i_buf | sources (pfet output) | 50 µA | nfet diode to vss in norva_obuf | CML buffer tails |
 | i_ota | sources (pfet output) | 20 µA | nfet diode to vss in norva_cp | the boosting OTAs |
-| i_cp | sources (pfet output) | 25 µA = (vdd/9)/R_twin | nfet diode to vss in norva_cp | the pump's V/R reference (×16, 400 µA) |
+| i_cp | sources (pfet output) | 25 µA = (vdd/9)/R_twin | nfet diode to vss in norva_cp | the pump's V/R reference (the legs trimmed from about 210 to 830 µA) |
 
 `pd` high turns every output off. R_twin is the filter resistor's twin: `sky130_fd_pr__res_high_po_1p41` with
 l = 33.5 µm (8.0 kΩ at tt), the same type, width, length and orientation as R in norva_lf, so Icp·R follows vdd
@@ -29,7 +29,7 @@ only (design review R1).
 | norva_div16 | fb (125 MHz) | norva_pfd fb (and the logic) | rising edges compared |
 | norva_pfd | up, upb, dn, dnb | norva_cp | up high while ref leads; upb = not up; dn high while fb leads; dnb = not dn; both high for the reset pulse (120–250 ps) |
 | logic | pfd_en | norva_pfd en | low holds up and dn low |
-| logic | trim[3:0] | norva_cp t0..t3 | pump current 0.5×–2× of 400 µA, code 0 lowest |
+| logic | trim[3:0] | norva_cp t0..t3 | pump current about 200 µA × 1.0968^code (geometric, 209.7–831.4 µA at tt), code 0 lowest |
 | logic | pre | norva_cp pre | high ties out to the pump's 0.5·vdd tap (calibration preset) |
 | norva_cp | out | vctrl: norva_lf, norva_vco | UP raises vctrl |
 | vctrl | | norva_vco | higher vctrl, higher frequency (Kvco > 0) |
@@ -42,3 +42,11 @@ only (design review R1).
 | logic | pd | norva_bias pd | high powers the bias down |
 
 Loop sign: ref leads fb → UP → vctrl rises → frequency rises → fb edges come earlier → the error shrinks.
+
+## The controller
+
+rtl/norva_ctrl.sv, module norva_ctrl, on the SoC's side of the IP: inputs ref_clk (the 125 MHz reference), fb
+(from norva_div16), rst_n (asynchronous, active low), the register bus addr[3:0], wdata[7:0], we (synchronous to
+clk62); outputs clk62 (ref/2, exported), band[3:0] and trim[3:0] (to norva_vco b3..b0 and norva_cp t3..t0),
+pre, pfd_en, div_rstb, pd, lock, cal_fail and rdata[7:0]. Every control output is registered. Registers: the
+README's register table.
