@@ -47,8 +47,14 @@ LOCK_PS = 25.0
 START_PS = 100.0                    # run B's phase step
 RUN_B_NS = 320.0                    # run B after the detector starts: the step's rise and first overshoot
 COLD_US = 32.0                      # cold start run
-SETTLE_NS = 60.0                    # slow-settling run: the oscillator settles within 1 MHz in 20-52 ns
-TAU_MAX = 400e-9                    # longest settling fitted: the slowest bias filters are about 0.3 us
+SETTLE_NS = 240.0                   # settling run: within 1 MHz in 20-52 ns, then about 1 MHz more over some 0.1-0.3 us
+SLOW_FROM = 40e-9                   # the slow term is fitted from here on, the fast one before
+TAU_MAX = 1e-6                      # longest slow time constant fitted: the slowest bias filters are about 0.3 us
+EARLY_MAX = 80e6                    # most settling taken off a band read early (45 MHz at ff)
+CV_LEAD = 80.0                      # capacitance run: settling before the step (ns)
+CV_STEP = 0.02                      # control step for vctrl's capacitance (V)
+CV_NS = 20.0                        # step up to step down (ns)
+CV_CYCLES = 64                      # each step's window: two divider periods of tank cycles
 LEAD = 60e-9                        # open loop before the detector starts: the oscillator settles in 20-52 ns
 PROBE = LEAD + 40e-9                # open-loop probe: the lead and the first three compared cycles
 OPTIONS = ".option method=trap gminsteps=0"
@@ -238,14 +244,19 @@ def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True):
     return lines
 
 
-def settle_deck(setup, band, vlock):
-    """Settling at a held control voltage, then 10 mV up and, 10 ns later, down again for the control node's
-    capacitance (the mean of the two steps' charges: a drift of the wells' current cancels)."""
-    t1, t2 = SETTLE_NS * 1e-9, (SETTLE_NS + 10) * 1e-9
-    hi = vlock + 0.01
+def settle_deck(setup, band, vhold):
+    """The oscillator held at a control voltage from its start, for its settling."""
+    lines = oscillator_deck(setup, band, f"{vhold:.5f}", SETTLE_NS * 1e-9, measure=False)
+    return "\n".join(lines + ["wrdata settle.txt v(tp)-v(tn)", ".endc"])
+
+
+def cv_deck(setup, band, vlock):
+    """At the lock point: CV_STEP up at CV_LEAD and, CV_NS later, down again, for the control node's capacitance."""
+    t1, t2 = CV_LEAD * 1e-9, (CV_LEAD + CV_NS) * 1e-9
+    hi = vlock + CV_STEP
     lines = oscillator_deck(setup, band, f"PWL(0 {vlock:.5f} {t1:g} {vlock:.5f} {t1 + 50e-12:g} {hi:.5f} "
-                            f"{t2:g} {hi:.5f} {t2 + 50e-12:g} {vlock:.5f})", t2 + 10e-9, measure=False)
-    return "\n".join(lines + ["wrdata settle.txt v(tp)-v(tn) i(vctrl)", ".endc"])
+                            f"{t2:g} {hi:.5f} {t2 + 50e-12:g} {vlock:.5f})", t2 + CV_NS * 1e-9, measure=False)
+    return "\n".join(lines + ["wrdata cv.txt v(tp)-v(tn) i(vctrl)", ".endc"])
 
 
 def pump_dc_deck(vdd, vp):
@@ -313,41 +324,71 @@ def frequencies(setup, points, group="oscillator"):
 
 
 def fit_settling(path):
-    """f(t) = f_inf + dfs exp(-t/taus) over 5 ns..the first step; the two steps' charges give cv."""
+    """f(t) = f_inf + dfs exp(-t/taus) + dfs2 exp(-t/taus2): the slow term and f_inf from 40 ns to the end, the
+    fast term from the rest over 5-40 ns (one exponential through both does not fit)."""
     data = np.loadtxt(path)
-    t, x, i = data[:, 0], data[:, 1], data[:, 3]
-    t1 = SETTLE_NS * 1e-9
+    t, x = data[:, 0], data[:, 1]
     edges = crossings(t, x, 0.0)
-    bounds = np.linspace(5e-9, t1, 9)
+    bounds = np.arange(5e-9, SETTLE_NS * 1e-9 + 1e-12, 5e-9)
     win = []
     for a, b in zip(bounds[:-1], bounds[1:]):
         e = edges[(edges >= a) & (edges < b)]
         win.append(((e[0] + e[-1]) / 2, (len(e) - 1) / (e[-1] - e[0])))
     win = np.array(win)
-    best = None
-    for tau in np.geomspace(10e-9, TAU_MAX, 300):
-        a = np.vstack([np.ones(len(win)), np.exp(-win[:, 0] / tau)]).T
-        sol = np.linalg.lstsq(a, win[:, 1], rcond=None)[0]
-        res = float(np.sum((a @ sol - win[:, 1]) ** 2))
-        if best is None or res < best[0]:
-            best = (res, tau, sol)
-    _, tau, (f_inf, dfs) = best
-    # current into vctrl in oscillation: the held source's, over whole cycles of the 20 ns before the step (the
-    # wells carry a 4 GHz current of microamperes, which a window of part cycles does not cancel)
-    whole = edges[(edges > t1 - 20e-9) & (edges < t1)]
-    late = (t >= whole[0]) & (t <= whole[-1])
-    iq = np.trapezoid(i[late], t[late]) / (whole[-1] - whole[0])
-    base = (t > t1 - 10e-9) & (t < t1)
-    i0 = np.trapezoid(i[base], t[base]) / (t[base][-1] - t[base][0])
-    t2 = t1 + 10e-9
-    up, down = (t >= t1) & (t <= t2), t >= t2
-    charge = (-np.trapezoid(i[up] - i0, t[up]) + np.trapezoid(i[down] - i0, t[down])) / 2
-    if tau >= TAU_MAX * 0.999:
-        say(f"  note: the settling's time constant reached the fit's limit ({TAU_MAX * 1e9:.0f} ns): the settled "
+
+    def best_fit(tw, fw, taus, const):
+        best = None
+        for tau in taus:
+            a = np.vstack(([np.ones(len(tw))] if const else []) + [np.exp(-tw / tau)]).T
+            sol = np.linalg.lstsq(a, fw, rcond=None)[0]
+            res = float(np.sum((a @ sol - fw) ** 2))
+            if best is None or res < best[0]:
+                best = (res, tau, sol)
+        return best
+
+    late = win[:, 0] >= SLOW_FROM
+    res_s, tau2, (f_inf, dfs2) = best_fit(win[late, 0], win[late, 1], np.geomspace(SLOW_FROM, TAU_MAX, 300), True)
+    rest = win[~late, 1] - f_inf - dfs2 * np.exp(-win[~late, 0] / tau2)
+    res_f, tau, (dfs,) = best_fit(win[~late, 0], rest, np.geomspace(1e-9, SLOW_FROM, 200), False)
+    # the frequency as a tuning point reads it (tank crossings 6 to 15), for what is left of the settling there
+    f_early = 9 / (edges[14] - edges[5])
+    if tau2 >= TAU_MAX * 0.999:
+        say(f"  note: the slow settling's time constant reached the fit's limit ({TAU_MAX * 1e9:.0f} ns): the settled "
             f"frequency is extrapolated from {SETTLE_NS:.0f} ns")
-    return {"f_inf": float(f_inf), "dfs": float(dfs), "taus": float(tau), "cv": float(charge / 0.01),
-            "iq": float(iq),
-            "rms_hz": math.sqrt(best[0] / len(win))}
+    return {"f_inf": float(f_inf), "dfs": float(dfs), "taus": float(tau), "dfs2": float(dfs2), "taus2": float(tau2),
+            "f_early": float(f_early),
+            "rms_hz": math.sqrt((res_s + res_f) / len(win))}
+
+
+def fit_cv(path):
+    """vctrl's capacitance: the mean charge of the step up and the step down, each over CV_CYCLES tank cycles from
+    the last tank edge before it (whole 4 GHz cycles and whole divider periods, so the wells' 4 GHz current and the
+    dividers' kicks cancel), less the current read over the same span twice before the step, with its drift; that
+    current is the one into vctrl in oscillation."""
+    data = np.loadtxt(path)
+    t, x, i = data[:, 0], data[:, 1], data[:, 3]
+    edges = crossings(t, x, 0.0)
+    n = CV_CYCLES
+
+    def integral(a, b):
+        k = (t > a) & (t < b)
+        tk = np.concatenate(([a], t[k], [b]))
+        return float(np.trapezoid(np.interp(tk, t, i), tk))
+
+    k = int(np.searchsorted(edges, CV_LEAD * 1e-9)) - 1
+    j = int(np.searchsorted(edges, (CV_LEAD + CV_NS) * 1e-9)) - 1
+    if k < 2 * n or j + n >= len(edges) or edges[k + n] >= (CV_LEAD + CV_NS) * 1e-9:
+        fail("the capacitance run's windows do not fit its tank edges")
+    w0, w1 = (edges[k - 2 * n], edges[k - n]), (edges[k - n], edges[k])
+    iq = integral(*w1) / (w1[1] - w1[0])
+    drift = (iq - integral(*w0) / (w0[1] - w0[0])) / ((w1[1] - w0[0]) / 2)
+    mid = (w1[0] + w1[1]) / 2
+
+    def charge(a, b):
+        return integral(a, b) - iq * (b - a) - drift * ((b * b - a * a) / 2 - mid * (b - a))
+
+    q = (-charge(edges[k], edges[k + n]) + charge(edges[j], edges[j + n])) / 2
+    return {"cv": float(q / CV_STEP), "iq": float(iq), "iq_drift": float(drift)}
 
 
 def fit_filter(log):
@@ -406,9 +447,9 @@ def measure(setup, lock_band=None, span=80e6):
         f"{m['vtap']:.4f} V; output {m['c_pump'] * 1e15:.0f} fF")
     say(f"  filter (AC of norva_lf): R {m['r'] / 1e3:.3f} kohm, C1 {m['c1'] * 1e12:.2f} pF, C2 {m['c2_lf'] * 1e12:.3f} pF")
 
-    # tuning curves of the bands that may hold 4 GHz, and their neighbours on the nearer side
+    # tuning curves of the bands that may hold 4 GHz once settled: a band read early is up to EARLY_MAX fast
     near = min(range(16), key=lambda b: abs(f_pre[b] - F_TARGET))
-    cands = sorted(b for b in range(16) if abs(f_pre[b] - F_TARGET) < span)
+    cands = sorted(b for b in range(16) if -span < f_pre[b] - F_TARGET < span + EARLY_MAX)
     cands = sorted(set(cands) | {near})
     f_pts = frequencies(setup, [(b, v) for b in cands for v in CURVE])
     curves = {}
@@ -418,27 +459,40 @@ def measure(setup, lock_band=None, span=80e6):
         say(f"  band {b:2d}: " + " ".join(f"{v:.2f} V {f / 1e9:.4f}" for v, f in pts) + " GHz")
     m["f_pre"], m["curves"], m["near"] = f_pre, curves, near
 
-    # slow settling and the control node's capacitance, in the band the search will pick, at its lock point
-    shape_band = lock_band if lock_band in curves else near
-    poly = curve_fit(curves[shape_band])
-    vlock = lock_point(poly) or vp
-    m["shape_band"] = shape_band
-    setup.run("settle", settle_deck(setup, shape_band, vlock), group="oscillator")
+    # settling, in the band nearest 4 GHz as read early, near its lock point
+    settle_band = lock_band if lock_band in curves else near
+    vhold = lock_point(curve_fit(curves[settle_band])) or vp
+    m["settle_band"] = settle_band
+    setup.run("settle", settle_deck(setup, settle_band, vhold), group="oscillator")
     s = fit_settling(setup.dir / "settle.txt")
     m |= s
-    # every curve point was read 1.5-3.8 ns after its start: take off the settling left there
-    early = s["dfs"] * math.exp(-2.6e-9 / s["taus"])
+    # every curve point was read 1.5-3.8 ns after its start: take off the settling left there, as the settling
+    # run reads it over the same crossings (the fitted terms, extrapolated back from 5 ns, overstate it)
+    early = s["f_early"] - s["f_inf"]
     m["early"] = early
     m["f_pre_s"] = {b: f - early for b, f in f_pre.items()}
     m["curves_s"] = {b: [(v, f - early) for v, f in pts] for b, pts in curves.items()}
-    say(f"  settling (band {shape_band}, held at {vlock:.4f} V, {SETTLE_NS:.0f} ns): f = {s['f_inf'] / 1e9:.5f} GHz + "
-        f"{s['dfs'] / 1e6:.2f} MHz exp(-t/{s['taus'] * 1e9:.0f} ns) (rms {s['rms_hz'] / 1e3:.0f} kHz); "
-        f"{early / 1e6:.2f} MHz taken off the curve points; vctrl capacitance {s['cv'] * 1e12:.3f} pF; current into vctrl "
-        f"{s['iq'] * 1e9:+.0f} nA")
+    say(f"  settling (band {settle_band}, held at {vhold:.4f} V, {SETTLE_NS:.0f} ns): f = {s['f_inf'] / 1e9:.5f} GHz + "
+        f"{s['dfs'] / 1e6:.2f} MHz exp(-t/{s['taus'] * 1e9:.1f} ns) {s['dfs2'] / 1e6:+.3f} MHz exp(-t/{s['taus2'] * 1e9:.0f} ns) "
+        f"(rms {s['rms_hz'] / 1e3:.0f} kHz); {early / 1e6:.2f} MHz taken off the curve points")
+
+    # the band nearest 4 GHz once settled (the one the search picks) gives the curve's shape, and the control
+    # node's capacitance and current in oscillation at its settled lock point
+    m["near"] = min(curves, key=lambda b: abs(m["f_pre_s"][b] - F_TARGET))
+    shape_band = lock_band if lock_band in curves else m["near"]
+    m["shape_band"] = shape_band
+    vlock = lock_point(curve_fit(m["curves_s"][shape_band])) or vhold
+    setup.run("cv", cv_deck(setup, shape_band, vlock), group="oscillator")
+    c = fit_cv(setup.dir / "cv.txt")
+    m |= c
+    cv = c["cv"]
+    say(f"  vctrl at {vlock:.4f} V in oscillation: capacitance {cv * 1e12:.3f} pF ({CV_STEP * 1e3:.0f} mV up and down, "
+        f"{CV_NS:.0f} ns apart from {CV_LEAD:.0f} ns, over {CV_CYCLES} tank cycles each); current into vctrl {c['iq'] * 1e9:+.0f} nA, drifting "
+        f"{c['iq_drift'] * 1e9 * 1e-9:+.2f} nA/ns")
+    if not 0.1e-12 < cv < 5e-12:
+        fail(f"vctrl's capacitance reads {cv * 1e12:.3f} pF: outside 0.1-5 pF, the measurement is not sound")
 
     # detector and pump at the settled lock point: net charge per cycle at two offsets
-    vlock = lock_point(curve_fit(m["curves_s"][shape_band])) or vlock
-    cv = s["cv"]
     # ngspice sometimes stops these runs with "Timestep too small" at a clock edge (seen at +-25 ps at tt, and at
     # +-20 ps at tt -40 C): the same measure is tried at two other offsets before the bench fails
     for attempt, step in enumerate((20e-12, 21e-12, 23e-12)):
@@ -514,7 +568,8 @@ def vco_model_card(m, name="norva_vco_m", drift=None, extra=""):
     """The Verilog-A oscillator's parameters: band table at vp, curve, settling, capacitance."""
     a, _, ks = va_terms(m)
     words = [f"vdd={m['vdd']}", f"vp={m['vp']:.5f}", f"a1={a[0]:.6e}", f"a2={a[1]:.6e}", f"a3={a[2]:.6e}",
-             f"dfs={m['dfs']:.5e}", f"taus={m['taus']:.5e}", f"cv={m['cv']:.5e}", f"iq={m['iq']:.5e}"]
+             f"dfs={m['dfs']:.5e}", f"taus={m['taus']:.5e}", f"dfs2={m.get('dfs2', 0.0):.5e}",
+             f"taus2={m.get('taus2', 1e-7):.5e}", f"cv={m['cv']:.5e}", f"iq={m['iq']:.5e}"]
     words += [f"fp{b}={m['f_pre_s'][b]:.7e}" for b in range(16)] + [f"ks{b}={ks[b]:.5f}" for b in range(16)]
     if drift:
         other, twarm, tramp = drift
@@ -792,15 +847,19 @@ def model_twin_deck(m, p, run, vco_card):
 def model_twin(setup, m, p, run):
     """The model's response to run B's step: its errors at run B's reference edges."""
     t0, e0 = run["edges"][0], run["errors"][0]
-    # control voltage whose model frequency, settling included, is the transistors' open-loop frequency there
-    f_settle = m["dfs"] * math.exp(-t0 / m["taus"])
-    v_twin = lock_point(va_curve(m, p["band"]), N_DIV / run["period_open"] - f_settle)
+    te = t0 + e0
+    terms = [(m["dfs"], m["taus"]), (m.get("dfs2", 0.0), m.get("taus2", 1e-7))]
+    # control voltage whose model frequency, settling included, is the transistors' open-loop frequency at fb's
+    # first compared edge te
+    f_open = N_DIV / run["period_open"]
+    v_twin = lock_point(va_curve(m, p["band"]), f_open - sum(d * math.exp(-te / tau) for d, tau in terms))
     if v_twin is None:
         fail("the model's band holds no lock point for run B")
-    # phase: fb rises where 2 pi fnom t / n + phx + ph0 = 2 pi k; phx from the settling term up to t0
-    tau, dfs = m["taus"], m["dfs"]
-    phx = 2 * math.pi / N_DIV * dfs * (tau * (1 - math.exp(-t0 / tau)) - t0 * math.exp(-t0 / tau))
-    ph0 = (-2 * math.pi * (t0 + e0) / T_REF - phx) % (2 * math.pi)
+    # phase: fb rises where 2 pi fnom t / n + phx + ph0 = 2 pi k. Up to te the model runs at
+    # f_open - f_settle(te) + f_settle(t), so phx = 2 pi / n ((f_open - fnom) te + the settling terms' excess)
+    excess = sum(d * (tau * (1 - math.exp(-te / tau)) - te * math.exp(-te / tau)) for d, tau in terms)
+    phx = 2 * math.pi / N_DIV * ((f_open - F_TARGET) * te + excess)
+    ph0 = (-2 * math.pi * te / T_REF - phx) % (2 * math.pi)
     card = vco_model_card(m, extra=f"ph0={ph0:.6f}")
     setup.run("twin", model_twin_deck(m, p | {"v_twin": v_twin}, run, card), group="model", raw=True)
     data = np.loadtxt(setup.dir / "twin.txt")
@@ -853,7 +912,8 @@ def print_model(rows, cold):
 def mode_model(setup, args):
     m, rows, cold = fitted(setup)
     if cold["band"] != m["shape_band"] and cold["band"] in m["curves"]:
-        say(f"note: the logic chose band {cold['band']}; the shape and settling were measured in band {m['shape_band']}")
+        say(f"note: the logic chose band {cold['band']}; the shape and capacitance were measured in band {m['shape_band']}, "
+            f"the settling in band {m['settle_band']}")
     print_model(rows, cold)
     say(f"run_minutes = {sum(setup.seconds.values()) / 60:.2f}")
 

@@ -20,7 +20,9 @@ NORVA osc_start bench
 * small steps from 0.8 us after release: the bias settles 0.85-1.75 us after it
 .param ts=1.8u
 * plain trap (xmu 0.5): a damped integrator (0.45) loses about 16 % of the tank's amplitude a cycle
-.option method=trap klu
+* Sparse 1.3: at ff 90 C KLU, on the pivots it chose at zero supply, put 110 V to 3 MV
+* on a varactor in a Newton step of the ramp (cosh out of range)
+.option method=trap sparse
 
 *------------------------------------------------------------------------------
 * bias, oscillator, dividers; codes from kit cells

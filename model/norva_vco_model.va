@@ -33,9 +33,11 @@ module norva_vco_model(vctrl, b0, b1, b2, b3, rstb, fb, vss);
   parameter real da1   = 0, da2 = 0, da3 = 0;
   parameter real twarm = 1;                         // ramp start (s)
   parameter real tramp = 1;                         // ramp length (s)
-  // slow settling after start: df(t) = dfs exp(-t/taus)
+  // settling after start: df(t) = dfs exp(-t/taus) + dfs2 exp(-t/taus2), a fast and a slow term
   parameter real dfs   = 0;
   parameter real taus  = 100e-9;
+  parameter real dfs2  = 0;
+  parameter real taus2 = 100e-9;
   // control node
   parameter real cv    = 1e-12;                     // capacitance on vctrl in oscillation
   parameter real iq    = 0;                         // current into vctrl in oscillation (A)
@@ -76,7 +78,7 @@ module norva_vco_model(vctrl, b0, b1, b2, b3, rstb, fb, vss);
     // f = fp(b) + ks(b) g(v - vp) + settling
     v = V(vctrl, vss) - vp;
     g = (a1 + x * da1) * v + (a2 + x * da2) * v * v + (a3 + x * da3) * v * v * v;
-    f = fpb + x * dfpb + ksb * g + dfs * exp(-$abstime / taus);
+    f = fpb + x * dfpb + ksb * g + dfs * exp(-$abstime / taus) + dfs2 * exp(-$abstime / taus2);
 
     // excess phase at fb: d(phx)/dt = 2 pi (f - fnom) / n
     V(phx) <+ idt(2 * `M_PI * (f - fnom) / n, 0);

@@ -430,12 +430,19 @@ Second round (the crossing ss, 1.71 V, −40 °C):
 - Before the tank starts, the CML divide-by-2 runs on its own (near 4.6 GHz at tt, near the right rate at ss
   90 °C) and the TSPC chain counts it; the bench's count check rejects that, but the logic's frequency count
   would not, which is one more reason for the start wait.
+- What failed: at ff 90 °C the run stopped in the supply ramp with "out of range for cosh" from a varactor and
+  "timestep too small", at 84–493 ns depending on the step (200, 100, 50 and 25 ps alike, and without `uic`).
+  Cause: ngspice's KLU chooses its pivots once, at zero supply, and keeps them through the ramp (it pivots again
+  only on an exactly zero pivot); one Newton solve of the ramp came out as garbage, with 110 V to 3 MV across a
+  varactor of slice A, B or T, and its cosh overflowed. No accepted time point had more than 0.85 V across any
+  varactor, and Sparse 1.3 gives the same accepted solution within 0.34 mV up to 470 ns. Fix: the bench uses
+  Sparse 1.3 (`.option method=trap sparse`): ff 90 °C 1.72 µs, ff −40 °C 1.48 µs, tt 2.06 µs (−40 °C) and
+  2.17 µs (90 °C), the last three within 0.01 µs of the KLU runs (`signoff sim signoff/norva.toml osc_start`,
+  schematic).
 - Not met: at ss the tank takes over only 2.0–2.3 µs after release (it sits near 20 µV for about 0.75 µs after
   the bias has settled: a small start margin, with the swing at ss only 0.6 V) and fb's period still moves
-  0.6 % per 0.25 µs at 3 µs, so osc_settle_us prints 999 at ss; at ff 90 °C the run stops in the supply ramp
-  with the varactor model's "out of range for cosh" on the tail node (100, 50 and 25 ps steps alike). tt reads
-  2.06 µs (−40 °C) and 2.18 µs (90 °C), ff −40 °C 1.47 µs (an upper bound). The logic's start wait (3.0 µs)
-  is therefore not yet shown to cover ss.
+  0.6 % per 0.25 µs at 3 µs, so osc_settle_us prints 999 at ss (KLU run; the solver change was not rerun at ss).
+  The logic's start wait (3.0 µs) is therefore not yet shown to cover ss.
 
 ## Benches of the dividers and buffer (design review R19)
 
@@ -491,9 +498,37 @@ and the SystemVerilog logic through d_cosim, every parameter measured at the cor
   run a point, each from its own operating point.
 - What failed: an oscillator held at a fixed control voltage is not settled where a tuning point is read (2–4 ns):
   at tt it fell 32.8 MHz with 149 ns; at ff a steady 60 kHz/ns over 100 ns. Fix in the model: the bench holds the
-  band nearest 4 GHz at its lock point for 100 ns, fits f = f_inf + dfs·exp(−t/τs) (τs at most 400 ns, saying so
-  when the limit is reached), and gives the model's oscillator the same settling from its start (design review
-  R21). The circuit's side of it is in norva_vco's next round.
+  band nearest 4 GHz near its lock point, fits the settling and gives the model's oscillator the same settling from
+  its start (design review R21). The circuit's side of it is in norva_vco's next round.
+- What failed: model_agreement in CI's whole run: 36.8 % at tt, the three corners 25.1–36.8 % (limit 20 %). Two
+  causes, found by rerunning the model's twin of run B (tt, run folder of `benches/loop.py --mode split`):
+  (1) the twin's starting phase left out the open-loop frequency offset that run B starts with (1.45 MHz at tt
+  after the preset's correction), so the twin began 75 ps behind instead of 100 ps; with that term the same twin
+  read 25.0 %; (2) after its fast settling the oscillator rises a further 1.2 MHz with a time constant of about
+  0.1 µs (held 400 ns at tt: +0.7 MHz from 50 to 400 ns), which the single term fitted over 60 ns did not carry;
+  in run B that is a frequency ramp that drives fb early, so the transistors undershot to −48 ps and the twin to
+  −31 ps. Fix: the twin's phase carries the offset; the settling run holds 240 ns and fits a fast term (5–40 ns)
+  and a slow one (40–240 ns, τ up to 1 µs); the same twin with the slow term read 12.5–13.8 % at tt.
+- What failed: with the 240 ns hold, vctrl's capacitance at tt read −0.18 pF. Causes: the steps came at 0.76 V,
+  the lock point of the unsettled curve (0.3 V below the settled one), and the current into vctrl drifts and
+  carries the dividers' 125 MHz kicks, which 10 ns windows do not cancel. First fix: a run of its own at the
+  settled lock point, 20 mV up and down over 16 ns windows (two divider periods) from 80 ns, the drift read before
+  the step taken off. It read 1.03 / 0.94 / 1.59 pF at tt / ss / ff, and a current into vctrl of +749 / −99 /
+  −479 nA.
+- What failed: with that run, run A at tt read 25.3 ps (lock_corners' limit is 25 ps) and model_error_pct 29.6 /
+  15.3 / 33.9 % at tt / ss / ff. Cause: the current into vctrl was not a current but the part-cycle residue of
+  the wells' 4 GHz current (microamperes) in windows of fixed length: it moved ±1 µA from one 8 ns window to the
+  next at tt and ff. As a constant current into vctrl in the model it is a static offset of iq·T/Icp (18 ps at tt),
+  and the capacitance at ff was off by a third. Fix: every window starts on a tank crossing and spans 64 tank
+  cycles (whole 4 GHz cycles and two divider periods), the step down 20 ns after the step up: +6 / −5 / +4 nA and
+  0.97 / 0.87 / 1.22 pF on the same runs, whose model twins then read 16.2 / 13.6 / 15.8 %.
+- What failed: the band table and tuning curves sat 15 MHz (tt) and 27 MHz (ff) off the transistors at the lock
+  point: run B's open-loop probe moved the preset 0.11 V and 0.16 V, and the model's cold start chose its band on
+  the shifted table. Cause: each tuning point is read over tank crossings 6 to 15 (1.5–3.8 ns), and the settling
+  left there was taken as the fast term extrapolated back from 5 ns, which overstates it (45 MHz at tt and 75 MHz
+  at ff, where the settling run itself reads 27 MHz and 45 MHz). Fix: the settling run reads the frequency over
+  the same crossings, and that less its settled frequency is taken off every point; run B's first probe then lands
+  within 1 MHz at tt and ss, and needs no second one.
 - What failed: the detector-and-pump charge runs stopped with "Timestep too small" at the ninth edge with offsets
   of ±25 ps; at ±20 ps they run. Cause not found (the two clock sources' breakpoints 25 ps apart). Fix: ±20 ps,
   and the bench tries ±21 and ±23 ps before it fails, saying so in its log.
