@@ -31,7 +31,7 @@ row moving.
        twin of the filter resistor); the UP and DN legs copy the replica.
      - Bench ``bias`` (i_cp·R against vdd/9 at each corner); bench ``cp_trim`` (Icp at every code and corner);
        model rows bw_min, bw_max at every corner.
-     - closed on the schematic and the model: i_cp·R follows vdd/9 (bench ``bias``); Icp at every code and corner from the pump itself; bandwidth @BW@ at tt / ss / ff (model rows bw_min, bw_max)
+     - closed on the schematic and the model: i_cp·R follows vdd/9 (bench ``bias``); Icp at every code and corner from the pump itself; bandwidth 1.946–1.957 / 1.673–2.223 / 1.955–2.158 MHz at tt / ss / ff (model rows bw_min, bw_max)
    * - R2
      - A feedback margin of 0.1 turns negative at ff −40 °C and in mismatch samples: the booster latches and
        the loop cannot lock.
@@ -56,7 +56,7 @@ row moving.
        step and a recount; Kvco 100–180 MHz/V; overlap ≥ 40 % of a step.
      - Rows vco_overlap, vco_fmin, vco_fmax at both temperatures; the logic bench's band-edge case; model row
        cold_lock at every corner.
-     - closed: overlap ≥ 44.7 MHz at every corner and temperature (row vco_overlap); the logic bench's band-edge and range-edge cases; cold start @LOCK@ µs at tt / ss / ff in the model (row cold_lock)
+     - closed: overlap ≥ 44.7 MHz at every corner and temperature (row vco_overlap); the logic bench's band-edge and range-edge cases; cold start 13.44 / 13.54 / 13.44 µs at tt / ss / ff in the model (row cold_lock)
    * - R5
      - The fb counter was sampled as it changed: windows read 31, 32 or 33 in lock, so loss of lock was flagged
        while locked and recalibration dropped the transmitters' clock.
@@ -70,21 +70,21 @@ row moving.
      - high
      - A temperature-compensating varactor slice (slice T, 480 units a side) whose wells sit on a voltage that rises with temperature (a copy of the bias's current into positive-coefficient poly), buffered so that it settles fast.
      - Rows vco_drift_low and vco_drift_high (bench ``vco_temp``); ``make drift`` in the model.
-     - closed on the schematic: drift at the preset −4.3 / −14.5 / +26.1 MHz at tt / ss / ff (was −70 MHz), lock points of a band chosen at one end within 0.777–1.081 V at the other (rows vco_drift_low, vco_drift_high); ``make drift`` in the model: @DRIFT@
+     - closed on the schematic: drift at the preset −4.3 / −14.5 / +26.1 MHz at tt / ss / ff (was −70 MHz), lock points of a band chosen at one end within 0.777–1.081 V at the other (rows vco_drift_low, vco_drift_high); ``make drift`` in the model: calibrated at −40 °C and warmed to 90 °C it stays locked at 0.801 V, calibrated at 90 °C and cooled at 1.009 V (tt, model)
    * - R7
      - With b = 16 and the sampling lag the margin misses 55° at 2× bandwidth; a binary trim has a 20 % step
        at its bottom.
      - medium
      - b = C1/C2 ≈ 20 counting everything on vctrl; the trim decoded geometrically, ≈ 9.7 % a code.
      - Model rows phase_margin, bw_min, bw_max at every corner; bench ``cp_trim`` (Icp at all 16 codes).
-     - closed: b = 20 at tt counting vctrl's capacitance as the oscillator bench reads it; the trim is geometric (209.7–831.4 µA at tt, 8.7–10.6 % a step, bench ``cp_trim``); phase margin @PM@ at tt / ss / ff (model row phase_margin)
+     - closed: b = 20 at tt counting vctrl's capacitance as the oscillator bench reads it; the trim is geometric (209.7–831.4 µA at tt, 8.7–10.6 % a step, bench ``cp_trim``); phase margin 62.5 / 62.3 / 60.0° at tt / ss / ff (model row phase_margin)
    * - R8
      - At ss a kit-cell TSPC stage and a 4 GHz CMOS buffer run out of speed.
      - high
      - The project's own TSPC sized for ≥ 2.6 GHz at ss; buffer stages of fanout ≤ 2 sized at ss with a duty
        loop.
      - Rows div16_2p6, div2_4p6, div2_3p5, obuf_duty, count_corners.
-     - closed on the schematic: rows div16_2p6, div2_4p6, div2_3p5, obuf_duty met at every corner (obuf duty error ≤ 0.78 %) and at the four crossing corners; count_corners @COUNT@
+     - closed on the schematic: rows div16_2p6, div2_4p6, div2_3p5, obuf_duty met at every corner (obuf duty error ≤ 0.78 %) and at the four crossing corners; count_corners 32.0027 / 32.0019 / 32.0000 at tt / ss / ff (loop, run B)
    * - R9
      - The overlap pulse grows to 450–600 ps at ss and the switches' net charge was left out: static phase
        error 16–18 ps against 15.
@@ -133,7 +133,7 @@ row moving.
      - high
      - The trim table targets Kd·Icp(code)·R·Kvco at the lock point as measured.
      - Model rows bw_min, bw_max, phase_margin at every corner.
-     - closed in the model: trim table generated from the measured Kd·Icp(code)·R·Kvco at the lock point (codes 3–5); bandwidth @BW@, margin @PM@ (model rows)
+     - closed in the model: trim table generated from the measured Kd·Icp(code)·R·Kvco at the lock point (codes 3–5); bandwidth 1.946–1.957 / 1.673–2.223 / 1.955–2.158 MHz at tt / ss / ff, margin 62.5 / 62.3 / 60.0° (model rows)
    * - R16
      - The static phase error bench ran at one control voltage; at ss it read about 35 ps at 1.25 V.
      - high
@@ -146,7 +146,7 @@ row moving.
      - medium
      - The oscillator bench prints vctrl_cap_pf (a step up and down, in oscillation); norva_lf's C2 drawn 1.13 pF; the model and the spe bench carry the measured value; the slices' gate resistors 5 kΩ and 2.3 kΩ, so the capacitance is one value across the loop's band.
      - The oscillator bench's vctrl_cap_pf; model row phase_margin at every corner.
-     - open in part: the oscillator bench reads 0.83–1.20 pF over the corners (C2 drawn 1.13 pF for b = 20 at tt), but the model's measurement over 10 ns windows, which lets the AC-coupled slices' gates relax, reads @CV@ pF at tt / ss / ff, so b is @B@ in the model; the phase margin row holds with it (@PM@)
+     - closed: the oscillator bench reads 0.83–1.20 pF over the corners (C2 drawn 1.13 pF for b = 20 at tt); the loop bench's capacitance run (20 mV up and down at the settled lock point, 64 tank cycles a window) reads 1.02 / 0.88 / 1.21 pF at tt / ss / ff, so b = C1/C2 is 19.9 / 22.3 / 17.2 in the model, and phase_margin holds (62.5 / 62.3 / 60.0°)
    * - R18
      - The pump's margin was measured at one operating point; at ss the p booster's loop gain reached 0.98 in a
        sample and the margin fell to 0.068 at out 0.45 V; a positive-feedback booster has a second DC state.
@@ -175,7 +175,7 @@ row moving.
      - high
      - The pump's static offset brought to ≤ 8.6 ps at every out and corner (local drivers); the oscillator settles within 1 MHz in 20–52 ns after start (buffered slice and bank bias); run A's oscillator is the model's, fitted at the corner with vctrl's capacitance and the settling; the loop bench leaves the oscillator 60 ns open loop before the detector starts.
      - Row lock_corners; spe at ff outside the row; ``make loop-full C=ff``.
-     - @R21@
+     - closed on the schematic: the pump's static offset +3.7 to +6.3 ps at the lock point (loop bench, code 8; row static_phase 4.70 ps at ss); row lock_corners (run A: oscillator on the model, with vctrl's capacitance and both settling terms) 15.15 / 17.42 / 22.35 ps at tt / ss / ff; the full transistor loop from the same 250 ps error for 1 µs (``benches/loop.py --mode full --settle 1e-6``) ends at 5.25 / 15.55 / 4.44 ps, under 25 ps from 544 / 768 / 472 ns, ss still converging. Run A reads higher than the transistors at ff: its oscillator's slow settling term, fitted with τ at the fit's 1 µs limit, acts as a frequency ramp through the run (about 13 ps of steady error by the loop's equations; not checked further)
    * - C1
      - No bench started the bias and the oscillator; the search trusted a fixed 3 µs start wait.
      - medium
@@ -189,4 +189,4 @@ row moving.
      - The rms difference of the two phase-error responses over a window that covers the rise and the first
        overshoot (at least 300 ns), divided by the rms of the transistor response over the same window.
      - Row model_agreement (bench ``loop``).
-     - @C2@
+     - closed: model_agreement 15.22 / 15.24 / 17.12 % at tt / ss / ff over run B's 320 ns (the rise and the first overshoot)

@@ -28,7 +28,7 @@ or not built stands in `signoff/pending`.
  [BIAS] beta multiplier and V/R pump reference: currents to every block
 ```
 
-N = 32 = 2 × 16; reference 125 MHz; loop bandwidth about 2 MHz (R 8 kΩ, C1 45 pF, C2 2.27 pF counting vctrl's
+N = 32 = 2 × 16; reference 125 MHz; loop bandwidth about 2 MHz (R 8 kΩ, C1 45 pF, C2 2.29 pF at tt counting vctrl's
 loads, pump trimmed from 210 to 830 µA in 16 geometric steps, Kvco 125–170 MHz/V at 4 GHz). Blocks, one
 subcircuit a file in `spice/`: norva_bias, norva_pfd, norva_cp, norva_lf, norva_vco, norva_coil (the coil's pi
 model, Q 10 at 4 GHz, not a kit device), norva_div2, norva_div16, norva_obuf; `spice/norva_pll.spice` wires them.
@@ -36,7 +36,47 @@ Ports and bias currents: `doc/interfaces.md`.
 
 ## Results
 
-@RESULTS@
+Every figure below is from one whole sign-off run, `signoff run signoff/norva.toml` in `.ci/run` on a clean clone
+of commit c7acc87, 2026-12-22 (later commits change documents only).
+Verdict: SIGNOFF OPEN (everything that failed is on `signoff/pending`). "From" says what was simulated: the
+schematic (hand-written SPICE on kit transistors, no layout extracted yet), or the model (the behavioural loop
+of `model/`, fitted at each corner to that corner's schematic runs). Corners: tt, ss, ff at the specification's
+supply and temperature; rows marked −40/90 °C run at both.
+
+| Row | Limit | tt | ss | ff | Bench | From | State |
+|---|---|---|---|---|---|---|---|
+| vco_fmin (−40/90 °C) | ≤ 3.90 GHz | | | worst 3.619 (90 °C) | vco | schematic | met |
+| vco_fmax (−40/90 °C) | ≥ 4.10 GHz | | | worst 4.296 (−40 °C) | vco | schematic | met |
+| vco_overlap (−40/90 °C) | ≥ 8 MHz | | worst 44.65 (−40 °C) | | vco | schematic | met |
+| vco_stress (−40/90 °C) | ≤ 1.95 V | | | worst 1.780 (−40 °C) | vco | schematic | met |
+| vco_drift_low / high (band chosen at one end of −40..90 °C, read at the other) | 0.45–1.25 V | 0.777–0.807 | 0.799–0.892 | 0.899–1.081 | vco_temp | schematic | met |
+| bw_min / bw_max | 1.5 / 2.5 MHz | 1.946 / 1.957 | 1.673 / 2.223 | 1.955 / 2.158 | model | model | met |
+| phase_margin | ≥ 55° | 62.5 | 62.3 | 60.0 | model | model | met |
+| cold_lock | ≤ 30 µs | 13.44 | 13.54 | 13.44 | model | model (controller by d_cosim) | met |
+| jitter (10 kHz–62.5 MHz) | ≤ 1.5 ps (stretch 1.1) | 0.503 | | | noise | estimate from schematic sensitivities and device noise | met |
+| cp_mismatch (20 samples) | ≤ 2 % | | 1.683 | | cp | schematic | met |
+| cp_margin / cp_margin_mc (60 samples) | ≥ 0.01 | | | worst 0.347 / 0.290 | cp | schematic | met |
+| cp_top_code | ≤ 2 % | | 1.568 | | cp_trim | schematic | met |
+| cp_startup (−40/90 °C) | 1 | 1 | 1 | 1 | cp_start | schematic | met |
+| static_phase (0.45/0.85/1.25 V) | ≤ 15 ps | | 4.70 | | spe | schematic | met |
+| power | ≤ 36 mW | 13.84 | | | loop (run B) | schematic | met |
+| lock_typical / lock_corners | ≤ 25 ps | 15.15 | 17.42 | 22.35 | loop (run A) | schematic detector, pump, filter, bias; oscillator on the model | met |
+| count_typical / count_corners | 31.99–32.01 | 32.0027 | 32.0019 | 32.0000 | loop (run B) | schematic | met |
+| correction_typical / corners | 1 | 1 | 1 | 1 | loop (run B) | schematic | met |
+| model_agreement | ≤ 20 % | 15.22 | 15.24 | 17.12 | loop (run B and its twin) | model against schematic | met |
+| logic_bench / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 15 / 0 | | | logic | RTL (Verilator, Icarus) | met |
+| pfd_pulse | 120–250 ps | | | worst 129.1 | pfd | schematic | met |
+| pfd_skew_up / dn | ≤ 5 ps | | | worst 3.93 / 3.93 | pfd | schematic | met |
+| div16_2p6, div2_4p6, div2_3p5 | 1 | 1 | 1 | 1 | div16, div | schematic | met |
+| obuf_duty | ≤ 3 % | | worst 0.78 | | obuf | schematic | met |
+| bias_startup / _slow (−40/90 °C) | ≤ 3 µs | | worst 1.755 / 1.742 (90 °C) | | startup | schematic | met |
+| osc_startup (−40/90 °C) | ≤ 3 µs | 2.06 / 2.17 | 999 / 999 (not steady by 3 µs) | 1.48 / 1.72 | osc_start | schematic | not met (pending) |
+| ref_spur | ≤ −45 dBc | | | | spur | — | not built (pending) |
+| flow_setup / flow_hold / flow_route | ≥ 0 ns / ≥ 0 ns / 0 | | | | flow | — | not built (pending) |
+
+Faults: bulk_divider_swapped caught by cp_margin (−1 at tt), fault_filter_cap by phase_margin (25.3° at ff),
+fault_bank_search by logic_bench (59 failures). Where only the worst figure is given, the others are in the
+run's report (`build/signoff/norva/report.json`).
 
 ## Registers
 
@@ -91,7 +131,7 @@ corners: slow and cold, fast and hot at 1.71 V, passives against transistors), `
 
 ![lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The lock transient above is from the model (`make sim`, cold start at tt). Tuning curves
+The lock transient above is from the model: the cold start at tt of the bench `model` in the sign-off run of c7acc87 (`make sim` runs the same cold start). Tuning curves
 (`doc/plots/tuning_tt.png`) are from the oscillator's schematic (`signoff sim signoff/norva.toml vco --corner tt
 --at temp=27`); phase noise by source (`doc/plots/phase_noise_tt.png`) is an estimate from the schematic
 (impulse sensitivity and device noise, bench `noise`).

@@ -441,7 +441,7 @@ Second round (the crossing ss, 1.71 V, −40 °C):
   schematic).
 - Not met: at ss the tank takes over only 2.0–2.3 µs after release (it sits near 20 µV for about 0.75 µs after
   the bias has settled: a small start margin, with the swing at ss only 0.6 V) and fb's period still moves
-  0.6 % per 0.25 µs at 3 µs, so osc_settle_us prints 999 at ss (KLU run; the solver change was not rerun at ss).
+  0.6 % per 0.25 µs at 3 µs, so osc_settle_us prints 999 at ss (both temperatures, KLU and Sparse 1.3 alike: CI's whole run of 2026-12-22).
   The logic's start wait (3.0 µs) is therefore not yet shown to cover ss.
 
 ## Benches of the dividers and buffer (design review R19)
@@ -549,6 +549,20 @@ and the SystemVerilog logic through d_cosim, every parameter measured at the cor
   step. The curve behind it is in norva_cp's next round.
 - Found: the oscillator puts a current into vctrl in oscillation (+0.3–0.47 µA at tt, 14–68 nA at ss and ff on the
   second-round oscillator): about 5 ps of static phase error at tt at the pump's gain. The model carries it.
+
+- Recorded (design review R21), schematic, 2026-12-22: the full transistor loop, all nine blocks from the logic's
+  band and trim and a 250 ps error, 1 µs (`benches/loop.py --mode full --settle 1e-6`), ends at 5.25 / 15.55 /
+  4.44 ps at tt / ss / ff (under 25 ps from 544 / 768 / 472 ns; at ss still rising from its −52 ps undershoot);
+  run A, its substitute in the sign-off run, reads 15.15 / 17.42 / 22.35 ps. At ff run A holds near −23 ps from
+  640 ns on: its oscillator's slow settling term, fitted over 240 ns with τ at the fit's 1 µs limit, is a
+  frequency ramp of about 2.4 MHz/µs through the run, which a type-II loop follows with a steady error (about
+  13 ps by the loop's equations); the transistors' own ramp ends sooner. Not checked further. The three full runs
+  cost 42, 39 and 62 run-minutes.
+- Cost, read from CI's whole run on a clean clone (8 cores, other runs on the machine at the same time, so the
+  figures are high): the model bench 18.7 / 14.8 / 20.9 and the loop bench 33.7 / 30.2 / 37.3 run-minutes at tt /
+  ss / ff, the noise bench 25.6 at tt, each measuring its corner's blocks itself; by the spans of their run
+  folders, the pump bench about 80, osc_start 54, the oscillator 40 and the three faults 27. The whole run took
+  72 minutes, and its roughly 400 run-minutes are twice the 200 aimed at for a 2-core machine: not yet cut.
 
 ## Noise budget (model/noise_budget.py)
 
