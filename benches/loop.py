@@ -57,6 +57,7 @@ CV_NS = 20.0                        # step up to step down (ns)
 CV_CYCLES = 64                      # each step's window: two divider periods of tank cycles
 LEAD = 60e-9                        # open loop before the detector starts: the oscillator settles in 20-52 ns
 PROBE = LEAD + 40e-9                # open-loop probe: the lead and the first three compared cycles
+TUNE_RISES = (6, 15)                # a tuning point: the tank's rising crossings it is read between
 OPTIONS = ".option method=trap gminsteps=0"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
 
@@ -239,8 +240,9 @@ def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True):
              f".ic v(tp)={0.5 * vdd + 0.05:g} v(tn)={0.5 * vdd - 0.05:g}", setup.nodeset(""), OPTIONS,
              f".tran 2p {stop:g} 0 5p", ".control", "run"]
     if measure:
-        lines += ["meas tran tc1 when v(tp)=v(tn) rise=6", "meas tran tc2 when v(tp)=v(tn) rise=15",
-                  "let fosc = 9/(tc2-tc1)", "print fosc"]
+        first, last = TUNE_RISES
+        lines += [f"meas tran tc1 when v(tp)=v(tn) rise={first}", f"meas tran tc2 when v(tp)=v(tn) rise={last}",
+                  f"let fosc = {last - first}/(tc2-tc1)", "print fosc"]
     return lines
 
 
@@ -350,8 +352,9 @@ def fit_settling(path):
     res_s, tau2, (f_inf, dfs2) = best_fit(win[late, 0], win[late, 1], np.geomspace(SLOW_FROM, TAU_MAX, 300), True)
     rest = win[~late, 1] - f_inf - dfs2 * np.exp(-win[~late, 0] / tau2)
     res_f, tau, (dfs,) = best_fit(win[~late, 0], rest, np.geomspace(1e-9, SLOW_FROM, 200), False)
-    # the frequency as a tuning point reads it (tank crossings 6 to 15), for what is left of the settling there
-    f_early = 9 / (edges[14] - edges[5])
+    # the frequency as a tuning point reads it, for what is left of the settling there
+    first, last = TUNE_RISES
+    f_early = (last - first) / (edges[last - 1] - edges[first - 1])
     if tau2 >= TAU_MAX * 0.999:
         say(f"  note: the slow settling's time constant reached the fit's limit ({TAU_MAX * 1e9:.0f} ns): the settled "
             f"frequency is extrapolated from {SETTLE_NS:.0f} ns")
@@ -568,8 +571,8 @@ def vco_model_card(m, name="norva_vco_m", drift=None, extra=""):
     """The Verilog-A oscillator's parameters: band table at vp, curve, settling, capacitance."""
     a, _, ks = va_terms(m)
     words = [f"vdd={m['vdd']}", f"vp={m['vp']:.5f}", f"a1={a[0]:.6e}", f"a2={a[1]:.6e}", f"a3={a[2]:.6e}",
-             f"dfs={m['dfs']:.5e}", f"taus={m['taus']:.5e}", f"dfs2={m.get('dfs2', 0.0):.5e}",
-             f"taus2={m.get('taus2', 1e-7):.5e}", f"cv={m['cv']:.5e}", f"iq={m['iq']:.5e}"]
+             f"dfs={m['dfs']:.5e}", f"taus={m['taus']:.5e}", f"dfs2={m['dfs2']:.5e}",
+             f"taus2={m['taus2']:.5e}", f"cv={m['cv']:.5e}", f"iq={m['iq']:.5e}"]
     words += [f"fp{b}={m['f_pre_s'][b]:.7e}" for b in range(16)] + [f"ks{b}={ks[b]:.5f}" for b in range(16)]
     if drift:
         other, twarm, tramp = drift
@@ -848,7 +851,7 @@ def model_twin(setup, m, p, run):
     """The model's response to run B's step: its errors at run B's reference edges."""
     t0, e0 = run["edges"][0], run["errors"][0]
     te = t0 + e0
-    terms = [(m["dfs"], m["taus"]), (m.get("dfs2", 0.0), m.get("taus2", 1e-7))]
+    terms = [(m["dfs"], m["taus"]), (m["dfs2"], m["taus2"])]
     # control voltage whose model frequency, settling included, is the transistors' open-loop frequency at fb's
     # first compared edge te
     f_open = N_DIV / run["period_open"]

@@ -441,8 +441,8 @@ Second round (the crossing ss, 1.71 V, −40 °C):
   schematic).
 - Not met: at ss the tank takes over only 2.0–2.3 µs after release (it sits near 20 µV for about 0.75 µs after
   the bias has settled: a small start margin, with the swing at ss only 0.6 V) and fb's period still moves
-  0.6 % per 0.25 µs at 3 µs, so osc_settle_us prints 999 at ss (both temperatures, KLU and Sparse 1.3 alike: CI's whole run of 2026-12-22).
-  The logic's start wait (3.0 µs) is therefore not yet shown to cover ss.
+  0.6 % per 0.25 µs at 3 µs, so osc_settle_us prints 999 at ss (both temperatures, KLU and Sparse 1.3 alike:
+  CI's whole run of 2026-12-22). The logic's start wait (3.0 µs) is therefore not yet shown to cover ss.
 
 ## Benches of the dividers and buffer (design review R19)
 
