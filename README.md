@@ -37,7 +37,7 @@ Ports and bias currents: `doc/interfaces.md`.
 ## Results
 
 Every figure below is from one whole sign-off run, `signoff run signoff/norva.toml` in `.ci/run` on a clean clone
-of commit c7acc87, 2026-12-22 (later commits change documents only).
+of commit 30c6fec, 2026-12-22 (later commits change documents only; c7acc87, before a refactor of the loop bench, gave the same figures).
 Verdict: SIGNOFF OPEN (everything that failed is on `signoff/pending`). "From" says what was simulated: the
 schematic (hand-written SPICE on kit transistors, no layout extracted yet), or the model (the behavioural loop
 of `model/`, fitted at each corner to that corner's schematic runs). Corners: tt, ss, ff at the specification's
