@@ -7,14 +7,17 @@
 #   make loop C=ss        the loop bench at one corner (two-run substitute, model comparison)
 #   make loop-full C=ff   all nine blocks on transistors until settled (SETTLE=1.5e-6 s)
 #   make drift            calibrated cold then warmed, and the reverse, in the model
+#   make layout           the pump drawn by Magic (layout/norva_cp.tcl) into build/layout/norva_cp.gds
+#   make pex              the pump extracted (signoff extract), parallel fingers merged for simulation
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 B ?= vco
 C ?= tt
 SETTLE ?= 1.5e-6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup setup-plot build model-build sim bench test behavioural plot loop loop-full drift clean
+.PHONY: setup setup-plot build model-build layout pex sim bench test behavioural plot loop loop-full drift clean
 
 # The Python packages that the benches (numpy) and the plots (matplotlib) import.
 setup:
@@ -30,6 +33,19 @@ build: model-build
 	@if grep -iE '^[[:space:]]*error|aborted|timestep too small' build/op/pll_op.log; then echo "build: ngspice errors in build/op/pll_op.log"; exit 1; fi
 	@grep -q '^supply_ma' build/op/pll_op.log || { echo "build: the wiring check printed no supply current"; exit 1; }
 	@grep '^supply_ma' build/op/pll_op.log
+
+# The pump drawn: Magic runs the block's script on the kit's device generators and writes the GDS (nothing of it
+# is committed); signoff extracts it (capacitance only) with the schematic's net names, and
+# layout/merge_parallel.py writes the parallel fingers as mult=N m=N, the netlist that the configurations simulate.
+layout:
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/norva_cp.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/norva_cp.gds || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no build/layout/norva_cp.gds"; exit 1; }
+
+pex: layout
+	signoff extract layout/extract.toml norva_cp
+	$(PYTHON) layout/merge_parallel.py build/extracted/norva_cp.spice build/pex/norva_cp.spice
 
 # The model's compiled parts, from source: the Verilog-A oscillator and filter (OpenVAF) and the logic through
 # Verilator for ngspice's d_cosim (the library is named after the first .v file).
@@ -68,7 +84,7 @@ bench:
 behavioural: setup build
 	$(PYTHON) benches/loop.py --mode model --corner $(C) --out build/model/model_$(C)
 
-test: setup build
+test: setup build pex
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -69,7 +69,8 @@ Isnb   x1.tnb x1.wnb dc 0 ac 0
 Ispa   x1.tpa x1.wpa dc 0 ac 0
 Ispb   x1.tpb x1.wpb dc 0 ac 0
 * unbalancing push into each booster's second output, 1 uA/V of vlx
-Vlx    lx     0      0
+* DC 0 for op, dc and ac; in the latch run +2 V, then 0 (state A), -2 V, then 0 (state B), 2 us at each 0
+Vlx    lx     0      dc 0 PWL(0 2 1u 2 1.01u 0 3u 0 3.01u -2 4u -2 4.01u 0 6u 0)
 Glxn   0 x1.gnx lx 0 1u
 Glxp   0 x1.gpx lx 0 1u
 
@@ -117,7 +118,8 @@ echo "idn_span_pct = $&sd"
 
 *------------------------------------------------------------------------------------------------------------------
 * margin 1 - L at out 0.45, 0.9, 1.25 V, each at code 8 and 15, both sides steered to out
-*   latch: the state at vlx = 0 reached from +2 V and from -2 V must agree within 20 mV, 0.15 V off the rails
+*   latch: the state at vlx = 0 reached from +2 V and from -2 V must agree within 20 mV, 0.15 V off the rails;
+*   a transient, which carries the state (a dc sweep's points are each solved afresh by gmin stepping)
 *   L: sn and sp forced (cascode loops open), then injection at one strap of each booster, then the other
 *------------------------------------------------------------------------------------------------------------------
 alter vupc dc = $hi
@@ -136,30 +138,27 @@ foreach code 8 15
     let x = $mv/1000
     alter vo dc = $&x
     set lat = 0
-    dc vlx 2 0 -2
+    tran 10n 6u 0 20n
     set plist = ( $plist $curplot )
-    set pa = $curplot
     let ga = vector(4)
+    let gb = vector(4)
+    let wa = (time gt 2.9u) & (time lt 3u)
+    let wb = (time gt 5.9u) & (time lt 6u)
     set k = 0
     foreach n gn gnx gp gpx
-      let ga[$k] = v(x1.$n)[1]
-      if (ga[$k] lt $lo) | (ga[$k] gt $hv)
+      let ga[$k] = mean(v(x1.$n)*wa)/mean(wa)
+      let gb[$k] = mean(v(x1.$n)*wb)/mean(wb)
+      if (ga[$k] lt $lo) | (ga[$k] gt $hv) | (abs(gb[$k] - ga[$k]) gt 0.02)
         set lat = 1
       end
       let k = $k + 1
       set k = "$&k"
     end
+    let dab = 1000*vecmax(abs(ga - gb))
+    echo "fb_latch_mv_$tag = $&dab"
+    * the pushed points and the point at vlx = 0 (each solved afresh), whose last, at +2 V, starts the AC's op
     dc vlx -2 0 2
     set plist = ( $plist $curplot )
-    let gb = {$pa}.ga
-    set k = 0
-    foreach n gn gnx gp gpx
-      if abs(v(x1.$n)[1] - gb[$k]) gt 0.02
-        set lat = 1
-      end
-      let k = $k + 1
-      set k = "$&k"
-    end
     let x = v(x1.sn)[1]
     alter vfsn dc = $&x
     let x = v(x1.sp)[1]

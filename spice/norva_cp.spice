@@ -225,6 +225,10 @@ XRNB1  gnx   tnb   vss  sky130_fd_pr__res_high_po_0p35 l=2044
 XRNB2  tnb   vdd   vss  sky130_fd_pr__res_high_po_0p35 l=362
 XRNC1  gn    ncm   vss  sky130_fd_pr__res_high_po_0p35 l=3006                                                           $ 3 Mohm common-mode sense
 XRNC2  gnx   ncm   vss  sky130_fd_pr__res_high_po_0p35 l=3006
+* 0.1 pF across each sense resistor: its zero holds the common-mode loop with the poly's capacitance spread
+* along 3 mm (drawn in segments, the loop rang at 2.4 MHz after a push; the kit's model puts it at the ends)
+XCNC1  gn    ncm  sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1 m=1                                                          $ 0.1 pF
+XCNC2  gnx   ncm  sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1 m=1
 
 *------------------------------------------------------------------------------------------------------------------
 * booster p (gp): nfet pair folded into resistors, bulk-driven common-gate pfets, common-mode feedback
@@ -246,6 +250,8 @@ XRPB1  gpx   tpb   vss  sky130_fd_pr__res_high_po_0p35 l=2021
 XRPB2  tpb   vdd   vss  sky130_fd_pr__res_high_po_0p35 l=385
 XRPC1  gp    pcm   vss  sky130_fd_pr__res_high_po_0p35 l=3006                                                           $ 3 Mohm common-mode sense
 XRPC2  gpx   pcm   vss  sky130_fd_pr__res_high_po_0p35 l=3006
+XCPC1  gp    pcm  sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1 m=1                                                          $ 0.1 pF, as the n booster's
+XCPC2  gpx   pcm  sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1 m=1
 * common-mode reference vgpr: replica of one XMP3 finger at 10 uA (code 8), its source at vdd - 0.2 V
 XRGP   vdd   gps   vss  sky130_fd_pr__res_high_po_0p35 l=19                                                             $ 20 kohm: 0.2 V at 10 uA
 XMP3R  vgpr  vgpr  gps   vdd  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 ad=2.9  as=2.9   pd=20.58 ps=20.58 mult=1 m=1   $ one XMP3 finger
@@ -295,7 +301,7 @@ XBFOP  nd    bf_gp vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=5   l=0.35 ad=1.45 a
 XBFON  nd    bf_gn vss   vss  sky130_fd_pr__nfet_01v8_lvt w=3   l=0.35 ad=0.87 as=0.87  pd=6.58  ps=6.58  mult=36 m=36 $ 108 um
 XBFCP  bf_gp nd   sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1 m=1                                                      $ Miller, 0.4 pF; fast path in a step
 XBFCN  bf_gn nd   sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1 m=1
-XBFCH  nd    vss  sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1                                                      $ 2 pF hold
+XBFCH  nd    vss  sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 mult=2 m=2                                                  $ 2 pF hold; units within the generator's 30 um
 
 *------------------------------------------------------------------------------------------------------------------
 * calibration preset: pre ties out to a 0.5 vdd ladder tap
@@ -308,24 +314,5 @@ XRL2   tap   lb    vss  sky130_fd_pr__res_high_po_0p35 l=19
 XPF    lb    pre   vss   vss  sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16  pd=8.58  ps=8.58  mult=1 m=1
 XPTN   out   pre   tap   vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58  pd=4.58  ps=4.58  mult=1 m=1   $ transmission gate
 XPTP   out   preb  tap   vdd  sky130_fd_pr__pfet_01v8     w=4   l=0.15 ad=1.16 as=1.16  pd=8.58  ps=8.58  mult=1 m=1
-
-*------------------------------------------------------------------------------------------------------------------
-* wire loads (estimate)
-*------------------------------------------------------------------------------------------------------------------
-Cwup   up    vss  8f                                                                                                     $ estimate: 60 um from the detector
-Cwupb  upb   vss  8f                                                                                                     $ estimate
-Cwdn   dn    vss  8f                                                                                                     $ estimate
-Cwdnb  dnb   vss  8f                                                                                                     $ estimate
-Cwout  out   vss  25f                                                                                                    $ estimate: to the filter and oscillator
-Cwicp  i_cp  vss  10f                                                                                                    $ estimate: from the bias block
-Cwiota i_ota vss  10f                                                                                                    $ estimate
-Cwt0   t0    vss  15f                                                                                                    $ estimate: from the logic
-Cwt1   t1    vss  15f                                                                                                    $ estimate
-Cwt2   t2    vss  15f                                                                                                    $ estimate
-Cwt3   t3    vss  15f                                                                                                    $ estimate
-Cwpre  pre   vss  15f                                                                                                    $ estimate
-Cwng   ng    vss  20f                                                                                                    $ estimate: across the DN legs
-Cwpg   pg    vdd  20f                                                                                                    $ estimate: across the UP legs
-Cwnd   nd    vss  15f                                                                                                    $ estimate
 
 .ends norva_cp

@@ -1,0 +1,66 @@
+# NORVA datasheet
+
+NORVA is a 4.000 GHz integer-N LC phase-locked loop on SKY130 (1.8 V ± 5 %, −40 to 90 °C) that clocks half-rate
+8 Gb/s transmitters. This edition holds the charge pump (section 2). Pins, registers, operating conditions, the
+table of results, the plots and cold start follow with the last issue of the specification; until then the
+README's results table is the one to read, and `signoff/pending` lists the datasheet's missing sections.
+
+## 1. Block diagram
+
+The README draws the loop (reference, phase detector, charge pump, filter, LC oscillator with its 4-bit bank,
+divide-by-2 and divide-by-16, bias, output buffer, controller). The charge pump is the block that sets NORVA
+apart: cascodes whose gates are held by positive-feedback OTAs, and flipped-voltage-follower mirrors that a servo
+holds on a replica of the output legs.
+
+## 2. Charge pump (norva_cp)
+
+### 2.1 Function and ports
+
+The pump steers a current Icp into or out of the loop filter while the phase detector's UP or DN pulse is high,
+and into a dummy node (held at the output's voltage by a class-AB buffer) while it is low. Icp is set by the
+bias block's i_cp (a V/R reference, 25 µA) and by the trim code t3..t0: Icp ≈ 200 µA × 1.0968^code, 0.5× to 2× of
+code 8, 210 to 831 µA at tt (bench cp_trim, schematic). `pre` ties the output to a 0.5 vdd tap of a poly ladder for
+the controller's calibration.
+
+The ports are listed in the table below, in the subcircuit's order.
+
+| Port | Direction | What it carries |
+|---|---|---|
+| vdd, vss | supply | 1.71–1.89 V; about 1.05 mA at tt, code 8, both sides steered to the dummy node (bench cp) |
+| up, upb, dn, dnb | in | the phase detector's outputs and their complements |
+| i_cp | in | the pump reference, 25 µA into an nfet diode |
+| i_ota | in | the boosters' and amplifiers' bias, 20 µA into an nfet diode |
+| t0–t3 | in | trim code from the controller (static) |
+| pre | in | calibration preset: high ties out to 0.5 vdd |
+| out | out | to the loop filter and the oscillator's vctrl; window 0.45–1.25 V |
+
+### 2.2 What changed from the 180 nm design, and why
+
+The pump's topology comes from "Charge Pump Using Gain-Boosting and Positive Feedback Techniques in 180-nm Digital
+CMOS Process" (Informacije MIDEM, 2022): the flipped-voltage-follower (FVF) nonlinear mirrors of its Section 2.1 and
+the positive-feedback OTA of its Section 2.2, which drives a cascode's gate and takes bulk feedback from its other
+output through a divider of ratio k = R2/(R1 + R2) (its equation 6). That paper designs for a 100 µA pump with a
+0.2–1.79 V output range on one 0.18 µm process; its text gives no device sizes and no value of k (those are in its
+figures, which the reference copy does not reproduce), and its OTA is biased at 260 µA into 7 pF. The table below
+gives what NORVA changed for SKY130 and for a PLL's loop, and why. NORVA's figures are from the schematic at tt
+(1.8 V, 27 °C, code 8, out 0.85 V) unless the row says otherwise.
+
+| Item | 180 nm design (section) | NORVA on SKY130 | Why |
+|---|---|---|---|
+| Pump current | about 100 µA, fixed (Section 3) | 210–831 µA in 16 geometric steps (200 µA × 1.0968^code), 440 µA at code 8 | The controller trims Icp so that the loop bandwidth holds 1.5–2.5 MHz as the oscillator's gain moves over bands and corners (architecture, section Loop). |
+| Output window | 0.2–1.79 V (Section 3) | 0.45–1.25 V | The oscillator's tuning needs no more, and at ss (1.71 V) the cascoded legs keep their headroom at 800 µA. |
+| FVF mirror bias V_b1 (2.1) | a fixed V_b1 puts M_10 in triode; the current follows equation (5), which depends on V_b1 − V_tn | V_b1 of each mirror set by a servo amplifier (10 µA tail, pair 20 µm², 21.6 pF dominant pole, series RC on the replica drain) so that a replica of 20 output legs carries exactly 4 × i_cp × the fine trim factor; DN copies its replica, UP is servoed to a second DN replica | Equation (5) makes Icp move with SKY130's threshold spread over the corners; the servo ties Icp to i_cp and UP to DN, so the mismatch rests on matched replicas, not on the nonlinear law. |
+| FVF devices (2.1) | β_9 = β_10 assumed (equation 4) | DN: XM10N nfet w 10 l 1 × 10 (triode), XM11N w 10 l 0.5; UP: XM10P lvt pfet w 5 l 0.5 × 16 (triode), XM11P lvt w 10 l 0.5 | l 1 as the legs so that the thresholds track; the UP follower is lvt because a pfet_01v8 needed 1.0 V of Vsg, above what 1.71 V leaves. |
+| Output legs | one current source each side (M_1, M_2) | units of w 10 l 1 at 5 µA: 40 base + 18/26/37 switched legs each side; UP legs pfet_01v8, not lvt; replicas 20 units | 1 µm length and 10 µm² a unit for matching: the kit's lvt pfet has 1.9× the threshold mismatch of pfet_01v8. |
+| Cascodes (2.2, M_5/M_6 boosted) | sizes not in the text | XMN3 nfet w 10 l 0.15 × 20, XMP3 lvt pfet w 10 l 0.35 × 40: 800 µA at 0.15 V of Vdsat | Headroom at the top code within the 0.45–1.25 V window. |
+| Booster OTA (2.2) | FVF-biased split input pairs (M_1–M_4), improved recycling structure (M_11–M_14), bulk-driven common-gate M_5/M_6, active loads; 260 µA, 79 dB, 160 MHz into 7 pF | a 10 µA-tail pair (pfet pair for the nfet cascode, nfet pair for the pfet cascode) folded into nfet sinks (n booster) or 10 kΩ poly resistors (p booster); bulk-driven lvt pfets as the common-gate stage, on 15 kΩ (n) and 10 kΩ (p) poly source resistors; common-mode feedback by 3 MΩ sense resistors, the p booster's referred to a replica of one XMP3 finger; 1.8 pF on each output | The booster only holds a cascode's gate at DC against the steering's kicks, so 10 µA tails serve (the pump's budget is 2.5 mW; it draws 1.9 mW). The recycling structure and the FVF tails, which the paper adds for gain-bandwidth and slew into 7 pF, are not used. Source resistors rather than current sources: with current sources the bulk drive was degenerated by 1 + g_m·r_o and the loop gain L was 0.01 (design notes, norva_cp). |
+| k (2.2, equation 6) | chosen so that 1 − g_mb5·k·r_o5 > 0 and near zero; value not in the text | n booster k = 362/2406 = 0.151, p booster k = 385/2406 = 0.160; margin 1 − L 0.36 at tt (L 0.58), 0.347 worst nominal (ff) and 0.290 worst of 60 mismatch samples (bench cp) | A positive-feedback booster latches at L ≥ 1; NORVA keeps 1 − L ≥ 0.35 at tt, designed at ff −40 °C first, where g_mb·r_o is highest, and checked over the window, at the top code and in mismatch (design review R3, R18). |
+| Divider resistors (2.2, R_1–R_4) | not in the text | 2.4 MΩ of res_high_po_0p35 a divider, well straps 3 kΩ | The kit's res_xhigh_po model falls with voltage and turns negative far outside the rails, which let the operating point find false states with wells at hundreds of volts (design notes, norva_cp). |
+| Bias points | V_b1 and the OTA's bias by ideal sources in the paper's bench | vrn 0.210 V, vrp 1.587 V (vdd − 0.2 V), vcn 1.203 V, vcp2 0.915 V, booster outputs gn 0.904 V and gp 1.128 V, servo outputs vb1n 0.698 V and vb1p 1.292 V (tt, schematic operating point) | Every bias made on chip from i_ota and i_cp through replicas, so that it tracks the corner (the specification allows no ideal source in the IP). |
+| Dummy node | not in Sections 2.1–2.2 | a class-AB buffer holds the dummy node nd on out; each side steers to out or nd through equal 16 µm nfet and pfet switches | While only UP or only DN is on, the whole Icp passes nd; a 10 µA buffer let nd run to the rail and gave a −1.2 ns false offset in the loop (design notes, norva_cp). |
+
+### 2.3 Layout
+
+The pump is drawn in Magic from the kit's device generators by one script (`layout/norva_cp.tcl`, `make layout`),
+checked by `signoff run signoff/cp.toml` (DRC in the kit's KLayout deck and Magic's full rules, LVS against
+`spice/norva_cp.spice`), and extracted with capacitance only; every configuration then simulates the extracted pump.
