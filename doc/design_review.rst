@@ -5,9 +5,10 @@ NORVA review table
 Each finding of the NORVA design review (the review of the plan, R1–R12; the review of the first loop,
 R13–R21) and each case of the second review of the plan (C1, C2), with its severity, its fix or the reason for
 none, the test or run that covers it, and where it stands. "Schematic" means the blocks' hand-written SPICE
-simulated with junction areas and estimated wire loads; nothing is drawn yet. "Model" means the behavioural loop
-of ``model/``, fitted at each corner to that corner's block simulations. A finding is closed only by a run that
-was made; the run is named.
+simulated with junction areas and estimated wire loads; the pump is drawn and signed off as a drawn block
+(``signoff/cp.toml``), while the loop's configuration still simulates every block's schematic. "Model" means the
+behavioural loop of ``model/``, fitted at each corner to that corner's block simulations. A finding is closed only
+by a run that was made; the run is named.
 
 Severity: **high**, the loop cannot lock, calibrate or meet a binding row; **medium**, a binding row is met only
 by luck or by a figure that a bench does not measure; **low**, a rule of the specification is broken without a
@@ -98,7 +99,10 @@ row moving.
      - The detector is drawn in the last step; until then the pending key static_phase_extracted says that the
        row runs on the schematics.
      - The detector's and the pump's analog configurations, later.
-     - open: nothing is drawn yet
+     - open: the pump is drawn (``signoff/cp.toml``: drc and lvs pass, pump_mismatch on the extraction); its
+       extraction moves the static offset at out 0.85 V to 14.9 ps at ss (3.0 on the schematic), so
+       ``signoff/norva.toml`` keeps the pump's schematic until its wiring is mended (pending
+       pump_extracted_loop); the detector is drawn in the last issue
    * - R11
      - The register bus had no clock; a ref/2 logic clock catches a one-cycle strobe only half the time.
      - medium
@@ -153,7 +157,7 @@ row moving.
      - high
      - Margin and latch test at out 0.45, 0.9, 1.25 V at codes 8 and 15, worst taken; common-mode feedback of the p booster referred to a replica of a cascode finger; the servos' capacitors split between the rails for start-up.
      - Rows cp_margin and cp_margin_mc over out 0.45, 0.9, 1.25 V and the top code; row cp_startup.
-     - closed on the schematic but for convergence: margin worst of six points per run; row cp_startup met at every corner at −40 and 90 °C; every DC point of the pump still needs gmin stepping (open, design notes)
+     - closed on the schematic but for convergence: margin worst of six points per run; row cp_startup met at every corner at −40 and 90 °C; every DC point of the pump still needs gmin stepping (open, design notes). The latch test was blind (each dc point solved afresh); it is now a 6 µs transient from both pushes, 0.3–6.2 mV apart on the schematic; on the extraction it found the common-mode loops ringing, mended by 0.1 pF across each sense resistor (design notes, norva_cp drawn)
    * - R19
      - The divider and buffer benches biased their blocks from ideal sources and drove them with ideal sines.
      - low

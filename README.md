@@ -9,9 +9,10 @@ counting, sets the pump's current for the loop bandwidth and reports lock. Every
 the kit's devices, simulated in ngspice 45; the loop is also modelled in ngspice (Verilog-A, XSPICE and the
 controller itself through d_cosim), fitted at each corner to that corner's block simulations.
 
-Built: the nine blocks on transistors, the controller, the model with its noise budget, and the corners. Not built
-yet: the pump's and detector's layouts, the controller's OpenROAD flow, the reference-spur bench; what is not met
-or not built stands in `signoff/pending`.
+Built: the nine blocks on transistors, the controller, the model with its noise budget, the corners, the charge
+pump drawn in Magic (DRC and LVS clean, extracted into every bench and the loop) and the reference-spur bench. Not
+built yet: the phase detector's layout, the controller's OpenROAD flow and the datasheet's other sections
+(`doc/datasheet.md` holds the pump's); what is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -123,7 +124,10 @@ The tests, which CI runs through `.ci/run` (build from source, then `signoff run
     make test
 
 Both install what they need (the Python packages numpy and, for the plots, matplotlib) and build the model's
-compiled parts (OpenVAF and Verilator). Other targets: `make bench B=cp C=ss` (one bench at one corner through
+compiled parts (OpenVAF and Verilator); `make test` also draws the pump (`make layout`: Magic runs
+`layout/norva_cp.tcl` on the kit's device generators) and extracts it (`make pex`: `signoff extract`, then
+`layout/merge_parallel.py`, which writes each drawn device's parallel fingers as one device of mult=N m=N). signoff
+itself runs Magic, Netgen and KLayout for the pump's DRC and LVS. Other targets: `make bench B=cp C=ss` (one bench at one corner through
 `signoff sim`), `make loop C=ss` (the loop bench at one corner), `make loop-full C=ff` (all nine blocks on
 transistors until settled, about 30 minutes or more), `make drift` (calibrated cold and warmed, and the reverse, in
 the model), `make logic` (the controller's bench), `make crossings` (each block's shortest bench at the crossing
@@ -138,12 +142,14 @@ The lock transient above is from the model: the cold start at tt of the bench `m
 
 ## Repository
 
-`spice/` blocks · `benches/` decks and the one script of the model, noise and loop benches (`benches/loop.py`) ·
+`spice/` blocks · `layout/` the pump's Magic script, its extraction configuration and the fingers' merge ·
+`benches/` decks, the one script of the model, noise and loop benches (`benches/loop.py`) and the spur bench ·
 `model/` Verilog-A oscillator and filter, the model's deck, the d_cosim wrapper, the noise budget · `rtl/` the
 controller and its generated trim table (with its generator) · `tb/` the controller's Verilator bench, Icarus reset
 test and runner · `signoff/` configuration, the locked limits' copies, pending · `tests/cases/` band tables (with
 their generator) and the crossing corners · `tests/faults/` planted slips (bulk_divider_swapped: the pump's bulk
 divider resistors swapped, caught by cp_margin; filter_cap_slip: C1's multiplier slipped, caught by the model's
-phase_margin; bank_search_wrong_way: the search steps the wrong way, caught by logic_bench) · `doc/` interfaces,
-registers, design notes, the review table (`doc/design_review.rst`), plots · `Makefile` · `.ci/run`.
+phase_margin; bank_search_wrong_way: the search steps the wrong way, caught by logic_bench; layout_well_merged:
+a booster pfet's own n-well drawn into the supply's, caught by the pump's lvs) · `doc/` interfaces,
+registers, design notes, the review table (`doc/design_review.rst`), the datasheet, plots · `Makefile` · `.ci/run`.
 Design failures and their fixes: `doc/design-notes.md`.

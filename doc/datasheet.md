@@ -61,6 +61,29 @@ gives what NORVA changed for SKY130 and for a PLL's loop, and why. NORVA's figur
 
 ### 2.3 Layout
 
-The pump is drawn in Magic from the kit's device generators by one script (`layout/norva_cp.tcl`, `make layout`),
-checked by `signoff run signoff/cp.toml` (DRC in the kit's KLayout deck and Magic's full rules, LVS against
-`spice/norva_cp.spice`), and extracted with capacitance only; every configuration then simulates the extracted pump.
+The pump is drawn in Magic from the kit's device generators by one script (`layout/norva_cp.tcl`, `make layout`):
+one finger a generated unit in its own guard ring (803 fingers and 12 dummies), 34 resistors as 238 generator
+segments, 49 MIM units in one array per capacitor, 452 × 905 µm (4.09 × 10⁵ µm², signoff's figure
+norva_cp.area_um2). The DN output legs and their three replicas form one common-centroid block of three rows of 57
+units, the UP legs and their replica one of three rows of 47, each row ended by a dummy on the rail; each
+booster's bulk-driven pfets sit in n-wells of their own, the booster's two sides mirrored about its tail inside a
+substrate guard ring; every port is labelled on metal2 at the top edge. `signoff run signoff/cp.toml` checks it:
+no DRC error in the kit's KLayout deck and in Magic's full rules, and an LVS match against `spice/norva_cp.spice`.
+It is extracted with capacitance only (`make pex`).
+
+![norva_cp layout](plots/norva_cp_layout.png)
+
+The figure is the drawn layout: the GDS that `make layout` writes from `layout/norva_cp.tcl`, drawn by
+`doc/plots/layout_png.py`.
+
+### 2.4 The extracted pump
+
+The extraction adds 0.1–0.7 pF of wiring to the pump's nodes (sp 0.67, sn 0.60, nd 0.48, ap 0.19, an 0.12, out
+0.12 pF), mostly coupling between neighbouring metal3 tracks along the rows. Its DC behaviour is the schematic's
+(operating point within 0.12 mV at tt; pump bench margins 0.345–0.364 at tt, ss and ff). Its pulsed behaviour is
+not: the detector and pump's static offset at out 0.85 V reads 14.9 ps at ss, 21.2 ps at tt and 17.6 ps at ff
+(3.0, 6.3 and 4.7 ps on the schematic), and their gain near lock 1.46 at ff (1.09), which moves the model's
+bandwidth at ff to 2.73 MHz and its agreement with the transistors to 23.1 %. These figures are from
+`signoff sim signoff/norva.toml` (benches spe, spur and loop) at commit ccd9db7, where that configuration gave the
+pump its layout key; the reference spur there is −78.85 dBc at ss. Until the wiring of the steering nodes is
+mended, the loop's figures come from the pump's schematic, and `signoff/pending` (pump_extracted_loop) says so.

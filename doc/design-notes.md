@@ -266,6 +266,65 @@ Third round (the detector-and-pump transfer curve; design review R16, R21):
 - Open: the spe bench's pulsed Icp reads 11 % under the pump's DC Icp (tt 392.7 against 440 µA), not traced;
   the trim table's generator takes the slope over the DC Icp, and the model measures the slope itself.
 
+## norva_cp drawn (layout/norva_cp.tcl)
+
+The pump is drawn by one Magic script on the kit's device generators, one finger a unit (803 fingers, 12 dummies,
+34 resistors as 238 generator segments, 49 MIM units), checked by `signoff run signoff/cp.toml` (drc, lvs) and
+extracted with capacitance only (`make pex`). Figures below: `signoff sim signoff/norva.toml BENCH` on the extracted
+pump unless marked schematic.
+- What failed: XBFCH (32 × 32 µm) failed the kit generator's check, which clamps cap_mim_m3_1 to 30 µm. Cause: a
+  generator limit (the DRC decks set no maximum). Fix: XBFCH is two 22.6 × 22.6 µm units (the same 1021 µm²), which
+  the generator draws as it is.
+- What failed: a second build painted over the first. Cause: Magic's `load norva_cp` read the cell saved by the
+  previous run. Fix: the script empties build/layout/cells before it starts.
+- What failed: the boosters' guard ring failed Magic's li.5 at its eight corners. Cause: contact strips painted
+  with no local interconnect beyond their ends. Fix: local interconnect 0.08 µm wider than the contact on every
+  side.
+- What failed: Magic's extraction writes each drawn finger as a device of its own: 815 transistors for ngspice
+  to evaluate in every bench (dummies included), where the schematic has 176 transistor lines (not timed). Fix:
+  layout/merge_parallel.py writes the extraction's identical parallel fingers as one device of mult=N m=N (the
+  kit's mismatch divides by sqrt(l·w·mult), so N fingers keep the mismatch of N) and leaves out dummies with all
+  four terminals on one net; the sign-off configurations simulate that netlist (`extracted`). Its operating
+  point at tt agrees with the schematic's within 0.12 mV at the 23 nodes read (run build/lead/op: schematic against the
+  merged extraction, before the layout's last changes).
+- What failed: `signoff extract signoff/cp.toml` refused to run once the configuration named the merged netlist,
+  which it is itself the source of. Fix: the extraction for `make pex` has its own small configuration,
+  layout/extract.toml, outside signoff/.
+- What failed: on the extracted pump the boosters did not come back after the latch test's push: gn, gnx, gp and
+  gpx swung together at about 2.4 MHz for 10 µs and more (cp at ss: fb_latch_mv 369–1104, margin −1), though the
+  same pump started from its operating point stayed put. Cause: the four 3 MΩ common-mode sense resistors, drawn
+  as 30 segments each, carry their poly capacitance along their length; the kit's model of one resistor puts it at
+  the two ends, where it left the common-mode loops stable. The schematic with only those resistors split the same
+  way rang the same (runs build/lead/latch p_sch20, and the layout helper's); removing every wiring capacitance did
+  not stop it (p_nocap). Fix (a circuit change): 0.1 pF (7 × 7 µm MIM) across each sense resistor, a zero in each
+  common-mode loop: fb_latch_mv 0.02–1.3 mV at tt, ss and ff, margin 0.356 / 0.364 / 0.345 (run build/lead/sim_cp3).
+- What failed: the pump bench's latch test could not see a latch (design review R18). Cause: in this deck Newton
+  never converges from the neighbouring point, so every dc point is solved afresh by gmin stepping and a dc sweep
+  carries no history: the states at vlx = 0 reached from +2 V and from −2 V were the same computation. Fix: the
+  latch test is a 6 µs transient (+2 V, 0 V: state A; −2 V, 0 V: state B; 2 µs at each 0), and the bench prints
+  their difference as fb_latch_mv; one dc sweep stays for the rail check and the AC's starting state. On the
+  schematic every row figure is unchanged and the bench runs 11 % faster (runs build/cost/cp_v2_ss_mc, cp_v2_ttff).
+- Open: fb_margin's AC operating point is the last dc point's (+2 V of push); starting it from the settled state
+  moves the ss margins by up to 0.03 either way (run build/cost/acstart).
+- What failed: the extracted wiring moved the static phase error of the detector and pump at ss from 4.9 / 3.0 /
+  4.7 ps (schematic) to 2.5 / 14.9 / 7.2 ps at out 0.45 / 0.85 / 1.25 V (spe, run build/lead/sim_spe_ss), and the
+  static offset at ff from 7.1 to 22.3 ps (spur bench). Cause: the wiring capacitance, mostly coupling between
+  metal3 tracks 0.4 µm apart along 200–300 µm rows: with every wiring capacitance of the pump removed the figures
+  return to 4.3 / 2.2 / 5.1 ps; with only those touching sn, sp, an, ap, out, nd and the switch gates removed,
+  4.5 / 7.0 ps (runs build/lead/spev).
+
+- Tried and not kept (a second drawing, outside the committed script): vss shield tracks beside every switching
+  and high-impedance track and between the channel's trunks, the output core as one stack with the UP side mirrored
+  about the switch row, MIM arrays beside their nets' rows (477 × 1132 µm). Couplings fell (gn–nd 34 → 0 fF, rp–sp
+  54 → 3, rm–rn 50 → 2), and spe at ss read 4.8 / 6.7 / 10.9 ps, but at ff still 4.0 / 16.5 / 1.0 ps (14.9 and
+  17.6 ps mid-window before). Each redraw of the core wiring moved spe by 3–8 ps either way, smoothly with the
+  capacitances (1 % on every capacitance moves it 0.1 ps). Cause: the net charge a cycle is the difference of two
+  pulses of about 75 fC, and 20–60 fF on an, ap and the switch gates moves it by several fC; about half of that
+  capacitance is inside the kit's finger cells (source–drain 1.1–1.7 fF a finger, drain to guard ring 1 fF), where
+  no wiring reaches. Open: the steering must be made insensitive to those capacitances (or its offset trimmed),
+  and the fingers drawn with shared diffusion; until then signoff/norva.toml keeps the pump's schematic (pending
+  pump_extracted_loop).
+
 ## norva_vco
 
 - The tail was starved (0.44 mA), the pfet tail deep in triode. Cause: pfet_01v8 needed Vsg 1.57 V for
