@@ -271,7 +271,7 @@ Third round (the detector-and-pump transfer curve; design review R16, R21):
 The pump is drawn by one Magic script on the kit's device generators, one finger a unit (803 fingers, 12 dummies,
 34 resistors as 238 generator segments, 49 MIM units), checked by `signoff run signoff/cp.toml` (drc, lvs) and
 extracted with capacitance only (`make pex`). Figures below: `signoff sim signoff/norva.toml BENCH` on the extracted
-pump unless marked schematic.
+pump (commit ccd9db7, where that configuration gave the pump its layout key) unless marked schematic.
 - What failed: XBFCH (32 × 32 µm) failed the kit generator's check, which clamps cap_mim_m3_1 to 30 µm. Cause: a
   generator limit (the DRC decks set no maximum). Fix: XBFCH is two 22.6 × 22.6 µm units (the same 1021 µm²), which
   the generator draws as it is.
@@ -285,8 +285,8 @@ pump unless marked schematic.
   layout/merge_parallel.py writes the extraction's identical parallel fingers as one device of mult=N m=N (the
   kit's mismatch divides by sqrt(l·w·mult), so N fingers keep the mismatch of N) and leaves out dummies with all
   four terminals on one net; the sign-off configurations simulate that netlist (`extracted`). Its operating
-  point at tt agrees with the schematic's within 0.12 mV at the 23 nodes read (run build/lead/op: schematic against the
-  merged extraction, before the layout's last changes).
+  point at tt agrees with the schematic's within 0.12 mV at the 23 nodes read (run build/lead/op: schematic
+  against the merged extraction, before the layout's last changes).
 - What failed: `signoff extract signoff/cp.toml` refused to run once the configuration named the merged netlist,
   which it is itself the source of. Fix: the extraction for `make pex` has its own small configuration,
   layout/extract.toml, outside signoff/.
@@ -308,11 +308,14 @@ pump unless marked schematic.
   moves the ss margins by up to 0.03 either way (run build/cost/acstart).
 - What failed: the extracted wiring moved the static phase error of the detector and pump at ss from 4.9 / 3.0 /
   4.7 ps (schematic) to 2.5 / 14.9 / 7.2 ps at out 0.45 / 0.85 / 1.25 V (spe, run build/lead/sim_spe_ss), and the
-  static offset at ff from 7.1 to 22.3 ps (spur bench). Cause: the wiring capacitance, mostly coupling between
-  metal3 tracks 0.4 µm apart along 200–300 µm rows: with every wiring capacitance of the pump removed the figures
-  return to 4.3 / 2.2 / 5.1 ps; with only those touching sn, sp, an, ap, out, nd and the switch gates removed,
-  4.5 / 7.0 ps (runs build/lead/spev).
-
+  static offset at ff from 7.1 to 22.3 ps (spur bench); the detector and pump's gain near lock at ff rose from
+  1.09 to 1.46, so the model's bandwidth at ff read 2.73 MHz (bw_max 2.5) and model_agreement 23.1 % (loop at ff,
+  run build/lead/sim_loop_ff). Cause: the extraction's capacitance on the steering nodes and switch gates: with
+  every wiring capacitance of the pump removed the ss figures return to 4.3 / 2.2 / 5.1 ps; with only those
+  touching sn, sp, an, ap, out, nd and the switch gates removed, 4.5 / 7.0 ps (runs build/lead/spev); at tt
+  mid-window, removing those on an, ap, sn and sp, or those on the four switch gates, takes 21.2 ps to 14.6 ps each
+  (runs build/lead/spev_tt). Fix: none yet; signoff/norva.toml keeps the pump's schematic (pending
+  pump_extracted_loop).
 - Tried and not kept (a second drawing, outside the committed script): vss shield tracks beside every switching
   and high-impedance track and between the channel's trunks, the output core as one stack with the UP side mirrored
   about the switch row, MIM arrays beside their nets' rows (477 × 1132 µm). Couplings fell (gn–nd 34 → 0 fF, rp–sp
