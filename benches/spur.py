@@ -15,10 +15,11 @@ takes the schematics in spice/. Nothing is shared with another bench or cached.
    there from -20 and +20 mV about it, frequency over whole tank cycles; then a 10 mV tone at 125 MHz on vctrl
    gives the oscillator's load on vctrl at 125 MHz, in oscillation.
 2. Detector, pump and filter, fed by the bias, with that load on vctrl as a kit MIM square in series with a kit
-   poly resistor, sized from two sizes of each read at f_ref at this corner (the load checked against the oscillator's
-   transistors on vctrl at ss: A1 within 0.5 %): ref and fb from 125 MHz sources through kit clock buffers, fb
-   at the static offset (zero net charge a cycle), the trim code the logic's table gives. The 125 and 250 MHz
-   Fourier components of vctrl over whole reference cycles, once the ripple repeats.
+   poly resistor, sized from two sizes of each read at f_ref at this corner (the measured load, as an R-C of the same
+   values, was checked against the oscillator's transistors on vctrl at ss: A1 within 0.5 %): ref and fb from 125 MHz
+   sources through kit clock buffers, fb at the static offset (zero net charge a cycle), the trim code the logic's
+   table gives. The 125 and 250 MHz Fourier components of vctrl over whole reference cycles, once the ripple
+   repeats.
 3. Narrow-band FM: beta = Kvco A / f, spur = 20 log10(beta / 2) dBc, printed signed.
 """
 
