@@ -38,12 +38,12 @@ Ports and bias currents: `doc/interfaces.md`.
 ## Results
 
 Every figure below is from one whole sign-off run, `.ci/run` on a clean clone of commit 7868283, 2026-12-23
-(`signoff run` on `signoff/cp.toml` and `signoff/norva.toml`; later commits change documents only). Verdict of each:
-SIGNOFF OPEN (everything that failed is on `signoff/pending`). "From" says what was simulated: the schematic
-(hand-written SPICE on kit transistors), the extracted layout (the pump as drawn, capacitance only), or the model
-(the behavioural loop of `model/`, fitted at each corner to that corner's schematic runs). signoff/norva.toml still
-simulates the pump's schematic (pending pump_extracted_loop). Corners: tt, ss, ff at the specification's supply
-and temperature; rows marked −40/90 °C run at both.
+(`signoff run` on `signoff/cp.toml` and `signoff/norva.toml`; later commits change documents, a comment and a
+docstring only). Verdict of each: SIGNOFF OPEN (everything that failed is on `signoff/pending`). "From" says what
+was simulated: the schematic (hand-written SPICE on kit transistors), the extracted layout (the pump as drawn,
+capacitance only), or the model (the behavioural loop of `model/`, fitted at each corner to that corner's
+schematic runs). signoff/norva.toml still simulates the pump's schematic (pending pump_extracted_loop). Corners:
+tt, ss, ff at the specification's supply and temperature; rows marked −40/90 °C run at both.
 
 | Row | Limit | tt | ss | ff | Bench | From | State |
 |---|---|---|---|---|---|---|---|
