@@ -326,7 +326,8 @@ pump (commit ccd9db7, where that configuration gave the pump its layout key) unl
   capacitance is inside the kit's finger cells (source–drain 1.1–1.7 fF a finger, drain to guard ring 1 fF), where
   no wiring reaches. Open: the steering must be made insensitive to those capacitances (or its offset trimmed),
   and the fingers drawn with shared diffusion; until then signoff/norva.toml keeps the pump's schematic (pending
-  pump_extracted_loop).
+  pump_extracted_loop). That schematic has lost its estimated wire loads (LVS refuses ideal capacitors), so in
+  signoff/norva.toml the pump is simulated with no wiring at all until its layout key is back.
 
 ## norva_vco
 
