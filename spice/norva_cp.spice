@@ -21,7 +21,7 @@ XMVCS  vcp2  i_ota vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=1   ad=0.58  a
 
 * drain levels of the sources: vrn = 0.2 V, vrp = vdd - 0.2 V; vcm = vrn + Vgs(XMNMC unit)
 XMRNS  vcm   pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=1 m=1   $ 5 uA
-XMNMCD vcm   vcm   vrn   vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58 mult=1 m=1   $ one XMNMC unit at its 5 uA
+XMNMCD vcm   vcm   vrn   vss  sky130_fd_pr__nfet_01v8_lvt w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=1 m=1   $ one XMNMC unit at its 5 uA; 10 um2 for offset
 XRRN   vrn   vss   vss  sky130_fd_pr__res_high_po_0p35 l=39                                                             $ 40 kohm: 0.2 V at 5 uA
 XRRP   vdd   vrp   vss  sky130_fd_pr__res_high_po_0p35 l=39                                                             $ 40 kohm: 0.2 V at 5 uA
 XMRPS  vrp   i_ota vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=1 m=1   $ 5 uA
@@ -101,14 +101,14 @@ XMSNA  sna   vrn   snta  snt  sky130_fd_pr__pfet_01v8     w=20  l=1   ad=5.8   a
 XMSNB  vb1n  rn    sntb  snt  sky130_fd_pr__pfet_01v8     w=20  l=1   ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=1 m=1
 XRSNA  snta  snt   vss  sky130_fd_pr__res_high_po_0p35 l=48                                                             $ 50 kohm: gm/5 for the loop
 XRSNB  sntb  snt   vss  sky130_fd_pr__res_high_po_0p35 l=48
-XMSNLA sna   sna   vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=2 m=2   $ long load for matching
-XMSNLB vb1n  sna   vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=2 m=2
+XMSNLA sna   sna   vss   vss  sky130_fd_pr__nfet_01v8     w=4   l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=2 m=2   $ 32 um2: its offset moves rn off rm
+XMSNLB vb1n  sna   vss   vss  sky130_fd_pr__nfet_01v8     w=4   l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=2 m=2
 * dominant pole, 21.6 pF split 7:5 between vss and vdd: a supply ramp leaves vb1n near its 0.7 V, which the
 * degenerated servo would slew to at only 0.1 V/us
 XCSN   vb1n  vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=7 m=7                                                         $ 12.6 pF
 XCSN2  vb1n  vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=5 m=5                                                         $ 9 pF
 * rn is high-impedance (two current sources meet there), a second integrator in the servo loop: the series
-* 5 kohm + 10.8 pF and the pair's degeneration leave one slope at the 1.3 MHz crossover (36 deg at tt)
+* 5 kohm + 10.8 pF and the pair's degeneration leave one slope at the 1.3 MHz crossover (32 deg at tt)
 XRSN   rn    rsn  vss  sky130_fd_pr__res_high_po_0p35 l=5                                                               $ 5 kohm
 XCSRN  rsn   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=6 m=6                                                         $ 10.8 pF: zero at 3 MHz
 
@@ -119,9 +119,9 @@ XM10P  xp    pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=5   l=0.5 ad=1.45  a
 XM11P  pg    vb1p  xp    vdd  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=1 m=1   $ follower; lvt for 1.71 V
 XMIBP  pg    i_ota vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=2 m=2   $ I_b 10 uA
 XMIIP  xp    i_ota vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=4 m=4   $ I_in 20 uA
-XMPR   rp    pg    vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=20 m=20 $ UP replica, 20 legs; not lvt: 1.9x less Vt mismatch
-XMNM   rm    ng    vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=20 m=20 $ DN replica twin
-XMNMC  rp    vcm   rm    vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58 mult=20 m=20 $ holds rm at vrn
+XMPR   rp    pg    vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=38 m=38 $ UP replica, 38 legs: matching, and pg's load; not lvt
+XMNM   rm    ng    vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=38 m=38 $ DN replica twin, 38 legs as XMPR
+XMNMC  rp    vcm   rm    vss  sky130_fd_pr__nfet_01v8_lvt w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=38 m=38 $ holds rm at vrn; unit as XMNMCD
 * servo: nfet-input 5T, 10 uA tail; rp high -> vb1p low -> less current
 XMSPT  spt   i_ota vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=2 m=2   $ 10 uA
 XMSPA  spa   vrp   spta  vss  sky130_fd_pr__nfet_01v8     w=20  l=1   ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=1 m=1   $ 20 um2
@@ -132,12 +132,13 @@ XMSPLA spa   spa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  a
 XMSPLB vb1p  spa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=1 m=1
 XCSP   vb1p  vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=9 m=9                                                         $ 16.2 pF; 9:3 puts vb1p near
 XCSP2  vb1p  vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3                                                         $ 5.4 pF; its 0.72 vdd at power-up
-XRSP   rp    rsp  vss  sky130_fd_pr__res_high_po_0p35 l=24                                                              $ 25 kohm: crossover 2.7 MHz, 35 deg
+XRSP   rp    rsp  vss  sky130_fd_pr__res_high_po_0p35 l=24                                                              $ 25 kohm: crossover 2.2 MHz, 25 deg at tt
 XCSRP  rsp   vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=7 m=7                                                         $ 12.6 pF: zero at 0.5 MHz
 
-* leg gates fed through 50 kohm: their 12 pF stays out of the servo loops; no DC current flows here
-XRNL   ng    ngl  vss  sky130_fd_pr__res_high_po_0p35 l=48                                                              $ 50 kohm: tau 0.6 us
-XRPL   pg    pgl  vss  sky130_fd_pr__res_high_po_0p35 l=48                                                              $ 50 kohm
+* leg gates fed through 25 kohm: their 12 pF, seen through it, damps the FVF nodes that the replicas load;
+* no DC current flows here
+XRNL   ng    ngl  vss  sky130_fd_pr__res_high_po_0p35 l=24                                                              $ 25 kohm: tau 0.3 us
+XRPL   pg    pgl  vss  sky130_fd_pr__res_high_po_0p35 l=24                                                              $ 25 kohm
 *------------------------------------------------------------------------------------------------------------------
 * output legs: unit 5 uA, l=1 for matching; UP not lvt (lvt has 1.9x the Vt mismatch); base 40, coarse 18/26/37
 *------------------------------------------------------------------------------------------------------------------
@@ -180,26 +181,37 @@ XCGN   gn    vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1               
 XCGNX  gnx   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1                                                         $ matches gn
 XCGP   vdd   gp   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
 XCGPX  vdd   gpx  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
-* each side steers to out or to nd through equal gates, so its drain sees one charge either way; every switch
-* 16 um nfet with 16 um pfet, so that its channel charge does not move with out
-XSUON  out   upl   ap    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSUOP  out   upbl  ap    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSUDN  nd    upbl  ap    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSUDP  nd    upl   ap    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSDON  out   dnl   an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSDOP  out   dnbl  an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSDDN  nd    dnbl  an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSDDP  nd    dnl   an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-* local drivers: one inverter on each detector output; 2/4 um gave 80 ps edges, so the switches spent most of
-* the overlap pulse in transition
-XIU1N  upl   upb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ 35 ps edges into 32 um of switch gate
-XIU1P  upl   upb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1   $ 2x for balance
-XIU2N  upbl  up    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
-XIU2P  upbl  up    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
-XID1N  dnl   dnb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
-XID1P  dnl   dnb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
-XID2N  dnbl  dn    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
-XID2P  dnbl  dn    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
+* each side steers to out or to nd through equal gates, so its drain sees one charge either way. Switches lvt: with
+* standard-Vt gates at out near 0.85 V ap and an swung 0.1 V at each edge, and the drawn pump's static offset
+* moved 5-15 ps with its wiring. 16 um nfet; 20 um pfet at the lvt pfet's 0.35 um minimum length (16 um left the
+* top code's UP current 3.5 % low at out 1.25 V at ss; 24 um raised the static offset at 1.25 V to 18 ps)
+XSUON  out   upl   ap    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
+XSUOP  out   upbl  ap    vdd  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 ad=2.9  as=2.9   pd=20.58 ps=20.58 mult=2 m=2
+XSUDN  nd    upbl  ap    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
+XSUDP  nd    upl   ap    vdd  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 ad=2.9  as=2.9   pd=20.58 ps=20.58 mult=2 m=2
+XSDON  out   dnl   an    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
+XSDOP  out   dnbl  an    vdd  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 ad=2.9  as=2.9   pd=20.58 ps=20.58 mult=2 m=2
+XSDDN  nd    dnbl  an    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
+XSDDP  nd    dnl   an    vdd  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 ad=2.9  as=2.9   pd=20.58 ps=20.58 mult=2 m=2
+* local drivers: two inverters on each detector output, the second 4x the first. With one stage (8/16 um) on the
+* drawn pump the switch gates rose in 45-60 ps behind the detector's 60-90 ps edges, and their 30 fF of wiring moved
+* the static offset by 15 ps at tt (design notes, norva_cp drawn)
+XIU0N  ubi   up    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ first stage: the detector sees 24 um, as before
+XIU0P  ubi   up    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1   $ 2x for balance
+XIU1N  upl   ubi   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=4 m=4   $ 4x: fanout 4 into 32 um of switch gate and its wiring
+XIU1P  upl   ubi   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=4 m=4
+XIU3N  ui    upb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XIU3P  ui    upb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
+XIU2N  upbl  ui    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=4 m=4
+XIU2P  upbl  ui    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=4 m=4
+XID0N  dbi   dn    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XID0P  dbi   dn    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
+XID1N  dnl   dbi   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=4 m=4
+XID1P  dnl   dbi   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=4 m=4
+XID3N  di    dnb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XID3P  di    dnb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
+XID2N  dnbl  di    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=4 m=4
+XID2P  dnbl  di    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=4 m=4
 
 *------------------------------------------------------------------------------------------------------------------
 * booster n (gn): pfet pair folded into nfet sinks, bulk-driven common-gate pfets (reference, Section 2.2)
@@ -207,8 +219,8 @@ XID2P  dnbl  dn    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 a
 XBNT   nts   pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=2 m=2   $ 10 uA tail
 XBN1   nf1   sn    nts   nts  sky130_fd_pr__pfet_01v8     w=20  l=1   ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=1 m=1   $ 20 um2: offset about 1 mV
 XBN2   nf2   rn    nts   nts  sky130_fd_pr__pfet_01v8     w=20  l=1   ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=1 m=1
-XBNF1  nf1   ncm   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58  ps=3.58  mult=1 m=1   $ narrow: Vgs at the common mode
-XBNF2  nf2   ncm   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58  ps=3.58  mult=1 m=1
+XBNF1  nf1   ncm   vss   vss  sky130_fd_pr__nfet_01v8     w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58  mult=1 m=1   $ w/l 3: Vgs at the common mode; long for offset
+XBNF2  nf2   ncm   vss   vss  sky130_fd_pr__nfet_01v8     w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58  ps=9.58  mult=1 m=1
 XBN5   gn    vcn   nf1   vss  sky130_fd_pr__nfet_01v8     w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58 mult=1 m=1   $ cascode
 XBN6   gnx   vcn   nf2   vss  sky130_fd_pr__nfet_01v8     w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58 mult=1 m=1
 XRNT1  vdd   nq1   vss  sky130_fd_pr__res_high_po_0p35 l=14                                                             $ 15 kohm: bulk drive degenerated by 1 + gm Rs only

@@ -10,9 +10,10 @@ the kit's devices, simulated in ngspice 45; the loop is also modelled in ngspice
 controller itself through d_cosim), fitted at each corner to that corner's block simulations.
 
 Built: the nine blocks on transistors, the controller, the model with its noise budget, the corners, the charge
-pump drawn in Magic (DRC and LVS clean, extracted into every bench and the loop) and the reference-spur bench. Not
-built yet: the phase detector's layout, the controller's OpenROAD flow and the datasheet's other sections
-(`doc/datasheet.md` holds the pump's); what is not met or not built stands in `signoff/pending`.
+pump drawn in Magic (DRC and LVS clean; its extraction signs off the pump's mismatch, while the loop's benches still
+simulate its schematic) and the reference-spur bench. Not built yet: the phase detector's layout, the controller's
+OpenROAD flow and the datasheet's other sections (`doc/datasheet.md` holds the pump's); what is not met or not
+built stands in `signoff/pending`.
 
 ## Block diagram
 
