@@ -267,8 +267,8 @@ foreach part {
 } { set rows [concat $rows [section $part]] }
 set rows [concat $rows [centroid 3 63 {XMN1B XMN1K1 XMN1K2 XMN1K3 XMNR XMNM XM10N}]]
 set rows [concat $rows [section {XMN3}]]
-set rows [concat $rows [section {XSUON XSUOP XSUDN XSUDP XSDON XSDOP XSDDN XSDDP XIU0N XIU0P XIU1N XIU1P XIU3N
-                                 XIU3P XIU2N XIU2P XID0N XID0P XID1N XID1P XID3N XID3P XID2N XID2P}]]
+set rows [concat $rows [section {XSUON XSUOP XSUDN XSUDP XSDON XSDOP XSDDN XSDDP XIU1N XIU1P XIU2N XIU2P XID1N
+                                 XID1P XID2N XID2P}]]
 set rows [concat $rows [section {XMP3}]]
 set rows [concat $rows [centroid 3 53 {XMP1B XMP1K1 XMP1K2 XMP1K3 XMPR}]]
 foreach part {
@@ -302,19 +302,6 @@ proc offsets {nets} {
         set pos [expr {$pos + 2 * [hw $net] + 0.4}]
     }
     return [list $out [expr {$pos - 0.4}]]
-}
-# the steering core's switching nets: a grounded shield track "|" beside each of their tracks
-set guarded {an ap out nd upl upbl dnl dnbl ubi ui dbi di up upb dn dnb}
-proc shielded {nets} {
-    global guarded
-    set out {}
-    foreach net $nets {
-        set prev [lindex $out end]
-        if {[llength $out] && $net ni {vdd vss} && $prev ni {vdd vss}
-            && ($net in $guarded || $prev in $guarded)} { lappend out "|[llength $out]" }
-        lappend out $net
-    }
-    return $out
 }
 set tracks {}  ;# {net y xs}
 set taps {}    ;# {net y kind x}: kind m3 (a track or a bottom plate) or m5 (a top plate)
@@ -351,15 +338,12 @@ proc tap_ring {x1 y1 x2 y2} {
 }
 
 set y 0.0
-set xmax_all 0.0
 foreach row $rows {
     set ring 0
     if {[lindex $row 0] eq "ring"} { set ring 1; set row [lrange $row 1 end] }
     set up [row_nets $row up]
     set dn [row_nets $row down]
     if {$ring && "vss" ni $dn} { lappend dn vss }
-    set up [shielded $up]
-    set dn [shielded $dn]
     lassign [offsets $up] upoff uph
     lassign [offsets $dn] dnoff dnh
     set base [expr {$y + 2.0 + $dnh + ($ring ? 1.7 : 0.0)}]
@@ -414,17 +398,6 @@ foreach row $rows {
     }
     set ytop [expr {$top + 1.0}]
     set ybot [expr {$base - 1.0}]
-    set xmax_all [expr {max($xmax_all, $x)}]
-    # shields: vss over the row's length
-    set xa [expr {$ring ? 0.5 : 0.0}]
-    foreach nets [list $up $dn] offs [list $upoff $dnoff] sgn {1 -1} {
-        foreach net $nets off $offs {
-            if {[string index $net 0] ne "|"} continue
-            set ty [g [expr {$sgn > 0 ? $ytop + $off : $ybot - $off}]]
-            set thin($ty) 1
-            lappend trk([list vss $ty]) $xa $x
-        }
-    }
     foreach e $ends {
         lassign $e net dir px py
         if {$dir eq "up"} {
@@ -526,9 +499,7 @@ foreach t $taps {
     foreach x $xs { lappend xall($net) $x }
     if {$kind eq "m5"} { set chan($net) 1 }
 }
-# the detector's four inputs leave at the right edge beside their drivers; the other ports at the top
-set edge_ports {up upb dn dnb}
-foreach net $ports { if {$net ni $edge_ports} { lappend ys($net) $yport } }
+foreach net $ports { lappend ys($net) $yport }
 set nchan 0
 set xedge -2.0
 set order {}
@@ -573,7 +544,7 @@ foreach t $taps {
     set x $xt($net)
     set xs [lsort -real [concat $xs $x]]
     if {$kind eq "m3"} {
-        set w [expr {[info exists thin($ty)] ? 0.2 : [hw $net]}]
+        set w [hw $net]
         paint_box metal3 [expr {[lindex $xs 0]-0.35}] [expr {$ty-$w}] [expr {[lindex $xs end]+0.35}] [expr {$ty+$w}]
         paint_box via3 [expr {$x-0.16}] [expr {$ty-0.16}] [expr {$x+0.16}] [expr {$ty+0.16}]
     } else {
@@ -591,16 +562,6 @@ foreach net [array names ys] {
 #------------------------------------------------------------------------------------------------------------------
 set i 0
 foreach net $ports {
-    if {$net in $edge_ports} {
-        set t [lsearch -inline -index 0 $tracks $net]
-        lassign $t net ty xs
-        set xe [g [expr {$xmax_all + 2.0}]]
-        paint_box metal3 [lindex [lsort -real $xs] end] [expr {$ty-0.2}] $xe [expr {$ty+0.2}]
-        box [g [expr {$xe-0.4}]]um [g [expr {$ty-0.2}]]um ${xe}um [g [expr {$ty+0.2}]]um
-        label $net FreeSans 0.2um 0 0 0 c metal3
-        port make [incr i]
-        continue
-    }
     set x $xt($net)
     paint_box via3 [expr {$x-0.16}] [expr {$yport-0.16}] [expr {$x+0.16}] [expr {$yport+0.16}]
     paint_box metal3 [expr {$x-0.2}] [expr {$yport-0.35}] [expr {$x+0.2}] [expr {$yport+0.35}]

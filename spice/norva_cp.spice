@@ -181,37 +181,26 @@ XCGN   gn    vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1               
 XCGNX  gnx   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1                                                         $ matches gn
 XCGP   vdd   gp   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
 XCGPX  vdd   gpx  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
-* each side steers to out or to nd through equal gates, so its drain sees one charge either way. Switches lvt: with
-* standard-Vt gates at out near 0.85 V ap and an swung 0.1 V at each edge, and the drawn pump's static offset
-* moved 5-15 ps with its wiring. 16 um nfet; 20 um pfet at the lvt pfet's 0.35 um minimum length (16 um left the
-* top code's UP current 3.5 % low at out 1.25 V at ss; 24 um raised the static offset at 1.25 V to 18 ps)
-XSUON  out   upl   ap    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSUOP  out   upbl  ap    vdd  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 ad=2.9  as=2.9   pd=20.58 ps=20.58 mult=2 m=2
-XSUDN  nd    upbl  ap    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSUDP  nd    upl   ap    vdd  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 ad=2.9  as=2.9   pd=20.58 ps=20.58 mult=2 m=2
-XSDON  out   dnl   an    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSDOP  out   dnbl  an    vdd  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 ad=2.9  as=2.9   pd=20.58 ps=20.58 mult=2 m=2
-XSDDN  nd    dnbl  an    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSDDP  nd    dnl   an    vdd  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 ad=2.9  as=2.9   pd=20.58 ps=20.58 mult=2 m=2
-* local drivers: two inverters on each detector output, the second 4x the first. With one stage (8/16 um) on the
-* drawn pump the switch gates rose in 45-60 ps behind the detector's 60-90 ps edges, and their 30 fF of wiring moved
-* the static offset by 15 ps at tt (design notes, norva_cp drawn)
-XIU0N  ubi   up    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ first stage: the detector sees 24 um, as before
-XIU0P  ubi   up    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1   $ 2x for balance
-XIU1N  upl   ubi   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=4 m=4   $ 4x: fanout 4 into 32 um of switch gate and its wiring
-XIU1P  upl   ubi   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=4 m=4
-XIU3N  ui    upb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
-XIU3P  ui    upb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
-XIU2N  upbl  ui    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=4 m=4
-XIU2P  upbl  ui    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=4 m=4
-XID0N  dbi   dn    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
-XID0P  dbi   dn    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
-XID1N  dnl   dbi   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=4 m=4
-XID1P  dnl   dbi   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=4 m=4
-XID3N  di    dnb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
-XID3P  di    dnb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
-XID2N  dnbl  di    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=4 m=4
-XID2P  dnbl  di    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=4 m=4
+* each side steers to out or to nd through equal gates, so its drain sees one charge either way; every switch
+* 16 um nfet with 16 um pfet, so that its channel charge does not move with out
+XSUON  out   upl   ap    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
+XSUOP  out   upbl  ap    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
+XSUDN  nd    upbl  ap    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
+XSUDP  nd    upl   ap    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
+XSDON  out   dnl   an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
+XSDOP  out   dnbl  an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
+XSDDN  nd    dnbl  an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
+XSDDP  nd    dnl   an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
+* local drivers: one inverter on each detector output; 2/4 um gave 80 ps edges, so the switches spent most of
+* the overlap pulse in transition
+XIU1N  upl   upb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ 35 ps edges into 32 um of switch gate
+XIU1P  upl   upb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1   $ 2x for balance
+XIU2N  upbl  up    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XIU2P  upbl  up    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
+XID1N  dnl   dnb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XID1P  dnl   dnb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
+XID2N  dnbl  dn    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XID2P  dnbl  dn    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
 
 *------------------------------------------------------------------------------------------------------------------
 * booster n (gn): pfet pair folded into nfet sinks, bulk-driven common-gate pfets (reference, Section 2.2)
