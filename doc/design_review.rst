@@ -99,11 +99,11 @@ row moving.
      - The detector is drawn in the last step; until then the pending key static_phase_extracted says that the
        row runs on the schematics.
      - The detector's and the pump's analog configurations, later.
-     - open: the pump is drawn (``signoff/cp.toml``: drc and lvs pass, pump_mismatch 1.65 % on the extraction);
-       on its extraction the static phase error at ss reads 0.7 / 7.4 / 11.6 ps at out 0.45 / 0.85 / 1.25 V
-       (run build/lead/s8f_spe_ss, after lvt switches, two-stage drivers and shielded core tracks), but the gain
-       near lock rises to 1.53 at ss, so ``signoff/norva.toml`` keeps the pump's schematic (pending
-       pump_extracted_loop); the detector is drawn in the last issue
+     - open: the pump is drawn (``signoff/cp.toml``: drc and lvs pass, pump_mismatch 1.475 % on the extraction);
+       its extraction moves the static offset at out 0.85 V to 14.9 ps at ss (3.0 on the schematic, layout of
+       ccd9db7), and a steering with lvt switches that mended it moved the gain near lock instead (design notes,
+       norva_cp drawn), so ``signoff/norva.toml`` keeps the pump's schematic (pending pump_extracted_loop); the
+       detector is drawn in the last issue
    * - R11
      - The register bus had no clock; a ref/2 logic clock catches a one-cycle strobe only half the time.
      - medium

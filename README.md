@@ -38,13 +38,14 @@ Ports and bias currents: `doc/interfaces.md`.
 
 ## Results
 
-Every figure below is from one whole sign-off run, `.ci/run` on a clean clone of commit 7868283, 2026-12-23
-(`signoff run` on `signoff/cp.toml` and `signoff/norva.toml`; later commits change documents, a comment and a
-docstring only). Verdict of each: SIGNOFF OPEN (everything that failed is on `signoff/pending`). "From" says what
-was simulated: the schematic (hand-written SPICE on kit transistors), the extracted layout (the pump as drawn,
-capacitance only), or the model (the behavioural loop of `model/`, fitted at each corner to that corner's
-schematic runs). signoff/norva.toml still simulates the pump's schematic (pending pump_extracted_loop). Corners:
-tt, ss, ff at the specification's supply and temperature; rows marked −40/90 °C run at both.
+Every figure below is from one whole sign-off run, `.ci/run` on a clean clone of commit 257f16a, 2026-12-23
+(`signoff run` on `signoff/cp.toml` and `signoff/norva.toml`; the later commit changes documents and pending's
+reason text only). Verdicts: SIGNOFF PASS for `signoff/cp.toml`, SIGNOFF OPEN for `signoff/norva.toml` (everything
+that failed is on `signoff/pending`). "From" says what was simulated: the schematic (hand-written SPICE on kit
+transistors), the extracted layout (the pump as drawn, capacitance only), or the model (the behavioural loop of
+`model/`, fitted at each corner to that corner's schematic runs). signoff/norva.toml still simulates the pump's
+schematic (pending pump_extracted_loop). Corners: tt, ss, ff at the specification's supply and temperature; rows
+marked −40/90 °C run at both.
 
 | Row | Limit | tt | ss | ff | Bench | From | State |
 |---|---|---|---|---|---|---|---|
@@ -53,22 +54,22 @@ tt, ss, ff at the specification's supply and temperature; rows marked −40/90 �
 | vco_overlap (−40/90 °C) | ≥ 8 MHz | | worst 44.65 (−40 °C) | | vco | schematic | met |
 | vco_stress (−40/90 °C) | ≤ 1.95 V | | | worst 1.780 (−40 °C) | vco | schematic | met |
 | vco_drift_low / high (band chosen at one end of −40..90 °C, read at the other) | 0.45–1.25 V | 0.777–0.807 | 0.799–0.892 | 0.899–1.081 | vco_temp | schematic | met |
-| bw_min / bw_max | 1.5 / 2.5 MHz | 1.877 / 1.888 | 1.611 / 2.142 | 1.915 / 2.113 | model | model | met |
+| bw_min / bw_max | 1.5 / 2.5 MHz | 1.878 / 1.889 | 1.612 / 2.143 | 1.917 / 2.115 | model | model | met |
 | phase_margin | ≥ 55° | 62.7 | 62.8 | 60.1 | model | model | met |
 | cold_lock | ≤ 30 µs | 13.44 | 13.50 | 13.44 | model | model (controller by d_cosim) | met |
-| jitter (10 kHz–62.5 MHz) | ≤ 1.5 ps (stretch 1.1) | 0.506 | | | noise | estimate from schematic sensitivities and device noise | met |
-| cp_mismatch (20 samples) | ≤ 2 % | | 1.702 | | cp | schematic | met |
-| pump_mismatch (signoff/cp.toml, 20 samples) | ≤ 2 % | | 2.457 (sample 19) | | cp | extracted layout | not met (pending, attempt 3) |
-| pump layout: drc, lvs (signoff/cp.toml) | 0 errors, match | | | | drc, lvs | layout (4.09 × 10⁵ µm²) | met |
+| jitter (10 kHz–62.5 MHz) | ≤ 1.5 ps (stretch 1.1) | 0.452 | | | noise | estimate from schematic sensitivities and device noise | met |
+| cp_mismatch (20 samples) | ≤ 2 % | | 1.412 (sample 1) | | cp | schematic | met |
+| pump_mismatch (signoff/cp.toml, 20 samples) | ≤ 2 % | | 1.475 (sample 4) | | cp | extracted layout | met (attempt 4) |
+| pump layout: drc, lvs (signoff/cp.toml) | 0 errors, match | | | | drc, lvs | layout (4.10 × 10⁵ µm²) | met |
 | cp_margin / cp_margin_mc (60 samples) | ≥ 0.01 | | | worst 0.347 / 0.292 | cp | schematic | met |
-| cp_top_code | ≤ 2 % | | 1.568 | | cp_trim | schematic | met |
+| cp_top_code | ≤ 2 % | | 1.511 | | cp_trim | schematic | met |
 | cp_startup (−40/90 °C) | 1 | 1 | 1 | 1 | cp_start | schematic | met |
-| static_phase (0.45/0.85/1.25 V) | ≤ 15 ps | | 5.09 | | spe | schematic | met |
-| power | ≤ 36 mW | 13.83 | | | loop (run B) | schematic | met |
-| lock_typical / lock_corners | ≤ 25 ps | 10.50 | 15.55 | 1.09 | loop (run A) | schematic detector, pump, filter, bias; oscillator on the model | met |
+| static_phase (0.45/0.85/1.25 V) | ≤ 15 ps | | 5.19 | | spe | schematic | met |
+| power | ≤ 36 mW | 14.00 | | | loop (run B) | schematic | met |
+| lock_typical / lock_corners | ≤ 25 ps | 10.58 | 15.68 | 1.10 | loop (run A) | schematic detector, pump, filter, bias; oscillator on the model | met |
 | count_typical / count_corners | 31.99–32.01 | 32.0029 | 32.0020 | 32.0002 | loop (run B) | schematic | met |
 | correction_typical / corners | 1 | 1 | 1 | 1 | loop (run B) | schematic | met |
-| model_agreement | ≤ 20 % | 13.64 | 11.07 | 15.92 | loop (run B and its twin) | model against schematic | met |
+| model_agreement | ≤ 20 % | 13.63 | 11.07 | 15.93 | loop (run B and its twin) | model against schematic | met |
 | logic_bench / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 15 / 0 | | | logic | RTL (Verilator, Icarus) | met |
 | pfd_pulse | 120–250 ps | | | worst 129.1 | pfd | schematic | met |
 | pfd_skew_up / dn | ≤ 5 ps | | | worst 3.93 / 3.93 | pfd | schematic | met |
@@ -76,7 +77,7 @@ tt, ss, ff at the specification's supply and temperature; rows marked −40/90 �
 | obuf_duty | ≤ 3 % | | worst 0.78 | | obuf | schematic | met |
 | bias_startup / _slow (−40/90 °C) | ≤ 3 µs | | worst 1.755 / 1.742 (90 °C) | | startup | schematic | met |
 | osc_startup (−40/90 °C) | ≤ 3 µs | 2.06 / 2.17 | 999 / 999 (not steady by 3 µs) | 1.48 / 1.72 | osc_start | schematic | not met (pending) |
-| ref_spur (stretch −50) | ≤ −45 dBc | | −80.33 | | spur | schematic (−78.85 on the extracted pump, datasheet section 2.4) | met |
+| ref_spur (stretch −50) | ≤ −45 dBc | | −80.34 | | spur | schematic (the pump's extraction is not yet in the loop's benches, datasheet section 2.4) | met |
 | flow_setup / flow_hold / flow_route | ≥ 0 ns / ≥ 0 ns / 0 | | | | flow | — | not built (pending) |
 
 Faults: bulk_divider_swapped caught by cp_margin (−1 at tt), fault_filter_cap by phase_margin (25.1° at ff),

@@ -314,7 +314,8 @@ pump (commit ccd9db7, where that configuration gave the pump its layout key) unl
   every wiring capacitance of the pump removed the ss figures return to 4.3 / 2.2 / 5.1 ps; with only those
   touching sn, sp, an, ap, out, nd and the switch gates removed, 4.5 / 7.0 ps (runs build/lead/spev); at tt
   mid-window, removing those on an, ap, sn and sp, or those on the four switch gates, takes 21.2 ps to 14.6 ps each
-  (runs build/lead/spev_tt). Fix: the steering's drive and switches, two entries below.
+  (runs build/lead/spev_tt). Fix: none yet; a new steering was tried and not kept (entries below), and
+  signoff/norva.toml keeps the pump's schematic (pending pump_extracted_loop).
 - Tried and not kept (a second drawing, outside the committed script): vss shield tracks beside every switching
   and high-impedance track and between the channel's trunks, the output core as one stack with the UP side mirrored
   about the switch row, MIM arrays beside their nets' rows (477 × 1132 µm). Couplings fell (gn–nd 34 → 0 fF, rp–sp
@@ -323,33 +324,34 @@ pump (commit ccd9db7, where that configuration gave the pump its layout key) unl
   capacitances (1 % on every capacitance moves it 0.1 ps). Cause: the net charge a cycle is the difference of two
   pulses of about 75 fC, and 20–60 fF on an, ap and the switch gates moves it by several fC; about half of that
   capacitance is inside the kit's finger cells (source–drain 1.1–1.7 fF a finger, drain to guard ring 1 fF), where
-  no wiring reaches. The steering had to be made insensitive to those capacitances (next entry).
-- What failed, the cause found: on the extraction the four switch gates rose in 45–60 ps (10–90 %), where the
-  schematic's rose in about 30 ps, and the detector's own outputs in 60–90 ps: each carried 26–37 fF of the pump's
+  no wiring reaches. The steering has to be made insensitive to those capacitances (next entries).
+- Found, and tried: on the extraction the four switch gates rose in 45–60 ps (10–90 %), where the
+  schematic's rose in about 30 ps, and the detector's own outputs in 60–90 ps: each carried 26–35 fF of the pump's
   port wiring (ports on the top edge, trunks 500–900 µm long, up–lb 14.5 fF, upb–gk1 and upb–ngl 10 fF) besides the
   24 µm of driver gate (waveforms at tt, out 0.85 V: runs build/lead/off wave_base, wave_sch). At out near 0.85 V a
   standard-Vt transmission gate conducts weakly (its nfet's and pfet's overdrives both near 0.3 V at the crossover),
   so ap and an swung about 0.1 V at each edge, and the charge that swing moves between out and nd depends on the
   edges' timing and on every femtofarad there. Measured at tt, out 0.85 V, on the extraction with its devices
   edited (run build/lead/off): 21.2 ps as drawn; 17.0 with 3× drivers; 9.0 with a second driver stage (8/16 µm, then
-  4 × 8/16 µm); 4.3 with lvt switches besides; the same on the schematic −3.0 ps. Fix (circuit and layout): two
+  4 × 8/16 µm); 4.3 with lvt switches besides; the same on the schematic −3.0 ps. Tried (circuit and layout): two
   inverters on each detector output, the second four times the first (the detector still sees 24 µm of gate);
   lvt switches (nfet 16 µm, pfet 20 µm at the lvt pfet's 0.35 µm minimum length); a grounded shield track beside
   every track of an, ap, out, nd, the driver and gate nets in the core's rows; the detector's four inputs leave at
   the block's right edge beside their drivers, other ports stay on the top edge. Before the shields, every coupling
   of those nets to another signal, grounded in the extraction, moved tt from 7.0 to 3.8 ps (run build/lead/off
-  nlsa_tt). Result on the drawn pump (runs build/lead/s8f_spe_ss, _tt, _ff): static phase error
-  0.7 / 7.4 / 11.6 ps at ss (out 0.45 / 0.85 / 1.25 V; row static_phase 15), 1.9 / 2.9 / 7.8 at tt.
+  nlsa_tt). Result on that drawn pump (commit ee11302; runs build/lead/s8f_spe_ss, _tt, _ff): static phase error
+  0.7 / 7.4 / 11.6 ps at ss (out 0.45 / 0.85 / 1.25 V; row static_phase 15), 1.9 / 2.9 / 7.8 at tt. Not kept: its
+  gain near lock (the next entries).
 - What failed: with 16 µm lvt pfet switches the top code's UP current fell 3.5 % from out 0.45 to 1.25 V at ss
   (row cp_top_code 3.53 %, limit 2; 1.57 % with standard-Vt switches). Cause: at the lvt pfet's 0.35 µm length the
   switch drops more, and the cascode XMP3 loses its saturation at 1.25 V. With 24 µm: cp_top_code 0.44 %, but the
   static phase error at 1.25 V at ss rose to 18.0 ps (run build/lead/s8e_spe_ss). Cause: at 1.25 V the pfets carry
   the current, and a 24 × 0.35 µm lvt pfet holds about 50 fC of channel charge, against about 1 fC in the lvt nfet;
   a few per cent of asymmetry in how it splits between out and ap at the two edges is several femtocoulombs a
-  cycle. Fix: 20 µm (cp_top_code 1.10 %, run build/lead/s8f_trim_ss; spe at 1.25 V 11.6 ps at ss). Open: the
-  pfets' channel charge still sets the largest static phase error; a half-size dummy switch on each side, or a
-  shorter standard-Vt pfet in parallel, would cut it.
-- What failed: with the mended pump's extraction in signoff/norva.toml, the detector and pump's gain near lock (the
+  cycle. Then 20 µm (cp_top_code 1.10 %, run build/lead/s8f_trim_ss; spe at 1.25 V 11.6 ps at ss), not kept with
+  the rest of that steering. For a next steering: the pfets' channel charge sets its largest static phase error; a
+  half-size dummy switch on each side, or a shorter standard-Vt pfet in parallel, would cut it.
+- What failed: with that pump's extraction in signoff/norva.toml, the detector and pump's gain near lock (the
   loop bench's net charge at ±20 ps about the lock point, over the DC Icp) read 1.53 at ss and 1.65 at tt (1.05 at
   ff), against 1.06 on the same pump's schematic at ss, so the model's bandwidth read 2.86 MHz at ss and 2.72 MHz
   at tt (bw_max 2.5; runs build/lead/s8f_loop_ss, _tt, _ff; the ff run's model rows 1.85–2.04 MHz). Cause, not
@@ -358,7 +360,20 @@ pump (commit ccd9db7, where that configuration gave the pump its layout key) unl
   gates and their drivers; the ports up, upb, dn, dnb and out; the bias and servo nodes), or grounding the couplings
   between the UP and DN paths, leaves the slope at 18.4–21.9 fC per 40 ps against 15.1 on the schematic (ss, the
   loop bench's charge decks: run build/lead/gain). The gain grows with the whole of the capacitance, not with one
-  net's. Open: signoff/norva.toml keeps the pump's schematic (pending pump_extracted_loop).
+  net's. The net charge against fb's offset at ss (run build/lead/gain, sweep_G0 and sweep_G1) rises 0.35 fC/ps
+  from −60 to −40 ps, as Icp (356 µA) should, but 0.44–0.64 fC/ps within ±20 ps of lock and 0.45–0.5 fC/ps from +20
+  to +60 ps, where the UP pulse is the wider; the schematic's stays within 0.27–0.50 fC/ps with no such rise. It is
+  not the bench's short start: measured after 480 ns of pulses instead of 40 ns the gain reads 1.59 (run
+  build/lead/gain L0, L1).
+- What failed: the same steering on its schematic, in `.ci/run` on a clean clone of commit ee11302 (stopped once the
+  model rows were in): the gain near lock read 1.49 at ff (static offset −8.0 ps; 1.08 at tt and 1.06 at ss in runs
+  build/lead/s9_loop_tt and _ss), and the model's bandwidth at ff 2.54–2.81 MHz (bw_max 2.5; 1.92–2.11 before). The gain near lock of this pump moves
+  by half from corner to corner and between schematic and extraction, where the standard-Vt steering holds
+  1.09–1.15 on the schematic. Fix: the pump went back to the standard-Vt switches and one-stage drivers (commit
+  257f16a), keeping the mismatch sizing below; with it the loop bench's charge decks on the schematic read gain
+  1.09 / 1.09 / 1.10 at ff / tt / ss (run build/lead/mmchk). Open: signoff/norva.toml keeps the pump's schematic
+  (pending pump_extracted_loop). That schematic has no wire loads since the pump was drawn (LVS refuses ideal
+  capacitors), so there the pump is simulated with no wiring.
 - What failed: the pump's UP/DN mismatch had a thin margin: 1.70 % worst of 20 at ss on the schematic (sample 13)
   and 2.46 % on the extraction (sample 19; limit 2 %, design target 1.5 %). Cause: a 1 mV gate step on each device in
   turn (cp deck at ss, out 0.45 / 0.85 / 1.25 V) times its σ(Vt) gave σ(UP−DN) = 0.82 % of Icp: the UP replica XMPR
@@ -366,8 +381,8 @@ pump (commit ccd9db7, where that configuration gave the pump its layout key) unl
   15 %, the DN servo's loads 5 %; XMNR, the FVF devices and the reference add nothing (the DN servo moves UP and DN
   together). Fix: XMPR, XMNM and XMNMC 38 units (XMNMC and XMNMCD w 10 l 1), XBNF1/2 w 4.5 l 1.5, XMSNLA/B w 4 l 4:
   σ 0.60 %, worst of 20 1.41 % on the schematic (sample 1; runs build/mm/runs/w1_ss20, tables build/mm/sens,
-  sens_w1) and 1.65 % on the extraction with the steering changes above (sample 8; `signoff run signoff/cp.toml`,
-  run of the commit that draws them). The row pump_mismatch is met at its fourth attempt.
+  sens_w1) and 1.475 % on the extraction (sample 4; `signoff run signoff/cp.toml`, run build/mm/runs/cp_toml, on the
+  layout of commit 257f16a). The row pump_mismatch is met at its fourth attempt.
 - What failed: with the replicas at 44 units the servo loops lost their margin (UP 12° at ss, 4° at ff; DN 8° at
   ff). Cause: the replicas' gates load the FVF nodes pg and ng (1.8 pF more on pg took the UP loop from 31° to
   18°). Three times the dominant capacitors restored 29–37° but slowed the start-up: at ss −40 °C the UP FVF stayed
