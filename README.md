@@ -39,12 +39,12 @@ Ports and bias currents: `doc/interfaces.md`.
 ## Results
 
 Every figure below is from one whole sign-off run, `.ci/run` on a clean clone of commit 257f16a, 2026-12-23
-(`signoff run` on `signoff/cp.toml` and `signoff/norva.toml`; the later commit changes documents and pending's
-reason text only). Verdicts: SIGNOFF PASS for `signoff/cp.toml`, SIGNOFF OPEN for `signoff/norva.toml` (everything
-that failed is on `signoff/pending`). "From" says what was simulated: the schematic (hand-written SPICE on kit
-transistors), the extracted layout (the pump as drawn, capacitance only), or the model (the behavioural loop of
-`model/`, fitted at each corner to that corner's schematic runs). signoff/norva.toml still simulates the pump's
-schematic (pending pump_extracted_loop). Corners: tt, ss, ff at the specification's supply and temperature; rows
+(`signoff run` on `signoff/cp.toml` and `signoff/norva.toml`; the later commits change documents only).
+Verdicts: SIGNOFF PASS for `signoff/cp.toml`, SIGNOFF OPEN for `signoff/norva.toml` (everything that failed is on
+`signoff/pending`). "From" says what was simulated: the schematic (hand-written SPICE on kit transistors), the
+extracted layout (the pump as drawn, capacitance only), or the model (the behavioural loop of `model/`, fitted at
+each corner to that corner's schematic runs). signoff/norva.toml still simulates the pump's schematic (pending
+pump_extracted_loop). Corners: tt, ss, ff at the specification's supply and temperature; rows
 marked −40/90 °C run at both.
 
 | Row | Limit | tt | ss | ff | Bench | From | State |
@@ -83,8 +83,8 @@ marked −40/90 °C run at both.
 Faults: bulk_divider_swapped caught by cp_margin (−1 at tt), fault_filter_cap by phase_margin (25.1° at ff),
 fault_bank_search by logic_bench (59 failures), fault_layout_well by the pump's lvs (wnb joined to vdd). Where
 only the worst figure is given, the others are in the run's reports (`build/signoff/norva/report.json`,
-`build/signoff/cp/report.json`). The run took 71 minutes on 8 cores: cp.toml about 8 minutes, norva.toml's
-benches 47 minutes and its faults 17.
+`build/signoff/cp/report.json`). The run took 94 minutes on 8 cores: cp.toml about 11 minutes, norva.toml's
+benches 67 minutes and its faults 18 (other simulations shared the machine during part of it).
 
 ## Registers
 
