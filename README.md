@@ -84,7 +84,7 @@ Faults: bulk_divider_swapped caught by cp_margin (−1 at tt), fault_filter_cap 
 fault_bank_search by logic_bench (59 failures), fault_layout_well by the pump's lvs (wnb joined to vdd). Where
 only the worst figure is given, the others are in the run's reports (`build/signoff/norva/report.json`,
 `build/signoff/cp/report.json`). The run took 94 minutes on 8 cores: cp.toml about 11 minutes, norva.toml's
-benches 67 minutes and its faults 18 (other simulations shared the machine during part of it).
+benches 67 minutes and its faults 18 (the previous run took 71; the cause is not traced).
 
 ## Registers
 
