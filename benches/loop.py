@@ -41,6 +41,7 @@ F_TARGET = 4.000e9
 T_REF = 8e-9
 N_DIV = 32
 F_COUNT = F_TARGET / 512            # one fine count: 7.8125 MHz
+HALF_STEP = 3                       # fine counts in half a band step (norva_ctrl)
 WINDOW = (0.45, 1.25)               # control window (V)
 CURVE = (0.45, 0.65, 1.05, 1.25)    # curve points besides the preset
 LOCK_PS = 25.0
@@ -48,17 +49,25 @@ START_PS = 100.0                    # run B's phase step
 RUN_B_NS = 320.0                    # run B after the detector starts: the step's rise and first overshoot
 COLD_US = 32.0                      # cold start run
 SETTLE_NS = 240.0                   # settling run: within 1 MHz in 20-52 ns, then about 1 MHz more over some 0.1-0.3 us
+SETTLE_MODEL_NS = 80.0              # the model bench's settling run: the fast term, and the capacitance step after it
+SLOW_MIN_NS = 160.0                 # shortest settling run whose slow term is fitted
+SETTLE_TMAX = 10e-12                # the settling run's largest step: 25 a tank cycle. Trap's phase error lowers every
+                                    # frequency of that run by about 0.4 %, which cancels in the settling it reads (at ff:
+                                    # 44.65 against 45.10 MHz with 5 ps steps, the rest within 1.5 %), at half the cost
+EARLY_GUESS = 35e6                  # settling left where a tuning point is read, as the settling runs read it (27-45 MHz
+                                    # at tt-ff): the run holds within about 0.07 V of the settled lock point, where
+                                    # vctrl's capacitance is read after it
 SLOW_FROM = 40e-9                   # the slow term is fitted from here on, the fast one before
 TAU_MAX = 1e-6                      # longest slow time constant fitted: the slowest bias filters are about 0.3 us
-EARLY_MAX = 80e6                    # most settling taken off a band read early (45 MHz at ff)
-CV_LEAD = 80.0                      # capacitance run: settling before the step (ns)
 CV_STEP = 0.02                      # control step for vctrl's capacitance (V)
 CV_NS = 20.0                        # step up to step down (ns)
 CV_CYCLES = 64                      # each step's window: two divider periods of tank cycles
 LEAD = 60e-9                        # open loop before the detector starts: the oscillator settles in 20-52 ns
 PROBE = LEAD + 40e-9                # open-loop probe: the lead and the first three compared cycles
 TUNE_RISES = (6, 15)                # a tuning point: the tank's rising crossings it is read between
-OPTIONS = ".option method=trap gminsteps=0"
+# KLU: the same solution as Sparse 1.3 (an oscillator point at ff: the same frequency to ten digits) in about 10 %
+# less time; every deck here starts from an operating point, not from a supply ramp (design notes, Start-up)
+OPTIONS = ".option method=trap gminsteps=0 klu"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
 
 
@@ -228,7 +237,7 @@ BIAS_LOADS = ["XDota i_ota i_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=
               "XDcp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
 
 
-def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True):
+def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True, tmax=5e-12):
     """Oscillator with coil, bias, dividers and buffer at a held control voltage."""
     vdd = setup.vdd
     codes = {f"b{k}": band >> k & 1 for k in range(4)} | {"pd": 0, "oben": 1, "rstb": 1}
@@ -238,7 +247,8 @@ def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True):
              "Xdiv2 vdd 0 tp tn i_div c2g norva_div2", "Xdiv16 vdd 0 c2g rstb fb norva_div16",
              "Xobuf vdd 0 tp tn i_buf oben ckp ckn norva_obuf", *LOADS, *BIAS_LOADS,
              f".ic v(tp)={0.5 * vdd + 0.05:g} v(tn)={0.5 * vdd - 0.05:g}", setup.nodeset(""), OPTIONS,
-             f".tran 2p {stop:g} 0 5p", ".control", "run"]
+             ".save v(tp) v(tn) i(vctrl)",
+             f".tran {min(2e-12, tmax / 2.5):g} {stop:g} 0 {tmax:g}", ".control", "run"]
     if measure:
         first, last = TUNE_RISES
         lines += [f"meas tran tc1 when v(tp)=v(tn) rise={first}", f"meas tran tc2 when v(tp)=v(tn) rise={last}",
@@ -246,19 +256,14 @@ def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True):
     return lines
 
 
-def settle_deck(setup, band, vhold):
-    """The oscillator held at a control voltage from its start, for its settling."""
-    lines = oscillator_deck(setup, band, f"{vhold:.5f}", SETTLE_NS * 1e-9, measure=False)
-    return "\n".join(lines + ["wrdata settle.txt v(tp)-v(tn)", ".endc"])
-
-
-def cv_deck(setup, band, vlock):
-    """At the lock point: CV_STEP up at CV_LEAD and, CV_NS later, down again, for the control node's capacitance."""
-    t1, t2 = CV_LEAD * 1e-9, (CV_LEAD + CV_NS) * 1e-9
-    hi = vlock + CV_STEP
-    lines = oscillator_deck(setup, band, f"PWL(0 {vlock:.5f} {t1:g} {vlock:.5f} {t1 + 50e-12:g} {hi:.5f} "
-                            f"{t2:g} {hi:.5f} {t2 + 50e-12:g} {vlock:.5f})", t2 + CV_NS * 1e-9, measure=False)
-    return "\n".join(lines + ["wrdata cv.txt v(tp)-v(tn) i(vctrl)", ".endc"])
+def settle_deck(setup, band, vhold, settle_ns):
+    """The oscillator held at a control voltage from its start, for its settling; once settled, CV_STEP up and,
+    CV_NS later, down again, for the control node's capacitance."""
+    t1, t2 = settle_ns * 1e-9, (settle_ns + CV_NS) * 1e-9
+    hi = vhold + CV_STEP
+    lines = oscillator_deck(setup, band, f"PWL(0 {vhold:.5f} {t1:g} {vhold:.5f} {t1 + 50e-12:g} {hi:.5f} "
+                            f"{t2:g} {hi:.5f} {t2 + 50e-12:g} {vhold:.5f})", t2 + CV_NS * 1e-9, False, SETTLE_TMAX)
+    return "\n".join(lines + ["wrdata settle.txt v(tp)-v(tn) i(vctrl)", ".endc"])
 
 
 def pump_dc_deck(vdd, vp):
@@ -307,7 +312,8 @@ def charge_deck(vdd, offset, vlock, cv, code=8):
              "Xpfd vdd 0 ref fb en up upb dn dnb norva_pfd",
              "Xcp vdd 0 up upb dn dnb i_cp i_ota t0 t1 t2 t3 pre out norva_cp",
              "Vsense out vctrl 0", "Xlf vctrl 0 norva_lf", f"Cvar vctrl 0 {cv:.4g}",
-             f".ic v(vctrl)={vlock:.4f} v(xlf.nrc)={vlock:.4f}", ".option method=trap", ".tran 2p 82n 0 10p", ".control", "run",
+             f".ic v(vctrl)={vlock:.4f} v(xlf.nrc)={vlock:.4f}", ".option method=trap",
+             ".save i(vsense) v(ref) v(fb) v(up) v(dn)", ".tran 2p 82n 0 10p", ".control", "run",
              "meas tran q integ i(vsense) from=40n to=80n",
              f"meas tran tr when v(ref)={vdd / 2} rise=6", f"meas tran tf when v(fb)={vdd / 2} rise=6",
              f"meas tran wa when v({short})={vdd / 2} rise=6", f"meas tran wb when v({short})={vdd / 2} fall=6",
@@ -325,13 +331,14 @@ def frequencies(setup, points, group="oscillator"):
     return {point: value(log, "fosc") for point, log in zip(points, logs)}
 
 
-def fit_settling(path):
+def fit_settling(path, settle_ns):
     """f(t) = f_inf + dfs exp(-t/taus) + dfs2 exp(-t/taus2): the slow term and f_inf from 40 ns to the end, the
-    fast term from the rest over 5-40 ns (one exponential through both does not fit)."""
+    fast term from the rest over 5-40 ns (one exponential through both does not fit). A run shorter than SLOW_MIN_NS
+    takes the slow part as a constant (dfs2 = 0): its f_inf is the level at its end."""
     data = np.loadtxt(path)
     t, x = data[:, 0], data[:, 1]
     edges = crossings(t, x, 0.0)
-    bounds = np.arange(5e-9, SETTLE_NS * 1e-9 + 1e-12, 5e-9)
+    bounds = np.arange(5e-9, settle_ns * 1e-9 + 1e-12, 5e-9)
     win = []
     for a, b in zip(bounds[:-1], bounds[1:]):
         e = edges[(edges >= a) & (edges < b)]
@@ -349,7 +356,11 @@ def fit_settling(path):
         return best
 
     late = win[:, 0] >= SLOW_FROM
-    res_s, tau2, (f_inf, dfs2) = best_fit(win[late, 0], win[late, 1], np.geomspace(SLOW_FROM, TAU_MAX, 300), True)
+    if settle_ns >= SLOW_MIN_NS:
+        res_s, tau2, (f_inf, dfs2) = best_fit(win[late, 0], win[late, 1], np.geomspace(SLOW_FROM, TAU_MAX, 300), True)
+    else:
+        f_inf, dfs2, tau2 = float(np.mean(win[late, 1])), 0.0, SLOW_FROM
+        res_s = float(np.sum((win[late, 1] - f_inf) ** 2))
     rest = win[~late, 1] - f_inf - dfs2 * np.exp(-win[~late, 0] / tau2)
     res_f, tau, (dfs,) = best_fit(win[~late, 0], rest, np.geomspace(1e-9, SLOW_FROM, 200), False)
     # the frequency as a tuning point reads it, for what is left of the settling there
@@ -357,13 +368,13 @@ def fit_settling(path):
     f_early = (last - first) / (edges[last - 1] - edges[first - 1])
     if tau2 >= TAU_MAX * 0.999:
         say(f"  note: the slow settling's time constant reached the fit's limit ({TAU_MAX * 1e9:.0f} ns): the settled "
-            f"frequency is extrapolated from {SETTLE_NS:.0f} ns")
+            f"frequency is extrapolated from {settle_ns:.0f} ns")
     return {"f_inf": float(f_inf), "dfs": float(dfs), "taus": float(tau), "dfs2": float(dfs2), "taus2": float(tau2),
             "f_early": float(f_early),
             "rms_hz": math.sqrt((res_s + res_f) / len(win))}
 
 
-def fit_cv(path):
+def fit_cv(path, settle_ns):
     """vctrl's capacitance: the mean charge of the step up and the step down, each over CV_CYCLES tank cycles from
     the last tank edge before it (whole 4 GHz cycles and whole divider periods, so the wells' 4 GHz current and the
     dividers' kicks cancel), less the current read over the same span twice before the step, with its drift; that
@@ -378,9 +389,9 @@ def fit_cv(path):
         tk = np.concatenate(([a], t[k], [b]))
         return float(np.trapezoid(np.interp(tk, t, i), tk))
 
-    k = int(np.searchsorted(edges, CV_LEAD * 1e-9)) - 1
-    j = int(np.searchsorted(edges, (CV_LEAD + CV_NS) * 1e-9)) - 1
-    if k < 2 * n or j + n >= len(edges) or edges[k + n] >= (CV_LEAD + CV_NS) * 1e-9:
+    k = int(np.searchsorted(edges, settle_ns * 1e-9)) - 1
+    j = int(np.searchsorted(edges, (settle_ns + CV_NS) * 1e-9)) - 1
+    if k < 2 * n or j + n >= len(edges) or edges[k + n] >= (settle_ns + CV_NS) * 1e-9:
         fail("the capacitance run's windows do not fit its tank edges")
     w0, w1 = (edges[k - 2 * n], edges[k - n]), (edges[k - n], edges[k])
     iq = integral(*w1) / (w1[1] - w1[0])
@@ -420,18 +431,20 @@ def lock_point(poly, f=F_TARGET):
     return min(roots, key=lambda v: abs(v - 0.85)) if roots else None
 
 
-def measure(setup, lock_band=None, span=80e6):
-    """Every block figure the model takes, at this corner."""
-    vdd, vp = setup.vdd, 0.5 * setup.vdd
-    m = {"vdd": vdd, "vp": vp}
-    say(f"measure at {setup.corner} ({vdd} V, {setup.temp:g} C): oscillator bands at the preset {vp:.3f} V, pump, filter")
-    # bands at the preset, pump and filter, two at a time
-    jobs = [(f"osc_b{b}_v{vp:.4f}", "\n".join(oscillator_deck(setup, b, vp) + [".endc"])) for b in range(16)]
-    jobs += [("pump_dc", pump_dc_deck(vdd, vp)), ("filter_ac", filter_ac_deck(vp))]
-    started = time.time()
-    logs = setup.run_many(jobs, "oscillator")
-    f_pre = {b: value(log, "fosc") for b, log in zip(range(16), logs)}
-    pump = logs[16]
+def fill_table(f_read):
+    """All 16 bands at the preset: those read as they are, the others from 1/f^2 linear in the band code (the bank
+    adds equal MIM units a code), fitted to the bands read. The model's oscillator needs a frequency for every band;
+    the logic visits only bands that were read (checked after its cold start)."""
+    b = np.array(sorted(f_read), dtype=float)
+    y = np.array([f_read[int(k)] ** -2 for k in b])
+    slope, icept = np.polyfit(b, y, 1) if len(b) > 1 else (0.0, y[0])
+    return {k: f_read[k] if k in f_read else float((icept + slope * k) ** -0.5) for k in range(16)}
+
+
+def pump_and_filter(m, pump, lf):
+    """The pump's current at every code, its preset and output capacitance; the filter's R, C1, C2 (from the logs of
+    pump_dc_deck and filter_ac_deck)."""
+    vp = m["vp"]
     up = np.array([value(pump, f"iup_c{c:02d}") for c in range(16)])
     dn = np.array([value(pump, f"idn_c{c:02d}") for c in range(16)])
     m["icp_up"], m["icp_dn"], m["icp"] = up, dn, (up + dn) / 2
@@ -442,66 +455,154 @@ def measure(setup, lock_band=None, span=80e6):
     ipre = [value(pump, f"ipre{k}") for k in range(2)]
     m["rpre"] = -0.1 / (ipre[1] - ipre[0])
     m["vtap"] = vp - 0.05 + ipre[0] * m["rpre"]
-    m["c_pump"] = value(logs[16], "cout")
-    m["r"], m["c1"], m["c2_lf"] = fit_filter(logs[17])
-    say(f"  bands at the preset: " + " ".join(f"{b}:{f_pre[b] / 1e9:.4f}" for b in range(16)) + " GHz")
+    m["c_pump"] = value(pump, "cout")
+    m["r"], m["c1"], m["c2_lf"] = fit_filter(lf)
     say(f"  pump: Icp code 0 {m['icp'][0] * 1e6:.1f} uA, code 8 {m['icp'][8] * 1e6:.1f} uA, code 15 {m['icp'][15] * 1e6:.1f} uA; "
         f"UP/DN at code 8 {m['icp_up'][8] * 1e6:.1f}/{m['icp_dn'][8] * 1e6:.1f} uA; preset {m['rpre'] / 1e3:.2f} kohm to "
         f"{m['vtap']:.4f} V; output {m['c_pump'] * 1e15:.0f} fF")
     say(f"  filter (AC of norva_lf): R {m['r'] / 1e3:.3f} kohm, C1 {m['c1'] * 1e12:.2f} pF, C2 {m['c2_lf'] * 1e12:.3f} pF")
 
-    # tuning curves of the bands that may hold 4 GHz once settled: a band read early is up to EARLY_MAX fast
-    near = min(range(16), key=lambda b: abs(f_pre[b] - F_TARGET))
-    cands = sorted(b for b in range(16) if -span < f_pre[b] - F_TARGET < span + EARLY_MAX)
-    cands = sorted(set(cands) | {near})
-    f_pts = frequencies(setup, [(b, v) for b in cands for v in CURVE])
-    curves = {}
-    for b in cands:
-        pts = sorted([(vp, f_pre[b])] + [(v, f_pts[(b, v)]) for v in CURVE])
-        curves[b] = pts
-        say(f"  band {b:2d}: " + " ".join(f"{v:.2f} V {f / 1e9:.4f}" for v, f in pts) + " GHz")
-    m["f_pre"], m["curves"], m["near"] = f_pre, curves, near
 
-    # settling, in the band nearest 4 GHz as read early, near its lock point
-    settle_band = lock_band if lock_band in curves else near
-    vhold = lock_point(curve_fit(curves[settle_band])) or vp
+def measure(setup, lock_band=None, span=80e6, settle_ns=SETTLE_NS):
+    """Every block figure the model takes, at this corner."""
+    vdd, vp = setup.vdd, 0.5 * setup.vdd
+    m = {"vdd": vdd, "vp": vp}
+    say(f"measure at {setup.corner} ({vdd} V, {setup.temp:g} C): oscillator bands at the preset {vp:.3f} V, pump, filter")
+    started = time.time()
+    # band 8 at the preset (the search's first), pump and filter, two at a time; the other bands as the logic's
+    # search visits them (design notes, the loop bench's cost)
+    logs = setup.run_many([(f"osc_b8_v{vp:.4f}", "\n".join(oscillator_deck(setup, 8, vp) + [".endc"])),
+                           ("pump_dc", pump_dc_deck(vdd, vp)), ("filter_ac", filter_ac_deck(vp))], "oscillator")
+    f_pre = {8: value(logs[0], "fosc")}
+    pump_and_filter(m, logs[1], logs[2])
+
+    def read_bands(bands):
+        bands = [b for b in dict.fromkeys(bands) if 0 <= b <= 15 and b not in f_pre]
+        if bands:
+            f_pre.update({b: f for (b, _), f in frequencies(setup, [(b, vp) for b in bands]).items()})
+
+    def visit(offset):
+        """The logic's search on the readings less offset, reading each band it visits."""
+        while True:
+            missing = []
+
+            def settled(b):
+                if b not in f_pre:
+                    missing.append(b)
+                    raise KeyError(b)
+                return f_pre[b] - offset
+            try:
+                return search(settled, must=False)
+            except KeyError:
+                read_bands(missing)
+
+    # the search on the early readings, and the bands either side of where it ends: the band nearest 4 GHz as read
+    # early is among them (the settling moves the table by about one band)
+    first = visit(0.0)
+    end = first[0] if first[0] is not None else min(f_pre, key=lambda b: abs(f_pre[b] - F_TARGET))
+    read_bands([end - 1, end, end + 1] + ([lock_band] if lock_band is not None else []))
+
+    # settling, in the band nearest 4 GHz as read early, near its settled lock point; the same run then steps the
+    # control voltage up and down for the control node's capacitance and current in oscillation
+    near = min(f_pre, key=lambda b: abs(f_pre[b] - F_TARGET))
+    settle_band = lock_band if lock_band is not None else near
+    curves = {}
+
+    def read_curves(bands):
+        read_bands(bands)
+        f_pts = frequencies(setup, [(b, v) for b in bands for v in CURVE])
+        for b in bands:
+            curves[b] = sorted([(vp, f_pre[b])] + [(v, f_pts[(b, v)]) for v in CURVE])
+            say(f"  band {b:2d}: " + " ".join(f"{v:.2f} V {f / 1e9:.4f}" for v, f in curves[b]) + " GHz")
+
+    read_curves([settle_band])
+    vhold = lock_point(curve_fit([(v, f - EARLY_GUESS) for v, f in curves[settle_band]])) or vp
     m["settle_band"] = settle_band
-    setup.run("settle", settle_deck(setup, settle_band, vhold), group="oscillator")
-    s = fit_settling(setup.dir / "settle.txt")
+    setup.run("settle", settle_deck(setup, settle_band, vhold, settle_ns), group="oscillator")
+    s = fit_settling(setup.dir / "settle.txt", settle_ns)
     m |= s
     # every curve point was read 1.5-3.8 ns after its start: take off the settling left there, as the settling
     # run reads it over the same crossings (the fitted terms, extrapolated back from 5 ns, overstate it)
     early = s["f_early"] - s["f_inf"]
     m["early"] = early
-    m["f_pre_s"] = {b: f - early for b, f in f_pre.items()}
-    m["curves_s"] = {b: [(v, f - early) for v, f in pts] for b, pts in curves.items()}
-    say(f"  settling (band {settle_band}, held at {vhold:.4f} V, {SETTLE_NS:.0f} ns): f = {s['f_inf'] / 1e9:.5f} GHz + "
-        f"{s['dfs'] / 1e6:.2f} MHz exp(-t/{s['taus'] * 1e9:.1f} ns) {s['dfs2'] / 1e6:+.3f} MHz exp(-t/{s['taus2'] * 1e9:.0f} ns) "
-        f"(rms {s['rms_hz'] / 1e3:.0f} kHz); {early / 1e6:.2f} MHz taken off the curve points")
+    slow = (f"{s['dfs2'] / 1e6:+.3f} MHz exp(-t/{s['taus2'] * 1e9:.0f} ns)" if settle_ns >= SLOW_MIN_NS
+            else "(no slow term fitted in a run this short)")
+    say(f"  settling (band {settle_band}, held at {vhold:.4f} V, {settle_ns:.0f} ns): f = {s['f_inf'] / 1e9:.5f} GHz + "
+        f"{s['dfs'] / 1e6:.2f} MHz exp(-t/{s['taus'] * 1e9:.1f} ns) {slow} (rms {s['rms_hz'] / 1e3:.0f} kHz); "
+        f"{early / 1e6:.2f} MHz taken off the curve points")
 
-    # the band nearest 4 GHz once settled (the one the search picks) gives the curve's shape, and the control
-    # node's capacitance and current in oscillation at its settled lock point
-    m["near"] = min(curves, key=lambda b: abs(m["f_pre_s"][b] - F_TARGET))
-    shape_band = lock_band if lock_band in curves else m["near"]
-    m["shape_band"] = shape_band
-    vlock = lock_point(curve_fit(m["curves_s"][shape_band])) or vhold
-    setup.run("cv", cv_deck(setup, shape_band, vlock), group="oscillator")
-    c = fit_cv(setup.dir / "cv.txt")
+    # the logic's search on the settled readings (reading any band it visits that the early one did not), and every
+    # band within span of 4 GHz once settled
+    m["search"] = visit(early)
+    while True:
+        close = [b for b in f_pre if abs(f_pre[b] - early - F_TARGET) < 2 * span] or list(f_pre)
+        lo, hi = min(close), max(close)
+        more = [b for b in range(lo, hi + 1) if b not in f_pre]
+        more += [b for b, inner in ((lo - 1, lo), (hi + 1, hi)) if 0 <= b <= 15 and abs(f_pre[inner] - early - F_TARGET) < span]
+        if not more:
+            break
+        read_bands(more)
+    # tuning curves of the bands within span of 4 GHz once settled, widened while an end band still holds 4 GHz
+    read_curves([b for b in sorted(f_pre) if abs(f_pre[b] - early - F_TARGET) < span and b not in curves])
+    while True:
+        ends = [min(curves) - 1, max(curves) + 1]
+        more = [b for b, inner in zip(ends, (min(curves), max(curves)))
+                if 0 <= b <= 15 and lock_point(curve_fit([(v, f - early) for v, f in curves[inner]]))]
+        if not more:
+            break
+        read_curves(more)
+    missing = [b for b in range(min(curves), max(curves) + 1) if b not in curves]
+    if missing:
+        read_curves(missing)
+    m["read_bands"] = sorted(f_pre)
+    m["f_pre"], m["curves"] = fill_table(f_pre), curves
+    m["f_pre_s"] = {b: f - early for b, f in m["f_pre"].items()}
+    m["curves_s"] = {b: [(v, f - early) for v, f in pts] for b, pts in curves.items()}
+    say(f"  bands at the preset, read early: " + " ".join(f"{b}:{f_pre[b] / 1e9:.4f}" for b in sorted(f_pre)) + " GHz; "
+        f"the others ({', '.join(str(b) for b in range(16) if b not in f_pre) or 'none'}) from 1/f^2 linear in the code")
+    c = fit_cv(setup.dir / "settle.txt", settle_ns)
     m |= c
     cv = c["cv"]
-    say(f"  vctrl at {vlock:.4f} V in oscillation: capacitance {cv * 1e12:.3f} pF ({CV_STEP * 1e3:.0f} mV up and down, "
-        f"{CV_NS:.0f} ns apart from {CV_LEAD:.0f} ns, over {CV_CYCLES} tank cycles each); current into vctrl {c['iq'] * 1e9:+.0f} nA, drifting "
-        f"{c['iq_drift'] * 1e9 * 1e-9:+.2f} nA/ns")
+    (setup.dir / "settle.txt").unlink()
+    say(f"  vctrl at {vhold:.4f} V in oscillation, band {settle_band}, settled: capacitance {cv * 1e12:.3f} pF "
+        f"({CV_STEP * 1e3:.0f} mV up at {settle_ns:.0f} ns and down {CV_NS:.0f} ns later, over {CV_CYCLES} tank cycles each); "
+        f"current into vctrl {c['iq'] * 1e9:+.0f} nA, drifting {c['iq_drift'] * 1e9 * 1e-9:+.2f} nA/ns")
     if not 0.1e-12 < cv < 5e-12:
         fail(f"vctrl's capacitance reads {cv * 1e12:.3f} pF: outside 0.1-5 pF, the measurement is not sound")
 
-    # detector and pump at the settled lock point: net charge per cycle at two offsets
-    # ngspice sometimes stops these runs with "Timestep too small" at a clock edge (seen at +-25 ps at tt, and at
-    # +-20 ps at tt -40 C): the same measure is tried at two other offsets before the bench fails
+    # the band nearest 4 GHz once settled gives the curve's shape; the logic's search and fine count on the settled
+    # table give the band and the trim code that the loop runs at (design review R24)
+    m["near"] = min(curves, key=lambda b: abs(m["f_pre_s"][b] - F_TARGET))
+    shape_band = lock_band if lock_band in curves else m["near"]
+    m["shape_band"] = shape_band
+    band, res, _, path = m["search"]
+    m["code"] = trim_table()[min(7, max(-8, res)) + 8] if band is not None else 8
+    m["search_band"] = band
+    say(f"  the logic's search on the settled table (GHz; + too fast): {' '.join(path)}; trim code {m['code']}"
+        + ("" if band is not None else " (cal_fail: the untrimmed code)"))
+    lock_curve = band if band in m["curves_s"] else shape_band
+    vlock = lock_point(curve_fit(m["curves_s"][lock_curve])) or vhold
+    m["vlock_charge"] = vlock
+    m["c2"] = m["c2_lf"] + cv + m["c_pump"]
+    charge(setup, m, m["code"])
+    say(f"  vctrl's capacitance C2 = {m['c2_lf'] * 1e12:.3f} (filter) + {cv * 1e12:.3f} (oscillator) + "
+        f"{m['c_pump'] * 1e12:.3f} (pump) = {m['c2'] * 1e12:.3f} pF")
+    say(f"  measurement: {(time.time() - started) / 60:.1f} minutes wall, "
+        + ", ".join(f"{k} {v / 60:.1f}" for k, v in setup.seconds.items()) + " run-minutes")
+    record = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in m.items()}
+    (setup.dir / "model.json").write_text(json.dumps(record, indent=1, default=str))
+    return m
+
+
+def charge(setup, m, code):
+    """Detector and pump at the lock point and trim code: net charge per cycle at two offsets; gain, static offset,
+    overlap pulse. ngspice sometimes stops these runs with "Timestep too small" at a clock edge (seen at +-25 ps at tt,
+    and at +-20 ps at tt -40 C): the same measure is tried at two other offsets before the bench fails."""
+    vlock, cv = m["vlock_charge"], m["cv"]
     for attempt, step in enumerate((20e-12, 21e-12, 23e-12)):
         try:
-            logs = setup.run_many([(f"charge_{k}", charge_deck(vdd, off, vlock, cv)) for k, off in enumerate((-step, step))],
-                                  "pump")
+            logs = setup.run_many([(f"charge_c{code}_{k}", charge_deck(m["vdd"], off, vlock, cv, code))
+                                   for k, off in enumerate((-step, step))], "pump")
             break
         except SystemExit:
             if attempt == 2:
@@ -511,21 +612,13 @@ def measure(setup, lock_band=None, span=80e6):
     off = [value(log, "off") for log in logs]
     pulse = [value(log, "pulse") for log in logs]
     slope = (q[1] - q[0]) / (off[1] - off[0])
-    m["kd"] = slope / m["icp"][8]
+    m["code"] = code
+    m["kd"] = slope / m["icp"][code]
     m["tos"] = off[0] - q[0] / slope
     m["pulse"] = float(np.mean(pulse))
-    m["c2"] = m["c2_lf"] + cv + m["c_pump"]
-    say(f"  detector and pump (code 8, {vlock:.3f} V): {q[0] * 1e15:+.2f} fC at {off[0] * 1e12:+.1f} ps, {q[1] * 1e15:+.2f} fC "
+    say(f"  detector and pump (code {code}, {vlock:.3f} V): {q[0] * 1e15:+.2f} fC at {off[0] * 1e12:+.1f} ps, {q[1] * 1e15:+.2f} fC "
         f"at {off[1] * 1e12:+.1f} ps: gain {m['kd']:.3f}, static offset {m['tos'] * 1e12:+.2f} ps (fb late), overlap pulse "
         f"{m['pulse'] * 1e12:.1f} ps")
-    say(f"  vctrl's capacitance C2 = {m['c2_lf'] * 1e12:.3f} (filter) + {cv * 1e12:.3f} (oscillator) + "
-        f"{m['c_pump'] * 1e12:.3f} (pump) = {m['c2'] * 1e12:.3f} pF")
-    say(f"  measurement: {(time.time() - started) / 60:.1f} minutes wall, "
-        + ", ".join(f"{k} {v / 60:.1f}" for k, v in setup.seconds.items()) + " run-minutes")
-    m["vlock_shape"] = vlock
-    record = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in m.items()}
-    (setup.dir / "model.json").write_text(json.dumps(record, indent=1, default=str))
-    return m
 
 
 # ------------------------------------------------------------------------------
@@ -620,6 +713,41 @@ def residual(f):
     return math.floor(f / F_COUNT) - 512
 
 
+def search(settled, must=True):
+    """norva_ctrl's bank search and fine count on settled frequencies at the preset: (band, residual, stepped, path).
+    With must=False a search that ends in cal_fail returns band None instead of stopping the bench."""
+    band, path = 0b1000, []
+    for bit in (3, 2, 1, 0):
+        f = settled(band)
+        fast = math.floor(f * 128 * T_REF / N_DIV) > 128           # fb edges in 128 reference cycles
+        path.append(f"{band}:{f / 1e9:.4f}{'+' if fast else '-'}")
+        if not fast:
+            band &= ~(1 << bit)
+        if bit:
+            band |= 1 << (bit - 1)
+    if band not in (0, 15):
+        band += 1                                                    # the last band found too fast, plus one
+    res = residual(settled(band))
+    path.append(f"fine {band}:{res:+d}")
+    stepped = abs(res) > HALF_STEP
+    if stepped:
+        band = fine_step(band, res, path, must)
+        if band is None:
+            return None, res, stepped, path
+        res = residual(settled(band))
+        path.append(f"recount {band}:{res:+d}")
+    return band, res, stepped, path
+
+
+def fine_step(band, res, path, must=True):
+    if (res > 0 and band == 15) or (res < 0 and band == 0):
+        if not must:
+            path.append("cal_fail")
+            return None
+        fail(f"the search ends at band {band} with residual {res:+d}: cal_fail ({' '.join(path)})")
+    return band + (1 if res > 0 else -1)
+
+
 def model_rows(m):
     """Bandwidth and margin of each band that can lock 4 GHz, with its trim from the logic's table."""
     table = trim_table()
@@ -705,6 +833,10 @@ def cold_start(setup, m, vco_card=None, stop_us=COLD_US, name="cold"):
     en = np.nonzero(col["en"] > half)[0]
     out = {"band": band, "trim": trim, "cal_fail": bool(col["cal"][-1] > half), "t": t, "col": col,
            "vctrl_end": float(col["vctrl"][-1])}
+    # the bands the logic held for 100 ns or more (a code passing through between two bands is not a visit)
+    codes = sum((col[f"b{k}"] > half).astype(int) << k for k in range(4))
+    turns = np.concatenate(([0], np.nonzero(np.diff(codes))[0] + 1, [len(t) - 1]))
+    out["visited"] = sorted({int(codes[a]) for a, b in zip(turns[:-1], turns[1:]) if t[b] - t[a] >= 100e-9})
     out["t_en"] = float(t[en[0]]) if len(en) else None
     # lock flag: the last rise, if it stays up to the end
     if len(up) and col["lock"][-1] > half:
@@ -738,7 +870,7 @@ def cold_start(setup, m, vco_card=None, stop_us=COLD_US, name="cold"):
 
 
 def report_cold(c, label="cold start"):
-    say(f"{label}: band {c['band']}, trim {c['trim']}, cal_fail {int(c['cal_fail'])}, detector on at "
+    say(f"{label}: band {c['band']}, trim {c['trim']}, cal_fail {int(c['cal_fail'])}, bands visited {c['visited']}, detector on at "
         f"{(c['t_en'] or math.nan) * 1e6:.3f} us, lock flag at {(c['t_lock'] or math.nan) * 1e6:.3f} us, phase error under "
         f"{LOCK_PS:.0f} ps from {(c['t_phase'] or math.nan) * 1e6:.3f} us, control {c['vctrl_end']:.4f} V at the end, "
         f"largest error over the last 2 us {c['tail_ps']:.2f} ps")
@@ -747,7 +879,7 @@ def report_cold(c, label="cold start"):
 # ------------------------------------------------------------------------------
 # closed loops: transistor runs and the model's twin
 # ------------------------------------------------------------------------------
-def loop_deck(setup, p, ref_delay, en_time, stop, stand_ins, head="", tmax=5e-12):
+def loop_deck(setup, p, ref_delay, en_time, stop, stand_ins, head="", tmax=5e-12, wave="waves.txt"):
     codes = {f"b{k}": p["band"] >> k & 1 for k in range(4)} | {f"t{k}": p["trim"] >> k & 1 for k in range(4)}
     codes |= {"pd": 0, "oben": 1, "pre": 0}
     v = setup.vdd
@@ -761,8 +893,9 @@ def loop_deck(setup, p, ref_delay, en_time, stop, stand_ins, head="", tmax=5e-12
              "Xpll vdd 0 ref pd pfd_en pre t0 t1 t2 t3 b0 b1 b2 b3 rstb oben ckp ckn fb vctrl norva_pll", *LOADS,
              f".ic v(vctrl)={ic:.4f} v(xpll.xlf.nrc)={ic:.4f}",
              f".ic v(xpll.tp)={0.5 * v + 0.05:g} v(xpll.tn)={0.5 * v - 0.05:g}",
-             "" if stand_ins else setup.nodeset("xpll."), OPTIONS, f".tran 2p {stop:g} 0 {tmax:g}",
-             ".control", "run", "wrdata waves.txt v(ref) v(fb) v(vctrl) v(ckp) i(vdd)", ".endc"]
+             "" if stand_ins else setup.nodeset("xpll."), OPTIONS, ".save v(ref) v(fb) v(vctrl) v(ckp) i(vdd)",
+             f".tran 2p {stop:g} 0 {tmax:g}",
+             ".control", "run", f"wrdata {wave} v(ref) v(fb) v(vctrl) v(ckp) i(vdd)", ".endc"]
     return "\n".join(lines)
 
 
@@ -779,8 +912,9 @@ def closed_run(setup, p, name, phase_error, settle, cells, stand_ins=(), head=""
     # the preset comes from the model's settled curve: one correction at most (the twin starts from the
     # transistors' open-loop period, so what is left of the error is the same in both)
     for probe in range(2):
-        setup.run(f"{name}_probe{probe}", loop_deck(setup, p, 1e-9, PROBE, PROBE, stand_ins, head, tmax), cells, group=name)
-        t_open, w_open = waves(setup.dir / "waves.txt")
+        setup.run(f"{name}_probe{probe}", loop_deck(setup, p, 1e-9, PROBE, PROBE, stand_ins, head, tmax, f"{name}_open.txt"),
+                  cells, group=name)
+        t_open, w_open = waves(setup.dir / f"{name}_open.txt")
         fb_edges, ref_edges = crossings(t_open, w_open["v(fb)"], half), crossings(t_open, w_open["v(ref)"], half)
         fb_edges = fb_edges[fb_edges > LEAD]
         if len(fb_edges) < 3 or len(ref_edges) < 1:
@@ -795,9 +929,9 @@ def closed_run(setup, p, name, phase_error, settle, cells, stand_ins=(), head=""
     stop = en_time + settle
     say(f"{name}: preset {p['vpreset']:.4f} V (divider period {period * 1e9:.4f} ns open-loop); reference delayed to "
         f"{ref_delay * 1e9:.3f} ns; detector on at {en_time * 1e9:.3f} ns; run to {stop * 1e6:.3f} us")
-    setup.run(name, loop_deck(setup, p, ref_delay, en_time, stop, stand_ins, head, tmax), cells, group=name)
-    t, w = waves(setup.dir / "waves.txt")
-    (setup.dir / "waves.txt").rename(setup.dir / f"{name}_waves.txt")
+    setup.run(name, loop_deck(setup, p, ref_delay, en_time, stop, stand_ins, head, tmax, f"{name}_waves.txt"), cells,
+              group=name)
+    t, w = waves(setup.dir / f"{name}_waves.txt")
     ref_edges, errors = edge_errors(t, w["v(ref)"], w["v(fb)"], en_time, setup.vdd)
     if len(ref_edges) < 11 or len(errors) < 11:
         fail(f"{name}: too few edges to judge the loop")
@@ -880,18 +1014,44 @@ def compare(run, twin_edges, twin_errors):
 # ------------------------------------------------------------------------------
 # modes
 # ------------------------------------------------------------------------------
-def fitted(setup):
+def fitted(setup, settle_ns=SETTLE_NS):
     """Measure, fit, print the rows and run the cold start."""
-    m = measure(setup)
+    m = measure(setup, settle_ns=settle_ns)
     rows, cold = rows_and_cold(setup, m)
     return m, rows, cold
 
 
 def rows_and_cold(setup, m):
-    say("model rows (exact loop equations with the sampling delay T/2; bandwidth = open-loop unity-gain frequency):")
-    rows = model_rows(m)
     cold = cold_start(setup, m)
     report_cold(cold)
+    unread = [b for b in cold["visited"] if b not in m["read_bands"]]
+    if unread:
+        # the model's oscillator holds bands that were not read at their extrapolated frequency: the logic visited
+        # some of them, so they are read and the cold start runs again
+        say(f"note: the logic visited band(s) {unread}, which were not read: read now, and the cold start again")
+        vp = m["vp"]
+        for (b, _), f in frequencies(setup, [(b, vp) for b in unread]).items():
+            m["read_bands"].append(b)
+            m["f_pre_s"][b] = f - m["early"]
+        cold = cold_start(setup, m)
+        report_cold(cold)
+        if any(b not in m["read_bands"] for b in cold["visited"]):
+            fail(f"the logic visited bands {cold['visited']}, of which only {sorted(m['read_bands'])} were read")
+    if cold["trim"] != m["code"] and not cold["cal_fail"]:
+        # the detector and pump were measured at the code the search on the settled table gives; the logic chose
+        # another: measure them at the logic's code and run the cold start again with them
+        say(f"note: the logic chose trim {cold['trim']} (band {cold['band']}), the charge runs used code {m['code']}: "
+            "measured again at the logic's code")
+        if cold["band"] in m["curves_s"]:
+            m["vlock_charge"] = lock_point(curve_fit(m["curves_s"][cold["band"]])) or m["vlock_charge"]
+        charge(setup, m, cold["trim"])
+        cold = cold_start(setup, m)
+        report_cold(cold)
+        if cold["trim"] != m["code"]:
+            fail(f"the logic chose trim {cold['trim']} with the detector and pump measured at code {m['code']}")
+    say(f"detector and pump gain and static offset at trim code {m['code']}, the logic's")
+    say("model rows (exact loop equations with the sampling delay T/2; bandwidth = open-loop unity-gain frequency):")
+    rows = model_rows(m)
     return rows, cold
 
 
@@ -913,7 +1073,9 @@ def print_model(rows, cold):
 
 
 def mode_model(setup, args):
-    m, rows, cold = fitted(setup)
+    # the rows and the cold start need the settled table and vctrl's capacitance, not the slow settling term that
+    # run B's comparison needs (bench loop): a settling run of SETTLE_MODEL_NS
+    m, rows, cold = fitted(setup, SETTLE_MODEL_NS)
     if cold["band"] != m["shape_band"] and cold["band"] in m["curves"]:
         say(f"note: the logic chose band {cold['band']}; the shape and capacitance were measured in band {m['shape_band']}, "
             f"the settling in band {m['settle_band']}")
@@ -922,18 +1084,25 @@ def mode_model(setup, args):
 
 
 def mode_noise(setup, args):
-    m, rows, cold = fitted(setup)
+    """The jitter estimate needs the loop at the band and trim the logic picks: the blocks measured as for the model
+    bench (settled table, curves, vctrl's capacitance, pump, filter, detector and pump at the logic's code), with the
+    band and trim from the logic's search and fine count on the settled table; no cold start is run."""
+    m = measure(setup, settle_ns=SETTLE_MODEL_NS)
+    band, res, _, path = m["search"]
+    if band is None:
+        fail(f"the logic's search ends in cal_fail at this corner ({' '.join(path)}): no loop to estimate")
+    rows = {r["band"]: r for r in model_rows(m)}
+    row = rows.get(band)
+    if row is None:
+        fail(f"the logic's band {band} holds no measured lock point")
     sys.path.insert(0, str(ROOT / "model"))
     try:
         import noise_budget
     except ImportError as error:
         fail(f"model/noise_budget.py cannot be imported: {error}")
-    row = next((r for r in rows if r["band"] == cold["band"]), None)
-    if row is None:
-        fail(f"the logic's band {cold['band']} holds no measured lock point")
     loop = {"corner": setup.corner, "vdd": setup.vdd, "kvco_hz_per_v": row["kvco"], "icp_a": row["icp"], "kd": m["kd"],
-            "r_ohm": m["r"], "c1_f": m["c1"], "c2_f": m["c2"], "n": N_DIV, "fref_hz": 1 / T_REF, "band": cold["band"],
-            "trim": cold["trim"], "vlock_v": row["vlock"], "pulse_s": m["pulse"]}
+            "r_ohm": m["r"], "c1_f": m["c1"], "c2_f": m["c2"], "n": N_DIV, "fref_hz": 1 / T_REF, "band": band,
+            "trim": row["trim"], "vlock_v": row["vlock"], "pulse_s": m["pulse"]}
     say("noise budget: " + ", ".join(f"{k} {v:.4g}" if isinstance(v, float) else f"{k} {v}" for k, v in loop.items()))
     outdir = setup.dir / "noise"
     outdir.mkdir(exist_ok=True)
@@ -945,6 +1114,8 @@ def mode_noise(setup, args):
     for name, ps in result.get("sources", {}).items():
         label = re.sub(r"\W", "_", name)
         say(f"noise_{label}_ps = {ps:.4f}")
+    say(f"band = {band}")
+    say(f"trim = {row['trim']}")
     say(f"run_minutes = {sum(setup.seconds.values()) / 60:.2f}")
 
 
@@ -970,10 +1141,17 @@ def mode_split(setup, args):
     cells = setup.netlist("cells_a", stand)
     head = "\n".join([".control", f"pre_osdi {COMPILED['vco']}", ".endc", vco_model_card(m)])
     pa = {"band": cold["band"], "trim": cold["trim"], "kvco": poly.deriv()(vlock - 0.85), "vpreset": vlock}
-    run_a = closed_run(setup, pa, "run_a", 250e-12, args.settle, cells, stand, head, 50e-12, count=False)
-    # run B and the model's twin
-    p, b = run_b(setup, m, cold)
-    edges, twin = model_twin(setup, m, p, b)
+
+    def b_and_twin():
+        p, b = run_b(setup, m, cold)
+        return p, b, model_twin(setup, m, p, b)
+
+    # run A, and run B with the model's twin, side by side: they share only what was measured above
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        job_a = pool.submit(closed_run, setup, pa, "run_a", 250e-12, args.settle, cells, stand, head, 50e-12, False)
+        job_b = pool.submit(b_and_twin)
+        run_a = job_a.result()
+        p, b, (edges, twin) = job_b.result()
     err, k = compare(b, edges, twin)
     np.savetxt(setup.dir / "compare.txt", np.column_stack([b["edges"][:k] * 1e9, b["errors"][:k] * 1e12, twin[:k] * 1e12]),
                fmt="%.4f", header="t_ns transistors_ps model_ps")
@@ -1015,8 +1193,8 @@ def mode_drift(setup, args):
     """A part calibrated at one end of the range, then taken to the other, in the model."""
     cold = Setup(args, temp=-40.0, tag="t-40")
     hot = Setup(args, temp=90.0, tag="t+90")
-    mc = measure(cold, span=110e6)
-    mh = measure(hot, span=110e6, lock_band=mc["near"])
+    mc = measure(cold, span=110e6, settle_ns=SETTLE_MODEL_NS)
+    mh = measure(hot, span=110e6, lock_band=mc["near"], settle_ns=SETTLE_MODEL_NS)
     results = []
     for (s, m, start), (o, end) in (((cold, mc, -40), (mh, 90)), ((hot, mh, 90), (mc, -40))):
         band = m["near"]

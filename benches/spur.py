@@ -35,14 +35,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
-from loop import (F_TARGET, N_DIV, PUMP_BIAS, T_REF, Setup, crossings, curve_fit, drivers,  # noqa: E402
-                  fail, frequencies, lock_point, oscillator_deck, residual, say, trim_table, value)
+from loop import (F_TARGET, HALF_STEP, N_DIV, PUMP_BIAS, T_REF, Setup, crossings, curve_fit, drivers,  # noqa: E402
+                  fail, fine_step, frequencies, lock_point, oscillator_deck, residual, say, search, trim_table, value)
 
 # ------------------------------------------------------------------------------
 # constants
 # ------------------------------------------------------------------------------
 F_REF = 1 / T_REF
-HALF_STEP = 3                       # fine counts in half a band step (norva_ctrl)
 SETTLE_NS = 32.0                    # band 8 at the preset: settling before the settled reading
 LEAD_NS = 40.0                      # the chosen band at the preset before the steps
 SEG_NS = 12.0                       # each control step: 4 ns to settle, one divider period read
@@ -80,33 +79,6 @@ def freq_before(edges, t):
     return CYCLES / (edges[k] - edges[k - CYCLES])
 
 
-def search(settled):
-    """norva_ctrl's bank search and fine count on settled frequencies at the preset: (band, residual, stepped, path)."""
-    band, path = 0b1000, []
-    for bit in (3, 2, 1, 0):
-        f = settled(band)
-        fast = math.floor(f * 128 * T_REF / N_DIV) > 128           # fb edges in 128 reference cycles
-        path.append(f"{band}:{f / 1e9:.4f}{'+' if fast else '-'}")
-        if not fast:
-            band &= ~(1 << bit)
-        if bit:
-            band |= 1 << (bit - 1)
-    if band not in (0, 15):
-        band += 1                                                    # the last band found too fast, plus one
-    res = residual(settled(band))
-    path.append(f"fine {band}:{res:+d}")
-    stepped = abs(res) > HALF_STEP
-    if stepped:
-        band = fine_step(band, res, path)
-        res = residual(settled(band))
-        path.append(f"recount {band}:{res:+d}")
-    return band, res, stepped, path
-
-
-def fine_step(band, res, path):
-    if (res > 0 and band == 15) or (res < 0 and band == 0):
-        fail(f"the search ends at band {band} with residual {res:+d}: cal_fail ({' '.join(path)})")
-    return band + (1 if res > 0 else -1)
 
 
 def step_deck(setup, band, vp, vc):
