@@ -6,14 +6,22 @@
 
     python3 layout/merge_parallel.py build/extracted/norva_cp.spice build/pex/norva_cp.spice
 
-Magic writes each finger of a drawn transistor as a device of its own (803 in the pump). ngspice then evaluates
-each one, about four times the schematic's cost. Fingers of one model, size and bulk, between the same nets
-(drain and source in either order), are written here as one device with mult=N m=N. The kit divides its mismatch
-by sqrt(l w mult) (tool notes, SKY130 circuits), so N copies keep the mismatch of N, and the junction areas and
-perimeters are the fingers' mean. MIM units of one size between the same plates merge the same way. Resistors,
-the wiring capacitances and the port order are kept as Magic wrote them. A dummy with all four terminals on one
-net carries no current and no charge and is left out; a dummy with its gate on the rail and its bulk apart is
-kept (its junctions load that net).
+Magic writes each finger of a drawn transistor as a device of its own (857 in the pump, and 12 dummies). ngspice
+then evaluates each one, about four times the schematic's cost. Fingers of one model, bulk and gate net, between
+the same two nets (drain and source in either order), with every other parameter equal (w, l, nf and any other
+Magic writes) are written here as one device with mult=N m=N. The kit divides its mismatch by sqrt(l w mult)
+(tool notes, SKY130 circuits), so N copies keep the mismatch of N.
+
+Junction areas and perimeters are the fingers' mean, each finger taken in the group's orientation: a finger
+whose drain is the group's source has its ad, pd counted as the group's as, ps and the reverse, so that every
+net keeps the junction capacitance Magic gave it. MIM units of one size between the same plates merge the same
+way (the simulated kit's MIM model, libs.tech/combined, also divides its mismatch by sqrt(w l mult)). Resistors,
+the wiring capacitances and the port order are kept as Magic wrote them. A dummy with all four terminals on one net
+carries no current and no charge and is left out; a dummy with its gate on the rail and its bulk apart is kept
+(its junctions load that net).
+
+Per net, the written netlist carries the same gate area, junction area and perimeter, MIM area and wiring
+capacitance as Magic's (compared net by net for design review R25).
 """
 
 import re
@@ -23,6 +31,7 @@ from pathlib import Path
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 MIM = re.compile(r"sky130_fd_pr__cap_mim_m\d_\d")
 GEOMETRY = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}      # a reversed finger's drain is the group's source
 
 
 def joined(text):
@@ -62,26 +71,33 @@ def merge(text):
             continue
         at = words.index(model)
         nets, params = words[1:at], parameters(words[at + 1:])
-        copies = int(float(params.pop("mult", "1")))
-        params.pop("m", None)
+        # m is the copies that ngspice simulates; mult must say the same, or the mismatch is wrong
+        counts = {k: int(float(params.pop(k))) for k in ("m", "mult") if k in params}
+        copies = counts.get("m", 1)
+        if any(c != copies for c in counts.values()):
+            raise ValueError(f"m and mult disagree: {line}")
+        # every parameter but the junction geometry must agree within a group (sizes, nf, stress terms)
+        same = tuple(sorted((k, v) for k, v in params.items() if k not in GEOMETRY))
         if MOS.fullmatch(model):
             d, g, s, b = nets
             fingers += copies
             if d == g == s == b:
                 dropped += copies
                 continue
-            key = (model, g, b, tuple(sorted((d, s))), params.get("w"), params.get("l"))
+            key = (model, g, b, tuple(sorted((d, s))), same)
         else:
-            key = (model, tuple(nets), params.get("w"), params.get("l"))
+            key = (model, tuple(nets), same)
         if key not in groups:
-            groups[key] = {"name": words[0], "nets": nets, "params": params, "n": 0, "sums": dict.fromkeys(GEOMETRY, 0.0)}
+            groups[key] = {"name": words[0], "nets": nets, "params": params, "n": 0,
+                           "sums": dict.fromkeys(GEOMETRY, 0.0)}
             order.append(key)
             out.append(key)
         group = groups[key]
         group["n"] += copies
+        turned = MOS.fullmatch(model) and nets[0] != nets[2] and nets[0] == group["nets"][2]
         for g_name in GEOMETRY:
             if g_name in params:
-                group["sums"][g_name] += copies * number(params[g_name])
+                group["sums"][SWAPPED[g_name] if turned else g_name] += copies * number(params[g_name])
     lines = []
     for item in out:
         if not isinstance(item, tuple):
@@ -92,7 +108,7 @@ def merge(text):
         params = dict(group["params"])
         for g_name in GEOMETRY:
             if g_name in params:
-                params[g_name] = f"{group['sums'][g_name] / n:.6g}"
+                params[g_name] = f"{group['sums'][g_name] / n:.8g}"
         kept += 1
         lines.append(" ".join([group["name"], *group["nets"], item[0]]
                               + [f"{k}={v}" for k, v in params.items()] + [f"mult={n}", f"m={n}"]))
