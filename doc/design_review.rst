@@ -181,6 +181,34 @@ row moving.
      - The pump's static offset brought to ≤ 8.6 ps at every out and corner (local drivers); the oscillator settles within 1 MHz in 20–52 ns after start (buffered slice and bank bias); run A's oscillator is the model's, fitted at the corner with vctrl's capacitance and the settling; the loop bench leaves the oscillator 60 ns open loop before the detector starts.
      - Row lock_corners; spe at ff outside the row; ``make loop-full C=ff``.
      - closed on the schematic: the pump's static offset +3.7 to +6.3 ps at the lock point (loop bench, code 8; row static_phase 4.70 ps at ss); row lock_corners (run A: oscillator on the model, with vctrl's capacitance and both settling terms) 15.15 / 17.42 / 22.35 ps at tt / ss / ff; the full transistor loop from the same 250 ps error for 1 µs (``benches/loop.py --mode full --settle 1e-6``) ends at 5.25 / 15.55 / 4.44 ps, under 25 ps from 544 / 768 / 472 ns, ss still converging. Run A reads higher than the transistors at ff: its oscillator's slow settling term, fitted with τ at the fit's 1 µs limit, acts as a frequency ramp through the run (about 13 ps of steady error by the loop's equations; not checked further)
+   * - R24
+     - The model took the detector and pump's gain and static offset from a charge deck at trim code 8, while the
+       trim table puts the loop at codes 3–5 (at tt +5.44 ps at code 8, +10.27 ps at code 3, the review's run).
+     - medium
+     - The charge deck runs at the code that the trim table gives for the band and residual of the logic's search
+       on the settled table; the model's cold start is checked to choose that code, and the deck runs again at the
+       logic's code otherwise.
+     - Model rows and model_agreement (benches ``model``, ``loop``), noise (bench ``noise``).
+     - closed: the loop bench at tt measures at code 4 (gain 1.125, static offset +5.18 ps at 0.936 V,
+       ``signoff sim signoff/norva.toml loop --corner tt``); @R24_CI@
+   * - R25
+     - Every pump figure on the extraction stands on the merged netlist (parallel fingers as one device), which was
+       never compared with Magic's own, and which averaged ad/as without turning reversed fingers.
+     - medium
+     - Reversed fingers' junctions swapped before the mean; fingers merge only when every other parameter agrees;
+       m and mult must agree.
+     - Pump bench and static phase error bench at ss, merged against Magic's unmerged netlist (design notes,
+       norva_cp drawn).
+     - closed: no finger is reversed on this layout, so the netlist is the same byte for byte; per net it carries
+       Magic's gate, junction, MIM and wiring capacitance; at ss the pump's mismatch is 0.33746 % in both, and the
+       static phase error 14.403 ps merged against 14.394 ps unmerged at 0.85 V (within 0.01 ps at 0.45 and 1.25 V)
+   * - R26
+     - CI takes 85–94 minutes on 8 cores and about 450 ngspice run-minutes, and would not finish within 120 minutes
+       on a 2-core machine.
+     - medium
+     - At most 200 run-minutes with no ngspice run over 15 minutes, with no row, corner, sample or fault removed.
+     - The clean-clone CI's wall time and run-minutes (design notes, CI cost).
+     - @R26_CI@
    * - C1
      - No bench started the bias and the oscillator; the search trusted a fixed 3 µs start wait.
      - medium

@@ -391,6 +391,19 @@ pump (commit ccd9db7, where that configuration gave the pump its layout key) unl
   −40 °C with about 1 µs to spare (settle 10.0 µs, 8.6 µs before). Runs build/mm/lg, build/mm/runs/v1_ss20,
   v3_start_ss, w1_start_*. Open: the UP servo loop's 25° at ss and tt is thin.
 
+- What failed: the merged extraction (layout/merge_parallel.py) had never been compared with Magic's own
+  (design review R25); it averaged ad/as and pd/ps without turning fingers whose drain and source are reversed, and
+  grouped fingers on w and l alone. Cause: a latent fault, not active on this layout: no finger is reversed against
+  its group (0 of 857), every finger but the 12 shorted dummies (left out) has ad = as. Fix: a reversed finger's
+  junctions are swapped before the mean; fingers merge only when every parameter but the junction geometry agrees;
+  m and mult must agree. The written netlist is byte for byte the same on this layout, and per net it carries the
+  same gate, junction, MIM and wiring capacitance as Magic's (3971 per-net totals compared). Merged against Magic's
+  unmerged, at ss, pump from its extracted layout (`signoff sim` on scratch configurations): pump bench mismatch
+  0.33746 / 0.02436 % at 90 / −40 °C in both (UP/DN 356.671/355.539 and 373.996/373.932 µA); static phase error
+  4.645 / 14.403 / 7.216 ps merged and 4.649 / 14.394 / 7.226 ps unmerged at 0.45 / 0.85 / 1.25 V (within 0.01 ps),
+  pd_gain 1.539 against 1.533 (not traced). Magic's unmerged netlist costs 2.5–4 times the merged one (pump bench
+  14 against 3.6–5.9 minutes a run, spe 44 against 17–21).
+
 ## norva_vco
 
 - The tail was starved (0.44 mA), the pfet tail deep in triode. Cause: pfet_01v8 needed Vsg 1.57 V for
@@ -688,6 +701,77 @@ and the SystemVerilog logic through d_cosim, every parameter measured at the cor
   ss / ff, the noise bench 25.6 at tt, each measuring its corner's blocks itself; by the spans of their run
   folders, the pump bench about 80, osc_start 54, the oscillator 40 and the three faults 27. The whole run took
   72 minutes, and its roughly 400 run-minutes are twice the 200 aimed at for a 2-core machine: not yet cut.
+
+- What failed: the model took the detector and pump's gain and static offset from a charge deck at trim code 8,
+  while the trim table puts the loop at codes 3–5 (design review R24). Fix: the charge deck runs at the code that
+  the trim table gives for the band and residual of the logic's search on the settled table; the model's cold start
+  is checked to choose that code (the deck runs again at the logic's code otherwise). At tt: code 4, gain 1.125,
+  static offset +5.18 ps at 0.936 V (build/x/loop_tt); the model's rows, cold start, run B's twin and the noise
+  budget carry it.
+
+## CI cost (design review R26)
+
+The specification aims CI at 30 minutes, and a run past 120 minutes does not land; the target taken is at most 200
+ngspice run-minutes for the whole CI with no single ngspice run over 15 minutes. Run-minutes are summed from the run
+folders by `doc/ci_cost.py` (each ngspice run's log time less its deck's time).
+
+Before, by bench: the clean-clone CI run of 87448f2 (8 cores, about 450 run-minutes, 85 minutes wall; the review's
+sums from its run folders, design review R26). Corners are given where that run's figures named them.
+
+| Bench | Run-minutes | Runs |
+|---|---|---|
+| loop | 115 | 3 corners (39 minutes wall at ff) |
+| osc_start | 62 | 6 (3 corners × −40/90 °C) |
+| cp (signoff/norva.toml) | 57 | 63 (3 nominal, 60 samples) |
+| model | 51 | 3 |
+| vco | 48 | 6 |
+| faults | 34 | the filter slip reruns the model at 3 corners |
+| signoff/cp.toml | 28 | 23 |
+| noise | 21 | tt |
+| the rest | under 10 each | |
+
+Where the loop bench's time goes, one run at ff of 87448f2's bench (`signoff sim signoff/norva.toml loop --corner ff`,
+build/t0/loop_ff, on a machine shared with other runs, so the times are high): the measurement took 52 run-minutes
+(16 bands at the preset, 24 curve points, a 240 ns settling run of 24 minutes and a 120 ns capacitance run of 7, both
+at 5 ps steps, the charge runs), the cold start 0.4, run A 7.5 (two probes and 1.07 µs); run B's first open-loop probe
+(100 ns, all nine blocks) took 8.3 minutes, and the bench reached its 60-minute time-out during run B's second
+probe. One step of the whole transistor loop costs 20–25 ms there, one of the oscillator's decks 15 ms, and each
+deck's operating point (source stepping) 6–37 s.
+
+What was cut, and what each cut left unchanged:
+- The model, noise and loop benches measure only what each uses (`benches/loop.py`):
+  - the bands at the preset are read as the logic's search visits them, then those within 80 MHz of 4.000 GHz once
+    settled and the curves of the bands that can hold 4.000 GHz (widened while an end band still can); the model's
+    oscillator takes the bands not read from 1/f² linear in the code, and the cold start is checked to visit only
+    bands that were read (it reads and runs again otherwise). At tt: 6 bands and 4 curves, against 16 and 5.
+  - the settling run and vctrl's capacitance are one run: the capacitance steps come after the settling (240 ns for
+    the loop bench, whose run B comparison needs the slow term; 80 ns for the model and noise benches, whose rows
+    need the settled table and the capacitance), held within about 0.07 V of the settled lock point, at 10 ps steps.
+    Checked at tt, band 7 held at 0.93 V for 240 ns: 10 ps against 5 ps steps read the slow term −1.125 against
+    −1.151 MHz (τ 100 against 111 ns), the settling taken off the curves 27.79 against 28.03 MHz and the capacitance
+    1.022 against 1.020 pF (build/x/s10, build/x/s5). At ff the capacitance after 80 ns at 10 ps steps read 1.220 pF
+    (band 6, 0.911 V), after 240 ns at 5 ps 1.208 pF, and the former separate run 1.209 pF (band 5, 0.939 V)
+    (build/x/e2, e3, t0/loop_ff).
+  - the noise bench runs no cold start: the band and trim are the logic's search and fine count on the settled
+    table, as the spur bench takes them. Jitter at tt 0.4453 ps (was 0.452), 18.0 run-minutes (build/x/noise_tt).
+  - KLU in place of Sparse 1.3 and only the vectors read are saved: an oscillator point at ff gave the same frequency
+    to ten digits; 20 ns of the whole transistor loop took 80 s against 101 s (build/x/klu, build/x/kb).
+  - runs A and B (with the model's twin) go side by side.
+  - The model bench at tt: 12.95 run-minutes, 9.0 minutes wall (build/x/model_tt2), rows bw 1.913–1.927 MHz,
+    margin 62.3°, cold start 13.435 µs. The loop bench at tt: 56.4 run-minutes, 48.4 minutes wall
+    (build/x/loop_tt): measurement 13.4, run A 4.9, run B 37.8 (two probes and the 389 ns closed run, whose one
+    ngspice run took 25 minutes); lock 10.26 ps, count 32.00157, correction 1, power 14.00 mW, model_agreement
+    17.73 %.
+- Not cut, and why: run B stays all nine blocks at 5 ps steps for 320 ns after a 60 ns lead (design review C2 asks
+  at least 300 ns for the comparison; the tool notes 50 steps a tank cycle), so its closed run is one ngspice run
+  of about 14 minutes on a quiet machine and 25 on a loaded one, over the 15-minute aim, and the loop bench alone is
+  about 40–55 run-minutes a corner. Ways left: the open-loop probes folded into run B itself (a stopped transient
+  can take new source waveforms and resume, tried on a small deck), which saves 100–200 ns of the 480–580; run B
+  at 10 ps steps with the model's twin on the same steps.
+- What failed: the loop bench at tt read model_agreement 17.73 % (13.63 % in the last CI run). Checked by rerunning
+  the model's twin on that run B with one parameter changed (build/x/twin): the detector and pump's gain 1.09
+  in place of 1.125 16.68 %, vctrl's capacitance at the lock point (0.97 pF) 18.33 %, a slow term of −2.0 MHz 14.82 %; the
+  transistors undershoot to −26.7 ps by 384 ns and the model to −14.1. Cause not found; the row holds (limit 20 %).
 
 ## Noise budget (model/noise_budget.py)
 
