@@ -65,9 +65,9 @@ CV_CYCLES = 64                      # each step's window: two divider periods of
 LEAD = 60e-9                        # open loop before the detector starts: the oscillator settles in 20-52 ns
 PROBE = LEAD + 40e-9                # open-loop probe: the lead and the first three compared cycles
 TUNE_RISES = (6, 15)                # a tuning point: the tank's rising crossings it is read between
-# KLU: the same solution as Sparse 1.3 (an oscillator point at ff: the same frequency to ten digits) in about 10 %
-# less time; every deck here starts from an operating point, not from a supply ramp (design notes, Start-up)
-OPTIONS = ".option method=trap gminsteps=0 klu"
+# Sparse 1.3: KLU gave the same oscillator frequency 10 % sooner at ff, but stopped the oscillator bench at tt -40 C
+# with "out of range for cosh" (design notes, CI cost)
+OPTIONS = ".option method=trap gminsteps=0"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
 
 
@@ -334,7 +334,7 @@ def frequencies(setup, points, group="oscillator"):
 def fit_settling(path, settle_ns):
     """f(t) = f_inf + dfs exp(-t/taus) + dfs2 exp(-t/taus2): the slow term and f_inf from 40 ns to the end, the
     fast term from the rest over 5-40 ns (one exponential through both does not fit). A run shorter than SLOW_MIN_NS
-    takes the slow part as a constant (dfs2 = 0): its f_inf is the level at its end."""
+    takes the slow part as a constant (dfs2 = 0): its f_inf is the mean of its windows from SLOW_FROM on."""
     data = np.loadtxt(path)
     t, x = data[:, 0], data[:, 1]
     edges = crossings(t, x, 0.0)

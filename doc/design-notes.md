@@ -754,8 +754,10 @@ What was cut, and what each cut left unchanged:
     (build/x/e2, e3, t0/loop_ff).
   - the noise bench runs no cold start: the band and trim are the logic's search and fine count on the settled
     table, as the spur bench takes them. Jitter at tt 0.4453 ps (was 0.452), 18.0 run-minutes (build/x/noise_tt).
-  - KLU in place of Sparse 1.3 and only the vectors read are saved: an oscillator point at ff gave the same frequency
-    to ten digits; 20 ns of the whole transistor loop took 80 s against 101 s (build/x/klu, build/x/kb).
+  - only the vectors read are saved. KLU in place of Sparse 1.3 gave an oscillator point at ff the same frequency to
+    ten digits 10 % sooner, and 20 ns of the whole transistor loop took 80 s with KLU and saved vectors against
+    101 s (build/x/klu, build/x/kb); but the oscillator bench with KLU stopped at tt −40 °C with "out of range for
+    cosh" (helper run x_vco), so the benches stay on Sparse 1.3.
   - runs A and B (with the model's twin) go side by side.
   - The model bench at tt: 12.95 run-minutes, 9.0 minutes wall (build/x/model_tt2), rows bw 1.913–1.927 MHz,
     margin 62.3°, cold start 13.435 µs. The loop bench at tt: 56.4 run-minutes, 48.4 minutes wall
