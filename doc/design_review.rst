@@ -3,12 +3,13 @@ NORVA review table
 =====================
 
 Each finding of the NORVA design review (the review of the plan, R1–R12; the review of the first loop,
-R13–R21) and each case of the second review of the plan (C1, C2), with its severity, its fix or the reason for
+R13–R21; the review of the drawn pump, R24–R26 so far) and each case of the second review of the plan (C1, C2), with its severity, its fix or the reason for
 none, the test or run that covers it, and where it stands. "Schematic" means the blocks' hand-written SPICE
 simulated with junction areas and estimated wire loads; the pump is drawn and signed off as a drawn block
 (``signoff/cp.toml``), while the loop's configuration still simulates every block's schematic. "Model" means the
 behavioural loop of ``model/``, fitted at each corner to that corner's block simulations. A finding is closed only
-by a run that was made; the run is named.
+by a run that was made; the run is named. Figures in the Status column are from one run, the sign-off run of 257f16a (``.ci/run`` on a clean clone,
+the README's), unless another run is named beside them.
 
 Severity: **high**, the loop cannot lock, calibrate or meet a binding row; **medium**, a binding row is met only
 by luck or by a figure that a bench does not measure; **low**, a rule of the specification is broken without a
@@ -32,14 +33,14 @@ row moving.
        twin of the filter resistor); the UP and DN legs copy the replica.
      - Bench ``bias`` (i_cp·R against vdd/9 at each corner); bench ``cp_trim`` (Icp at every code and corner);
        model rows bw_min, bw_max at every corner.
-     - closed on the schematic and the model: i_cp·R follows vdd/9 (bench ``bias``); Icp at every code and corner from the pump itself; bandwidth 1.946–1.957 / 1.673–2.223 / 1.955–2.158 MHz at tt / ss / ff (model rows bw_min, bw_max)
+     - closed on the schematic and the model: i_cp·R follows vdd/9 (bench ``bias``); Icp at every code and corner from the pump itself; bandwidth 1.878–1.889 / 1.612–2.143 / 1.917–2.115 MHz at tt / ss / ff (model rows bw_min, bw_max)
    * - R2
      - A feedback margin of 0.1 turns negative at ff −40 °C and in mismatch samples: the booster latches and
        the loop cannot lock.
      - high
      - k of the bulk dividers sets the margin 1 − g_mb·k·r_o ≥ 0.35 at tt, designed at ff first.
      - Rows cp_margin (every corner) and cp_margin_mc (20 samples at each corner), bench ``cp``.
-     - closed on the schematic: margin 0.358 / 0.366 / 0.347 at tt / ss / ff, worst of 20 samples 0.291 / 0.293 / 0.290, over out 0.45–1.25 V and the top code (rows cp_margin, cp_margin_mc)
+     - closed on the schematic: margin worst 0.347 over tt, ss and ff, worst of 20 samples a corner 0.292, over out 0.45–1.25 V and the top code (rows cp_margin, cp_margin_mc)
    * - R3
      - The margin as first planned read 1/(1 − x): a margin of 0.005 printed as 200, and a latched booster
        could pass.
@@ -57,7 +58,7 @@ row moving.
        step and a recount; Kvco 100–180 MHz/V; overlap ≥ 40 % of a step.
      - Rows vco_overlap, vco_fmin, vco_fmax at both temperatures; the logic bench's band-edge case; model row
        cold_lock at every corner.
-     - closed: overlap ≥ 44.7 MHz at every corner and temperature (row vco_overlap); the logic bench's band-edge and range-edge cases; cold start 13.44 / 13.54 / 13.44 µs at tt / ss / ff in the model (row cold_lock)
+     - closed: overlap ≥ 44.7 MHz at every corner and temperature (row vco_overlap); the logic bench's band-edge and range-edge cases; cold start 13.44 / 13.50 / 13.44 µs at tt / ss / ff in the model (row cold_lock)
    * - R5
      - The fb counter was sampled as it changed: windows read 31, 32 or 33 in lock, so loss of lock was flagged
        while locked and recalibration dropped the transmitters' clock.
@@ -78,21 +79,21 @@ row moving.
      - medium
      - b = C1/C2 ≈ 20 counting everything on vctrl; the trim decoded geometrically, ≈ 9.7 % a code.
      - Model rows phase_margin, bw_min, bw_max at every corner; bench ``cp_trim`` (Icp at all 16 codes).
-     - closed: b = 20 at tt counting vctrl's capacitance as the oscillator bench reads it; the trim is geometric (209.7–831.4 µA at tt, 8.7–10.6 % a step, bench ``cp_trim``); phase margin 62.5 / 62.3 / 60.0° at tt / ss / ff (model row phase_margin)
+     - closed: b = 20 at tt counting vctrl's capacitance as the oscillator bench reads it; the trim is geometric (209.7–831.4 µA at tt, 8.7–10.6 % a step, bench ``cp_trim``); phase margin 62.7 / 62.8 / 60.1° at tt / ss / ff (model row phase_margin)
    * - R8
      - At ss a kit-cell TSPC stage and a 4 GHz CMOS buffer run out of speed.
      - high
      - The project's own TSPC sized for ≥ 2.6 GHz at ss; buffer stages of fanout ≤ 2 sized at ss with a duty
        loop.
      - Rows div16_2p6, div2_4p6, div2_3p5, obuf_duty, count_corners.
-     - closed on the schematic: rows div16_2p6, div2_4p6, div2_3p5, obuf_duty met at every corner (obuf duty error ≤ 0.78 %) and at the four crossing corners; count_corners 32.0027 / 32.0019 / 32.0000 at tt / ss / ff (loop, run B)
+     - closed on the schematic: rows div16_2p6, div2_4p6, div2_3p5, obuf_duty met at every corner (obuf duty error ≤ 0.78 %) and at the four crossing corners; count_corners 32.0029 / 32.0020 / 32.0002 at tt / ss / ff (loop, run B)
    * - R9
      - The overlap pulse grows to 450–600 ps at ss and the switches' net charge was left out: static phase
        error 16–18 ps against 15.
      - high
      - Overlap pulse 120–250 ps over the corners; every term budgeted at ss; dummy switches.
      - Rows pfd_pulse and static_phase (worst over the window at ss).
-     - closed on the schematic: overlap pulse 168.5 / 220.5 / 129.1 ps (row pfd_pulse); static phase error at ss 4.9 ps worst over the window (row static_phase)
+     - closed on the schematic: overlap pulse worst 129.1 ps (row pfd_pulse); static phase error at ss 5.19 ps worst over the window (row static_phase)
    * - R10
      - The static phase error row names an extracted detector, while the plan drew only the pump.
      - medium
@@ -115,7 +116,7 @@ row moving.
      - medium
      - Sizes checked at the top code at ss.
      - Row cp_top_code (bench ``cp_trim`` at ss).
-     - closed on the schematic: 1.57 % at the top code at ss (row cp_top_code)
+     - closed on the schematic: 1.511 % at the top code at ss (row cp_top_code)
    * - R13
      - Kit transistors carried ``m=N`` without ``mult=N``, so N copies had one copy's mismatch: cp_mismatch and
        cp_margin_mc were measured on a far worse matched pump than the one drawn; with mult added the pump still
@@ -124,7 +125,7 @@ row moving.
      - ``mult=N m=N`` on every kit transistor of N copies; matching area in the replicas, legs, servos and FVF
        mirrors.
      - Rows cp_mismatch (attempt 2) and cp_margin_mc rerun.
-     - closed on the schematic: ``mult=N m=N`` everywhere (varactors ``vm=N``, the kit's own multiplier); cp_mismatch attempt 2: 1.68 % worst of 20 samples at ss (limit 2 %; design target 1.5 % missed); cp_margin_mc worst 0.290
+     - closed on the schematic: ``mult=N m=N`` everywhere (varactors ``vm=N``, the kit's own multiplier); cp_mismatch attempt 2: 1.68 % worst of 20 samples at ss (limit 2 %); now 1.412 % (sample 1); cp_margin_mc worst 0.290
    * - R14
      - The bank switches exceed the 1.8 V devices' rating whenever their bit is off: 2.19–2.56 V every cycle.
      - high
@@ -138,20 +139,20 @@ row moving.
      - high
      - The trim table targets Kd·Icp(code)·R·Kvco at the lock point as measured.
      - Model rows bw_min, bw_max, phase_margin at every corner.
-     - closed in the model: trim table generated from the measured Kd·Icp(code)·R·Kvco at the lock point (codes 3–5); bandwidth 1.946–1.957 / 1.673–2.223 / 1.955–2.158 MHz at tt / ss / ff, margin 62.5 / 62.3 / 60.0° (model rows)
+     - closed in the model: trim table generated from the measured Kd·Icp(code)·R·Kvco at the lock point (codes 3–5); bandwidth 1.878–1.889 / 1.612–2.143 / 1.917–2.115 MHz at tt / ss / ff, margin 62.7 / 62.8 / 60.1° (model rows)
    * - R16
      - The static phase error bench ran at one control voltage; at ss it read about 35 ps at 1.25 V.
      - high
      - Equal 16 µm steering switches on both sides; the dummy-node buffer's cascodes at l 1 and its nfet pair widened (2–4 mV offset); 8/16 µm local switch drivers, so the steering edges are short against the overlap pulse.
      - Row static_phase, the worst of out = 0.45, 0.85 and 1.25 V at ss; the same at tt and ff outside the row.
-     - closed on the schematic: worst of 0.45 / 0.85 / 1.25 V at ss 4.9 ps (row static_phase); tt 6.3 ps, ff 4.7 ps outside the row
+     - closed on the schematic: worst of 0.45 / 0.85 / 1.25 V at ss 5.19 ps (row static_phase)
    * - R17
      - The capacitance on vctrl is about twice the planned 0.5 pF, so b fell to 13–15 and the run-A stand-in
        settled a different loop.
      - medium
      - The oscillator bench prints vctrl_cap_pf (a step up and down, in oscillation); norva_lf's C2 drawn 1.13 pF; the model and the spe bench carry the measured value; the slices' gate resistors 5 kΩ and 2.3 kΩ, so the capacitance is one value across the loop's band.
      - The oscillator bench's vctrl_cap_pf; model row phase_margin at every corner.
-     - closed: the oscillator bench reads 0.83–1.20 pF over the corners (C2 drawn 1.13 pF for b = 20 at tt); the loop bench's capacitance run (20 mV up and down at the settled lock point, 64 tank cycles a window) reads 1.02 / 0.88 / 1.21 pF at tt / ss / ff, so b = C1/C2 is 19.9 / 22.3 / 17.2 in the model, and phase_margin holds (62.5 / 62.3 / 60.0°)
+     - closed: the oscillator bench reads 0.83–1.20 pF over the corners (C2 drawn 1.13 pF for b = 20 at tt); the loop bench reads vctrl's capacitance in oscillation after its settling run at each corner (1.087 pF at tt, band 7, 0.761 V, ``signoff sim signoff/norva.toml loop --corner tt`` of c7c92c4), and phase_margin holds (62.7 / 62.8 / 60.1°)
    * - R18
      - The pump's margin was measured at one operating point; at ss the p booster's loop gain reached 0.98 in a
        sample and the margin fell to 0.068 at out 0.45 V; a positive-feedback booster has a second DC state.
@@ -180,7 +181,7 @@ row moving.
      - high
      - The pump's static offset brought to ≤ 8.6 ps at every out and corner (local drivers); the oscillator settles within 1 MHz in 20–52 ns after start (buffered slice and bank bias); run A's oscillator is the model's, fitted at the corner with vctrl's capacitance and the settling; the loop bench leaves the oscillator 60 ns open loop before the detector starts.
      - Row lock_corners; spe at ff outside the row; ``make loop-full C=ff``.
-     - closed on the schematic: the pump's static offset +3.7 to +6.3 ps at the lock point (loop bench, code 8; row static_phase 4.70 ps at ss); row lock_corners (run A: oscillator on the model, with vctrl's capacitance and both settling terms) 15.15 / 17.42 / 22.35 ps at tt / ss / ff; the full transistor loop from the same 250 ps error for 1 µs (``benches/loop.py --mode full --settle 1e-6``) ends at 5.25 / 15.55 / 4.44 ps, under 25 ps from 544 / 768 / 472 ns, ss still converging. Run A reads higher than the transistors at ff: its oscillator's slow settling term, fitted with τ at the fit's 1 µs limit, acts as a frequency ramp through the run (about 13 ps of steady error by the loop's equations; not checked further)
+     - closed on the schematic: the pump's static offset +3.7 to +6.3 ps at the lock point (loop bench, code 8; row static_phase 5.19 ps at ss); row lock_corners (run A: oscillator on the model, with vctrl's capacitance and both settling terms) 10.58 / 15.68 / 1.10 ps at tt / ss / ff; the full transistor loop from the same 250 ps error for 1 µs (``benches/loop.py --mode full --settle 1e-6``) ends at 5.25 / 15.55 / 4.44 ps, under 25 ps from 544 / 768 / 472 ns, ss still converging. Run A reads higher than the transistors at ff: its oscillator's slow settling term, fitted with τ at the fit's 1 µs limit, acts as a frequency ramp through the run (about 13 ps of steady error by the loop's equations; not checked further)
    * - R24
      - The model took the detector and pump's gain and static offset from a charge deck at trim code 8, while the
        trim table puts the loop at codes 3–5 (at tt +5.44 ps at code 8, +10.27 ps at code 3, the review's run).
@@ -190,7 +191,8 @@ row moving.
        logic's code otherwise.
      - Model rows and model_agreement (benches ``model``, ``loop``), noise (bench ``noise``).
      - closed: the loop bench at tt measures at code 4 (gain 1.125, static offset +5.18 ps at 0.936 V,
-       ``signoff sim signoff/norva.toml loop --corner tt``); @R24_CI@
+       ``signoff sim signoff/norva.toml loop --corner tt`` of c7c92c4: model_agreement 17.73 %, bandwidth
+       1.918–1.929 MHz); the sign-off run of 257f16a predates the change
    * - R25
      - Every pump figure on the extraction stands on the merged netlist (parallel fingers as one device), which was
        never compared with Magic's own, and which averaged ad/as without turning reversed fingers.
@@ -208,7 +210,12 @@ row moving.
      - medium
      - At most 200 run-minutes with no ngspice run over 15 minutes, with no row, corner, sample or fault removed.
      - The clean-clone CI's wall time and run-minutes (design notes, CI cost).
-     - @R26_CI@
+     - open: the loop, model and noise benches measure only what each uses (design notes, CI cost): at tt the model
+       bench 12.95 run-minutes, the noise bench 18.0, the loop bench 56.4 (run B alone 37.8, its closed run one
+       ngspice run of 25 minutes on a loaded machine); the drawn pump's new skewed-corner rows add 24 runs on the
+       extraction (its spec check took 45 minutes in a clean-clone run of 9ee4c0e on a loaded machine). A whole
+       clean-clone run of the final commit was not finished in the session; CI is still about 450 run-minutes or
+       more and over the 200 aimed at
    * - C1
      - No bench started the bias and the oscillator; the search trusted a fixed 3 µs start wait.
      - medium
@@ -222,4 +229,4 @@ row moving.
      - The rms difference of the two phase-error responses over a window that covers the rise and the first
        overshoot (at least 300 ns), divided by the rms of the transistor response over the same window.
      - Row model_agreement (bench ``loop``).
-     - closed: model_agreement 15.22 / 15.24 / 17.12 % at tt / ss / ff over run B's 320 ns (the rise and the first overshoot)
+     - closed: model_agreement 13.63 / 11.07 / 15.93 % at tt / ss / ff over run B's 320 ns (the rise and the first overshoot)

@@ -39,7 +39,14 @@ Ports and bias currents: `doc/interfaces.md`.
 ## Results
 
 Every figure below is from one whole sign-off run, `.ci/run` on a clean clone of commit 257f16a, 2026-12-23
-(`signoff run` on `signoff/cp.toml` and `signoff/norva.toml`; the later commits change documents only).
+(`signoff run` on `signoff/cp.toml` and `signoff/norva.toml`). The commits after it change the model, noise and
+loop benches' measurements (design notes, CI cost; review items R24–R26), the pump's merge script (R25, the same
+netlist on this layout) and add the drawn pump's skewed-corner rows; no whole clean-clone run of them finished in
+that round. What was run of them: `signoff sim` at tt of the model (bw 1.913–1.927 MHz, margin 62.3°, cold start
+13.435 µs), noise (jitter 0.4453 ps) and loop (lock 10.26 ps, count 32.00157, correction 1, power 14.00 mW,
+model_agreement 17.73 %) benches, and in a clean-clone run of 9ee4c0e, cut short during signoff/norva.toml,
+`signoff/cp.toml`: SIGNOFF OPEN, pump_margin_skew met (0.023 at sf −40 °C, worst), pump_margin_skew_mc not met (7
+of 20 samples under 0.01, sample 4 latched; pending), pump_mismatch, drc, lvs, pex and the layout fault as before.
 Verdicts: SIGNOFF PASS for `signoff/cp.toml`, SIGNOFF OPEN for `signoff/norva.toml` (everything that failed is on
 `signoff/pending`). "From" says what was simulated: the schematic (hand-written SPICE on kit transistors), the
 extracted layout (the pump as drawn, capacitance only), or the model (the behavioural loop of `model/`, fitted at
@@ -84,7 +91,8 @@ Faults: bulk_divider_swapped caught by cp_margin (−1 at tt), fault_filter_cap 
 fault_bank_search by logic_bench (59 failures), fault_layout_well by the pump's lvs (wnb joined to vdd). Where
 only the worst figure is given, the others are in the run's reports (`build/signoff/norva/report.json`,
 `build/signoff/cp/report.json`). The run took 94 minutes on 8 cores: cp.toml about 11 minutes, norva.toml's
-benches 67 minutes and its faults 18 (the previous run took 71; the cause is not traced).
+benches 67 minutes and its faults 18 (the previous run took 71; the cause is not traced). CI is about 450 ngspice
+run-minutes, over the 200 aimed at; the cuts made so far and what is left are in the design notes (CI cost).
 
 ## Registers
 
