@@ -470,7 +470,7 @@ def measure(setup, lock_band=None, span=80e6, settle_ns=SETTLE_NS):
     say(f"measure at {setup.corner} ({vdd} V, {setup.temp:g} C): oscillator bands at the preset {vp:.3f} V, pump, filter")
     started = time.time()
     # band 8 at the preset (the search's first), pump and filter, two at a time; the other bands as the logic's
-    # search visits them (design notes, the loop bench's cost)
+    # search visits them (design notes, CI cost)
     logs = setup.run_many([(f"osc_b8_v{vp:.4f}", "\n".join(oscillator_deck(setup, 8, vp) + [".endc"])),
                            ("pump_dc", pump_dc_deck(vdd, vp)), ("filter_ac", filter_ac_deck(vp))], "oscillator")
     f_pre = {8: value(logs[0], "fosc")}
