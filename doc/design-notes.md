@@ -761,7 +761,7 @@ What was cut, and what each cut left unchanged:
   - runs A and B (with the model's twin) go side by side.
   - The model bench at tt: 12.95 run-minutes, 9.0 minutes wall (build/x/model_tt2), rows bw 1.913–1.927 MHz,
     margin 62.3°, cold start 13.435 µs; at ss and ff 10.49 and 12.07 run-minutes (against 14.8 and 20.9 in the
-    last CI), bw 1.604–2.131 / 2.011–2.109 MHz, margin 63.3 / 60.6°, cold start 13.570 / 13.435 µs
+    last CI), bw 1.604–2.131 / 2.010–2.109 MHz, margin 63.3 / 60.6°, cold start 13.570 / 13.435 µs
     (build/x/f_model). The spur bench at ss, on the moved search code: −80.34 dBc as before, 8.4 run-minutes
     (build/x/f_spur). The loop bench at tt: 56.4 run-minutes, 48.4 minutes wall
     (build/x/loop_tt): measurement 13.4, run A 4.9, run B 37.8 (two probes and the 389 ns closed run, whose one
