@@ -777,6 +777,8 @@ What was cut, and what each cut left unchanged:
   the model's twin on that run B with one parameter changed (build/x/twin): the detector and pump's gain 1.09
   in place of 1.125 16.68 %, vctrl's capacitance at the lock point (0.97 pF) 18.33 %, a slow term of −2.0 MHz 14.82 %; the
   transistors undershoot to −26.7 ps by 384 ns and the model to −14.1. Cause not found; the row holds (limit 20 %).
+  At ff the same bench read 18.84 % (15.93 % in the last CI), lock 1.21 ps, count 31.99983, correction 1, 65.4
+  run-minutes and 55.5 minutes wall, run B 42.6 (build/x/f_loop_ff): the row is met with little margin.
 
 ## Noise budget (model/noise_budget.py)
 
