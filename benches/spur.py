@@ -79,8 +79,6 @@ def freq_before(edges, t):
     return CYCLES / (edges[k] - edges[k - CYCLES])
 
 
-
-
 def step_deck(setup, band, vp, vc):
     """Preset for LEAD_NS; vc - DV, vc + DV for SEG_NS each; then vc with a TONE_MV tone at f_ref for TONE_CYCLES."""
     t = [LEAD_NS * 1e-9 + k * SEG_NS * 1e-9 for k in range(3)]
