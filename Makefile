@@ -2,7 +2,7 @@
 #   make build            every block parsed and wired (benches/pll_op.sp); the model's compiled parts
 #   make sim              the main job: the model's cold start at tt, and its lock-transient plot
 #   make bench B=cp C=tt  one bench at one corner, through signoff sim
-#   make test             signoff run, whole, on each configuration in signoff/, then the pending list
+#   make test             signoff run, whole, on each configuration in signoff/ (side by side), then the pending list
 #   make behavioural      the model bench (rows and cold start) at corner C
 #   make loop C=ss        the loop bench at one corner (two-run substitute, model comparison)
 #   make loop-full C=ff   all nine blocks on transistors until settled (SETTLE=1.5e-6 s)
@@ -84,9 +84,16 @@ bench:
 behavioural: setup build
 	$(PYTHON) benches/loop.py --mode model --corner $(C) --out build/model/model_$(C)
 
+# The configurations run side by side (each logs to build/ci/NAME.log, printed whole when all have ended), then the
+# pending list and the ngspice run-minutes of the runs (doc/ci_cost.py, a report that judges nothing).
 test: setup build pex
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	@mkdir -p build/ci; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.rc ) & done; wait; \
+	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "== signoff run $$config"; \
+	  cat build/ci/$$name.log; test "$$(cat build/ci/$$name.rc 2>/dev/null)" = 0 || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== ngspice run-minutes of this run (doc/ci_cost.py)"; $(PYTHON) doc/ci_cost.py build/signoff || echo "ci_cost: no table"; \
+	exit $$status
 
 # The logic bench: Verilator cases, Icarus reset test, Yosys latch and driver check (tb/run_logic.py).
 .PHONY: logic
