@@ -11,6 +11,12 @@ NORVA cp_trim bench
 .param vdd=1.8
 .csparam vddc={vdd}
 .option method=trap
+* Every operating point is found by dynamic gmin stepping from no first guess (direct Newton fails here, and a
+* pseudo-transient operating point lands in false states of the nested loops): noopiter goes straight to it, and 12
+* iterations a gmin step (itl2, default 50) make a step that does not converge give way to a smaller one sooner.
+* Tolerances are unchanged; every printed figure equal to all digits against itl2 50 with the direct try, at tt, ss
+* and ff, in 45 % fewer iterations (design notes, CI cost).
+.option noopiter itl2=12
 
 *------------------------------------------------------------------------------------------------------------------
 * supplies, bias and its other users

@@ -13,6 +13,7 @@ NORVA obuf bench
 .param vdd=1.8
 .param fin=4.0e9
 .option method=trap
+.option noinit                                 $ no listing of initial solutions
 
 *------------------------------------------------------------------------------
 * supplies and bias
@@ -55,13 +56,19 @@ Cyn   yn  0 20f
 *------------------------------------------------------------------------------
 * measures: 4.00 GHz (figures), 3.65 and 4.35 GHz (duty)
 *------------------------------------------------------------------------------
-* The duty loops settle within 60 ns at every corner; eight cycles from 64 ns are read.
+* The duty loops settle within 60 ns at every corner; eight cycles from 64 ns are
+* read, and each run ends 10 periods after 64 ns. Steps: 50 a cycle (tool notes),
+* a whole fraction of the period; 5 ps steps at 3.65 GHz (54.8 a cycle) moved
+* the duty 0.08 % from 2 ps steps (design notes, CI cost).
 .control
+save v(ckp) v(ckn) v(vh) i(vddb)
 let worst = 0
 foreach f 4.0e9 3.65e9 4.35e9
   alterparam fin = $f
   reset
-  tran 2p 68n 62n 2p
+  let tm = 0.02/$f
+  let tstop = 64e-9 + 10/$f
+  tran 2p $&tstop 62n $&tm
   let per = 1/$f
   let ok = 1
   foreach s p n

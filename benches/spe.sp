@@ -11,6 +11,7 @@ NORVA spe bench
 
 .param vdd=1.8 dly=-20p vc=0.85
 .option method=trap reltol=1e-4                 $ net charge: a difference of two 75 fC pulses; 1e-3 left 3 fC a cycle
+.option noinit                                  $ no listing of each run's initial solution
 
 *------------------------------------------------------------------------------------------------------------------
 * clocks: 125 MHz, 40 ps edges into kit clock buffers; fb offset by dly
@@ -54,14 +55,20 @@ Xlf    vctrl 0 norva_lf
 XCvar  vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=24 l=24 mult=1 m=1
 
 .ic v(vctrl)={vc} v(xlf.nrc)={vc}
-.tran 2p 82n 0 10p
+* each run: tran 2p 80n 0 10p (in the control block), ending with the window; 20 ps steps moved the zeros by up to
+* 0.26 ps and pd_gain by 1 %, so the 10 ps limit stays for every run whose charge is a difference of pulses
+* (design notes, CI cost)
 
 .control
 *------------------------------------------------------------------------------------------------------------------
-* at each out: net charge over five settled cycles (40-80 ns) at dly -20, 0 and +20 ps; zero by interpolation on
-* the segment where it changes sign. Last pass (mv 0) at out 0.85 V: the zero -15 ps and +15 ps (local slope at
-* lock), then a 1 ns offset for Icp (UP width grows 1:1 with it there)
+* at each out: net charge over five settled cycles (40-80 ns), zero by interpolation on the segment where it changes
+* sign. The run at dly 0 comes first; the sign of its charge names the side of the zero, so only the run at -20 ps
+* (charge positive) or +20 ps (otherwise) follows: the segment and the two runs that three runs at -20, 0 and
+* +20 ps gave. Last pass (mv 0) at out 0.85 V: the zero -15 ps and +15 ps (local slope at lock), then a 1 ns
+* offset for Icp (UP width grows 1:1 with it there). Each run starts from its own operating point; only the
+* vectors read are saved, and each run's plot is dropped once read.
 *------------------------------------------------------------------------------------------------------------------
+save i(vsense) v(ref) v(fb)
 set worst = 0
 set failed = 0
 foreach mv 450 850 1250 0
@@ -70,36 +77,56 @@ foreach mv 450 850 1250 0
     let x = 0.85
   end
   alterparam vc = $&x
-  foreach k 1 2 3
+  set klist = ( 2 1 3 )
+  if $mv = 0
+    set klist = ( 1 2 3 )
+  end
+  foreach k $klist
     let x = ($k - 2)*20e-12
+    set tm = 10p
     if $mv = 0
       let x = $spe850 + ($k - 1.5)*30e-12
       if $k = 3
         let x = 1e-9
+        * Icp: 1.9 pC of one sign, not a difference; 50 ps steps move it 0.07 %
+        set tm = 50p
       end
     end
-    alterparam dly = $&x
-    reset
-    run
-    let q = 1e3
-    let tr = 1e3
-    let tf = 1e3
-    meas tran q integ i(vsense) from=40n to=80n
-    meas tran tr when v(ref)=0.9 rise=6
-    meas tran tf when v(fb)=0.9 rise=6
-    if (q = 1e3) | (tr = 1e3) | (tf = 1e3)
-      set failed = 1
+    let skip = 0
+    if $mv > 0
+      if $k = 1
+        let skip = $q2 le 0
+      end
+      if $k = 3
+        let skip = $q2 gt 0
+      end
     end
-    let x = tf - tr
-    set off$k = "$&x"
-    set q$k = "$&q"
+    if skip = 0
+      alterparam dly = $&x
+      reset
+      tran 2p 80n 0 $tm
+      let q = 1e3
+      let tr = 1e3
+      let tf = 1e3
+      meas tran q integ i(vsense) from=40n to=80n
+      meas tran tr when v(ref)=0.9 rise=6
+      meas tran tf when v(fb)=0.9 rise=6
+      if (q = 1e3) | (tr = 1e3) | (tf = 1e3)
+        set failed = 1
+      end
+      let x = tf - tr
+      set off$k = "$&x"
+      set q$k = "$&q"
+      destroy all
+    end
   end
   if $mv > 0
-    let slo = ($q2 - $q1)/($off2 - $off1)
-    let shi = ($q3 - $q2)/($off3 - $off2)
-    let spe = $off2 - $q2/shi
     if $q2 > 0
+      let slo = ($q2 - $q1)/($off2 - $off1)
       let spe = $off2 - $q2/slo
+    else
+      let shi = ($q3 - $q2)/($off3 - $off2)
+      let spe = $off2 - $q2/shi
     end
     let e = abs(spe)*1e12
     echo "spe_{$mv}_ps = $&e"

@@ -780,6 +780,42 @@ What was cut, and what each cut left unchanged:
   At ff the same bench read 18.84 % (15.93 % in the last CI), lock 1.21 ps, count 31.99983, correction 1, 65.4
   run-minutes and 55.5 minutes wall, run B 42.6 (build/x/f_loop_ff): the row is met with little margin.
 
+The spe, obuf and cp_trim benches (`signoff sim signoff/norva.toml spe obuf cp_trim --corner tt,ss,ff -j 3`,
+build/x/small_before and build/x/small_after, machine shared with other runs at a load of 5 to 9): 27.0 run-minutes
+before, 19.5 after; by corner spe 5.5–5.8 → 4.4–4.8, obuf 2.6 → 1.2–1.5, cp_trim 0.6–0.8 → 0.5–0.6. The load rose
+between the two runs. At tt with the signoff header and ngspice run directly (build/x/exp/P_*), the old and new
+decks took spe 324 → 217 s and obuf 169 → 75 s (each pair side by side), cp_trim 50 → 24 s (one beside each pair).
+- spe: the run at dly 0 comes first, and the sign of its charge picks the run at −20 or +20 ps; the third run fed no
+  figure (pd_gain reads only the last pass's three runs), so 9 runs in place of 12, and every zero comes from the
+  same two runs as before. Only i(vsense), v(ref) and v(fb) are saved, each run's plot is dropped once read, no
+  initial solution is listed, and each run ends at 80 ns with its window. The 1 ns run for Icp (1.9 pC of one sign)
+  takes 50 ps steps. Unchanged: reltol 1e-4, 10 ps steps in every charge-difference run, the window 40–80 ns, dly
+  0/±20 ps, the zero ±15 ps and 1 ns at 0.85 V. Figures: spe_450/850/1250 and static_phase_error equal to all six
+  digits at tt, ss and ff; spe_icp_ua −0.04 to −0.07 % (390.711 → 390.455 µA at tt), pd_gain +0.0006 to +0.0009
+  (1.35554 → 1.35643 at tt).
+- obuf: 50 steps a cycle (1/(50 f): 5.48, 5.00, 4.60 ps) in place of 2 ps, each run ending 10 periods after 64 ns,
+  four vectors saved. Unchanged: the driven tank, the loads, the 64 ns start and the eight cycles read. Duty moved
+  −0.009 to −0.026 % (tt 50.704 → 50.682 % ckp; duty_err_max 0.763 / 0.780 / 0.780 → 0.745 / 0.771 / 0.767 % at tt /
+  ss / ff), skew −0.035 to −0.06 ps, swing −1.4 to −6.5 mV, supply within 1.6 µA.
+- cp_trim: every operating point still by dynamic gmin stepping from no first guess, now without the direct try that
+  always failed (`noopiter`) and with 12 iterations a gmin step (`itl2`, default 50); convergence tolerances
+  unchanged. All 36 figures equal to all digits at tt, ss and ff, in 45 % fewer iterations (64444 → 35131 at tt).
+  Each of the window sweep's 9 points also runs a full gmin stepping (continuation from the last point fails), so
+  the bench is 50 operating points. A direct Newton of up to 1000 iterations with no stepping fell back to ngspice's
+  transient operating point and read other currents (code 1 UP 271.0 against 229.9 µA): false states, as the .dc
+  over the code found before.
+- What failed: the targets (spe 2, obuf 1, cp_trim 0.4 run-minutes a corner). cp_trim reaches 0.40 only in the tt
+  timing beside the others (0.5–0.6 in the signoff run); obuf is about 0.45 of before and spe about 0.67. Cause,
+  spe: its steps are all at the 10 ps limit (8645 points in 82 ns), and the figure feels the step: at 20 ps the
+  zeros moved by up to 0.26 ps (spe_450 at tt 0.683 → 0.422 ps) and pd_gain_up by 2 %; KLU moved pd_gain_dn by 3 %.
+  At 0.85 V, dly 0, tt the five cycles' charge read −16.07 fC at 10 ps, −14.82 at 5 ps, −16.25 at 20 ps and −18.79
+  at 50 ps: 1.25 fC between 10 and 5 ps is about 0.5 ps of offset, more than the 0.2 ps the cut was held to, so the
+  figure at 10 ps is not converged in the step either. ngspice keeps one step limit a run (a larger one for the 0–40
+  ns settling alone was looked for and not found). Cause, obuf: the duty loops are still moving at 64 ns (0.01 %
+  every 4–6 ns at tt), so the settling stays; the three frequencies in one run with a phase-continuous switch moved
+  the duty by 0.2–0.7 %, still 0.05–0.08 % off the separate runs after 30 ns. Not tried: fewer than 50 steps a cycle
+  (below the tool notes' rule for frequency).
+
 ## Noise budget (model/noise_budget.py)
 
 An estimate from simulated sensitivities and device noise, not a measured jitter: ngspice has no periodic noise
