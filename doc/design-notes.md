@@ -773,6 +773,22 @@ What was cut, and what each cut left unchanged:
   about 40–55 run-minutes a corner. Ways left: the open-loop probes folded into run B itself (a stopped transient
   can take new source waveforms and resume, tried on a small deck), which saves 100–200 ns of the 480–580; run B
   at 10 ps steps with the model's twin on the same steps.
+- What failed, second session: the open-loop probe folded into run B. The run stopped itself at a set time, read
+  fb's period from its own edges in the control script, moved the reference (`alter @vref[pulse]`) and the
+  detector's start (`alter @ven[pwl]`) and resumed: one ngspice run in place of the probe and the closed run. At
+  tt (`signoff sim signoff/norva.toml loop --corner tt`, machine shared at a load of 6–8) run B took 21.4 and 17.3
+  run-minutes against about 28–38 before, but model_agreement read 20.91 % (period read at about 80 ns, detector
+  on at 93.5 ns; build/b1/loop_tt) and 25.31 % (period read at about 56 ns, detector on at 69.5 ns, the twin's
+  frequency referred to the time the period was read; build/b2/loop_tt), against 17.73 % with the separate probe;
+  the row's limit is 20 %. The transistors' undershoot was the same in both (−31 ps by 360 ns), the model's moved
+  (−16.9 and −13.6 ps). Cause: the twin takes its frequency from the transistors' open-loop period and the model's
+  settling terms; one fine part in 10⁵ of frequency (0.1 MHz at 4 GHz) moves its response by about 3 ps, so the
+  period must be read within a few ns of the first compared edge, as the separate probe reads it (its edges 1–2
+  after the lead, then the detector on at the next edge). A folded run must stop before the detector starts, which
+  puts 12–20 ns between the two. Fix: not kept; run B keeps its separate probe. What the comparison also shows: the
+  transistors undershoot about twice as deep as the model in every run (−27 to −31 ps against −13 to −17), so the
+  model lacks a lag that the transistors have; the pump's UP servo (design review R23, 25° margin) and the
+  oscillator's response to vctrl's steps are where to look.
 - What failed: the loop bench at tt read model_agreement 17.73 % (13.63 % in the last CI run). Checked by rerunning
   the model's twin on that run B with one parameter changed (build/x/twin): the detector and pump's gain 1.09
   in place of 1.125 16.68 %, vctrl's capacitance at the lock point (0.97 pF) 18.33 %, a slow term of −2.0 MHz 14.82 %; the
