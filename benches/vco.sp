@@ -11,7 +11,8 @@ NORVA vco bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd=1.8
-.option method=trap
+* noinit: no node table at each point's operating point
+.option method=trap noinit
 
 *------------------------------------------------------------------------------
 * supplies and controls
@@ -64,10 +65,11 @@ Cwn ckn 0 20f
 * Points 35-40, band4g at 0.55-1.15 V, 5 ns. Frequency: rises 6-16 of tp - tn.
 .control
 set noaskquit
-op
-let vs = v(vdd)
+* only the vectors that the measures read
+save tp tn vddv vctrl xvco.ts xvco.ng xvco.gb1 xvco.gc1 xvco.gt1 xvco.vp vstp#branch vsv#branch
+save xvco.sp0 xvco.sn0 xvco.bi0 xvco.sp1 xvco.sn1 xvco.bi1 xvco.sp2 xvco.sn2 xvco.bi2 xvco.sp3 xvco.sn3 xvco.bi3
 setplot const
-let vsup = op1.vs
+let vsup = @vdd[dc]
 let fl = vector(16)
 let fh = vector(16)
 let fc = vector(9)

@@ -11,7 +11,8 @@ NORVA vco_temp bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd=1.8
-.option method=trap
+* noinit: no node table at each point's operating point
+.option method=trap noinit
 
 *------------------------------------------------------------------------------
 * supplies and controls
@@ -57,10 +58,10 @@ Cwn ckn 0 20f
 * neighbour). Steps 3-5: 0.45 V, 1.25 V, linear estimate; then interpolation.
 .control
 set noaskquit
-op
-let vs = v(vdd)
+* only the vectors that the measures read
+save tp tn
 setplot const
-let vsup = op1.vs
+let vsup = @vdd[dc]
 let pre = 0.5*vsup
 let f0 = 0
 let vres = vector(2)

@@ -780,6 +780,46 @@ What was cut, and what each cut left unchanged:
   At ff the same bench read 18.84 % (15.93 % in the last CI), lock 1.21 ps, count 31.99983, correction 1, 65.4
   run-minutes and 55.5 minutes wall, run B 42.6 (build/x/f_loop_ff): the row is met with little margin.
 
+The oscillator benches (vco, vco_temp, osc_start), aimed at a third of their cost with the same figures. Measured
+with `signoff sim signoff/norva.toml vco vco_temp --corner tt,ss,ff -j 4` and `... osc_start ...` on a shared,
+loaded machine (build/x/vco_before, build/x/osc_before): vco 5.2–6.3 run-minutes a run (six runs), vco_temp
+0.9–1.1, osc_start 12.2–15.2 (80.3 for its six runs). Where the time goes, by ngspice's own counts (rusage, tt
+90 °C):
+- vco: each of its 41 points is an operating point (dynamic gmin stepping, about 950 Newton iterations) and a
+  transient at the 5 ps step (3.5 iterations a step): 38 points of 5 ns and three charge runs of 50.6 ns. Of about
+  283,000 iterations the operating points take 14 %, the 5 ns points 48 %, the charge runs 38 %; an iteration costs
+  0.9–1.2 ms, 80 % of it the devices' evaluation, so only fewer iterations cut the cost.
+- osc_start: the ramp to 1 µs takes 2 % of the iterations, release to 1.8 µs 7 %, and the paced 25 ps steps after
+  it 90 % (4.5 iterations a step, and 17 % of the attempted steps rejected while the dividers switch).
+
+Tried and not taken (build/x/dev, build/x/dev_osc):
+- One transient stepping through the bands, bits and vctrl as PWL sources: at tt 90 °C, band 7 to 8 read 3.9011–
+  3.9014 GHz from 7 to 17 ns after the step against 3.89519 GHz from the bench's own start (6 MHz), and vctrl
+  0.45 to 1.25 V in band 8 read 4.0054 GHz 7 ns after the step, still moving, against 4.01251 GHz (7 MHz). The
+  1 MHz check fails, so each point keeps its own operating point and start (as the last habit below says). The
+  bench's own start in band 7 at 0.45 V reads 3.94185 GHz, and 3.9423–3.9425 GHz after 30–60 ns: 0.45 MHz, not
+  the 10–16 MHz of the third round above.
+- Starting guesses for the operating points: with every node of a solved point as .nodeset the operating point
+  takes 9 iterations in place of 950, with the same figures; but the guesses that matter are the outputs of the
+  buffer's and the bias's regulation loops (ncp, od, ob), which move by 35–50 % of their value with corner and
+  temperature, and no set of fixed fractions of vdd converged at all six corner-temperatures (five at best; 0.02·vdd
+  on one guess moved which corner failed). A guess that misses costs nothing, but guesses that land at some
+  corners only were not taken.
+- The charge runs at 10 or 25 ps steps: vctrl_cap 1.0195 and 1.0280 pF against 1.0204 at 5 ps (band 7, 0.85 V,
+  tt 90 °C), swing 0.1 and 0.3 % lower. The step decides the figures: not taken.
+- KLU, bypass, itl4 30 and 100, itl2, gminfactor, noopiter: no gain (the same load time an iteration; itl4 moved
+  osc_start's iterations by 0.6 %). In osc_start, a 1 ns step limit before the pacer cut the ramp from 11,000 to
+  2,600 iterations and raised release-to-1.8 µs from 33,000 to 41,000 (the dividers run free there): no net gain;
+  a second pacer in quadrature did not cut the rejected steps.
+
+Cut: vco and vco_temp print no node table at each point (`.option noinit`, a 620 kB log becomes 78 kB), save only
+the vectors their measures read, and take vdd from the supply source in place of an operating point of their own
+(one of 42 and of 11 operating points). Every figure of both benches is unchanged at tt, ss and ff, both
+temperatures (build/x/vco_after against build/x/vco_before, all 354 printed values equal); the run-minutes did not
+measurably move (40.6 against 36.6 for the nine runs, the machine's load). osc_start is unchanged. Not met: vco at
+most 2.5 and osc_start at most 3 run-minutes a run; no cut was found that keeps the start of each vco point, the
+5 ps step and osc_start's length and pacing, and those decide the figures.
+
 ## Noise budget (model/noise_budget.py)
 
 An estimate from simulated sensitivities and device noise, not a measured jitter: ngspice has no periodic noise
