@@ -872,6 +872,18 @@ measurably move (40.6 against 36.6 for the nine runs, the machine's load). osc_s
 most 2.5 and osc_start at most 3 run-minutes a run; no cut was found that keeps the start of each vco point, the
 5 ps step and osc_start's length and pacing, and those decide the figures.
 
+The pump bench (benches/cp.sp), run about 108 times in CI (63 on the schematic, about 45 on the extraction): one
+run at tt took 60 s on the schematic, of which its two dc sweeps of out took 21 s (each point solved afresh by gmin
+stepping) and each of the six margin points about 6 s (latch transient 2 s, the pushed points 2–3 s, two ac runs
+about 1 s each, each with its own operating point); on the extraction at sf −40 °C 2.5 run-minutes. Cut: the plain
+Newton try before each gmin stepping (`option noopiter`: every operating point of this pump needs the stepping)
+and the initial-solution listing (`noinit`). Every printed figure is equal to all printed digits at tt, ss and ff
+(nominal), in the 20 samples at ss, and on the extraction at sf −40 and 90 °C and in its 20 samples at sf −40 °C,
+the same seven below 0.01 and sample 4 latched (build/c1 against the same runs of the bench before, machine
+shared): run-minutes 2.5 → 2.4 (three nominal), 19.0 → 13.7 (ss, 21 runs), 54.2 → 46.3 (extraction, 22 runs). A
+deeper rework (transient staircases for the sweeps, state carried from point to point) was tried beside it and did
+not yet give the same latch verdicts in the samples at sf (another sample latched), so it is not taken.
+
 ## Noise budget (model/noise_budget.py)
 
 An estimate from simulated sensitivities and device noise, not a measured jitter: ngspice has no periodic noise
