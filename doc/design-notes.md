@@ -266,6 +266,55 @@ Third round (the detector-and-pump transfer curve; design review R16, R21):
 - Open: the spe bench's pulsed Icp reads 11 % under the pump's DC Icp (tt 392.7 against 440 µA), not traced;
   the trim table's generator takes the slope over the DC Icp, and the model measures the slope itself.
 
+Bench cost (benches/cp.sp; CI cost, design review R26):
+- What failed: the pump bench cost 0.7–0.9 run-minutes a run on the schematic and 2.0–2.9 on the extraction, about
+  175 run-minutes of CI over its 108 runs. Cause: every .op or .dc point of this pump is solved afresh by gmin
+  stepping (about 1300 Newton iterations, 1 s at tt on the schematic, 2.4 s on the extraction), and the bench solved
+  55 of them: the op, 18 dc points of the currents, and at each of the 6 margin points the latch transient's op,
+  three dc vlx points and two AC operating points. Fix: one transient carries the operating point through idd and
+  the 18 current points (its t = 0 point is the op of idd), a second carries the six latch tests, and each margin
+  point has one AC that takes both breaks (below): 8 operating points a run. The AC's operating points use KLU (the
+  same solution to 1e-10, 1.6 times as fast); the transients stay on Sparse 1.3, with which KLU's steps wander (6
+  times the Newton iterations, µA of noise on the DN current). Runs, before and after, on a machine shared with
+  other runs: build/x/{cp_nom,cpx_sf,cp_ss20,cpx_sfmc}_{before,after}.
+- Found: a .dc step of this pump fails to converge even when it moves vdd by 1e-13 V, while an .op given .nodeset
+  values at its own solution converges in 5 Newton iterations, and a transient from that point takes steps of up to
+  10 ms at 2 iterations a step. So the failure is in the sweep's continuation, not in Newton near the solution. The
+  bias block's V/R loop alone (its amplifier, XF and the ×8 diode XCD, ideal n2 and vref) reproduces it at some
+  biases; not traced further.
+- What failed: a transient staircase of out with 0.3 µs linear ramps and 3 µs holds read the UP current up to 23 nA
+  off its .dc value at ss (0.005 % of mismatch is 18 nA there). Cause: each step of out moves gp by about 10 mV and
+  the p booster rings back at about 0.8 MHz, decaying with about 1.7 µs. Fix: out moves along a raised cosine over 3
+  µs (4 PWL segments) and is held 1.5 µs (3 µs after the side switch), the current taken as the mean over the last 1
+  µs: every current within 3 nA of the .dc value at tt and ss (runs build/x/dev5, reference .dc sweeps rerun on the
+  bench's old deck); at most 200 ns a step (300 ns left 7 nA).
+- What failed: the latch test's 2 µs releases called slow settling a latch. At sf −40 °C on the extraction, mismatch
+  samples 4, 8, 11 and 15 printed fb_margin −1 because states A and B were 21–57 mV apart after 2 µs at out 0.9 V
+  code 15 or 1.25 V code 8; released for 12 µs they come within 1.4 mV at 5 µs and within 0.3 mV at 12 µs (runs on
+  build/x/cpx_sfmc_try1). Measured over all 20 samples with the bench's own sequence (at most 20 ns a step): states
+  that do not latch are within 20 mV 3–4 µs after release and within 8.4 mV at 5 µs (sample 7, out 0.9 V code 15,
+  which rings slowly: 9.3 mV at 6 µs, 0.9 mV at 12 µs). Sample 20 latches: at out 0.9 V code 15 the p booster sits
+  at gp ≈ 0.3 V, gpx ≈ 1.4 V and oscillates ±25 mV, so A and B differ by 10–56 mV with the phase. Fix: releases of 5
+  µs. The step stays at 20 ns: at 50 ns the residual 5 µs after release moved by up to 6 mV (sample 20, 1.25 V code
+  8). With it the latched samples are 20 only (before: 4, 8, 11, 15, 20).
+- Found: forcing sn and sp at DC (1 mΩ to sources set to the dc point's values) moved the operating point that L was
+  read at. In sample 5 at out 0.45 V code 8, gp moved 12.3 mV and gpx −12.3 mV, 85 µA flowed in the source on sp,
+  and L_p read 0.987, where at the pump's own operating point (unchanged at reltol 1e-3 to 1e-6) it reads 1.0007; at
+  sf −40 °C nominal gp moved 4 mV and the margin 0.00035. This closes the open item on the AC's starting state
+  (norva_cp drawn). Fix: sn and sp are held by a capacitor, open at DC and 1 mΩ at the AC's 1 mHz, so the AC runs on
+  the circuit's own operating point. One AC takes both breaks: the injection at one strap of each booster at 0°, at
+  the other at 90°; at 1 mHz every response is real to 1e-8, and the real and imaginary parts give the two breaks
+  within 1e-8 of two separate runs (1e-5 at 1 Hz).
+- Result (before → after, run-minutes from doc/ci_cost.py, machine shared): tt/ss/ff 2.5 → 0.8; ss 20 samples 19.0 →
+  5.7; extraction sf −40 °C 2.0 → 0.5; extraction sf 20 samples and ±temperature 54.2 → 14.5. One run by itself on
+  the quiet machine: 42.1 → 13.7 s at tt on the schematic, 108.5 → 31.7 s at sf −40 °C on the extraction (3.1 and
+  3.4 times; the aim was 4). Of the 13.7 s, the latch transient (5000 steps of 20 ns) takes 7.8 s; with 2 µs
+  releases the ratio would have been about 4. Figures: mismatch_pct within 0.0017 of before on the schematic and
+  0.0049 on the extraction (sample 20, latched); every fb_margin_* within 0.0013 on the schematic and within 0.002
+  on the extraction except sample 5 (above, up to 0.013) and sample 15 at 0.45 V code 15 (0.0023), both with margins
+  under 0.02, and the latch verdicts above; idd_ua and icp unchanged. The fault bulk_divider_swapped still fails
+  cp_margin (−1 at tt, ss and ff, split; run build/x/fault_divider_after).
+
 ## norva_cp drawn (layout/norva_cp.tcl)
 
 The pump is drawn by one Magic script on the kit's device generators, one finger a unit (803 fingers, 12 dummies,
@@ -767,6 +816,11 @@ What was cut, and what each cut left unchanged:
     (build/x/loop_tt): measurement 13.4, run A 4.9, run B 37.8 (two probes and the 389 ns closed run, whose one
     ngspice run took 25 minutes); lock 10.26 ps, count 32.00157, correction 1, power 14.00 mW, model_agreement
     17.73 %.
+- The pump bench (benches/cp.sp; norva_cp, Bench cost): 8 operating points a run instead of 55, the states carried
+  by two transients. Run-minutes on a shared machine: tt/ss/ff 2.5 → 0.8, ss 20 samples 19.0 → 5.7, the
+  extraction's sf −40 °C 2.0 → 0.5 and its sf 20 samples with ±temperature 54.2 → 14.5; one run alone 3.1 times
+  (schematic, tt) and 3.4 times (extraction, sf −40 °C) cheaper, short of the aim of 4: the latch test's releases
+  had to grow from 2 to 5 µs, since 2 µs called four slowly settling samples latched.
 - Not cut, and why: run B stays all nine blocks at 5 ps steps for 320 ns after a 60 ns lead (design review C2 asks
   at least 300 ns for the comparison; the tool notes 50 steps a tank cycle), so its closed run is one ngspice run
   of about 14 minutes on a quiet machine and 25 on a loaded one, over the 15-minute aim, and the loop bench alone is
