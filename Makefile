@@ -84,11 +84,17 @@ bench:
 behavioural: setup build
 	$(PYTHON) benches/loop.py --mode model --corner $(C) --out build/model/model_$(C)
 
-# The configurations run side by side (each logs to build/ci/NAME.log, printed whole when all have ended), then the
-# pending list and the ngspice run-minutes of the runs (doc/ci_cost.py, a report that judges nothing).
+# The configurations run side by side, sharing the cores (the drawn pump's a quarter of them, signoff/norva.toml the
+# rest: more ngspice runs than cores would stretch each run towards its time-out); each logs to build/ci/NAME.log,
+# printed whole when all have ended; then the pending list and the ngspice run-minutes of the runs (doc/ci_cost.py,
+# a report that judges nothing).
+CORES := $(shell nproc)
+CORES_CP := $(shell n=$(CORES); q=$$((n / 4)); echo $$((q < 1 ? 1 : q)))
+CORES_REST := $(shell n=$(CORES); r=$$((n - $(CORES_CP))); echo $$((r < 1 ? 1 : r)))
 test: setup build pex
 	@mkdir -p build/ci; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.rc ) & done; wait; \
+	  jobs=$(CORES_REST); [ $$name = cp ] && jobs=$(CORES_CP); \
+	  ( signoff run $$config -j $$jobs > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.rc ) & done; wait; \
 	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "== signoff run $$config"; \
 	  cat build/ci/$$name.log; test "$$(cat build/ci/$$name.rc 2>/dev/null)" = 0 || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \

@@ -78,9 +78,6 @@ Glxn   0 x1.gnx lx 0 1u
 Glxp   0 x1.gpx lx 0 1u
 
 .control
-* every operating point of this pump is found by gmin stepping: the plain Newton try before it is skipped; no
-* initial-solution listing
-option noopiter noinit
 set width=250
 set hi = "$&vddc"
 set lo = 0.15

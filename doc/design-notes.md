@@ -934,9 +934,8 @@ Newton try before each gmin stepping (`option noopiter`: every operating point o
 and the initial-solution listing (`noinit`). Every printed figure is equal to all printed digits at tt, ss and ff
 (nominal), in the 20 samples at ss, and on the extraction at sf −40 and 90 °C and in its 20 samples at sf −40 °C,
 the same seven below 0.01 and sample 4 latched (build/c1 against the same runs of the bench before, machine
-shared): run-minutes 2.5 → 2.4 (three nominal), 19.0 → 13.7 (ss, 21 runs), 54.2 → 46.3 (extraction, 22 runs). A
-deeper rework (transient staircases for the sweeps, state carried from point to point) was tried beside it and did
-not yet give the same latch verdicts in the samples at sf (another sample latched), so it is not taken.
+shared): run-minutes 2.5 → 2.4 (three nominal), 19.0 → 13.7 (ss, 21 runs), 54.2 → 46.3 (extraction, 22 runs).
+This was the clean-clone CI run's bench (commit 097dbe9); the rework below replaced it after that run.
 
 ## Noise budget (model/noise_budget.py)
 
