@@ -210,12 +210,10 @@ row moving.
      - medium
      - At most 200 run-minutes with no ngspice run over 15 minutes, with no row, corner, sample or fault removed.
      - The clean-clone CI's wall time and run-minutes (design notes, CI cost).
-     - open: the loop, model and noise benches measure only what each uses (design notes, CI cost): at tt the model
-       bench 12.95 run-minutes, the noise bench 18.0, the loop bench 56.4 (run B alone 37.8, its closed run one
-       ngspice run of 25 minutes on a loaded machine); the drawn pump's new skewed-corner rows add 24 runs on the
-       extraction (its spec check took 45 minutes in a clean-clone run of 9ee4c0e on a loaded machine). A whole
-       clean-clone run of the final commit was not finished in the session; CI is still about 450 run-minutes or
-       more and over the 200 aimed at
+     - open: the clean-clone CI run of 097dbe9 took 80 minutes on 8 cores and 451 CPU-minutes (its run folders
+       sum to 862 wall-clock run-minutes, the two configurations side by side on the same cores); the loop bench's
+       run B stays about 14–20 minutes a run, the oscillator bench's runs 6–20; the pump bench's rework after it
+       cuts about 70 of the CI's CPU-minutes; at most 200 run-minutes is not reached (design notes, CI cost)
    * - C1
      - No bench started the bias and the oscillator; the search trusted a fixed 3 µs start wait.
      - medium

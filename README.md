@@ -38,16 +38,13 @@ Ports and bias currents: `doc/interfaces.md`.
 
 ## Results
 
-Every figure below is from one whole sign-off run, `.ci/run` on a clean clone of commit 257f16a, 2026-12-23
-(`signoff run` on `signoff/cp.toml` and `signoff/norva.toml`). The commits after it change the model, noise and
-loop benches' measurements (design notes, CI cost; review items R24–R26), the pump's merge script (R25, the same
-netlist on this layout) and add the drawn pump's skewed-corner rows; no whole clean-clone run of them finished in
-that round. What was run of them: `signoff sim` at tt of the model (bw 1.913–1.927 MHz, margin 62.3°, cold start
-13.435 µs), noise (jitter 0.4453 ps) and loop (lock 10.26 ps, count 32.00157, correction 1, power 14.00 mW,
-model_agreement 17.73 %) benches, and in a clean-clone run of 9ee4c0e, cut short during signoff/norva.toml,
-`signoff/cp.toml`: SIGNOFF OPEN, pump_margin_skew met (0.023 at sf −40 °C, worst), pump_margin_skew_mc not met (7
-of 20 samples under 0.01, sample 4 latched; pending), pump_mismatch, drc, lvs, pex and the layout fault as before.
-Verdicts: SIGNOFF PASS for `signoff/cp.toml`, SIGNOFF OPEN for `signoff/norva.toml` (everything that failed is on
+Every figure below is from one whole sign-off run, `.ci/run` on a clean clone of commit 097dbe9, 2026-12-24, with an
+empty HOME (`signoff run` on `signoff/cp.toml` and `signoff/norva.toml`, side by side). The commits after it change
+the pump bench (two transients carry its state, 5 µs latch releases; design notes, norva_cp, bench cost: on the
+schematic every figure within 0.002, at sf on the extraction four samples no longer read as latched, pending
+pump_margin_skew_mc) and give the two configurations their own share of the cores; what was run of them is
+`signoff sim` of the pump bench on both netlists at every corner and sample that CI runs, and the fault
+bulk_divider_swapped. Verdicts: SIGNOFF OPEN for `signoff/cp.toml` (pump_margin_skew_mc) and for `signoff/norva.toml` (everything that failed is on
 `signoff/pending`). "From" says what was simulated: the schematic (hand-written SPICE on kit transistors), the
 extracted layout (the pump as drawn, capacitance only), or the model (the behavioural loop of `model/`, fitted at
 each corner to that corner's schematic runs). signoff/norva.toml still simulates the pump's schematic (pending
@@ -61,10 +58,10 @@ marked −40/90 °C run at both.
 | vco_overlap (−40/90 °C) | ≥ 8 MHz | | worst 44.65 (−40 °C) | | vco | schematic | met |
 | vco_stress (−40/90 °C) | ≤ 1.95 V | | | worst 1.780 (−40 °C) | vco | schematic | met |
 | vco_drift_low / high (band chosen at one end of −40..90 °C, read at the other) | 0.45–1.25 V | 0.777–0.807 | 0.799–0.892 | 0.899–1.081 | vco_temp | schematic | met |
-| bw_min / bw_max | 1.5 / 2.5 MHz | 1.878 / 1.889 | 1.612 / 2.143 | 1.917 / 2.115 | model | model | met |
-| phase_margin | ≥ 55° | 62.7 | 62.8 | 60.1 | model | model | met |
-| cold_lock | ≤ 30 µs | 13.44 | 13.50 | 13.44 | model | model (controller by d_cosim) | met |
-| jitter (10 kHz–62.5 MHz) | ≤ 1.5 ps (stretch 1.1) | 0.452 | | | noise | estimate from schematic sensitivities and device noise | met |
+| bw_min / bw_max | 1.5 / 2.5 MHz | 1.910 / 1.929 | 1.604 / 2.131 | 2.010 / 2.109 | model | model | met |
+| phase_margin | ≥ 55° | 62.7 | 63.3 | 60.6 | model | model | met |
+| cold_lock | ≤ 30 µs | 13.44 | 13.57 | 13.44 | model | model (controller by d_cosim) | met |
+| jitter (10 kHz–62.5 MHz) | ≤ 1.5 ps (stretch 1.1) | 0.442 | | | noise | estimate from schematic sensitivities and device noise | met |
 | cp_mismatch (20 samples) | ≤ 2 % | | 1.412 (sample 1) | | cp | schematic | met |
 | pump_mismatch (signoff/cp.toml, 20 samples) | ≤ 2 % | | 1.475 (sample 4) | | cp | extracted layout | met (attempt 4) |
 | pump layout: drc, lvs (signoff/cp.toml) | 0 errors, match | | | | drc, lvs | layout (4.10 × 10⁵ µm²) | met |
@@ -73,26 +70,29 @@ marked −40/90 °C run at both.
 | cp_startup (−40/90 °C) | 1 | 1 | 1 | 1 | cp_start | schematic | met |
 | static_phase (0.45/0.85/1.25 V) | ≤ 15 ps | | 5.19 | | spe | schematic | met |
 | power | ≤ 36 mW | 14.00 | | | loop (run B) | schematic | met |
-| lock_typical / lock_corners | ≤ 25 ps | 10.58 | 15.68 | 1.10 | loop (run A) | schematic detector, pump, filter, bias; oscillator on the model | met |
-| count_typical / count_corners | 31.99–32.01 | 32.0029 | 32.0020 | 32.0002 | loop (run B) | schematic | met |
+| lock_typical / lock_corners | ≤ 25 ps | 10.95 | 13.87 | 1.21 | loop (run A) | schematic detector, pump, filter, bias; oscillator on the model | met |
+| count_typical / count_corners | 31.99–32.01 | 32.0011 | 32.0025 | 31.9998 | loop (run B) | schematic | met |
 | correction_typical / corners | 1 | 1 | 1 | 1 | loop (run B) | schematic | met |
-| model_agreement | ≤ 20 % | 13.63 | 11.07 | 15.93 | loop (run B and its twin) | model against schematic | met |
+| model_agreement | ≤ 20 % | 18.97 | 11.35 | 18.84 | loop (run B and its twin) | model against schematic | met |
 | logic_bench / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 15 / 0 | | | logic | RTL (Verilator, Icarus) | met |
 | pfd_pulse | 120–250 ps | | | worst 129.1 | pfd | schematic | met |
 | pfd_skew_up / dn | ≤ 5 ps | | | worst 3.93 / 3.93 | pfd | schematic | met |
 | div16_2p6, div2_4p6, div2_3p5 | 1 | 1 | 1 | 1 | div16, div | schematic | met |
-| obuf_duty | ≤ 3 % | | worst 0.78 | | obuf | schematic | met |
+| obuf_duty | ≤ 3 % | | worst 0.77 | | obuf | schematic | met |
 | bias_startup / _slow (−40/90 °C) | ≤ 3 µs | | worst 1.755 / 1.742 (90 °C) | | startup | schematic | met |
 | osc_startup (−40/90 °C) | ≤ 3 µs | 2.06 / 2.17 | 999 / 999 (not steady by 3 µs) | 1.48 / 1.72 | osc_start | schematic | not met (pending) |
 | ref_spur (stretch −50) | ≤ −45 dBc | | −80.34 | | spur | schematic (the pump's extraction is not yet in the loop's benches, datasheet section 2.4) | met |
 | flow_setup / flow_hold / flow_route | ≥ 0 ns / ≥ 0 ns / 0 | | | | flow | — | not built (pending) |
 
-Faults: bulk_divider_swapped caught by cp_margin (−1 at tt), fault_filter_cap by phase_margin (25.1° at ff),
+Faults: bulk_divider_swapped caught by cp_margin (−1 at tt), fault_filter_cap by phase_margin (25.9° at ff),
 fault_bank_search by logic_bench (59 failures), fault_layout_well by the pump's lvs (wnb joined to vdd). Where
 only the worst figure is given, the others are in the run's reports (`build/signoff/norva/report.json`,
-`build/signoff/cp/report.json`). The run took 94 minutes on 8 cores: cp.toml about 11 minutes, norva.toml's
-benches 67 minutes and its faults 18 (the previous run took 71; the cause is not traced). CI is about 450 ngspice
-run-minutes, over the 200 aimed at; the cuts made so far and what is left are in the design notes (CI cost).
+`build/signoff/cp/report.json`). The run took 80 minutes on 8 cores (79 by `.ci/run`'s own count), 451 CPU-minutes
+(user time of the whole run). The ngspice run-minutes summed from its run folders (`doc/ci_cost.py`, each run's
+wall time) come to 862: the two configurations ran side by side with all 8 cores each, so every run took about
+twice its time; the commits after it share the cores out. Both are over the 200 run-minutes aimed at, and run B's
+closed run is one ngspice run of 15–20 minutes; the cost table by bench and what was cut are in the design notes
+(CI cost).
 
 ## Registers
 

@@ -937,6 +937,30 @@ the same seven below 0.01 and sample 4 latched (build/c1 against the same runs o
 shared): run-minutes 2.5 → 2.4 (three nominal), 19.0 → 13.7 (ss, 21 runs), 54.2 → 46.3 (extraction, 22 runs).
 This was the clean-clone CI run's bench (commit 097dbe9); the rework below replaced it after that run.
 
+After, by bench: the clean-clone CI run of 097dbe9 (`.ci/run`, empty HOME, 8 cores; 80 minutes wall, 451 CPU-minutes
+of user time in all). The two configurations ran side by side with all 8 cores each, so about 16–20 ngspice runs
+shared 8 cores and each run's wall time, which `doc/ci_cost.py` sums, is about twice its CPU time: the column is an
+upper bound, 862 in all against 451 CPU-minutes. The commits after this run give signoff/cp.toml a quarter of the
+cores and signoff/norva.toml the rest, and carry the pump bench's rework (about 3.5 times cheaper a run, design
+notes, norva_cp, bench cost), which this run did not have.
+
+| Bench | Runs (folders) | Run-minutes (wall, summed) | Longest single ngspice run (min) |
+|---|---|---|---|
+| cp (signoff/cp.toml, extraction) | 44 | 305.7 | 9.8 |
+| cp (signoff/norva.toml, schematic) | 63 | 149.1 | 3.9 |
+| vco | 6 | 111.1 | 19.9 |
+| loop | 3 | 100.1 | 14.3 |
+| model | 3 | 62.4 | 6.6 |
+| osc_start | 6 | 61.4 | 12.4 |
+| noise | 1 | 34.6 | 11.0 |
+| faults (model at 3 corners; cp at 3) | 6 | 17.2 | 1.2 |
+| spur, spe, vco_temp, obuf, cp_start, div, pfd, startup, div16, cp_trim | 40 | 20.3 | 4.1 |
+
+Not met: at most 200 run-minutes, and no run over 15 minutes (vco's single runs took 17.5–19.9 minutes wall in
+this run, about 6 on a machine with one run a core; run B's closed run 14.3). Measured since with the pump bench's
+rework, one run a core: 0.8 against 2.5 run-minutes for the three nominal schematic runs and 14.5 against 54.2 for
+22 extraction runs, which takes about 100 of cp's 108 runs' CPU-minutes in CI to about 30.
+
 ## Noise budget (model/noise_budget.py)
 
 An estimate from simulated sensitivities and device noise, not a measured jitter: ngspice has no periodic noise
