@@ -101,6 +101,11 @@ test: setup build pex
 	echo "== ngspice run-minutes of this run (doc/ci_cost.py)"; $(PYTHON) doc/ci_cost.py build/signoff || echo "ci_cost: no table"; \
 	exit $$status
 
+# The logic through the kit's stock OpenROAD flow ($$FLOW_HOME, sky130hd), outside signoff: build/flow.
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
 # The logic bench: Verilator cases, Icarus reset test, Yosys latch and driver check (tb/run_logic.py).
 .PHONY: logic
 logic:
