@@ -99,6 +99,7 @@ test: setup build pex
 	  cat build/ci/$$name.log; test "$$(cat build/ci/$$name.rc 2>/dev/null)" = 0 || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== ngspice run-minutes of this run (doc/ci_cost.py)"; $(PYTHON) doc/ci_cost.py build/signoff || echo "ci_cost: no table"; \
+	echo "== the rows' figures of this run (doc/results_table.py)"; $(PYTHON) doc/results_table.py build/signoff || echo "results_table: no table"; \
 	exit $$status
 
 # The logic through the kit's stock OpenROAD flow ($$FLOW_HOME, sky130hd), outside signoff: build/flow.
