@@ -94,7 +94,8 @@ XM10N  xn    ng    vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   a
 XM11N  ng    vb1n  xn    vss  sky130_fd_pr__nfet_01v8     w=10  l=0.5 ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=1 m=1   $ follower
 XMIBN  ng    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=2 m=2   $ I_b 10 uA
 XMIIN  xn    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=4 m=4   $ I_in 20 uA
-XMNR   rn    ng    vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=20 m=20 $ DN replica, 20 legs: 100 uA
+XMNR   rnd   ng    vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=20 m=20 $ DN replica, 20 legs: 100 uA
+XSNR   rn    vdd   rnd   vss  sky130_fd_pr__nfet_01v8     w=5   l=0.15 ad=1.45 as=1.45  pd=10.58 ps=10.58 mult=2 m=2   $ on: the legs' drain switch, 0.5 um a leg
 * servo: pfet-input 5T, 10 uA tail; rn high -> vb1n low -> more current
 XMSNT  snt   pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=2 m=2   $ 10 uA
 XMSNA  sna   vrn   snta  snt  sky130_fd_pr__pfet_01v8     w=20  l=1   ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=1 m=1   $ 20 um2: offset about 1 mV
@@ -104,9 +105,12 @@ XRSNB  sntb  snt   vss  sky130_fd_pr__res_high_po_0p35 l=48
 XMSNLA sna   sna   vss   vss  sky130_fd_pr__nfet_01v8     w=4   l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=2 m=2   $ 32 um2: its offset moves rn off rm
 XMSNLB vb1n  sna   vss   vss  sky130_fd_pr__nfet_01v8     w=4   l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=2 m=2
 * dominant pole, 21.6 pF split 7:5 between vss and vdd: a supply ramp leaves vb1n near its 0.7 V, which the
-* degenerated servo would slew to at only 0.1 V/us
-XCSN   vb1n  vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=7 m=7                                                         $ 12.6 pF
-XCSN2  vb1n  vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=5 m=5                                                         $ 9 pF
+* degenerated servo would slew to at only 0.1 V/us. The caps sit behind 10 kohm (a PI zero at 0.7 MHz), which
+* cancels the lag of the FVF (ng is a high-impedance node with the replicas' and legs' gates on it): 87-99 deg
+* at a 1.1-2.8 MHz crossover at ss, 77-78 deg at ff (doc/servo_margin.py); 32 deg without it at tt
+XCSN   vb1nc vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=7 m=7                                                         $ 12.6 pF
+XCSN2  vb1nc vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=5 m=5                                                         $ 9 pF
+XRZN   vb1n  vb1nc vss sky130_fd_pr__res_high_po_0p35 l=9                                                              $ 10 kohm: zero at 0.74 MHz
 * rn is high-impedance (two current sources meet there), a second integrator in the servo loop: the series
 * 5 kohm + 10.8 pF and the pair's degeneration leave one slope at the 1.3 MHz crossover (32 deg at tt)
 XRSN   rn    rsn  vss  sky130_fd_pr__res_high_po_0p35 l=5                                                               $ 5 kohm
@@ -119,8 +123,10 @@ XM10P  xp    pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=5   l=0.5 ad=1.45  a
 XM11P  pg    vb1p  xp    vdd  sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=1 m=1   $ follower; lvt for 1.71 V
 XMIBP  pg    i_ota vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=2 m=2   $ I_b 10 uA
 XMIIP  xp    i_ota vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=4 m=4   $ I_in 20 uA
-XMPR   rp    pg    vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=38 m=38 $ UP replica, 38 legs: matching, and pg's load; not lvt
-XMNM   rm    ng    vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=38 m=38 $ DN replica twin, 38 legs as XMPR
+XMPR   rpd   pg    vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=38 m=38 $ UP replica, 38 legs: matching, and pg's load; not lvt
+XMNM   rmd   ng    vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=38 m=38 $ DN replica twin, 38 legs as XMPR
+XSPR   rp    vss   rpd   vdd  sky130_fd_pr__pfet_01v8_lvt w=9.5 l=0.35 ad=2.755 as=2.755 pd=19.58 ps=19.58 mult=16 m=16   $ on: the legs' drain switch, 4 um a leg
+XSNM   rm    vdd   rmd   vss  sky130_fd_pr__nfet_01v8     w=4.75 l=0.15 ad=1.378 as=1.378 pd=9.58 ps=9.58  mult=4 m=4   $ on: 0.5 um a leg
 XMNMC  rp    vcm   rm    vss  sky130_fd_pr__nfet_01v8_lvt w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=38 m=38 $ holds rm at vrn; unit as XMNMCD
 * servo: nfet-input 5T, 10 uA tail; rp high -> vb1p low -> less current
 XMSPT  spt   i_ota vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=2 m=2   $ 10 uA
@@ -130,45 +136,45 @@ XRSPA  spta  spt   vss  sky130_fd_pr__res_high_po_0p35 l=97                     
 XRSPB  sptb  spt   vss  sky130_fd_pr__res_high_po_0p35 l=97
 XMSPLA spa   spa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ long load
 XMSPLB vb1p  spa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=1 m=1
-XCSP   vb1p  vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=9 m=9                                                         $ 16.2 pF; 9:3 puts vb1p near
-XCSP2  vb1p  vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3                                                         $ 5.4 pF; its 0.72 vdd at power-up
-XRSP   rp    rsp  vss  sky130_fd_pr__res_high_po_0p35 l=24                                                              $ 25 kohm: crossover 2.2 MHz, 25 deg at tt
-XCSRP  rsp   vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=7 m=7                                                         $ 12.6 pF: zero at 0.5 MHz
+* 21.6 pF behind 5 kohm (a PI zero at 1.5 MHz): pg, loaded by the replica and the legs, lags vb1p by about 50 deg
+* from 0.1 to 5 MHz, which left 25 deg at tt (11-17 deg at code 0); rp is not a second integrator (the replica's
+* own output resistance, about 30 kohm at 0.2 V, sets it), so no RC hangs on rp. Now 60-87 deg at a 2-4.7 MHz
+* crossover at tt, ss and ff (doc/servo_margin.py)
+XCSP   vb1pc vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=9 m=9                                                         $ 16.2 pF; 9:3 puts vb1p near
+XCSP2  vb1pc vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3                                                         $ 5.4 pF; its 0.72 vdd at power-up
+XRZP   vb1p  vb1pc vss sky130_fd_pr__res_high_po_0p35 l=4.5                                                            $ 5 kohm
 
-* leg gates fed through 25 kohm: their 12 pF, seen through it, damps the FVF nodes that the replicas load;
-* no DC current flows here
-XRNL   ng    ngl  vss  sky130_fd_pr__res_high_po_0p35 l=24                                                              $ 25 kohm: tau 0.3 us
-XRPL   pg    pgl  vss  sky130_fd_pr__res_high_po_0p35 l=24                                                              $ 25 kohm
+* leg gates fed through 10 kohm: their 12 pF, seen through it, damps the FVF nodes that the replicas load; at 25
+* kohm a step's charge on the legs' gates came back with 0.3 us; no DC current flows here
+XRNL   ng    ngl  vss  sky130_fd_pr__res_high_po_0p35 l=9                                                               $ 10 kohm: tau 0.12 us
+XRPL   pg    pgl  vss  sky130_fd_pr__res_high_po_0p35 l=9                                                               $ 10 kohm
 *------------------------------------------------------------------------------------------------------------------
-* output legs: unit 5 uA, l=1 for matching; UP not lvt (lvt has 1.9x the Vt mismatch); base 40, coarse 18/26/37
+* output legs: unit 5 uA, l=1 for matching; UP not lvt (lvt has 1.9x the Vt mismatch); base 40, coarse 18/26/37.
+* Every leg's gate stays on ngl (pgl) and a coarse group is switched at its drain: a gate switched from its
+* clamp dumped about 4 pC on ngl and pgl, which the followers' 10 uA took 0.4 us to take back while the servos
+* wound up (the pump took over 4 us to settle after a step up, bench cp_step). A drain switch moves only the
+* legs' drain charge; the gates' 12 pF stays at every code.
 *------------------------------------------------------------------------------------------------------------------
-XMN1B  sn    ngl   vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=40 m=40 $ 200 uA
-XMN1K1 sn    gk1   vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=18 m=18 $ k1
-XMN1K2 sn    gk2   vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=26 m=26 $ k2
-XMN1K3 sn    gk3   vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=37 m=37 $ k3
-XMP1B  sp    pgl   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=40 m=40
-XMP1K1 sp    hk1   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=18 m=18
-XMP1K2 sp    hk2   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=26 m=26
-XMP1K3 sp    hk3   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=37 m=37
-* leg gates: k high ties the gate to ng (pg) through a pass gate, low clamps it off
-XGN1N  gk1   k1    ngl   vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1   $ no gate current: 1 um
-XGN1P  gk1   kb1   ngl   vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
-XGN1C  gk1   kb1   vss   vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1   $ clamp
-XGN2N  gk2   k2    ngl   vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
-XGN2P  gk2   kb2   ngl   vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
-XGN2C  gk2   kb2   vss   vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
-XGN3N  gk3   k3    ngl   vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
-XGN3P  gk3   kb3   ngl   vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
-XGN3C  gk3   kb3   vss   vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
-XGP1N  hk1   k1    pgl   vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
-XGP1P  hk1   kb1   pgl   vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
-XGP1C  hk1   k1    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1   $ clamp
-XGP2N  hk2   k2    pgl   vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
-XGP2P  hk2   kb2   pgl   vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
-XGP2C  hk2   k2    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
-XGP3N  hk3   k3    pgl   vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
-XGP3P  hk3   kb3   pgl   vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
-XGP3C  hk3   k3    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.29  pd=2.58  ps=2.58  mult=1 m=1
+XMN1B  dn0   ngl   vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=40 m=40 $ 200 uA
+XMN1K1 dn1   ngl   vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=18 m=18 $ k1
+XMN1K2 dn2   ngl   vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=26 m=26 $ k2
+XMN1K3 dn3   ngl   vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=37 m=37 $ k3
+XMP1B  dp0   pgl   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=40 m=40
+XMP1K1 dp1   pgl   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=18 m=18
+XMP1K2 dp2   pgl   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=26 m=26
+XMP1K3 dp3   pgl   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=37 m=37
+* drain switches, width in proportion to the group (0.5 um a leg nfet at l 0.15, 4 um a leg lvt pfet at its least l 0.35: under 10 mV;
+* at 2 um a leg the UP legs' smaller Vsd took cp_top_code from 1.51 to 1.97 % at ss at
+* 5 uA a leg, equal for every group); the base group's switch is always on, so that all 121 legs see one drop, and the replicas
+* carry the same switch (XSNR, XSPR, XSNM)
+XSN0   sn    vdd   dn0   vss  sky130_fd_pr__nfet_01v8     w=5   l=0.15 ad=1.45 as=1.45  pd=10.58 ps=10.58 mult=4 m=4   $ 20 um
+XSN1   sn    k1    dn1   vss  sky130_fd_pr__nfet_01v8     w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  mult=2 m=2   $ 9 um
+XSN2   sn    k2    dn2   vss  sky130_fd_pr__nfet_01v8     w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 mult=2 m=2  $ 13 um
+XSN3   sn    k3    dn3   vss  sky130_fd_pr__nfet_01v8     w=4.625 l=0.15 ad=1.341 as=1.341 pd=9.83 ps=9.83 mult=4 m=4  $ 18.5 um
+XSP0   sp    vss   dp0   vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9  as=2.9   pd=20.58 ps=20.58 mult=16 m=16   $ 160 um
+XSP1   sp    kb1   dp1   vdd  sky130_fd_pr__pfet_01v8_lvt w=9  l=0.35 ad=2.61  as=2.61  pd=18.58 ps=18.58 mult=8 m=8   $ 72 um
+XSP2   sp    kb2   dp2   vdd  sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35 ad=1.885 as=1.885 pd=13.58 ps=13.58 mult=16 m=16 $ 104 um
+XSP3   sp    kb3   dp3   vdd  sky130_fd_pr__pfet_01v8_lvt w=9.25 l=0.35 ad=2.683 as=2.683 pd=19.08 ps=19.08 mult=16 m=16 $ 148 um
 
 *------------------------------------------------------------------------------------------------------------------
 * cascodes and steering
