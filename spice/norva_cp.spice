@@ -137,12 +137,16 @@ XRSPB  sptb  spt   vss  sky130_fd_pr__res_high_po_0p35 l=97
 XMSPLA spa   spa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ long load
 XMSPLB vb1p  spa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=1 m=1
 * 21.6 pF behind 5 kohm (a PI zero at 1.5 MHz): pg, loaded by the replica and the legs, lags vb1p by about 50 deg
-* from 0.1 to 5 MHz, which left 25 deg at tt (11-17 deg at code 0); rp is not a second integrator (the replica's
-* own output resistance, about 30 kohm at 0.2 V, sets it), so no RC hangs on rp. Now 60-87 deg at a 2-4.7 MHz
-* crossover at tt, ss and ff (doc/servo_margin.py)
+* from 0.1 to 5 MHz, which left 25 deg at tt (11-17 deg at code 0); now 70-92 deg at a 2-4.4 MHz crossover at
+* tt, ss and ff (doc/servo_margin.py)
 XCSP   vb1pc vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=9 m=9                                                         $ 16.2 pF; 9:3 puts vb1p near
 XCSP2  vb1pc vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3                                                         $ 5.4 pF; its 0.72 vdd at power-up
 XRZP   vb1p  vb1pc vss sky130_fd_pr__res_high_po_0p35 l=4.5                                                            $ 5 kohm
+* rp is not a second integrator (the replica's own output resistance, about 30 kohm at 0.2 V, sets it), but the
+* RC to vdd holds rp high while the supply ramps: without it vb1p wound up at pd release, pg ran to 0 V and was not
+* back 10 us later at ss -40 C (bench cp_start)
+XRSP   rp    rsp  vss  sky130_fd_pr__res_high_po_0p35 l=24                                                              $ 25 kohm
+XCSRP  rsp   vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=7 m=7                                                         $ 12.6 pF
 
 * leg gates fed through 10 kohm: their 12 pF, seen through it, damps the FVF nodes that the replicas load; at 25
 * kohm a step's charge on the legs' gates came back with 0.3 us; no DC current flows here
