@@ -19,8 +19,11 @@ holds on a replica of the output legs.
 The pump steers a current Icp into or out of the loop filter while the phase detector's UP or DN pulse is high,
 and into a dummy node (held at the output's voltage by a class-AB buffer) while it is low. Icp is set by the
 bias block's i_cp (a V/R reference, 25 µA) and by the trim code t3..t0: Icp ≈ 200 µA × 1.0968^code, 0.5× to 2× of
-code 8, 210 to 831 µA at tt (bench cp_trim, schematic). `pre` ties the output to a 0.5 vdd tap of a poly ladder for
-the controller's calibration.
+code 8, 210 to 831 µA at tt (bench cp_trim, schematic). The coarse trim switches groups of output legs at their
+drains, so the legs' gates keep one load at every code; after a trim step UP and DN are within 1 % of their new
+values 0.54 / 0.68 / 0.60 µs later at tt / ss / ff (bench cp_step, schematic, worst of 8 → 0, 8 → 15, 3 → 15): the
+controller must hold the preset on and the detector off for 1.0 µs after writing a code (row cp_trim_step).
+`pre` ties the output to a 0.5 vdd tap of a poly ladder for the controller's calibration.
 
 The ports are listed in the table below, in the subcircuit's order.
 
@@ -49,7 +52,7 @@ gives what NORVA changed for SKY130 and for a PLL's loop, and why. NORVA's figur
 |---|---|---|---|
 | Pump current | about 100 µA, fixed (Section 3) | 210–831 µA in 16 geometric steps (200 µA × 1.0968^code), 440 µA at code 8 | The controller trims Icp so that the loop bandwidth holds 1.5–2.5 MHz as the oscillator's gain moves over bands and corners (architecture, section Loop). |
 | Output window | 0.2–1.79 V (Section 3) | 0.45–1.25 V | The oscillator's tuning needs no more, and at ss (1.71 V) the cascoded legs keep their headroom at 800 µA. |
-| FVF mirror bias V_b1 (2.1) | a fixed V_b1 puts M_10 in triode; the current follows equation (5), which depends on V_b1 − V_tn | V_b1 of each mirror set by a servo amplifier (10 µA tail, pair 20 µm², 21.6 pF dominant pole, series RC on the replica drain) so that a replica of 20 output legs carries exactly 4 × i_cp × the fine trim factor; DN copies its replica, UP (a replica of 38 legs) is servoed to a second DN replica of 38 legs | Equation (5) makes Icp move with SKY130's threshold spread over the corners; the servo ties Icp to i_cp and UP to DN, so the mismatch rests on matched replicas, not on the nonlinear law. |
+| FVF mirror bias V_b1 (2.1) | a fixed V_b1 puts M_10 in triode; the current follows equation (5), which depends on V_b1 − V_tn | V_b1 of each mirror set by a servo amplifier (10 µA tail, pair 20 µm², 21.6 pF dominant pole behind a PI-zero resistor, series RC on the replica drain) so that a replica of 20 output legs carries exactly 4 × i_cp × the fine trim factor; DN copies its replica, UP (a replica of 38 legs) is servoed to a second DN replica of 38 legs | Equation (5) makes Icp move with SKY130's threshold spread over the corners; the servo ties Icp to i_cp and UP to DN, so the mismatch rests on matched replicas, not on the nonlinear law. |
 | FVF devices (2.1) | β_9 = β_10 assumed (equation 4) | DN: XM10N nfet w 10 l 1 × 10 (triode), XM11N w 10 l 0.5; UP: XM10P lvt pfet w 5 l 0.5 × 16 (triode), XM11P lvt w 10 l 0.5 | l 1 as the legs so that the thresholds track; the UP follower is lvt because a pfet_01v8 needed 1.0 V of Vsg, above what 1.71 V leaves. |
 | Output legs | one current source each side (M_1, M_2) | units of w 10 l 1 at 5 µA: 40 base + 18/26/37 switched legs each side; UP legs pfet_01v8, not lvt; replicas 20 units (DN), 38 (UP and its DN twin) | 1 µm length and 10 µm² a unit for matching: the kit's lvt pfet has 1.9× the threshold mismatch of pfet_01v8. The UP replica and its DN twin set the UP/DN ratio (64 % of its variance at 20 units, by a 1 mV gate step on each device times its σ(Vt)); at 38 units the worst of 20 samples at ss is 1.475 % on the extraction (design notes, norva_cp drawn). |
 | Cascodes (2.2, M_5/M_6 boosted) | sizes not in the text | XMN3 nfet w 10 l 0.15 × 20, XMP3 lvt pfet w 10 l 0.35 × 40: 800 µA at 0.15 V of Vdsat | Headroom at the top code within the 0.45–1.25 V window. |

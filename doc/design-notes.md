@@ -315,6 +315,72 @@ Bench cost (benches/cp.sp; CI cost, design review R26):
   under 0.02, and the latch verdicts above; idd_ua and icp unchanged. The fault bulk_divider_swapped still fails
   cp_margin (−1 at tt, ss and ff, split; run build/x/fault_divider_after).
 
+Fourth round (the trim step; design review R23):
+- Bench cp_step (new): the pump with norva_bias, out held at 0.85 V, the trim bits through kit inverters, one side
+  on; steps 8 → 0, 8 → 15 and 3 → 15 from the operating point at the old code, 5 µs after the step, the new DC value
+  from the operating point at the new code; the settle is the last time UP or DN is more than 1 % off it, 999 if that
+  is within the run's last 1 µs or if the current moved more than 0.1 % before the step. About 0.3-0.7 run-minutes a
+  corner. Row cp_trim_step: the worst of the three at tt, ss and ff, at most 1.0 µs (63 clk62 cycles), the wait the
+  controller must hold the preset on and the detector off after writing a code (R23's second part, in the logic).
+- What failed: the pump as drawn did not settle after a step up. Settle (UP / DN, µs) at tt: 8 → 0 0.055 / 0.038,
+  8 → 15 999 / 3.54, 3 → 15 999 / 999; ss: 0.061 / 0.043, 3.70 / 2.98, 999 / 999; ff: 0.045 / 0.218, 999 / 999,
+  999 / 999 (run build/x/before_step; 999 is still off 4 µs after the step; at tt 3 → 15 UP was +155 % at 0.8 µs
+  and +88 % at 3.8 µs). Causes: (1) a coarse step up switched 37-81 leg gates from their clamps (vss, vdd) onto ngl
+  and pgl, about 4 pC, which the followers can take back only at their 10 µA I_b (0.4 µs); the replicas, on ng and
+  pg, saw the dip, the servos wound up (vb1p 1.29 → 1.46 V), pg then ran to 0.06 V and rp to the rail; (2) the UP
+  servo's margin, 25° at tt code 8 and 11-17° at code 0 (table below). A step down only opened pass gates (fast).
+- Fix 1 (kept): every leg's gate stays on ngl or pgl and a coarse group is switched at its drain (XSN0-3, XSP0-3;
+  the base group's switch always on); the replicas carry the same switch (XSNR, XSPR, XSNM), so legs and replicas
+  see one drain level. A drain switch moves only drain charge and the change from triode to saturation (3 → 15 at tt: ngl
+  +26 mV, where pg alone had moved +86 mV in 8 → 15 before). With 2 µm of lvt pfet a UP leg: tt 1.20 µs (run build/x/ds_tt), ss 1.46 µs, but
+  cp_top_code at ss rose from 1.511 to 1.956 % (1.970 with the replicas' switches; runs build/x/ds1_ss, ds2_ss).
+  Cause: the pfet switch's drop (about 12 mV) leaves the UP legs less Vsd, so the current falls faster when the
+  cascode runs out of headroom at out 1.25 V. 4 µm a leg: 1.694 %, 8 µm: 1.574 % (runs build/x/ds3_ss, ds4_ss);
+  4 µm kept (484 µm of lvt pfet on sp, 152 µm on rp).
+- What failed (attempts on the compensation, settle tt / ss in µs, UP margin at tt code 0 / 15): leg-gate resistors
+  XRNL, XRPL 25 → 10 kΩ: DN 0.39-0.45 µs at tt but UP 2.10 / 2.63, 11.9° / 32.5° (run build/x/t_e1); twice the
+  vb1p capacitance: 3.18 / 999, 17.9° / 22.2° (t_e2; a lower crossover loses the zero's lead); XRPL 50 kΩ: 2.15 /
+  2.15, 5.8° / 15.2° (t_e3); rp's zero 12.5 kΩ + 50.4 pF: 1.38 / 1.49, 22.9° / 40.0° (t_e4). Cause, from the loop
+  split into its parts (voltage injection at vb1p, tt, code 0, run build/x/acx/refk): pg/vb1p lags about 50° from
+  0.1 to 5 MHz (the FVF's output pg is a high-impedance node, about 350 kΩ, with 15 pF of replica and leg gates on
+  it); rp is not an integrator but about 30 kΩ (the replica's output resistance at 0.2 V of Vsd), lagging 12-25°; the
+  servo's 21.6 pF the one integrator. At 2 MHz that left 15-25°, and no RC on rp or vb1p moves it much.
+- Fix 2 (kept): a PI zero in each servo, the 21.6 pF behind a resistor (XRZP 5 kΩ, zero at 1.5 MHz; XRZN 10 kΩ,
+  0.74 MHz): UP 71° / 80° and DN 93° / 89° at tt (codes 0 / 15); settle tt 0.73 µs, ss 0.77 µs (run t_pi1). Then
+  XRPL 25 → 10 kΩ (the legs' charge comes back with 0.12 µs): tt 0.54, ss 0.68 µs (t_pi2).
+- What failed: without the RC on rp (XRSP, XCSRP) the UP margin stays 61-88° and the step improves to tt 0.47, ss
+  0.56, ff 0.61 µs (t_pi3, t_pi3ff), but cp_startup failed at ss −40 °C: the RC to vdd had held rp up while the
+  supply ramps; without it rp sat low at pd release, the servo wound vb1p up to 1.45 V, pg ran to 0 V, and the
+  degenerated servo (0.19 V of headroom on rp drives only 1 µA through its 100 kΩ) brought it back at 0.05 V/µs: pg
+  0.045 V against 0.49 V DC 10 µs after release (rerun in build/x/st_f0; with the RC kept, build/x/st_f1). With 5 or
+  10 kΩ in the RC the p booster's gates were still 46-50 mV off. Fix: the RC kept as it was.
+- Result (pump of this round; runs build/x/after_a, after_ss, after_cp; the machine was shared): cp_trim_step
+  0.541 / 0.682 / 0.596 µs at tt / ss / ff; by step (UP / DN) tt 8 → 0 0.541 / 0.241, 8 → 15 0.219 / 0.227, 3 → 15
+  0.420 / 0.364; ss 0.682 / 0.273, 0.334 / 0.161, 0.678 / 0.366; ff 0.596 / 0.236, 0.176 / 0.185, 0.426 / 0.355. The
+  slowest is now a step down on the UP side (the drain switches' own charge), 0.68 µs at ss. Other pump rows before
+  → after: cp_top_code 1.511 → 1.694 %; static_phase 5.19 → 4.68 ps; cp_startup 1 at every corner and temperature
+  (ss −40 °C: UP 0.0022 → 0.73 % off DC, the p booster's gates 8 → 14 mV off, of 3 % and 50 mV); cp_mismatch at ss (20
+  samples) 1.411 → 1.380 %; cp_margin 0.358 / 0.366 / 0.347 → 0.358 / 0.366 / 0.347 at tt / ss / ff; cp_margin_mc
+  (60 samples) worst 0.292 → 0.282 (runs build/x/before_cp, after_cp). Not run: the pfd, loop, model, noise and spur
+  benches and the extracted pump (its layout is the pump before this round: signoff/pending, cp:lvs). Devices moved:
+  XGN1-3 and XGP1-3 (9 devices each side: pass gates and clamps) removed; XMN1B, XMN1K1-3, XMP1B, XMP1K1-3 now
+  drain onto their switches (gates on ngl, pgl); XSN0-3, XSP0-3, XSNR, XSPR, XSNM, XRZN, XRZP added; XMNR, XMPR,
+  XMNM drain onto their switches; XRNL, XRPL l 24 → 9; XCSN, XCSN2, XCSP, XCSP2 moved to vb1nc, vb1pc.
+- Servo loop margins (doc/servo_margin.py on the cp_step run folders: a source in series with the follower's gate,
+  T = −v(servo side)/v(gate side), both sides steered to nd, out 0.85 V; crossover MHz / phase margin °):
+
+| loop | code | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|---|
+| UP | 0 | 2.22 / 11 | 3.08 / 82 | 1.92 / 11 | 2.79 / 80 | 2.66 / 12 | 3.01 / 82 |
+| UP | 8 | 2.21 / 25 | 3.10 / 88 | 1.88 / 25 | 2.89 / 84 | 2.67 / 27 | 2.68 / 88 |
+| UP | 15 | 2.25 / 32 | 2.00 / 92 | 1.93 / 28 | 2.78 / 93 | 2.17 / 47 | 1.71 / 78 |
+| DN | 0 | 1.32 / 28 | 2.70 / 91 | 0.75 / 30 | 1.11 / 88 | 2.55 / 17 | 5.11 / 81 |
+| DN | 8 | 1.27 / 32 | 2.63 / 94 | 0.71 / 31 | 1.06 / 88 | 2.30 / 29 | 5.27 / 84 |
+| DN | 15 | 1.86 / 32 | 4.64 / 87 | 1.11 / 35 | 2.63 / 97 | 2.97 / 19 | 6.90 / 79 |
+
+  Before: runs build/x/before_step (the pump of main 3500a3b); after: build/x/after_a.
+
+
 ## norva_cp drawn (layout/norva_cp.tcl)
 
 The pump is drawn by one Magic script on the kit's device generators, one finger a unit (803 fingers, 12 dummies,
