@@ -3,7 +3,7 @@ NORVA review table
 =====================
 
 Each finding of the NORVA design review (the review of the plan, R1–R12; the review of the first loop,
-R13–R21; the review of the drawn pump, R24–R26 so far) and each case of the second review of the plan (C1, C2), with its severity, its fix or the reason for
+R13–R21; the review of the drawn pump, R23–R26 so far) and each case of the second review of the plan (C1, C2), with its severity, its fix or the reason for
 none, the test or run that covers it, and where it stands. "Schematic" means the blocks' hand-written SPICE
 simulated with junction areas and estimated wire loads; the pump is drawn and signed off as a drawn block
 (``signoff/cp.toml``), while the loop's configuration still simulates every block's schematic. "Model" means the
@@ -182,6 +182,19 @@ row moving.
      - The pump's static offset brought to ≤ 8.6 ps at every out and corner (local drivers); the oscillator settles within 1 MHz in 20–52 ns after start (buffered slice and bank bias); run A's oscillator is the model's, fitted at the corner with vctrl's capacitance and the settling; the loop bench leaves the oscillator 60 ns open loop before the detector starts.
      - Row lock_corners; spe at ff outside the row; ``make loop-full C=ff``.
      - closed on the schematic: the pump's static offset +3.7 to +6.3 ps at the lock point (loop bench, code 8; row static_phase 5.19 ps at ss); row lock_corners (run A: oscillator on the model, with vctrl's capacitance and both settling terms) 10.58 / 15.68 / 1.10 ps at tt / ss / ff; the full transistor loop from the same 250 ps error for 1 µs (``benches/loop.py --mode full --settle 1e-6``) ends at 5.25 / 15.55 / 4.44 ps, under 25 ps from 544 / 768 / 472 ns, ss still converging. Run A reads higher than the transistors at ff: its oscillator's slow settling term, fitted with τ at the fit's 1 µs limit, acts as a frequency ramp through the run (about 13 ps of steady error by the loop's equations; not checked further)
+   * - R23
+     - The pump rang for about 2.5 µs after a trim step (UP's servo at 25° of margin), and the controller turns the
+       detector on one clk62 cycle after writing the code; no bench took a step.
+     - high
+     - Bench ``cp_step`` (8 → 0, 8 → 15, 3 → 15 from settled states, out 0.85 V) and row cp_trim_step (≤ 1.0 µs at
+       tt, ss, ff). Coarse legs switched at their drains, so a step up no longer dumps the legs' gate charge on the
+       FVF nodes; a PI zero in each servo (21.6 pF behind 5 and 10 kΩ), leg gates fed through 10 kΩ. The
+       controller's wait (preset on, detector off for 1.0 µs after a code) and the model's cold start with it are
+       the logic's part, not done here.
+     - ``signoff sim signoff/norva.toml cp_step --corner tt,ss,ff``; the servo margins by ``doc/servo_margin.py``.
+     - open: on the schematic cp_trim_step 0.541 / 0.682 / 0.596 µs at tt / ss / ff (before: 999, not settled 4 µs
+       after a step up), UP servo 78–93° and DN 79–97° (before 11–47° and 17–35°); the controller's wait and
+       cold_lock with it not done; the layout not redrawn (signoff/pending, cp:lvs)
    * - R24
      - The model took the detector and pump's gain and static offset from a charge deck at trim code 8, while the
        trim table puts the loop at codes 3–5 (at tt +5.44 ps at code 8, +10.27 ps at code 3, the review's run).

@@ -44,7 +44,11 @@ the pump bench (two transients carry its state, 5 µs latch releases; design not
 schematic every figure within 0.002, at sf on the extraction four samples no longer read as latched, pending
 pump_margin_skew_mc) and give the two configurations their own share of the cores; what was run of them is
 `signoff sim` of the pump bench on both netlists at every corner and sample that CI runs, and the fault
-bulk_divider_swapped. Verdicts: SIGNOFF OPEN for `signoff/cp.toml` (pump_margin_skew_mc) and for `signoff/norva.toml` (everything that failed is on
+bulk_divider_swapped. Later commits change the pump for the trim step (design review R23: coarse legs switched at
+their drains, PI zeros in both servos; design notes, norva_cp, fourth round) and add the row cp_trim_step; of the
+pump's rows, `signoff sim` of cp, cp_trim, spe, cp_start and cp_step at every corner, temperature and sample that CI
+runs reads cp_mismatch 1.380 %, cp_top_code 1.694 %, static_phase 4.68 ps, cp_margin_mc worst 0.282, cp_startup 1;
+the loop's benches, the model and the extraction (the layout is not yet redrawn) were not rerun. Verdicts: SIGNOFF OPEN for `signoff/cp.toml` (pump_margin_skew_mc) and for `signoff/norva.toml` (everything that failed is on
 `signoff/pending`). "From" says what was simulated: the schematic (hand-written SPICE on kit transistors), the
 extracted layout (the pump as drawn, capacitance only), or the model (the behavioural loop of `model/`, fitted at
 each corner to that corner's schematic runs). signoff/norva.toml still simulates the pump's schematic (pending
@@ -68,6 +72,7 @@ marked −40/90 °C run at both.
 | cp_margin / cp_margin_mc (60 samples) | ≥ 0.01 | | | worst 0.347 / 0.292 | cp | schematic | met |
 | cp_top_code | ≤ 2 % | | 1.511 | | cp_trim | schematic | met |
 | cp_startup (−40/90 °C) | 1 | 1 | 1 | 1 | cp_start | schematic | met |
+| cp_trim_step (after 8 → 0, 8 → 15, 3 → 15) | ≤ 1.0 µs | 0.541 | 0.682 | 0.596 | cp_step | schematic (`signoff sim`, not the CI run) | met |
 | static_phase (0.45/0.85/1.25 V) | ≤ 15 ps | | 5.19 | | spe | schematic | met |
 | power | ≤ 36 mW | 14.00 | | | loop (run B) | schematic | met |
 | lock_typical / lock_corners | ≤ 25 ps | 10.95 | 13.87 | 1.21 | loop (run A) | schematic detector, pump, filter, bias; oscillator on the model | met |
