@@ -62,15 +62,16 @@ Vo     out 0 0.85
 .control
 set width=250
 *------------------------------------------------------------------------------------------------------------------
-* steps 8 -> 0, 8 -> 15, 3 -> 15, each side alone. Each run starts from the operating point at the old code (the
-* settled state) and runs 5 us past the step; the new DC value is the operating point at the new code. Settle:
-* the last time the current is more than 1 % off the new DC value. A run prints 999 when it is still off within
-* the last 1 us, or when it moved more than 0.1 % from its operating point before the step (not a settled start).
+* steps 8 -> 0, 8 -> 15, 3 -> 15 and 8 -> 3 (design review R23's case: fine and coarse at once), each side alone.
+* Each run starts from the operating point at the old code (the settled state) and runs 5 us past the step; the
+* new DC value is the operating point at the new code. Settle: the last time the current is more than 1 % off the
+* new DC value. A run prints 999 when it is still off within the last 1 us, or when it moved more than 0.1 % from
+* its operating point before the step (not a settled start).
 *------------------------------------------------------------------------------------------------------------------
 let tstop = tsc + 5e-6
 let tlast = 4
 set worst = 0
-foreach s 1 2 3
+foreach s 1 2 3 4
   if $s = 1
     set ca = 8
     set cb = 0
@@ -82,6 +83,10 @@ foreach s 1 2 3
   if $s = 3
     set ca = 3
     set cb = 15
+  end
+  if $s = 4
+    set ca = 8
+    set cb = 3
   end
   set sworst = 0
   foreach sg 1 -1

@@ -132,8 +132,8 @@ XMNMC  rp    vcm   rm    vss  sky130_fd_pr__nfet_01v8_lvt w=10  l=1   ad=2.9   a
 XMSPT  spt   i_ota vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=2 m=2   $ 10 uA
 XMSPA  spa   vrp   spta  vss  sky130_fd_pr__nfet_01v8     w=20  l=1   ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=1 m=1   $ 20 um2
 XMSPB  vb1p  rp    sptb  vss  sky130_fd_pr__nfet_01v8     w=20  l=1   ad=5.8   as=5.8   pd=40.58 ps=40.58 mult=1 m=1
-XRSPA  spta  spt   vss  sky130_fd_pr__res_high_po_0p35 l=97                                                             $ 100 kohm: gm/10 for the loop
-XRSPB  sptb  spt   vss  sky130_fd_pr__res_high_po_0p35 l=97
+XRSPA  spta  spt   vss  sky130_fd_pr__res_high_po_0p35 l=48                                                             $ 50 kohm: gm/5; 100 kohm slewed vb1p 2x slower
+XRSPB  sptb  spt   vss  sky130_fd_pr__res_high_po_0p35 l=48
 XMSPLA spa   spa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ long load
 XMSPLB vb1p  spa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=1 m=1
 * 21.6 pF behind 5 kohm (a PI zero at 1.5 MHz): pg, loaded by the replica and the legs, lags vb1p by about 50 deg
