@@ -106,8 +106,8 @@ XMSNLA sna   sna   vss   vss  sky130_fd_pr__nfet_01v8     w=4   l=4   ad=1.16  a
 XMSNLB vb1n  sna   vss   vss  sky130_fd_pr__nfet_01v8     w=4   l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58  mult=2 m=2
 * dominant pole, 21.6 pF split 7:5 between vss and vdd: a supply ramp leaves vb1n near its 0.7 V, which the
 * degenerated servo would slew to at only 0.1 V/us. The caps sit behind 10 kohm (a PI zero at 0.74 MHz), which
-* cancels the lag of the FVF (ng is a high-impedance node with the replicas' and legs' gates on it): 79-97 deg at
-* a 1.1-6.9 MHz crossover at tt, ss and ff, codes 0, 8, 15 (doc/servo_margin.py); 17-35 deg without it
+* cancels the lag of the FVF (ng is a high-impedance node with the replicas' and legs' gates on it): 79-101 deg
+* at a 1.0-7.3 MHz crossover at tt, ss and ff, codes 0, 8, 15 (doc/servo_margin.py); 17-35 deg without it
 XCSN   vb1nc vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=7 m=7                                                         $ 12.6 pF
 XCSN2  vb1nc vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=5 m=5                                                         $ 9 pF
 XRZN   vb1n  vb1nc vss sky130_fd_pr__res_high_po_0p35 l=9                                                              $ 10 kohm: zero at 0.74 MHz
@@ -137,7 +137,7 @@ XRSPB  sptb  spt   vss  sky130_fd_pr__res_high_po_0p35 l=48
 XMSPLA spa   spa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ long load
 XMSPLB vb1p  spa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=1 m=1
 * 21.6 pF behind 5 kohm (a PI zero at 1.5 MHz): pg, loaded by the replica and the legs, lags vb1p by about 50 deg
-* from 0.1 to 5 MHz, which left 25 deg at tt (11-12 deg at code 0); now 78-93 deg at a 1.7-3.1 MHz crossover at
+* from 0.1 to 5 MHz, which left 25 deg at tt (11-12 deg at code 0); now 69-90 deg at a 5.5-7.0 MHz crossover at
 * tt, ss and ff, codes 0, 8, 15 (doc/servo_margin.py)
 XCSP   vb1pc vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=9 m=9                                                         $ 16.2 pF; 9:3 puts vb1p near
 XCSP2  vb1pc vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3                                                         $ 5.4 pF; its 0.72 vdd at power-up

@@ -47,7 +47,7 @@ pump_margin_skew_mc) and give the two configurations their own share of the core
 bulk_divider_swapped. Later commits change the pump for the trim step (design review R23: coarse legs switched at
 their drains, PI zeros in both servos; design notes, norva_cp, fourth round) and add the row cp_trim_step; of the
 pump's rows, `signoff sim` of cp, cp_trim, spe, cp_start and cp_step at every corner, temperature and sample that CI
-runs reads cp_mismatch 1.380 %, cp_top_code 1.694 %, static_phase 4.68 ps, cp_margin_mc worst 0.282, cp_startup 1;
+runs reads cp_mismatch 1.371 %, cp_top_code 1.652 %, static_phase 4.83 ps, cp_margin_mc worst 0.282, cp_startup 1;
 the loop's benches, the model and the extraction (the layout is not yet redrawn) were not rerun. Verdicts: SIGNOFF OPEN for `signoff/cp.toml` (pump_margin_skew_mc) and for `signoff/norva.toml` (everything that failed is on
 `signoff/pending`). "From" says what was simulated: the schematic (hand-written SPICE on kit transistors), the
 extracted layout (the pump as drawn, capacitance only), or the model (the behavioural loop of `model/`, fitted at
@@ -72,7 +72,7 @@ marked −40/90 °C run at both.
 | cp_margin / cp_margin_mc (60 samples) | ≥ 0.01 | | | worst 0.347 / 0.292 | cp | schematic | met |
 | cp_top_code | ≤ 2 % | | 1.511 | | cp_trim | schematic | met |
 | cp_startup (−40/90 °C) | 1 | 1 | 1 | 1 | cp_start | schematic | met |
-| cp_trim_step (after 8 → 0, 8 → 15, 3 → 15) | ≤ 1.0 µs | 0.541 | 0.682 | 0.596 | cp_step | schematic (`signoff sim`, not the CI run) | met |
+| cp_trim_step (after 8 → 0, 8 → 15, 3 → 15, 8 → 3) | ≤ 1.0 µs | 0.629 | 0.764 | 0.625 | cp_step | schematic (`signoff sim`, not the CI run) | met |
 | static_phase (0.45/0.85/1.25 V) | ≤ 15 ps | | 5.19 | | spe | schematic | met |
 | power | ≤ 36 mW | 14.00 | | | loop (run B) | schematic | met |
 | lock_typical / lock_corners | ≤ 25 ps | 10.95 | 13.87 | 1.21 | loop (run A) | schematic detector, pump, filter, bias; oscillator on the model | met |

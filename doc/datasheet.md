@@ -21,7 +21,7 @@ and into a dummy node (held at the output's voltage by a class-AB buffer) while 
 bias block's i_cp (a V/R reference, 25 µA) and by the trim code t3..t0: Icp ≈ 200 µA × 1.0968^code, 0.5× to 2× of
 code 8, 210 to 831 µA at tt (bench cp_trim, schematic). The coarse trim switches groups of output legs at their
 drains, so the legs' gates keep one load at every code; after a trim step UP and DN are within 1 % of their new
-values 0.54 / 0.68 / 0.60 µs later at tt / ss / ff (bench cp_step, schematic, worst of 8 → 0, 8 → 15, 3 → 15): the
+values 0.63 / 0.76 / 0.62 µs later at tt / ss / ff (bench cp_step, schematic, worst of 8 → 0, 8 → 15, 3 → 15, 8 → 3): the
 controller must hold the preset on and the detector off for 1.0 µs after writing a code (row cp_trim_step).
 `pre` ties the output to a 0.5 vdd tap of a poly ladder for the controller's calibration.
 

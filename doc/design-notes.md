@@ -317,10 +317,10 @@ Bench cost (benches/cp.sp; CI cost, design review R26):
 
 Fourth round (the trim step; design review R23):
 - Bench cp_step (new): the pump with norva_bias, out held at 0.85 V, the trim bits through kit inverters, one side
-  on; steps 8 → 0, 8 → 15 and 3 → 15 from the operating point at the old code, 5 µs after the step, the new DC value
-  from the operating point at the new code; the settle is the last time UP or DN is more than 1 % off it, 999 if that
-  is within the run's last 1 µs or if the current moved more than 0.1 % before the step. About 0.3-0.7 run-minutes a
-  corner. Row cp_trim_step: the worst of the three at tt, ss and ff, at most 1.0 µs (63 clk62 cycles), the wait the
+  on; steps 8 → 0, 8 → 15, 3 → 15 and (added later, below) 8 → 3 from the operating point at the old code, 5 µs
+  after the step, the new DC value from the operating point at the new code; the settle is the last time UP or DN
+  is more than 1 % off it, 999 if that is within the run's last 1 µs or if the current moved more than 0.1 % before
+  the step. About 0.3-0.7 run-minutes a corner. Row cp_trim_step: the worst step at tt, ss and ff, at most 1.0 µs (63 clk62 cycles), the wait the
   controller must hold the preset on and the detector off after writing a code (R23's second part, in the logic).
 - What failed: the pump as drawn did not settle after a step up. Settle (UP / DN, µs) at tt: 8 → 0 0.055 / 0.038,
   8 → 15 999 / 3.54, 3 → 15 999 / 999; ss: 0.061 / 0.043, 3.70 / 2.98, 999 / 999; ff: 0.045 / 0.218, 999 / 999,
@@ -328,12 +328,12 @@ Fourth round (the trim step; design review R23):
   and +88 % at 3.8 µs). Causes: (1) a coarse step up switched 37-81 leg gates from their clamps (vss, vdd) onto ngl
   and pgl, about 4 pC, which the followers can take back only at their 10 µA I_b (0.4 µs); the replicas, on ng and
   pg, saw the dip, the servos wound up (vb1p 1.29 → 1.46 V), pg then ran to 0.06 V and rp to the rail; (2) the UP
-  servo's margin, 25° at tt code 8 and 11-17° at code 0 (table below). A step down only opened pass gates (fast).
+  servo's margin, 25° at tt code 8 and 11-12° at code 0 (table below). A step down only opened pass gates (fast).
 - Fix 1 (kept): every leg's gate stays on ngl or pgl and a coarse group is switched at its drain (XSN0-3, XSP0-3;
   the base group's switch always on); the replicas carry the same switch (XSNR, XSPR, XSNM), so legs and replicas
-  see one drain level. A drain switch moves only drain charge and the change from triode to saturation (3 → 15 at tt: ngl
-  +26 mV, where pg alone had moved +86 mV in 8 → 15 before). With 2 µm of lvt pfet a UP leg: tt 1.20 µs (run build/x/ds_tt), ss 1.46 µs, but
-  cp_top_code at ss rose from 1.511 to 1.956 % (1.970 with the replicas' switches; runs build/x/ds1_ss, ds2_ss).
+  see one drain level. A drain switch moves only drain charge and the change from triode to saturation (3 → 15 at
+  tt: ngl +26 mV, where pg alone had moved +86 mV in 8 → 15 before). With 2 µm of lvt pfet a UP leg: tt 1.20 µs
+  (run build/x/ds_tt), ss 1.46 µs, but cp_top_code at ss rose from 1.511 to 1.956 % (1.970 with the replicas' switches; runs build/x/ds1_ss, ds2_ss).
   Cause: the pfet switch's drop (about 12 mV) leaves the UP legs less Vsd, so the current falls faster when the
   cascode runs out of headroom at out 1.25 V. 4 µm a leg: 1.694 %, 8 µm: 1.574 % (runs build/x/ds3_ss, ds4_ss);
   4 µm kept (484 µm of lvt pfet on sp, 152 µm on rp).
@@ -354,31 +354,46 @@ Fourth round (the trim step; design review R23):
   degenerated servo (0.19 V of headroom on rp drives only 1 µA through its 100 kΩ) brought it back at 0.05 V/µs: pg
   0.045 V against 0.49 V DC 10 µs after release (rerun in build/x/st_f0; with the RC kept, build/x/st_f1). With 5 or
   10 kΩ in the RC the p booster's gates were still 46-50 mV off. Fix: the RC kept as it was.
-- Result (pump of this round; runs build/x/after_a, after_ss, after_cp; the machine was shared): cp_trim_step
-  0.541 / 0.682 / 0.596 µs at tt / ss / ff; by step (UP / DN) tt 8 → 0 0.541 / 0.241, 8 → 15 0.219 / 0.227, 3 → 15
-  0.420 / 0.364; ss 0.682 / 0.273, 0.334 / 0.161, 0.678 / 0.366; ff 0.596 / 0.236, 0.176 / 0.185, 0.426 / 0.355. The
-  slowest is now a step down on the UP side (the drain switches' own charge), 0.68 µs at ss. Other pump rows before
-  → after: cp_top_code 1.511 → 1.694 %; static_phase 5.19 → 4.68 ps; cp_startup 1 at every corner and temperature
-  (ss −40 °C: UP 0.0022 → 0.73 % off DC, the p booster's gates 8 → 14 mV off, of 3 % and 50 mV); cp_mismatch at ss (20
-  samples) 1.411 → 1.380 %; cp_margin 0.358 / 0.366 / 0.347 → 0.358 / 0.366 / 0.347 at tt / ss / ff; cp_margin_mc
-  (60 samples) worst 0.292 → 0.282 (runs build/x/before_cp, after_cp). Not run: the pfd, loop, model, noise and spur
-  benches and the extracted pump (its layout is the pump before this round: signoff/pending, cp:lvs). Devices moved:
-  XGN1-3 and XGP1-3 (9 devices each side: pass gates and clamps) removed; XMN1B, XMN1K1-3, XMP1B, XMP1K1-3 now
-  drain onto their switches (gates on ngl, pgl); XSN0-3, XSP0-3, XSNR, XSPR, XSNM, XRZN, XRZP added; XMNR, XMPR,
-  XMNM drain onto their switches; XRNL, XRPL l 24 → 9; XCSN, XCSN2, XCSP, XCSP2 moved to vb1nc, vb1pc.
+- Result then (commit 32940b0; runs build/x/after_a, after_ss, after_cp): cp_trim_step 0.541 / 0.682 / 0.596 µs
+  at tt / ss / ff over the first three steps; cp_startup 1 everywhere, but at ss −40 °C UP still 0.73 % off DC and
+  the p booster's gates 14 mV off (baseline 0.0022 %, 8 mV; limits 3 % and 50 mV).
+- What failed: the bench lacked design review R23's own step, 8 → 3 (fine and coarse at once): on that pump it read
+  UP / DN 0.849 / 0.252, 0.894 / 0.670, 0.825 / 0.246 µs at tt / ss / ff (run build/x/after_b; before this round
+  2.65 / 1.03 µs at ss, the review's 2.7 / 1.0, run build/x/s83_before_step), the slowest of the four. Cause: UP
+  overshoots by 6 % 0.5 µs after the step and comes back with rp's RC (25 kΩ, 12.6 pF, 0.31 µs); the UP servo's
+  pair, degenerated by 100 kΩ, drives only 1 µA for 0.19 V on rp. Fix: the step 8 → 3 added to the bench; XRSPA,
+  XRSPB 100 → 50 kΩ (the servo's gain and its large-signal current doubled): UP margin 69-78° at a 5.5-6.4 MHz
+  crossover (tt, ss), and cp_start settles sooner everywhere (ss −40 °C: 7.28 µs, UP 0.0017 % off; run
+  build/x/t_rsd50_start).
+- Result (commit 0309116; runs build/x/final_step, final_ss, final_cp, t_rsd50_start; the machine was shared):
+  cp_trim_step 0.629 / 0.764 / 0.625 µs at tt / ss / ff (limit 1.0 µs); by step (UP / DN, µs) tt 8 → 0 0.471 /
+  0.241, 8 → 15 0.209 / 0.227, 3 → 15 0.335 / 0.365, 8 → 3 0.629 / 0.242; ss 0.621 / 0.268, 0.329 / 0.161, 0.618 /
+  0.367, 0.764 / 0.670; ff 0.516 / 0.236, 0.156 / 0.186, 0.346 / 0.355, 0.625 / 0.246. Before → after on the pump's
+  other rows: cp_top_code 1.511 → 1.652 % (the drain switches' drop); static_phase 5.19 → 4.83 ps; cp_mismatch at
+  ss (20 samples) 1.411 → 1.371 %; cp_margin 0.358 / 0.366 / 0.347 → 0.357 / 0.365 / 0.347 at tt / ss / ff;
+  cp_margin_mc (60 samples) worst 0.292 → 0.282; cp_startup 1 at every corner and temperature (baselines: runs
+  build/x/before_cp, build/base/build/x/before_ss and before_start, a checkout of 3500a3b). Run-minutes (doc/ci_cost.py):
+  cp_step 1.7 before (three steps) → 1.5 after (four), cp_start 1.5 → 1.5, cp_trim and spe 3.4 → 3.7, cp with 60
+  samples 32.4 → 20.9 (the load of the shared machine, not the pump, sets that difference). Not run: the pfd, loop,
+  model, noise and spur benches, and the extracted pump (its layout is the pump before this round: signoff/pending,
+  cp:lvs, which reads 87 / 84 nfet_01v8, 46 / 37 pfet_01v8 and 35 / 40 pfet_01v8_lvt devices, layout / schematic).
+- Devices of the drawn pump that moved: XGN1-3 and XGP1-3 (pass gates and clamps, 9 a side) removed; XMN1B,
+  XMN1K1-3, XMP1B and XMP1K1-3 now drain onto their switches, with their gates on ngl and pgl at every code; XSN0-3,
+  XSP0-3, XSNR, XSPR, XSNM, XRZN and XRZP added; XMNR, XMPR and XMNM drain onto their switches; XRNL and XRPL l 24 →
+  9; XRSPA and XRSPB l 97 → 48; XCSN, XCSN2, XCSP and XCSP2 moved from vb1n, vb1p to vb1nc, vb1pc.
 - Servo loop margins (doc/servo_margin.py on the cp_step run folders: a source in series with the follower's gate,
   T = −v(servo side)/v(gate side), both sides steered to nd, out 0.85 V; crossover MHz / phase margin °):
 
 | loop | code | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|---|
-| UP | 0 | 2.22 / 11 | 3.08 / 82 | 1.92 / 11 | 2.79 / 80 | 2.66 / 12 | 3.01 / 82 |
-| UP | 8 | 2.21 / 25 | 3.10 / 88 | 1.88 / 25 | 2.89 / 84 | 2.67 / 27 | 2.68 / 88 |
-| UP | 15 | 2.25 / 32 | 2.00 / 92 | 1.93 / 28 | 2.78 / 93 | 2.17 / 47 | 1.71 / 78 |
-| DN | 0 | 1.32 / 28 | 2.70 / 91 | 0.75 / 30 | 1.11 / 88 | 2.55 / 17 | 5.11 / 81 |
-| DN | 8 | 1.27 / 32 | 2.63 / 94 | 0.71 / 31 | 1.06 / 88 | 2.30 / 29 | 5.27 / 84 |
-| DN | 15 | 1.86 / 32 | 4.64 / 87 | 1.11 / 35 | 2.63 / 97 | 2.97 / 19 | 6.90 / 79 |
+| UP | 0 | 2.22 / 11 | 6.16 / 70 | 1.92 / 11 | 5.52 / 69 | 2.66 / 12 | 6.58 / 74 |
+| UP | 8 | 2.21 / 25 | 6.40 / 70 | 1.88 / 25 | 5.67 / 69 | 2.67 / 27 | 6.95 / 75 |
+| UP | 15 | 2.25 / 32 | 6.07 / 78 | 1.93 / 28 | 5.69 / 72 | 2.17 / 47 | 5.80 / 90 |
+| DN | 0 | 1.32 / 28 | 2.64 / 94 | 0.75 / 30 | 1.09 / 87 | 2.55 / 17 | 5.37 / 83 |
+| DN | 8 | 1.27 / 32 | 2.56 / 97 | 0.71 / 31 | 1.05 / 88 | 2.30 / 29 | 5.52 / 86 |
+| DN | 15 | 1.86 / 32 | 4.87 / 89 | 1.11 / 35 | 2.58 / 100 | 2.97 / 19 | 7.25 / 79 |
 
-  Before: runs build/x/before_step (the pump of main 3500a3b); after: build/x/after_a.
+  Before: runs build/x/before_step (the pump of main 3500a3b); after: build/x/final_step (commit 0309116).
 
 
 ## norva_cp drawn (layout/norva_cp.tcl)
