@@ -377,6 +377,8 @@ Fourth round (the trim step; design review R23):
   samples 32.4 → 20.9 (the load of the shared machine, not the pump, sets that difference). Not run: the pfd, loop,
   model, noise and spur benches, and the extracted pump (its layout is the pump before this round: signoff/pending,
   cp:lvs, which reads 87 / 84 nfet_01v8, 46 / 37 pfet_01v8 and 35 / 40 pfet_01v8_lvt devices, layout / schematic).
+- Outside the row, both temperatures at each corner (`signoff sim signoff/norva.toml cp_step --corner tt,ss,ff --at
+  temp=-40,90`, run build/x/final_temps): 0.661 / 0.636, 0.692 / 0.764, 0.625 / 0.515 µs at tt, ss, ff (−40 / 90 °C).
 - Devices of the drawn pump that moved: XGN1-3 and XGP1-3 (pass gates and clamps, 9 a side) removed; XMN1B,
   XMN1K1-3, XMP1B and XMP1K1-3 now drain onto their switches, with their gates on ngl and pgl at every code; XSN0-3,
   XSP0-3, XSNR, XSPR, XSNM, XRZN and XRZP added; XMNR, XMPR and XMNM drain onto their switches; XRNL and XRPL l 24 →
