@@ -167,10 +167,10 @@ XMP1B  dp0   pgl   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   a
 XMP1K1 dp1   pgl   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=18 m=18
 XMP1K2 dp2   pgl   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=26 m=26
 XMP1K3 dp3   pgl   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=37 m=37
-* drain switches, width in proportion to the group (0.5 um a leg nfet at l 0.15, 4 um a leg lvt pfet at its least l 0.35: under 10 mV;
-* at 2 um a leg the UP legs' smaller Vsd took cp_top_code from 1.51 to 1.97 % at ss at
-* 5 uA a leg, equal for every group); the base group's switch is always on, so that all 121 legs see one drop, and the replicas
-* carry the same switch (XSNR, XSPR, XSNM)
+* drain switches, width in proportion to the group (0.5 um a leg nfet at l 0.15, 4 um a leg lvt pfet at its least
+* l 0.35): 5-15 mV at 5 uA a leg, equal for every group; at 2 um a leg the UP legs' smaller Vsd took cp_top_code
+* from 1.51 to 1.97 % at ss. The base group's switch is always on, so that all 121 legs see one drop, and the
+* replicas carry the same switch (XSNR, XSPR, XSNM)
 XSN0   sn    vdd   dn0   vss  sky130_fd_pr__nfet_01v8     w=5   l=0.15 ad=1.45 as=1.45  pd=10.58 ps=10.58 mult=4 m=4   $ 20 um
 XSN1   sn    k1    dn1   vss  sky130_fd_pr__nfet_01v8     w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  mult=2 m=2   $ 9 um
 XSN2   sn    k2    dn2   vss  sky130_fd_pr__nfet_01v8     w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 mult=2 m=2  $ 13 um
