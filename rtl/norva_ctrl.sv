@@ -5,6 +5,9 @@ module norva_ctrl #(
   parameter int START_WAIT   = 188,  // clk62 cycles of the start wait (3.0 us)
   parameter int HALF_STEP    = 3,    // fine counts in half a band step
   parameter int BAND_SETTLE  = 8,    // clk62 cycles after a band change
+  parameter int TRIM_SETTLE  = 94,   // clk62 cycles from the trim write to PFD start (1.5 us): the pump's
+                                     // trim-step row allows 1.0 us (worst measured 0.76 us at ss), plus 0.5 us
+                                     // (design review R23)
   parameter int LOCK_SETTLE  = 32,   // clk62 cycles from PFD start to lock windows
   parameter int LOCK_WINDOWS = 4     // good windows before lock
 ) (
@@ -239,10 +242,13 @@ module norva_ctrl #(
         end
       end
 
+      // trim written; preset held and PFD off while the pump settles to its new current
       S_TRIM: begin
-        trim_cal_d = `NORVA_TRIM(trim_idx);
-        timer_d    = '0;
-        state_d    = S_PFD;
+        if (!manual_q) trim_cal_d = `NORVA_TRIM(trim_idx);
+        if (timer_q >= TW'(TRIM_SETTLE - 1)) begin
+          timer_d = '0;
+          state_d = S_PFD;
+        end
       end
 
       // preset released, PFD on, loop settles
@@ -304,9 +310,9 @@ module norva_ctrl #(
       default: state_d = S_OFF;
     endcase
 
-    // manual: no search, no trim
-    if (manual_q && (state_q == S_SETTLE || state_q == S_SEARCH || state_q == S_FINE || state_q == S_TRIM)) begin
-      state_d = S_PFD;
+    // manual: no search, no trim of its own; the override's trim settles with the preset on before the PFD starts
+    if (manual_q && (state_q == S_SETTLE || state_q == S_SEARCH || state_q == S_FINE)) begin
+      state_d = S_TRIM;
       timer_d = '0;
     end
 

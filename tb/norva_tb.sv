@@ -20,6 +20,7 @@ module norva_tb;
   localparam real C2_LF     = 2.2e-12;    // with vctrl's other loads
   localparam int  N_DIV     = 32;
   localparam int  START     = 188;        // START_WAIT, clk62 cycles
+  localparam int  TRIM_SET  = 94;         // TRIM_SETTLE, clk62 cycles
   localparam int  HALF_STEP = 3;
   localparam real T62_PS    = 16000.0;
   localparam real WIN_PS    = 256000.0;   // lock window, 32 ref cycles
@@ -38,7 +39,7 @@ module norva_tb;
   logic [3:0] band, trim;
   logic       pre, pfd_en, div_rstb, pd, lock, cal_fail;
 
-  norva_ctrl #(.START_WAIT(START)) dut (.*);
+  norva_ctrl #(.START_WAIT(START), .TRIM_SETTLE(TRIM_SET)) dut (.*);
 
   always #4000 ref_clk = ~ref_clk;
 
@@ -200,6 +201,24 @@ module norva_tb;
       seen_fail_closed = 1'b1;
       check(1'b0, "cal_fail with the loop closed");
     end
+  end
+
+  // the PFD starts only after the pump has had the trim settle since the last trim change (design review R23);
+  // sampled at clk62's falling edge, half a cycle after both outputs change
+  real        t_trim    = -1.0e12;
+  int         early_pfd = 0;
+  logic [3:0] trim_seen = 4'd8;
+  bit         pfd_seen  = 1'b0;
+  always @(negedge clk62) begin
+    if (trim !== trim_seen) begin
+      t_trim    = $realtime;
+      trim_seen = trim;
+    end
+    if (pfd_en && !pfd_seen && $realtime - t_trim < TRIM_SET * T62_PS - 1.0) begin
+      early_pfd++;
+      check(1'b0, $sformatf("PFD on %0.3f us after a trim change", ($realtime - t_trim) / 1.0e6));
+    end
+    pfd_seen = pfd_en;
   end
 
   always @(lock or div_rstb or pfd_en) begin
@@ -560,6 +579,31 @@ module norva_tb;
     hold_lock(20);
   endtask
 
+  // manual set in the middle of the search: the override's trim is held with the preset on and the PFD off for the
+  // trim settle before the PFD starts (the monitor above checks the wait), then the loop locks on the override
+  task automatic case_manual_mid_search();
+    bit got;
+    real t_set;
+    int b;
+    do_reset();
+    b = best_band();
+    bus_write(4'h1, 8'(b));
+    bus_write(4'h2, 8'h03);
+    wait(div_rstb);
+    wait_us(2.3);
+    check(pre && !pfd_en && !lock, "in the search");
+    bus_write(4'h0, 8'h05);
+    t_set = $realtime;
+    @(negedge clk62);
+    check(band == 4'(b) && trim == 4'd3, "overrides drive band and trim at once");
+    wait_us(1.0);
+    check(pre && !pfd_en, "preset held while the override's trim settles");
+    wait_flag(1'b0, 20.0, got);
+    check(got, "manual lock after the trim settle");
+    check(t_pfd_rise - t_set >= TRIM_SET * T62_PS, "PFD started after the trim settle");
+    check(early_pfd == 0, "no PFD start inside a trim settle");
+  endtask
+
   //------------------------------------------------------------------------------
   // main
   //------------------------------------------------------------------------------
@@ -603,6 +647,7 @@ module norva_tb;
       "freq_step_recal":  case_freq_step(1'b1);
       "registers":        case_registers();
       "reset_mid_search": case_reset_mid_search();
+      "manual_mid_search": case_manual_mid_search();
       default: begin
         $display("error: unknown case %s", case_name);
         $fatal(1);

@@ -35,6 +35,7 @@ CASES = [
     ("freq_step_recal",  "freq_step_recal",  "ss"),
     ("registers",        "registers",        "tt"),
     ("reset_mid_search", "reset_mid_search", "ff"),
+    ("manual_mid_search", "manual_mid_search", "tt"),
 ]
 
 

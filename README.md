@@ -111,15 +111,15 @@ synchroniser). An unknown address (6 to 15) is ignored on write and reads zero. 
 |---|---|---|---|---|---|
 | 0x0 | CONTROL | 0 enable | 1 | rw | 1 runs the IP: after reset the cold start (pd low, start wait, bank search, fine count, trim, lock) runs by itself. 0 powers it down: pd high, dividers in reset, PFD off, preset on, lock and cal_fail low. Writing 1 from 0 starts a cold start. |
 | | | 1 recalibrate | 0 | w, reads 0 | Writing 1 (with enable 1) starts a recalibration: PFD off, preset on, start wait (dividers left running), search, fine count, trim, lock. Clears cal_fail and lock. Ignored while enable is 0. |
-| | | 2 manual | 0 | rw | 1 drives band and trim from BAND_OVR and TRIM_OVR at once; a search under way stops, and a (re)calibration skips the search and trim: start wait, then preset off, PFD on, lock detection. |
+| | | 2 manual | 0 | rw | 1 drives band and trim from BAND_OVR and TRIM_OVR at once; a search under way stops and goes to the trim settle (preset on, PFD off for 1.5 µs, while the pump settles to the override's current), then preset off, PFD on, lock detection; a (re)calibration skips the search and trim: start wait, then preset off, PFD on, lock detection. |
 | | | 3 auto_recal | 0 | rw | 1 starts a recalibration on loss of lock. |
 | | | 4 clear_unlock | 0 | w, reads 0 | Writing 1 clears STATUS.unlock_seen. |
 | 0x1 | BAND_OVR | 3:0 | 8 | rw | Band used when manual (to norva_vco b3..b0; a higher code is a lower frequency). |
-| 0x2 | TRIM_OVR | 3:0 | 8 | rw | Pump trim used when manual (to norva_cp t3..t0; about 200 µA × 1.0968^code). |
+| 0x2 | TRIM_OVR | 3:0 | 8 | rw | Pump trim used when manual (to norva_cp t3..t0; about 200 µA × 1.0968^code). A write while manual and locked steps the pump in the closed loop at once: the loop's bandwidth moves by about 9.7 % a code, and for up to 1.0 µs (row cp_trim_step; 0.76 µs at ss) UP and DN are more than 1 % off their new values, which the loop sees as a passing phase offset of about their difference over Icp times the detector's overlap pulse (120–250 ps); this step in the closed loop has not been simulated. Lock detection is not paused. To change the trim without that, write TRIM_OVR before setting manual, or recalibrate in manual. |
 | 0x3 | STATUS | 0 lock | 0 | r | Locked: 4 windows of 32 reference cycles each within ±1 count of 32 (and within ±1 in sum). Falls when the count difference accumulated over the windows since lock reaches 2. |
 | | | 1 unlock_seen | 0 | r | Sticky: lock was lost since reset or the last clear_unlock. |
 | | | 2 cal_fail | 0 | r | The search ended on band 0 or 15 with the fine count still more than half a band step off (3 counts) toward the missing band, or no feedback counted: the loop stays open with the preset on and lock is never reported. |
-| | | 3 busy | 0 | r | Start wait, search, fine count, trim or the PFD's settling under way. |
+| | | 3 busy | 0 | r | Start wait, search, fine count, the trim settle (1.5 µs after the code is written, preset on and PFD off) or the PFD's settling under way. |
 | 0x4 | CODES | 3:0 band, 7:4 trim | 0x88 | r | The band and trim codes on the outputs. |
 | 0x5 | RESIDUAL | 7:0 | 0 | r | Last fine count less 512 (one count = 7.8125 MHz at the oscillator, positive = too fast), two's complement, saturated to −128..127. |
 

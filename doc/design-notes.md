@@ -757,6 +757,17 @@ Second round (the crossing ss, 1.71 V, −40 °C):
   than a latch cell. Ten slips were planted on copies while the bench was built; the nine that break behaviour
   (sampling fb on the wrong edge, losing lock at 3 counts, ...) were caught; the tenth (the search change above
   undone) still locks, later.
+- The trim settle (design review R23): S_TRIM writes the code and holds the preset on and the detector off for
+  TRIM_SETTLE = 94 clk62 cycles (1.5 µs) before S_PFD; the pump's row cp_trim_step allows 1.0 µs (worst 0.764 µs
+  at ss on the schematic, bench cp_step). Manual mode set during a search goes through the same settle with the
+  override's code. The bench checks at every PFD start that the last trim change is at least the settle ago, and a
+  case sets manual in the middle of the search. With S_TRIM going on at once (a copy of the logic, tests not
+  committed) the check failed in 10 of 16 cases (17 checks); with the settle, 0 (`signoff sim signoff/norva.toml
+  logic`).
+- What failed: the first form of that check (`always @(trim) t_trim = $realtime;`) never fired under Verilator,
+  though the same block with a $display in it did. Cause: not traced into Verilator's scheduling; a block of one
+  assignment on a level event is the shape that it may treat as combinational. Fix: the check samples trim and
+  pfd_en at clk62's falling edge in one clocked block.
 
 ## The model and the loop bench (benches/loop.py, model/)
 
