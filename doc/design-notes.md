@@ -762,7 +762,7 @@ Second round (the crossing ss, 1.71 V, −40 °C):
   at ss on the schematic, bench cp_step). Manual mode set during a search goes through the same settle with the
   override's code. The bench checks at every PFD start that the last trim change is at least the settle ago, and a
   case sets manual in the middle of the search. With S_TRIM going on at once (a copy of the logic, tests not
-  committed) the check failed in 10 of 16 cases (17 checks); with the settle, 0 (`signoff sim signoff/norva.toml
+  committed) 17 checks failed in 13 of the 16 cases; with the settle, 0 (`signoff sim signoff/norva.toml
   logic`).
 - What failed: the first form of that check (`always @(trim) t_trim = $realtime;`) never fired under Verilator,
   though the same block with a $display in it did. Cause: not traced into Verilator's scheduling; a block of one
