@@ -137,6 +137,9 @@ class Setup:
         (self.dir / "kitcells.spice").write_text(kit_cells())
         self.cells = self.netlist("cells", [])
         self.seconds = {}
+        # a solved oscillator point's node voltages, as starting guesses for the next points of this run (same
+        # netlist, corner and temperature; set by measure(), never carried to another run or bench)
+        self.op_guess = None
         # starting guesses for the oscillator's varactor gates and well bias, where the netlist has them: Newton's
         # first steps otherwise throw them far out, where the kit's varactor model overflows (cosh)
         vco = re.search(r"(?ims)^\.subckt\s+norva_vco\b.*?^\.ends", self.transistors)
@@ -144,6 +147,8 @@ class Setup:
         self.guesses = {n: share * self.vdd for n, share in guesses.items() if vco and re.search(rf"\s{n}\s", vco[0])}
 
     def nodeset(self, prefix):
+        if self.op_guess and not prefix:
+            return ".nodeset " + " ".join(f"v({n})={v:.8g}" for n, v in self.op_guess.items())
         if not self.guesses:
             return ""
         return ".nodeset " + " ".join(f"v({prefix}xvco.{n})={v:.4f}" for n, v in self.guesses.items())
@@ -237,8 +242,9 @@ BIAS_LOADS = ["XDota i_ota i_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=
               "XDcp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
 
 
-def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True, tmax=5e-12):
-    """Oscillator with coil, bias, dividers and buffer at a held control voltage."""
+def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True, tmax=5e-12, keep_op=None):
+    """Oscillator with coil, bias, dividers and buffer at a held control voltage. With keep_op (a file name) every
+    vector is kept and written there, for its t = 0 point: the operating point, read by read_op."""
     vdd = setup.vdd
     codes = {f"b{k}": band >> k & 1 for k in range(4)} | {"pd": 0, "oben": 1, "rstb": 1}
     lines = [f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vdd}", f"Vctrl vctrl 0 {vctrl}", *drivers(codes, vdd),
@@ -247,8 +253,10 @@ def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True, tmax=5e-12):
              "Xdiv2 vdd 0 tp tn i_div c2g norva_div2", "Xdiv16 vdd 0 c2g rstb fb norva_div16",
              "Xobuf vdd 0 tp tn i_buf oben ckp ckn norva_obuf", *LOADS, *BIAS_LOADS,
              f".ic v(tp)={0.5 * vdd + 0.05:g} v(tn)={0.5 * vdd - 0.05:g}", setup.nodeset(""), OPTIONS,
-             ".save v(tp) v(tn) i(vctrl)",
+             "" if keep_op else ".save v(tp) v(tn) i(vctrl)",
              f".tran {min(2e-12, tmax / 2.5):g} {stop:g} 0 {tmax:g}", ".control", "run"]
+    if keep_op:
+        lines += ["set filetype=binary", f"write {keep_op}"]
     if measure:
         first, last = TUNE_RISES
         lines += [f"meas tran tc1 when v(tp)=v(tn) rise={first}", f"meas tran tc2 when v(tp)=v(tn) rise={last}",
@@ -324,6 +332,29 @@ def charge_deck(vdd, offset, vlock, cv, code=8):
 # ------------------------------------------------------------------------------
 # measurement
 # ------------------------------------------------------------------------------
+def read_op(path):
+    """Node voltages at the first point of a binary raw file (the transient's operating point), less the nodes that
+    a source drives: starting guesses (.nodeset) for the next oscillator points of the same run."""
+    data = path.read_bytes()
+    head, _, body = data.partition(b"Binary:\n")
+    text = head.decode()
+    nvars = int(re.search(r"No\. Variables:\s*(\d+)", text)[1])
+    if "complex" in re.search(r"Flags:\s*(.*)", text)[1]:
+        fail(f"{path.name}: a complex raw file where a transient was written")
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", text.split("Variables:\n", 1)[1], re.M)
+    if len(names) != nvars or len(body) < 8 * nvars:
+        fail(f"{path.name}: {len(names)} names and {len(body)} bytes for {nvars} vectors")
+    row = np.frombuffer(body[:8 * nvars], dtype="<f8")
+    driven = {"vdd", "vddd", "vctrl"}
+    guess = {}
+    for name, x in zip(names, row):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else None
+        if node and "#" not in node and node not in driven and not re.fullmatch(r"\w+_n", node) and math.isfinite(x):
+            guess[node] = float(x)
+    path.unlink()
+    return guess
+
+
 def frequencies(setup, points, group="oscillator"):
     """f(band, vctrl) at each point, each its own run."""
     jobs = [(f"osc_b{b}_v{v:.4f}", "\n".join(oscillator_deck(setup, b, v) + [".endc"])) for b, v in points]
@@ -463,18 +494,25 @@ def pump_and_filter(m, pump, lf):
     say(f"  filter (AC of norva_lf): R {m['r'] / 1e3:.3f} kohm, C1 {m['c1'] * 1e12:.2f} pF, C2 {m['c2_lf'] * 1e12:.3f} pF")
 
 
-def measure(setup, lock_band=None, span=80e6, settle_ns=SETTLE_NS):
-    """Every block figure the model takes, at this corner."""
+def measure(setup, lock_band=None, span=80e6, settle_ns=SETTLE_NS, lean=False):
+    """Every block figure the model takes, at this corner. lean (benches loop and noise): tuning curves only of the
+    bands that those benches use (the settling band, the band nearest 4 GHz once settled, which gives the model's
+    curve shape, and the band of the logic's search); the model bench reads every band within span of 4 GHz, for its
+    rows over the bands that can lock."""
     vdd, vp = setup.vdd, 0.5 * setup.vdd
     m = {"vdd": vdd, "vp": vp}
     say(f"measure at {setup.corner} ({vdd} V, {setup.temp:g} C): oscillator bands at the preset {vp:.3f} V, pump, filter")
     started = time.time()
     # band 8 at the preset (the search's first), pump and filter, two at a time; the other bands as the logic's
     # search visits them (design notes, CI cost)
-    logs = setup.run_many([(f"osc_b8_v{vp:.4f}", "\n".join(oscillator_deck(setup, 8, vp) + [".endc"])),
+    logs = setup.run_many([(f"osc_b8_v{vp:.4f}", "\n".join(oscillator_deck(setup, 8, vp, keep_op="osc_op.raw") + [".endc"])),
                            ("pump_dc", pump_dc_deck(vdd, vp)), ("filter_ac", filter_ac_deck(vp))], "oscillator")
     f_pre = {8: value(logs[0], "fosc")}
     pump_and_filter(m, logs[1], logs[2])
+    # band 8's operating point starts every later oscillator point of this run (Newton from it takes about 10
+    # iterations where source stepping from nothing takes about 1000; the points' figures are unchanged)
+    setup.op_guess = read_op(setup.dir / "osc_op.raw")
+    say(f"  band 8's operating point ({len(setup.op_guess)} nodes) is the starting guess of the later oscillator points")
 
     def read_bands(bands):
         bands = [b for b in dict.fromkeys(bands) if 0 <= b <= 15 and b not in f_pre]
@@ -534,7 +572,7 @@ def measure(setup, lock_band=None, span=80e6, settle_ns=SETTLE_NS):
     # the logic's search on the settled readings (reading any band it visits that the early one did not), and every
     # band within span of 4 GHz once settled
     m["search"] = visit(early)
-    while True:
+    while not lean:
         close = [b for b in f_pre if abs(f_pre[b] - early - F_TARGET) < 2 * span] or list(f_pre)
         lo, hi = min(close), max(close)
         more = [b for b in range(lo, hi + 1) if b not in f_pre]
@@ -542,9 +580,15 @@ def measure(setup, lock_band=None, span=80e6, settle_ns=SETTLE_NS):
         if not more:
             break
         read_bands(more)
+    if lean:
+        # the band nearest 4 GHz once settled (of those read; it is within span, among the bands the full reading
+        # takes its shape from) and the search's band
+        near_read = min(f_pre, key=lambda b: abs(f_pre[b] - early - F_TARGET))
+        read_curves([b for b in dict.fromkeys([near_read, m["search"][0]]) if b is not None and b not in curves])
     # tuning curves of the bands within span of 4 GHz once settled, widened while an end band still holds 4 GHz
-    read_curves([b for b in sorted(f_pre) if abs(f_pre[b] - early - F_TARGET) < span and b not in curves])
-    while True:
+    if not lean:
+        read_curves([b for b in sorted(f_pre) if abs(f_pre[b] - early - F_TARGET) < span and b not in curves])
+    while not lean:
         ends = [min(curves) - 1, max(curves) + 1]
         more = [b for b, inner in zip(ends, (min(curves), max(curves)))
                 if 0 <= b <= 15 and lock_point(curve_fit([(v, f - early) for v, f in curves[inner]]))]
@@ -552,9 +596,10 @@ def measure(setup, lock_band=None, span=80e6, settle_ns=SETTLE_NS):
             break
         read_curves(more)
     missing = [b for b in range(min(curves), max(curves) + 1) if b not in curves]
-    if missing:
+    if missing and not lean:
         read_curves(missing)
     m["read_bands"] = sorted(f_pre)
+    m["lean"] = lean
     m["f_pre"], m["curves"] = fill_table(f_pre), curves
     m["f_pre_s"] = {b: f - early for b, f in m["f_pre"].items()}
     m["curves_s"] = {b: [(v, f - early) for v, f in pts] for b, pts in curves.items()}
@@ -592,6 +637,18 @@ def measure(setup, lock_band=None, span=80e6, settle_ns=SETTLE_NS):
     record = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in m.items()}
     (setup.dir / "model.json").write_text(json.dumps(record, indent=1, default=str))
     return m
+
+
+def add_curves(setup, m, bands):
+    """Tuning curves of bands read at the preset, after measure(): the runs that follow need them."""
+    vp, early = m["vp"], m["early"]
+    if any(b not in m["read_bands"] for b in bands):
+        fail(f"band(s) {bands} were not all read at the preset ({m['read_bands']})")
+    f_pts = frequencies(setup, [(b, v) for b in bands for v in CURVE])
+    for b in bands:
+        m["curves"][b] = sorted([(vp, m["f_pre"][b])] + [(v, f_pts[(b, v)]) for v in CURVE])
+        m["curves_s"][b] = [(v, f - early) for v, f in m["curves"][b]]
+        say(f"  band {b:2d}: " + " ".join(f"{v:.2f} V {f / 1e9:.4f}" for v, f in m["curves"][b]) + " GHz")
 
 
 def charge(setup, m, code):
@@ -1014,9 +1071,9 @@ def compare(run, twin_edges, twin_errors):
 # ------------------------------------------------------------------------------
 # modes
 # ------------------------------------------------------------------------------
-def fitted(setup, settle_ns=SETTLE_NS):
+def fitted(setup, settle_ns=SETTLE_NS, lean=False):
     """Measure, fit, print the rows and run the cold start."""
-    m = measure(setup, settle_ns=settle_ns)
+    m = measure(setup, settle_ns=settle_ns, lean=lean)
     rows, cold = rows_and_cold(setup, m)
     return m, rows, cold
 
@@ -1037,6 +1094,14 @@ def rows_and_cold(setup, m):
         report_cold(cold)
         if any(b not in m["read_bands"] for b in cold["visited"]):
             fail(f"the logic visited bands {cold['visited']}, of which only {sorted(m['read_bands'])} were read")
+    if m.get("lean") and cold["band"] not in m["curves"]:
+        # the runs that follow start in the cold start's band from its own measured curve
+        say(f"note: the logic ended in band {cold['band']}, whose curve was not read: read now, and the cold start again")
+        add_curves(setup, m, [cold["band"]])
+        cold = cold_start(setup, m)
+        report_cold(cold)
+        if cold["band"] not in m["curves"]:
+            fail(f"the logic ended in band {cold['band']}, whose curve was not read")
     if cold["trim"] != m["code"] and not cold["cal_fail"]:
         # the detector and pump were measured at the code the search on the settled table gives; the logic chose
         # another: measure them at the logic's code and run the cold start again with them
@@ -1055,13 +1120,14 @@ def rows_and_cold(setup, m):
     return rows, cold
 
 
-def print_model(rows, cold):
+def print_model(rows, cold, rows_too=True):
     fc = [r["fc"] for r in rows]
-    say(f"bw_min_mhz = {min(fc) / 1e6:.4f}")
-    say(f"bw_max_mhz = {max(fc) / 1e6:.4f}")
-    say(f"pm_min_deg = {min(r['pm'] for r in rows):.3f}")
-    say(f"f3db_min_mhz = {min(r['f3'] for r in rows) / 1e6:.4f}")
-    say(f"f3db_max_mhz = {max(r['f3'] for r in rows) / 1e6:.4f}")
+    if rows_too:
+        say(f"bw_min_mhz = {min(fc) / 1e6:.4f}")
+        say(f"bw_max_mhz = {max(fc) / 1e6:.4f}")
+        say(f"pm_min_deg = {min(r['pm'] for r in rows):.3f}")
+        say(f"f3db_min_mhz = {min(r['f3'] for r in rows) / 1e6:.4f}")
+        say(f"f3db_max_mhz = {max(r['f3'] for r in rows) / 1e6:.4f}")
     say(f"band = {cold['band']}")
     say(f"trim = {cold['trim']}")
     say(f"vctrl_lock_v = {cold['vctrl_end']:.4f}")
@@ -1087,7 +1153,7 @@ def mode_noise(setup, args):
     """The jitter estimate needs the loop at the band and trim the logic picks: the blocks measured as for the model
     bench (settled table, curves, vctrl's capacitance, pump, filter, detector and pump at the logic's code), with the
     band and trim from the logic's search and fine count on the settled table; no cold start is run."""
-    m = measure(setup, settle_ns=SETTLE_MODEL_NS)
+    m = measure(setup, settle_ns=SETTLE_MODEL_NS, lean=True)
     band, res, _, path = m["search"]
     if band is None:
         fail(f"the logic's search ends in cal_fail at this corner ({' '.join(path)}): no loop to estimate")
@@ -1131,7 +1197,7 @@ def run_b(setup, m, cold):
 
 
 def mode_split(setup, args):
-    m, rows, cold = fitted(setup)
+    m, rows, cold = fitted(setup, lean=True)
     if cold["lock_time_us"] is None:
         say("note: the model's cold start did not lock; run A and run B start from its last band and trim")
     # run A: transistor bias, detector, pump, filter; oscillator and dividers on the model
@@ -1163,7 +1229,9 @@ def mode_split(setup, args):
     say("cycles_per_ref, correction_sign, power_mw come from run B (all nine blocks on transistors, started in lock from "
         f"the logic's band {cold['band']} and trim {cold['trim']}, {START_PS:.0f} ps phase step, {RUN_B_NS:.0f} ns)")
     say("model_error_pct compares run B with the model's response to the same step from the same state")
-    print_model(rows, cold)
+    say("the model's rows (bandwidth, margin, lock time) are the model bench's: this bench reads only the curves that run "
+        "A, run B and the cold start use, and its band lines above and the cold start below are printed for reference")
+    print_model(rows, cold, rows_too=False)
     say(f"settle_a_ns = {run_a['settle_ns'] if run_a['settle_ns'] is not None else math.nan:.1f}")
     say(f"lock_error_ps = {run_a['lock_error_ps']:.3f}")
     say(f"cycles_per_ref = {b['cycles_per_ref']:.5f}")
