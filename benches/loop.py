@@ -281,7 +281,10 @@ def pump_dc_deck(vdd, vp):
              *drivers({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "pre": 0, "pd": 0, "t0": 0, "t1": 0, "t2": 0, "t3": 1}, vdd),
              *PUMP_BIAS,
              "Xcp vdd 0 up upb dn dnb i_cp i_ota t0 t1 t2 t3 pre out norva_cp",
-             f"Vout out 0 dc {vp:.4f} ac 1", ".control"]
+             f"Vout out 0 dc {vp:.4f} ac 1",
+             # every operating point of this pump needs gmin stepping: no direct try first, and 12 iterations a gmin
+             # step (as the cp_trim bench; the currents equal within 5e-11 of their value at tt, design notes, CI cost)
+             ".option noopiter itl2=12", ".control"]
 
     def level(net, on):
         return f"alter vc_{net} dc = {0 if on else vdd}"
