@@ -146,8 +146,8 @@ class Setup:
         guesses = {"vp": 0.5, "gt1": 0.61, "gt2": 0.61, "gb1": 0.61, "gb2": 0.61, "gc1": 0.92, "gc2": 0.92}
         self.guesses = {n: share * self.vdd for n, share in guesses.items() if vco and re.search(rf"\s{n}\s", vco[0])}
 
-    def nodeset(self, prefix):
-        if self.op_guess and not prefix:
+    def nodeset(self, prefix, full=True):
+        if self.op_guess and full and not prefix:
             return ".nodeset " + " ".join(f"v({n})={v:.8g}" for n, v in self.op_guess.items())
         if not self.guesses:
             return ""
@@ -242,7 +242,7 @@ BIAS_LOADS = ["XDota i_ota i_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=
               "XDcp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
 
 
-def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True, tmax=5e-12, keep_op=None):
+def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True, tmax=5e-12, keep_op=None, guess=True):
     """Oscillator with coil, bias, dividers and buffer at a held control voltage. With keep_op (a file name) every
     vector is kept and written there, for its t = 0 point: the operating point, read by read_op."""
     vdd = setup.vdd
@@ -252,7 +252,7 @@ def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True, tmax=5e-12, k
              "Xvco vdd 0 vctrl b0 b1 b2 b3 i_vco tp tn norva_vco", "Xcoil tp tn norva_coil",
              "Xdiv2 vdd 0 tp tn i_div c2g norva_div2", "Xdiv16 vdd 0 c2g rstb fb norva_div16",
              "Xobuf vdd 0 tp tn i_buf oben ckp ckn norva_obuf", *LOADS, *BIAS_LOADS,
-             f".ic v(tp)={0.5 * vdd + 0.05:g} v(tn)={0.5 * vdd - 0.05:g}", setup.nodeset(""), OPTIONS,
+             f".ic v(tp)={0.5 * vdd + 0.05:g} v(tn)={0.5 * vdd - 0.05:g}", setup.nodeset("", guess), OPTIONS,
              "" if keep_op else ".save v(tp) v(tn) i(vctrl)",
              f".tran {min(2e-12, tmax / 2.5):g} {stop:g} 0 {tmax:g}", ".control", "run"]
     if keep_op:
@@ -269,8 +269,12 @@ def settle_deck(setup, band, vhold, settle_ns):
     CV_NS later, down again, for the control node's capacitance."""
     t1, t2 = settle_ns * 1e-9, (settle_ns + CV_NS) * 1e-9
     hi = vhold + CV_STEP
+    # its operating point by source stepping from the varactor guesses alone: started from band 8's operating point
+    # it converged to a point a few microvolts away, which its 280 ns of settling carried into the slow term
+    # (-1.108 against -1.109 MHz at tt) and run A's lock error (10.95 against 11.08 ps) (design notes, CI cost)
     lines = oscillator_deck(setup, band, f"PWL(0 {vhold:.5f} {t1:g} {vhold:.5f} {t1 + 50e-12:g} {hi:.5f} "
-                            f"{t2:g} {hi:.5f} {t2 + 50e-12:g} {vhold:.5f})", t2 + CV_NS * 1e-9, False, SETTLE_TMAX)
+                            f"{t2:g} {hi:.5f} {t2 + 50e-12:g} {vhold:.5f})", t2 + CV_NS * 1e-9, False, SETTLE_TMAX,
+                            guess=False)
     return "\n".join(lines + ["wrdata settle.txt v(tp)-v(tn) i(vctrl)", ".endc"])
 
 
