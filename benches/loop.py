@@ -137,18 +137,13 @@ class Setup:
         (self.dir / "kitcells.spice").write_text(kit_cells())
         self.cells = self.netlist("cells", [])
         self.seconds = {}
-        # a solved oscillator point's node voltages, as starting guesses for the next points of this run (same
-        # netlist, corner and temperature; set by measure(), never carried to another run or bench)
-        self.op_guess = None
         # starting guesses for the oscillator's varactor gates and well bias, where the netlist has them: Newton's
         # first steps otherwise throw them far out, where the kit's varactor model overflows (cosh)
         vco = re.search(r"(?ims)^\.subckt\s+norva_vco\b.*?^\.ends", self.transistors)
         guesses = {"vp": 0.5, "gt1": 0.61, "gt2": 0.61, "gb1": 0.61, "gb2": 0.61, "gc1": 0.92, "gc2": 0.92}
         self.guesses = {n: share * self.vdd for n, share in guesses.items() if vco and re.search(rf"\s{n}\s", vco[0])}
 
-    def nodeset(self, prefix, full=True):
-        if self.op_guess and full and not prefix:
-            return ".nodeset " + " ".join(f"v({n})={v:.8g}" for n, v in self.op_guess.items())
+    def nodeset(self, prefix):
         if not self.guesses:
             return ""
         return ".nodeset " + " ".join(f"v({prefix}xvco.{n})={v:.4f}" for n, v in self.guesses.items())
@@ -242,9 +237,8 @@ BIAS_LOADS = ["XDota i_ota i_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=
               "XDcp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
 
 
-def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True, tmax=5e-12, keep_op=None, guess=True):
-    """Oscillator with coil, bias, dividers and buffer at a held control voltage. With keep_op (a file name) every
-    vector is kept and written there, for its t = 0 point: the operating point, read by read_op."""
+def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True, tmax=5e-12):
+    """Oscillator with coil, bias, dividers and buffer at a held control voltage."""
     vdd = setup.vdd
     codes = {f"b{k}": band >> k & 1 for k in range(4)} | {"pd": 0, "oben": 1, "rstb": 1}
     lines = [f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vdd}", f"Vctrl vctrl 0 {vctrl}", *drivers(codes, vdd),
@@ -252,11 +246,9 @@ def oscillator_deck(setup, band, vctrl, stop=4.2e-9, measure=True, tmax=5e-12, k
              "Xvco vdd 0 vctrl b0 b1 b2 b3 i_vco tp tn norva_vco", "Xcoil tp tn norva_coil",
              "Xdiv2 vdd 0 tp tn i_div c2g norva_div2", "Xdiv16 vdd 0 c2g rstb fb norva_div16",
              "Xobuf vdd 0 tp tn i_buf oben ckp ckn norva_obuf", *LOADS, *BIAS_LOADS,
-             f".ic v(tp)={0.5 * vdd + 0.05:g} v(tn)={0.5 * vdd - 0.05:g}", setup.nodeset("", guess), OPTIONS,
-             "" if keep_op else ".save v(tp) v(tn) i(vctrl)",
+             f".ic v(tp)={0.5 * vdd + 0.05:g} v(tn)={0.5 * vdd - 0.05:g}", setup.nodeset(""), OPTIONS,
+             ".save v(tp) v(tn) i(vctrl)",
              f".tran {min(2e-12, tmax / 2.5):g} {stop:g} 0 {tmax:g}", ".control", "run"]
-    if keep_op:
-        lines += ["set filetype=binary", f"write {keep_op}"]
     if measure:
         first, last = TUNE_RISES
         lines += [f"meas tran tc1 when v(tp)=v(tn) rise={first}", f"meas tran tc2 when v(tp)=v(tn) rise={last}",
@@ -269,12 +261,8 @@ def settle_deck(setup, band, vhold, settle_ns):
     CV_NS later, down again, for the control node's capacitance."""
     t1, t2 = settle_ns * 1e-9, (settle_ns + CV_NS) * 1e-9
     hi = vhold + CV_STEP
-    # its operating point by source stepping from the varactor guesses alone: started from band 8's operating point
-    # it converged to a point a few microvolts away, which its 280 ns of settling carried into the slow term
-    # (-1.108 against -1.109 MHz at tt) and run A's lock error (10.95 against 11.08 ps) (design notes, CI cost)
     lines = oscillator_deck(setup, band, f"PWL(0 {vhold:.5f} {t1:g} {vhold:.5f} {t1 + 50e-12:g} {hi:.5f} "
-                            f"{t2:g} {hi:.5f} {t2 + 50e-12:g} {vhold:.5f})", t2 + CV_NS * 1e-9, False, SETTLE_TMAX,
-                            guess=False)
+                            f"{t2:g} {hi:.5f} {t2 + 50e-12:g} {vhold:.5f})", t2 + CV_NS * 1e-9, False, SETTLE_TMAX)
     return "\n".join(lines + ["wrdata settle.txt v(tp)-v(tn) i(vctrl)", ".endc"])
 
 
@@ -287,7 +275,7 @@ def pump_dc_deck(vdd, vp):
              "Xcp vdd 0 up upb dn dnb i_cp i_ota t0 t1 t2 t3 pre out norva_cp",
              f"Vout out 0 dc {vp:.4f} ac 1",
              # every operating point of this pump needs gmin stepping: no direct try first, and 12 iterations a gmin
-             # step (as the cp_trim bench; the currents equal within 5e-11 of their value at tt, design notes, CI cost)
+             # step, as the cp_trim bench (the currents equal within 5e-11 of their value at tt; design notes, CI cost)
              ".option noopiter itl2=12", ".control"]
 
     def level(net, on):
@@ -339,29 +327,6 @@ def charge_deck(vdd, offset, vlock, cv, code=8):
 # ------------------------------------------------------------------------------
 # measurement
 # ------------------------------------------------------------------------------
-def read_op(path):
-    """Node voltages at the first point of a binary raw file (the transient's operating point), less the nodes that
-    a source drives: starting guesses (.nodeset) for the next oscillator points of the same run."""
-    data = path.read_bytes()
-    head, _, body = data.partition(b"Binary:\n")
-    text = head.decode()
-    nvars = int(re.search(r"No\. Variables:\s*(\d+)", text)[1])
-    if "complex" in re.search(r"Flags:\s*(.*)", text)[1]:
-        fail(f"{path.name}: a complex raw file where a transient was written")
-    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", text.split("Variables:\n", 1)[1], re.M)
-    if len(names) != nvars or len(body) < 8 * nvars:
-        fail(f"{path.name}: {len(names)} names and {len(body)} bytes for {nvars} vectors")
-    row = np.frombuffer(body[:8 * nvars], dtype="<f8")
-    driven = {"vdd", "vddd", "vctrl"}
-    guess = {}
-    for name, x in zip(names, row):
-        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else None
-        if node and "#" not in node and node not in driven and not re.fullmatch(r"\w+_n", node) and math.isfinite(x):
-            guess[node] = float(x)
-    path.unlink()
-    return guess
-
-
 def frequencies(setup, points, group="oscillator"):
     """f(band, vctrl) at each point, each its own run."""
     jobs = [(f"osc_b{b}_v{v:.4f}", "\n".join(oscillator_deck(setup, b, v) + [".endc"])) for b, v in points]
@@ -512,14 +477,10 @@ def measure(setup, lock_band=None, span=80e6, settle_ns=SETTLE_NS, lean=False):
     started = time.time()
     # band 8 at the preset (the search's first), pump and filter, two at a time; the other bands as the logic's
     # search visits them (design notes, CI cost)
-    logs = setup.run_many([(f"osc_b8_v{vp:.4f}", "\n".join(oscillator_deck(setup, 8, vp, keep_op="osc_op.raw") + [".endc"])),
+    logs = setup.run_many([(f"osc_b8_v{vp:.4f}", "\n".join(oscillator_deck(setup, 8, vp) + [".endc"])),
                            ("pump_dc", pump_dc_deck(vdd, vp)), ("filter_ac", filter_ac_deck(vp))], "oscillator")
     f_pre = {8: value(logs[0], "fosc")}
     pump_and_filter(m, logs[1], logs[2])
-    # band 8's operating point starts every later oscillator point of this run (Newton from it takes about 10
-    # iterations where source stepping from nothing takes about 1000; the points' figures are unchanged)
-    setup.op_guess = read_op(setup.dir / "osc_op.raw")
-    say(f"  band 8's operating point ({len(setup.op_guess)} nodes) is the starting guess of the later oscillator points")
 
     def read_bands(bands):
         bands = [b for b in dict.fromkeys(bands) if 0 <= b <= 15 and b not in f_pre]
@@ -1237,7 +1198,7 @@ def mode_split(setup, args):
         f"the logic's band {cold['band']} and trim {cold['trim']}, {START_PS:.0f} ps phase step, {RUN_B_NS:.0f} ns)")
     say("model_error_pct compares run B with the model's response to the same step from the same state")
     say("the model's rows (bandwidth, margin, lock time) are the model bench's: this bench reads only the curves that run "
-        "A, run B and the cold start use, and its band lines above and the cold start below are printed for reference")
+        "A, run B and the cold start use, and prints its band lines above and the cold start below for reference")
     print_model(rows, cold, rows_too=False)
     say(f"settle_a_ns = {run_a['settle_ns'] if run_a['settle_ns'] is not None else math.nan:.1f}")
     say(f"lock_error_ps = {run_a['lock_error_ps']:.3f}")
