@@ -849,6 +849,43 @@ What was cut, and what each cut left unchanged:
   transistors undershoot to −26.7 ps by 384 ns and the model to −14.1. Cause not found; the row holds (limit 20 %).
   At ff the same bench read 18.84 % (15.93 % in the last CI), lock 1.21 ps, count 31.99983, correction 1, 65.4
   run-minutes and 55.5 minutes wall, run B 42.6 (build/x/f_loop_ff): the row is met with little margin.
+- Third attempt (aim: the model, loop and noise benches 30 % cheaper together, every row figure equal). Cut, in
+  `benches/loop.py`: (1) the loop and noise benches read tuning curves only of the bands they use (the settling band,
+  the band nearest 4.000 GHz once settled, which gives the model's curve shape, and the band of the logic's search;
+  the cold start's band is read and the cold start rerun if it is none of them) and skip the reading of every band
+  within 80 MHz of 4.000 GHz that only the model's rows need; the loop bench no longer prints bw_min_mhz, bw_max_mhz,
+  pm_min_deg and the f3db figures (the model bench's rows; its band lines and cold start stay, printed for reference).
+  Oscillator points at tt 22 → 8 (loop, noise), at ff 26 → 13 (loop). (2) The pump's dc operating points run without
+  the direct try and with 12 iterations a gmin step (`noopiter itl2=12`, as the cp_trim bench): 46165 → 25471
+  iterations, 27.7 → 13.3 s alone at tt, every current within 5e-11 of its value (/tmp deck pairs, not kept).
+  Figures, before → after, all equal to every printed digit: loop at tt (build/x/loop_tt_before, loop_tt_after)
+  lock 10.946 ps, count 32.00108, correction 1, power 13.996 mW, model_agreement 18.97 %; loop at ff
+  (build/x/loop_ff_after against the clean-clone CI run of 097dbe9, the same bench) 1.210 ps, 31.99983, 1, 16.737 mW,
+  18.84 %; model at tt and ff (build/x/model_before, model_after) bw 1.9104–1.9292 and 2.0103–2.1087 MHz, margin
+  62.718 and 60.550°, lock 13.435 µs; noise at tt (build/x/noise_before, noise_after) jitter 0.4418 ps and every
+  source. Cost: not met. Run-minutes (doc/ci_cost.py), tt before on a machine at a load of about 4, the after runs at
+  a load of 8–12 on 8 cores: loop tt 26.1 → 38.8, loop ff 35.8 (CI) → 48.4, model tt+ff 10.8 → 15.2, noise 8.9 → 13.1.
+  At the same load (each after run plus the points it skipped, costed at its own mean oscillator point) the cut is
+  about 5 % (loop tt, 41.1 → 38.8), 3 % (loop ff, 49.9 → 48.4; pump_dc 53 → 18 s), 16 % (noise, 15.6 → 13.1) and
+  only the pump's dc run in the model bench (pump_dc 24–29 → 16–22 s). Cause: run B and its probes are 65 % of the
+  loop bench (tt before: closed run 13.6, probe 3.3 of 26.1 run-minutes) and 80 % of it at ss and ff with the
+  second probe, and none of the four ideas moves them without moving run B's start: (a) a preset corrected by the
+  fitted settling at the probe's time would land run B's first probe within 2 ps at ff (0.951 V read, the settling
+  terms −2.2 MHz at 72 ns, the transistors −1.15 MHz) but starts run B 0.75 MHz fast instead of 0.01 MHz, so every
+  figure of run B moves, and at tt as well; (b) a shorter second probe must still reach the first compared edge plus
+  three cycles (about 93 of its 100 ns) for the drift that correction_sign reads.
+- What failed, third attempt: starting each oscillator point from a solved point's node voltages (every node of band
+  8 at the preset as .nodeset for the later points of the same run). At tt it held every frequency to all ten digits
+  and cut a point's operating point from 1000–2100 Newton iterations to about 10–50 (a point 7.5 → 5.3 s alone). At
+  ff (−40 °C) band 4 at 0.945 V and band 5 at 0.45 V did not converge from band 8's point, and source stepping with
+  those nodesets held then failed after 262 and 274 s ("out of range for cosh", then timestep too small), against 9 s
+  from nothing (run /tmp, not kept). The settling run started from band 8's point converged to a slightly different
+  point, and its 280 ns carried it into the slow term (−1.108 → −1.109 MHz) and run A's lock error (10.946 →
+  11.079 ps; build/x/loop_tt_after_guess). Not kept: the design notes' earlier finding, that guesses land at some
+  corners only, holds for whole solved points too.
+- Also measured: the operating point of run B's probe deck takes about 5 s (1257 iterations) of its 3–6 minutes, and
+  band 8's operating point as a partial .nodeset (oscillator, bias, dividers, buffer) did not spare its source
+  stepping; the charge deck's operating point is 1385 of its 26296 iterations. Neither is worth a cut.
 
 The spe, obuf and cp_trim benches (`signoff sim signoff/norva.toml spe obuf cp_trim --corner tt,ss,ff -j 3`,
 build/x/small_before and build/x/small_after, machine shared with other runs at a load of 5 to 9): 27.0 run-minutes
