@@ -876,7 +876,7 @@ What was cut, and what each cut left unchanged:
   three cycles (about 93 of its 100 ns) for the drift that correction_sign reads.
 - What failed, third attempt: starting each oscillator point from a solved point's node voltages (every node of band
   8 at the preset as .nodeset for the later points of the same run). At tt it held every frequency to all ten digits
-  and cut a point's operating point from 1000–2100 Newton iterations to about 10–50 (a point 7.5 → 5.3 s alone). At
+  and cut a point's operating point from 1000–2100 Newton iterations to about 10–50 (6.5 → 5.3 s of analysis). At
   ff (−40 °C) band 4 at 0.945 V and band 5 at 0.45 V did not converge from band 8's point, and source stepping with
   those nodesets held then failed after 262 and 274 s ("out of range for cosh", then timestep too small), against 9 s
   from nothing (run /tmp, not kept). The settling run started from band 8's point converged to a slightly different
