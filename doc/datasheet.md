@@ -1,20 +1,116 @@
 # NORVA datasheet
 
-NORVA is a 4.000 GHz integer-N LC phase-locked loop on SKY130 (1.8 V ± 5 %, −40 to 90 °C) that clocks half-rate
-8 Gb/s transmitters. This edition holds the charge pump (section 2). Pins, registers, operating conditions, the
-table of results, the plots and cold start follow with the last issue of the specification; until then the
-README's results table is the one to read, and `signoff/pending` lists the datasheet's missing sections.
+NORVA is a 4.000 GHz integer-N LC clock generator IP on SKY130 (1.8 V ± 5 %, −40 to 90 °C) that clocks the
+half-rate 8 Gb/s serial transmitters of a system-on-chip. A 125 MHz reference drives a tri-state phase detector, a
+gain-boosted charge pump (cascodes held by positive-feedback OTAs with bulk-driven feedback, servoed
+flipped-voltage-follower mirrors), a second-order passive filter, a cross-coupled LC oscillator with a MOS varactor
+and a 4-bit bank, and a divider of 32 (CML divide-by-2, TSPC divide-by-16); a CML-to-CMOS buffer gives the
+complementary 4.000 GHz outputs. A SystemVerilog controller on the reference divided by two powers the blocks up,
+finds the band by counting, trims the pump's current for the loop bandwidth and reports lock. Every circuit is
+hand-written SPICE on the kit's devices; the pump and the phase detector are drawn in Magic.
+
+Each figure in this datasheet names the run that made it and what was simulated: the schematic (hand-written SPICE
+on kit transistors), an extracted layout (capacitance only), or the model (the behavioural loop of `model/`, fitted
+at each corner to that corner's block simulations).
 
 ## 1. Block diagram
 
-The README draws the loop (reference, phase detector, charge pump, filter, LC oscillator with its 4-bit bank,
-divide-by-2 and divide-by-16, bias, output buffer, controller). The charge pump is the block that sets NORVA
-apart: cascodes whose gates are held by positive-feedback OTAs, and flipped-voltage-follower mirrors that a servo
-holds on a replica of the output legs.
+The diagram below shows the loop, the controller and the bias; `spice/norva_pll.spice` wires the nine blocks.
 
-## 2. Charge pump (norva_cp)
+```
+             +--------------- CTRL (SystemVerilog, rtl/norva_ctrl.sv, clk62 = ref/2) --------+
+             | start-up sequencer, bank search by count, pump trim, lock, registers           |
+             +----+ pfd_en ------+ trim, pre ---------+ band[3:0]   ^ ref, fb --------------+
+                  v              v                    v             |
+ ref 125 MHz --> [PFD] --up/dn--> [CP] --vctrl--+--> [VCO] ==tp/tn==+==> [OBUF] ==> ckp/ckn 4.000 GHz
+                  ^                             |    (coil: pi model,|
+                  |                           [LF]     outside)      +==> [DIV2 CML] --2 GHz--> [DIV16 TSPC] --+
+                  |                        R-C1 || C2                                                          |
+                  +------------------------------------- fb 125 MHz <-------------------------------------------+
+ [BIAS] beta multiplier and V/R pump reference: currents to every block
+```
 
-### 2.1 Function and ports
+N = 32; loop bandwidth about 2 MHz (R 8 kΩ, C1 45 pF, C2 counting vctrl's loads 2.29 pF at tt), pump current
+trimmed from 210 to 830 µA in 16 geometric steps, Kvco 125–170 MHz/V at 4 GHz. The coil is a pi model of Q 10 at
+4 GHz outside the drawn blocks (the user's inductor).
+
+## 2. Pins
+
+The IP's pins are the analog block's (`norva_pll`) and the controller's (`norva_ctrl`); the nets between the two
+(pd, pfd_en, pre, trim, band, div_rstb, fb) are internal and listed in `doc/interfaces.md`.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vdd, vss | supply | | 1.71–1.89 V analog and logic supply; vss ground |
+| ref | in | | 125 MHz reference, CMOS rail to rail; rising edges are compared |
+| rst_n | in | async | active-low reset of the controller; release is synchronised to clk62 |
+| clk62 | out | | ref divided by two (62.5 MHz): the register bus's clock |
+| addr[3:0], wdata[7:0], we | in | clk62 | register bus (section 3) |
+| rdata[7:0] | out | clk62 | register read data, one clk62 cycle after addr |
+| lock | out | clk62 | locked (STATUS bit 0) |
+| cal_fail | out | clk62 | calibration failed (STATUS bit 2) |
+| ckp, ckn | out | | 4.000 GHz complementary outputs, each sized for a sky130_fd_sc_hd__clkinv_4 and 20 fF of wire |
+| oben | in | static | high runs the output buffer; low holds ckp and ckn low |
+| vctrl | out | | the control voltage, for observation only (no load beyond a probe) |
+
+## 3. Registers
+
+The bus is synchronous to clk62 (a write takes effect at the clk62 rising edge where we is high; rdata is
+registered); writes in the first two clk62 cycles after rst_n rises are ignored. The register table with every
+field, reset value and action is the README's section Registers, which this datasheet takes as its own: CONTROL
+(enable, recalibrate, manual, auto_recal, clear_unlock), BAND_OVR, TRIM_OVR, STATUS (lock, unlock_seen, cal_fail,
+busy), CODES and RESIDUAL. A TRIM_OVR write while manual and locked steps the pump's current in the closed loop
+(README, TRIM_OVR).
+
+## 4. Operating conditions
+
+The table below gives the conditions under which every figure of section 5 holds; the corners are the sign-off's.
+
+| Condition | Value |
+|---|---|
+| Supply | 1.71–1.89 V (1.8 V ± 5 %); corners tt 1.80 V 27 °C, ss 1.71 V 90 °C, ff 1.89 V −40 °C; the pump also at sf (1.71 V, −40 °C) and fs (1.71 V, 90 °C) |
+| Temperature | −40 to 90 °C junction |
+| Reference | 125 MHz, CMOS, from a kit clock buffer in the benches; its own jitter is not counted in section 5 |
+| Output | 4.000 GHz (N = 32); ckp/ckn into a clkinv_4 each and 20 fF |
+| Coil | pi model, Q 10 at 4 GHz, outside the drawn blocks |
+| Power | about 14 mW at tt with the output buffer (row power, section 5) |
+
+## 5. Results
+
+RESULTS_TABLE
+
+## 6. Plots
+
+The plots below are small PNGs committed with their scripts (`doc/plots/`); each caption names its run and what
+was simulated.
+
+PLOTS
+
+## 7. Cold start and calibration
+
+After reset (or CONTROL.enable written from 0 to 1) the controller runs the cold start by itself. The table below
+gives its steps in clk62 cycles (16 ns) as `rtl/norva_ctrl.sv` counts them; the model's cold start (bench model,
+the controller itself through d_cosim) runs the same sequence.
+
+| Step | What happens | clk62 cycles | Time |
+|---|---|---|---|
+| Start wait | pd low: bias, oscillator (band 8, vctrl preset to 0.5 vdd) and dividers start; PFD off | 188 | 3.0 µs |
+| Bank search | 4-bit successive approximation: each step settles 8 cycles, then counts fb over 64 (128 reference cycles; one count is 31 MHz at the oscillator) | 4 × 72 | 4.6 µs |
+| Fine count | the chosen band counted over 256 cycles (512 reference cycles, 7.8 MHz a count); beyond half a band step, one step and a recount | 264 (528) | 4.2 µs (8.4) |
+| Trim | the residual picks the pump's trim code from the generated table; the preset stays on and the PFD off while the pump settles to the new current (row cp_trim_step: 1.0 µs) | 94 | 1.5 µs |
+| Lock | preset off, PFD on; 32 cycles of settling, then lock after 4 windows of 32 reference cycles each within ±1 count | 32 + 4 × 16 | 1.5 µs |
+
+The sum is 14.8 µs without the recount; the row cold_lock (section 5) gives the model's time to lock at each corner,
+which is the later of the lock flag and the time after which the phase error stays under 25 ps. A search that ends
+on band 0 or 15 with the count still off sets cal_fail, leaves the loop open with the preset on and never reports
+lock. In lock, the count difference accumulated over successive windows reaching 2 clears lock and sets
+STATUS.unlock_seen; with CONTROL.auto_recal set, the controller recalibrates (preset on, PFD off, start wait with the
+dividers running, search, fine count, trim, lock). The start wait of 3.0 µs is meant to cover the oscillator's start
+(row osc_startup, section 5 and section 9).
+
+## 8. Charge pump (norva_cp)
+
+### 8.1 Function and ports
 
 The pump steers a current Icp into or out of the loop filter while the phase detector's UP or DN pulse is high,
 and into a dummy node (held at the output's voltage by a class-AB buffer) while it is low. Icp is set by the
@@ -37,7 +133,7 @@ The ports are listed in the table below, in the subcircuit's order.
 | pre | in | calibration preset: high ties out to 0.5 vdd |
 | out | out | to the loop filter and the oscillator's vctrl; window 0.45–1.25 V |
 
-### 2.2 What changed from the 180 nm design, and why
+### 8.2 What changed from the 180 nm design, and why
 
 The pump's topology comes from "Charge Pump Using Gain-Boosting and Positive Feedback Techniques in 180-nm Digital
 CMOS Process" (Informacije MIDEM, 2022): the flipped-voltage-follower (FVF) nonlinear mirrors of its Section 2.1 and
@@ -62,7 +158,7 @@ gives what NORVA changed for SKY130 and for a PLL's loop, and why. NORVA's figur
 | Bias points | V_b1 and the OTA's bias by ideal sources in the paper's bench | vrn 0.210 V, vrp 1.587 V (vdd − 0.2 V), vcn 1.203 V, vcp2 0.915 V, booster outputs gn 0.904 V and gp 1.128 V, servo outputs vb1n 0.698 V and vb1p 1.292 V (tt, schematic operating point) | Every bias made on chip from i_ota and i_cp through replicas, so that it tracks the corner (the specification allows no ideal source in the IP). |
 | Dummy node | not in Sections 2.1–2.2 | a class-AB buffer holds the dummy node nd on out; each side steers to out or nd through equal 16 µm nfet and pfet switches | While only UP or only DN is on, the whole Icp passes nd; a 10 µA buffer let nd run to the rail and gave a −1.2 ns false offset in the loop (design notes, norva_cp). |
 
-### 2.3 Layout
+### 8.3 Layout
 
 The pump is drawn in Magic from the kit's device generators by one script (`layout/norva_cp.tcl`, `make layout`):
 one finger a generated unit in its own guard ring (857 fingers and 12 dummies), 34 resistors as 238 generator
@@ -79,7 +175,7 @@ It is extracted with capacitance only (`make pex`).
 The figure is the drawn layout: the GDS that `make layout` writes from `layout/norva_cp.tcl`, drawn by
 `doc/plots/layout_png.py`.
 
-### 2.4 The extracted pump
+### 8.4 The extracted pump
 
 The extraction adds 0.1–0.7 pF of wiring and in-cell capacitance to the pump's nodes (sp 0.69, sn 0.61, nd 0.49,
 ap 0.19, an 0.12, out 0.12 pF), mostly coupling between neighbouring metal3 tracks along the rows and inside the
