@@ -7,7 +7,8 @@
 #   make loop C=ss        the loop bench at one corner (two-run substitute, model comparison)
 #   make loop-full C=ff   all nine blocks on transistors until settled (SETTLE=1.5e-6 s)
 #   make drift            calibrated cold then warmed, and the reverse, in the model
-#   make layout           the pump drawn by Magic (layout/norva_cp.tcl) into build/layout/norva_cp.gds
+#   make layout           the pump and the detector drawn by Magic (layout/norva_cp.tcl, layout/norva_pfd.tcl)
+#                         into build/layout/norva_cp.gds and build/layout/norva_pfd.gds
 #   make pex              the pump extracted (signoff extract), parallel fingers merged for simulation
 
 PYTHON ?= python3
@@ -37,11 +38,17 @@ build: model-build
 # The pump drawn: Magic runs the block's script on the kit's device generators and writes the GDS (nothing of it
 # is committed); signoff extracts it (capacitance only) with the schematic's net names, and
 # layout/merge_parallel.py writes the parallel fingers as mult=N m=N, the netlist that the configurations simulate.
+# The detector is drawn the same way (one finger a device, so its extraction needs no merge); signoff/pfd.toml
+# extracts it itself.
 layout:
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../layout/norva_cp.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s build/layout/norva_cp.gds || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no build/layout/norva_cp.gds"; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/norva_pfd.tcl < /dev/null > magic_pfd.log 2>&1 || { tail -20 magic_pfd.log; exit 1; }
+	@grep -q '^norva_pfd: [0-9]* rows' build/layout/magic_pfd.log || { tail -20 build/layout/magic_pfd.log; echo "layout: layout/norva_pfd.tcl did not finish"; exit 1; }
+	@test -s build/layout/norva_pfd.gds || { tail -20 build/layout/magic_pfd.log; echo "layout: Magic wrote no build/layout/norva_pfd.gds"; exit 1; }
 
 pex: layout
 	signoff extract layout/extract.toml norva_cp

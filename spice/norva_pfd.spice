@@ -107,18 +107,9 @@ XMR1  rstb rst  vss  vss  sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87   as=0
 XMR2  rstb rst  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ not in the pulse: kept light on rst
 
 *------------------------------------------------------------------------------
-* wire loads (estimate)
+* wiring: none here. The block is drawn (layout/norva_pfd.tcl) and its
+* extraction carries the wiring; LVS refuses ideal capacitors, so this
+* schematic has no estimated wire loads any more.
 *------------------------------------------------------------------------------
-Cwref  ref  vss  2f     $ estimate: input pin to both clock gates
-Cwfb   fb   vss  2f     $ estimate
-Cwen   en   vss  2f     $ estimate
-Cwrst  rst  vss  3f     $ estimate: crosses to both masters
-Cwrstb rstb vss  3f     $ estimate: crosses to both slaves
-Cwqu   qu   vss  1.5f   $ estimate: to the central NAND
-Cwqd   qd   vss  1.5f   $ estimate
-Cwup   up   vss  5f     $ estimate: this block's share of the run to the pump
-Cwupb  upb  vss  5f     $ estimate
-Cwdn   dn   vss  5f     $ estimate
-Cwdnb  dnb  vss  5f     $ estimate
 
 .ends norva_pfd
