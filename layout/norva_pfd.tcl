@@ -3,10 +3,13 @@
 #------------------------------------------------------------------------------------------------------------------
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/norva_pfd.tcl
 # Each device is one generated finger in its own guard ring. The UP flip-flop is the left half and the DN flip-flop
-# the right half, drawn as mirror images about x = 0 (unit for unit, track for track, trunk for trunk), so that the
-# two paths carry the same wiring; the AND and the reset inverter sit on the axis. Four rows, bottom up: output
-# pfets, output nfets, core nfets, core pfets. Sources and drains rise on metal2 to metal3 tracks above their row,
-# gates and bulks fall to tracks below it; metal4 trunks join the rows, vdd and vss on both outer edges.
+# the right half, drawn as mirror images about x = 0 (unit for unit, track for track, trunk for trunk; only the AND's
+# stack nodes na1 and na2 cross the axis, on two slots), so that the two paths carry the same wiring; the gate
+# with en and the reset inverter sit on the axis. Four rows, bottom up: output nfets, output pfets, core nfets, core
+# pfets. A unit's sources and drains go to the channel on one side of its row and its gate and bulk to the other (a
+# unit may be turned upside down for that), on metal2 columns to metal3 tracks; two rows share the channel between
+# them. Metal4 trunks join a net's channels, vdd and vss on both outer edges.
+# Writes build/layout/norva_pfd.gds (never committed); signoff/pfd.toml checks and extracts it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 file delete -force $root/build/layout/pfd_cells
@@ -133,93 +136,100 @@ proc via_at {kind x y} {
 
 #------------------------------------------------------------------------------------------------------------------
 # placement: each row's UP devices from the axis outwards (the DN side takes the same places mirrored), then the
-# devices on the axis, left to right
+# devices on the axis, left to right. "^" turns a unit upside down (sources and drains fall, gate and bulk rise), so
+# that a gate's output and the next gates' inputs meet in the channel between two rows. Rows, bottom up: output
+# nfets, output pfets (the output stack), core nfets, core pfets (the flip-flops, the AND and the reset inverter).
 #------------------------------------------------------------------------------------------------------------------
 set rows {
-    {{XMU16 XMU18 XMU20 XMU22 XMUC4 XMUC2 XMU24 XMU26 XMU28}  {XMD16 XMD18 XMD20 XMD22 XMDC4 XMDC2 XMD24 XMD26 XMD28}
+    {{XMU17 ^XMU19 ^XMU21 XMU23 XMUC1 ^XMUC3 XMU25 ^XMU27}   {XMD17 ^XMD19 ^XMD21 XMD23 XMDC1 ^XMDC3 XMD25 ^XMD27}
      {}}
-    {{XMU15 XMU17 XMU19 XMU21 XMUC3 XMUC1 XMU23 XMU25 XMU27}  {XMD15 XMD17 XMD19 XMD21 XMDC3 XMDC1 XMD23 XMD25 XMD27}
+    {{XMU18 ^XMU20 XMU22 XMU24 ^XMUC2 XMUC4 ^XMU26 XMU28}    {XMD18 ^XMD20 XMD22 XMD24 ^XMDC2 XMDC4 ^XMD26 XMD28}
      {}}
-    {{XMA3 XMA6 XMU11 XMU13 XMU3 XMU9 XMU8 XMU6 XMU4}         {XMA5 XMA4 XMD11 XMD13 XMD3 XMD9 XMD8 XMD6 XMD4}
-     {XMA9 XMR1 XMA10}}
-    {{XMA1 XMU12 XMU14 XMU10 XMU2 XMU1 XMU7 XMU5}             {XMA2 XMD12 XMD14 XMD10 XMD2 XMD1 XMD7 XMD5}
-     {XMA7 XMR2 XMA8}}
+    {{XMU3 XMA3 XMA6 XMU13 ^XMU11 XMU8 ^XMU9 ^XMU15 XMU6 ^XMU4}
+     {XMD3 XMA5 XMA4 XMD13 ^XMD11 XMD8 ^XMD9 ^XMD15 XMD6 ^XMD4}
+     {^XMA9 XMR1 ^XMA10}}
+    {{^XMU2 ^XMU10 ^XMA1 ^XMU14 XMU12 XMU16 ^XMU1 ^XMU7 XMU5}
+     {^XMD2 ^XMD10 ^XMA2 ^XMD14 XMD12 XMD16 ^XMD1 ^XMD7 XMD5}
+     {XMA7 ^XMR2 XMA8}}
 }
+proc bare {u} { return [string trimleft $u ^] }
+proc turned {u} { return [expr {[string index $u 0] eq "^"}] }
 # every device placed once, and each DN device the mirror of its UP place
 foreach row $rows {
     lassign $row left right mid
-    foreach a $left b $right {
+    foreach ua $left ub $right {
+        set a [bare $ua]
+        set b [bare $ub]
         lassign [dict get $dev($a) nets] d1 g1 s1 b1
         lassign [dict get $dev($b) nets] d2 g2 s2 b2
-        if {[list [mir $d1] [mir $g1] [mir $s1] $b1] ne [list $d2 $g2 $s2 $b2] ||
+        if {[list [mir $d1] [mir $g1] [mir $s1] $b1] ne [list $d2 $g2 $s2 $b2] || [turned $ua] != [turned $ub] ||
             [dict get $dev($a) w] != [dict get $dev($b) w] || [dict get $dev($a) l] != [dict get $dev($b) l]} {
             error "norva_pfd: $b is not the mirror of $a"
         }
     }
-    foreach name [concat $left $right $mid] { incr placed($name) }
+    foreach u [concat $left $right $mid] { incr placed([bare $u]) }
 }
 foreach name [array names dev] {
     if {![info exists placed($name)] || $placed($name) != 1} { error "norva_pfd: $name is not placed once" }
 }
 
-proc is_p {name} { global dev; return [string match p* [dict get $dev($name) model]] }
-proc width_of {name} {
-    global dev geo
-    set c [mos_cell [dict get $dev($name) model] [dict get $dev($name) w] [dict get $dev($name) l]]
-    lassign $geo($c,bbox) a b c2 d
-    return [expr {$c2 - $a}]
+proc cell_of {name} {
+    global dev
+    return [mos_cell [dict get $dev($name) model] [dict get $dev($name) w] [dict get $dev($name) l]]
+}
+proc is_p {u} { global dev; return [string match p* [dict get $dev([bare $u]) model]] }
+proc width_of {u} {
+    global geo
+    lassign $geo([cell_of [bare $u]],bbox) a b c d
+    return [expr {$c - $a}]
 }
 proc gap {a b} { return [expr {[is_p $a] || [is_p $b] ? 1.4 : 0.7}] }
-
-# one unit placed at its left edge x (flipped: mirrored); its terminals {net dir x y}
-proc place {r name x flip base} {
+# a unit's terminals: {net dir x y} with x and y from the cell's origin placed at (ox, oy)
+proc terminals {u ox oy flip} {
     global dev geo
-    set d $dev($name)
-    lassign [dict get $d nets] nd ng ns nb
-    set c [mos_cell [dict get $d model] [dict get $d w] [dict get $d l]]
-    lassign $geo($c,bbox) bx1 by1 bx2 by2
-    set ox [g [expr {$flip ? $x + $bx2 : $x - $bx1}]]
-    set oy [g [expr {$base - $by1}]]
-    box 0 0 0 0
-    if {$flip} {
-        getcell $c child 0 0 parent ${ox}um ${oy}um h
-    } else {
-        getcell $c child 0 0 parent ${ox}um ${oy}um
-    }
-    select clear
+    set name [bare $u]
+    set v [turned $u]
+    lassign [dict get $dev($name) nets] nd ng ns nb
+    set c [cell_of $name]
     set s [expr {$flip ? -1 : 1}]
     set out {}
     foreach t [list [list S $ns up] [list D $nd up] [list G $ng down] [list B $nb down]] {
         lassign $t term net dir
-        lassign $geo($c,$term) tx ty vk
-        set px [g [expr {$ox + $s * $tx}]]
-        set py [g [expr {$oy + $ty}]]
-        via_at $vk $px $py
-        lappend out [list $net $dir $px $py]
+        lassign $geo($c,$term) tx ty
+        if {$v} { set dir [expr {$dir eq "up" ? "down" : "up"}]; set ty [expr {-$ty}] }
+        lappend out [list $net $dir [g [expr {$ox + $s * $tx}]] [g [expr {$oy + $ty}]] [lindex $geo($c,$term) 2]]
     }
-    return [list [expr {$by2 - $by1}] $out]
+    return $out
+}
+# a unit's origin for its left edge x and bottom y
+proc origin {u x y flip} {
+    global geo
+    lassign $geo([cell_of [bare $u]],bbox) bx1 by1 bx2 by2
+    set ox [g [expr {$flip ? $x + $bx2 : $x - $bx1}]]
+    set oy [g [expr {[turned $u] ? $y + $by2 : $y - $by1}]]
+    return [list $ox $oy]
 }
 
-# x places first (rows' heights follow from the cells), then the rows are stacked once their tracks are known
+# x places; a row's height is its tallest cell
 set xmax 0
 set r 0
 foreach row $rows {
     lassign $row left right mid
     set cw 0.0
     set prev ""
-    foreach name $mid {
-        if {$prev ne ""} { set cw [expr {$cw + [gap $prev $name]}] }
-        set cw [expr {$cw + [width_of $name]}]
-        set prev $name
+    foreach u $mid {
+        if {$prev ne ""} { set cw [expr {$cw + [gap $prev $u]}] }
+        set cw [expr {$cw + [width_of $u]}]
+        set prev $u
     }
     set xs {}
     set x [g [expr {-$cw / 2.0}]]
     set prev ""
-    foreach name $mid {
-        if {$prev ne ""} { set x [expr {$x + [gap $prev $name]}] }
-        lappend xs [list $name $x 0]
-        set x [expr {$x + [width_of $name]}]
-        set prev $name
+    foreach u $mid {
+        if {$prev ne ""} { set x [expr {$x + [gap $prev $u]}] }
+        lappend xs [list $u $x 0]
+        set x [expr {$x + [width_of $u]}]
+        set prev $u
     }
     # the halves start one gap (the wider, 1.4 um) clear of the axis devices
     set x [g [expr {($cw > 0 ? $cw / 2.0 + 1.4 : 0.7)}]]
@@ -234,42 +244,34 @@ foreach row $rows {
     }
     set xmax [expr {max($xmax, $x)}]
     set place_x($r) $xs
+    set h 0
+    foreach item $xs {
+        lassign $geo([cell_of [bare [lindex $item 0]]],bbox) bx1 by1 bx2 by2
+        set h [expr {max($h, $by2 - $by1)}]
+    }
+    set rowh($r) $h
+    # terminals' x (and y from the row's bottom)
+    foreach item $xs {
+        lassign $item u x flip
+        foreach t [terminals $u {*}[origin $u $x 0 $flip] $flip] {
+            lassign $t net dir px py
+            set ch [expr {$dir eq "up" ? $r + 1 : $r}]
+            lappend xtap($ch,$net) $px
+            lappend col($ch) [list $net $px [expr {$dir eq "up" ? "below" : "above"}]]
+        }
+    }
     incr r
 }
 set nrows $r
 
 #------------------------------------------------------------------------------------------------------------------
-# taps known before the rows are stacked: place each row once at y = 0 to read its terminals, then move
+# trunks: every net in more than one channel (channel r lies below row r, channel r+1 above it), and every port
+# (channel nrows+1 stands for the top edge); vdd and vss on both outer edges
 #------------------------------------------------------------------------------------------------------------------
-# terminals do not depend on the row's height: read them from the cells
-for {set r 0} {$r < $nrows} {incr r} {
-    set h 0
-    foreach item $place_x($r) {
-        lassign $item name x flip
-        set d $dev($name)
-        set c [mos_cell [dict get $d model] [dict get $d w] [dict get $d l]]
-        lassign $geo($c,bbox) bx1 by1 bx2 by2
-        set h [expr {max($h, $by2 - $by1)}]
-        lassign [dict get $d nets] nd ng ns nb
-        set ox [g [expr {$flip ? $x + $bx2 : $x - $bx1}]]
-        set s [expr {$flip ? -1 : 1}]
-        foreach t [list [list S $ns up] [list D $nd up] [list G $ng down] [list B $nb down]] {
-            lassign $t term net dir
-            lappend xtap($r,$dir,$net) [g [expr {$ox + $s * [lindex $geo($c,$term) 0]}]]
-        }
-    }
-    set rowh($r) $h
-}
-
-#------------------------------------------------------------------------------------------------------------------
-# trunks: every net on more than one level (a row's upper or lower tracks), and every port; vdd and vss on both
-# outer edges. Levels: row r's lower tracks 2r, upper 2r+1; the port level is 2 nrows.
-#------------------------------------------------------------------------------------------------------------------
-set ltop [expr {2 * $nrows}]
+set ltop [expr {$nrows + 1}]
 foreach key [array names xtap] {
-    lassign [split $key ,] r dir net
-    set lev [expr {2 * $r + ($dir eq "up" ? 1 : 0)}]
-    lappend levs($net) $lev
+    lassign [split $key ,] ch net
+    lappend levs($net) $ch
     foreach x $xtap($key) { lappend xall($net) $x }
 }
 foreach net $ports { lappend levs($net) $ltop }
@@ -297,42 +299,61 @@ foreach net [array names levs] {
     lassign [lo_hi $net] a b
     lappend want [list $net [expr {$b - $a}]]
 }
+# the nets of both halves first: one trunk on the axis, or two at k and -k
+set first {}
+set rest {}
 foreach item [lsort -integer -decreasing -index 1 [lsort -index 0 $want]] {
+    if {[mir [lindex $item 0]] eq [lindex $item 0]} { lappend first $item } else { lappend rest $item }
+}
+# ports last among them: the reset nets take the axis
+set first [concat [lsearch -all -inline -not -regexp $first "^([join $ports |]) "] \
+                  [lsearch -all -inline -regexp $first "^([join $ports |]) "]]
+foreach item [concat $first $rest] {
     set net [lindex $item 0]
     if {[info exists kt($net)]} continue
     set m [mir $net]
+    if {$m eq $net} {
+        for {set k 0} {1} {incr k} {
+            if {$k == 0 && [free 0 $net]} { set kt($net) 0; break }
+            if {$k > 0 && [free $k $net] && [free [expr {-$k}] $net]} { set kt($net) [list $k [expr {-$k}]]; break }
+        }
+        foreach k $kt($net) { set used($k,$net) 1 }
+        continue
+    }
     set v [lsort -real $xall($net)]
     set k0 [expr {int(round([lindex $v [expr {[llength $v] / 2}]] / 1.2))}]
     for {set dk 0} {1} {incr dk} {
         set found ""
         foreach k [list [expr {$k0 + $dk}] [expr {$k0 - $dk}]] {
-            if {$m eq $net} {
-                if {[free $k $net]} { set found $k; break }
-            } elseif {$k != 0 && [free $k $net] && [free [expr {-$k}] $m]} { set found $k; break }
+            if {$k != 0 && [free $k $net] && [free [expr {-$k}] $m]} { set found $k; break }
         }
         if {$found ne ""} break
     }
     set used($found,$net) 1
     set kt($net) $found
-    if {$m ne $net} { set used([expr {-$found}],$m) 1; set kt($m) [expr {-$found}] }
+    set used([expr {-$found}],$m) 1
+    set kt($m) [expr {-$found}]
 }
-foreach net [array names kt] { set xt($net) [expr {1.2 * $kt($net)}]; set tw($net) 0.2 }
+foreach net [array names kt] {
+    set xt($net) {}
+    foreach k $kt($net) { lappend xt($net) [expr {1.2 * $k}] }
+    set tw($net) 0.2
+}
 
 #------------------------------------------------------------------------------------------------------------------
-# tracks: on each level, a net's metal3 track spans its taps and its trunk (both edges for vdd and vss); a mirrored
-# pair shares a track slot when the two do not meet
+# tracks: in each channel, a net's metal3 track spans its taps and its trunk (both edges for vdd and vss); a
+# mirrored pair shares a track slot when the two do not meet
 #------------------------------------------------------------------------------------------------------------------
 proc hw {net} { return [expr {$net in {vdd vss} ? 0.6 : 0.2}] }
 foreach key [array names xtap] {
-    lassign [split $key ,] r dir net
-    set lev [expr {2 * $r + ($dir eq "up" ? 1 : 0)}]
+    lassign [split $key ,] ch net
     set v $xtap($key)
     if {$net in {vdd vss}} {
         lappend v [expr {-$edge($net)}] $edge($net)
-    } elseif {[info exists xt($net)]} { lappend v $xt($net) }
+    } elseif {[info exists xt($net)]} { lappend v {*}$xt($net) }
     set v [lsort -real $v]
-    set ext($lev,$net) [list [expr {[lindex $v 0] - 0.35}] [expr {[lindex $v end] + 0.35}]]
-    lappend onlev($lev) $net
+    set ext($ch,$net) [list [expr {[lindex $v 0] - 0.35}] [expr {[lindex $v end] + 0.35}]]
+    lappend onlev($ch) $net
 }
 proc clear_of {lev slot net} {
     global slotnets ext
@@ -344,48 +365,84 @@ proc clear_of {lev slot net} {
     }
     return 1
 }
-for {set lev 0} {$lev < $ltop} {incr lev} {
+proc apart {lev a b} {
+    global ext
+    lassign $ext($lev,$a) p q
+    lassign $ext($lev,$b) c d
+    return [expr {!($p < $d + 0.4 && $c < $q + 0.4)}]
+}
+for {set lev 0} {$lev <= $nrows} {incr lev} {
     set nslot($lev) 0
     if {![info exists onlev($lev)]} continue
-    # the rails nearest the row, then the longest tracks first
-    set items {}
-    foreach net $onlev($lev) {
-        lassign $ext($lev,$net) a b
-        set pri [expr {$net in {vdd vss} ? 1e6 : $b - $a}]
-        lappend items [list $net $pri]
-    }
-    foreach item [lsort -real -decreasing -index 1 [lsort -index 0 $items]] {
-        set net [lindex $item 0]
-        if {[info exists slot($lev,$net)]} continue
+    # nodes: a net, or a mirrored pair whose tracks do not meet (one slot for both)
+    set nodes {}
+    foreach net [lsort $onlev($lev)] {
+        if {[info exists nodeof($net)]} continue
         set m [mir $net]
-        set pair [expr {$m ne $net && $m in $onlev($lev)}]
-        for {set k 0} {1} {incr k} {
-            if {![clear_of $lev $k $net]} continue
-            if {$pair} {
-                lassign $ext($lev,$net) a b
-                lassign $ext($lev,$m) c d
-                set apart [expr {!($a < $d + 0.4 && $c < $b + 0.4)}]
-                if {$apart && ![clear_of $lev $k $m]} continue
+        set members [list $net]
+        if {$m ne $net && $m in $onlev($lev) && [apart $lev $net $m]} { lappend members $m }
+        foreach x $members { set nodeof($x) [llength $nodes] }
+        set span 0
+        foreach x $members { lassign $ext($lev,$x) a b; set span [expr {max($span, $b - $a)}] }
+        lappend nodes [list $members [expr {[lindex $members 0] in {vdd vss} ? 1e6 : $span}]]
+    }
+    # a metal2 column rising from the row below must end under any column of another net that falls from the row
+    # above within 0.5 um of it: its track takes a lower slot
+    set n [llength $nodes]
+    for {set i 0} {$i < $n} {incr i} { set indeg($i) 0; set succ($i) {} }
+    if {[info exists col($lev)]} {
+        foreach c1 $col($lev) {
+            lassign $c1 n1 x1 s1
+            if {$s1 ne "below"} continue
+            foreach c2 $col($lev) {
+                lassign $c2 n2 x2 s2
+                if {$s2 ne "above" || $n1 eq $n2 || abs($x1 - $x2) >= 0.5} continue
+                set i $nodeof($n1)
+                set j $nodeof($n2)
+                if {$i == $j} { error "norva_pfd: channel $lev: $n1 and $n2 share a slot and cross" }
+                if {$j ni $succ($i)} { lappend succ($i) $j; incr indeg($j) }
             }
-            break
-        }
-        set slot($lev,$net) $k
-        lappend slotnets($lev,$k) $net
-        if {$pair && !([info exists slot($lev,$m)])} {
-            if {$apart} {
-                set k2 $k
-            } else {
-                for {set k2 0} {![clear_of $lev $k2 $m]} {incr k2} {}
-            }
-            set slot($lev,$m) $k2
-            lappend slotnets($lev,$k2) $m
         }
     }
+    # slots bottom up, the rails and the longest tracks first among the nodes free to go
+    for {set i 0} {$i < $n} {incr i} { set lb($i) 0 }
+    set done 0
+    while {$done < $n} {
+        set best -1
+        for {set i 0} {$i < $n} {incr i} {
+            if {[info exists nslotof($i)] || $indeg($i) > 0} continue
+            if {$best < 0 || [lindex $nodes $i 1] > [lindex $nodes $best 1]} { set best $i }
+        }
+        if {$best < 0} {
+            set left {}
+            for {set i 0} {$i < $n} {incr i} { if {![info exists nslotof($i)]} { lappend left [lindex $nodes $i 0] } }
+            error "norva_pfd: channel $lev: columns cross in a cycle: $left"
+        }
+        set members [lindex $nodes $best 0]
+        for {set k $lb($best)} {1} {incr k} {
+            set ok 1
+            foreach x $members { if {![clear_of $lev $k $x]} { set ok 0 } }
+            if {$ok} break
+        }
+        set nslotof($best) $k
+        foreach x $members { set slot($lev,$x) $k; lappend slotnets($lev,$k) $x }
+        foreach j $succ($best) { incr indeg($j) -1; set lb($j) [expr {max($lb($j), $k + 1)}] }
+        incr done
+    }
+    array unset nodeof
+    array unset nslotof
+    array unset indeg
+    array unset succ
+    array unset lb
     set n 0
     foreach key [array names slotnets $lev,*] { set n [expr {max($n, [lindex [split $key ,] 1] + 1)}] }
     set nslot($lev) $n
 }
-# a level's slots: offset of each slot's centre from the row edge, and the level's height
+foreach key [array names slot] {
+    lassign [split $key ,] lev net
+    set m [mir $net]
+}
+# a channel's slots: offset of each slot's centre from the channel's bottom, and the channel's height
 proc slot_offsets {lev} {
     global nslot slotnets
     set pos 0.0
@@ -396,40 +453,51 @@ proc slot_offsets {lev} {
         lappend out [expr {$pos + $h}]
         set pos [expr {$pos + 2 * $h + 0.4}]
     }
-    return [list $out [expr {$pos - 0.4}]]
+    return [list $out [expr {max(0.0, $pos - 0.4)}]]
 }
 
 #------------------------------------------------------------------------------------------------------------------
-# rows stacked: lower tracks, the row, upper tracks; units, vias, columns to the tracks
+# channels and rows stacked; units, vias, metal2 columns to the tracks
 #------------------------------------------------------------------------------------------------------------------
+# a channel's slots count from the row below it upwards, except the bottom channel's, which count downwards
 set y 0.0
+for {set ch 0} {$ch <= $nrows} {incr ch} {
+    lassign [slot_offsets $ch] off h
+    set y [expr {$y + 1.0}]
+    foreach net $onlev($ch) {
+        set k $slot($ch,$net)
+        set ytrk($ch,$net) [g [expr {$ch == 0 ? $y + $h - [lindex $off $k] : $y + [lindex $off $k]}]]
+    }
+    set y [expr {$y + $h + 1.0}]
+    if {$ch < $nrows} {
+        set base($ch) $y
+        set y [expr {$y + $rowh($ch)}]
+    }
+}
+set yport [expr {$y + 1.5}]
 for {set r 0} {$r < $nrows} {incr r} {
-    lassign [slot_offsets [expr {2 * $r}]] dnoff dnh
-    lassign [slot_offsets [expr {2 * $r + 1}]] upoff uph
-    set base [expr {$y + 1.0 + $dnh + 1.0}]
-    set ybot [expr {$base - 1.0}]
-    set ytop [expr {$base + $rowh($r) + 1.0}]
     foreach item $place_x($r) {
-        lassign $item name x flip
-        lassign [place $r $name $x $flip $base] h ends
-        foreach e $ends {
-            lassign $e net dir px py
+        lassign $item u x flip
+        set c [cell_of [bare $u]]
+        lassign [origin $u $x $base($r) $flip] ox oy
+        set orient [expr {[turned $u] ? ($flip ? "180" : "v") : ($flip ? "h" : "")}]
+        box 0 0 0 0
+        getcell $c child 0 0 parent ${ox}um ${oy}um {*}$orient
+        select clear
+        foreach t [terminals $u $ox $oy $flip] {
+            lassign $t net dir px py vk
+            via_at $vk $px $py
+            set ch [expr {$dir eq "up" ? $r + 1 : $r}]
+            set ty $ytrk($ch,$net)
             if {$dir eq "up"} {
-                set lev [expr {2 * $r + 1}]
-                set ty [g [expr {$ytop + [lindex $upoff $slot($lev,$net)]}]]
                 paint_box metal2 [expr {$px-0.14}] [expr {$py-0.18}] [expr {$px+0.14}] [expr {$ty+0.2}]
             } else {
-                set lev [expr {2 * $r}]
-                set ty [g [expr {$ybot - [lindex $dnoff $slot($lev,$net)]}]]
                 paint_box metal2 [expr {$px-0.14}] [expr {$ty-0.2}] [expr {$px+0.14}] [expr {$py+0.18}]
             }
             paint_box via2 [expr {$px-0.14}] [expr {$ty-0.14}] [expr {$px+0.14}] [expr {$ty+0.14}]
-            set ytrk($lev,$net) $ty
         }
     }
-    set y [expr {$ytop + $uph + 1.0}]
 }
-set yport [expr {$y + 1.5}]
 
 # metal3 tracks, with a via3 where the net's trunk (or an edge trunk) crosses
 foreach key [array names ytrk] {
@@ -441,7 +509,7 @@ foreach key [array names ytrk] {
     if {$net in {vdd vss}} {
         set xs [list [expr {-$edge($net)}] $edge($net)]
     } elseif {[info exists xt($net)]} {
-        set xs [list $xt($net)]
+        set xs $xt($net)
     } else { set xs {} }
     foreach x $xs {
         paint_box via3 [expr {$x-0.16}] [expr {$ty-0.16}] [expr {$x+0.16}] [expr {$ty+0.16}]
@@ -459,7 +527,7 @@ foreach net [array names tys] {
             paint_box metal4 [expr {$x-$tw($net)}] $lo [expr {$x+$tw($net)}] $hi
         }
     } else {
-        paint_box metal4 [expr {$xt($net)-$tw($net)}] $lo [expr {$xt($net)+$tw($net)}] $hi
+        foreach x $xt($net) { paint_box metal4 [expr {$x-$tw($net)}] $lo [expr {$x+$tw($net)}] $hi }
     }
 }
 
@@ -469,7 +537,7 @@ foreach net [array names tys] {
 set i 0
 foreach net $ports {
     if {![info exists tys($net)]} { error "norva_pfd: port $net has no trunk" }
-    set x [expr {$net in {vdd vss} ? -$edge($net) : $xt($net)}]
+    set x [expr {$net in {vdd vss} ? -$edge($net) : [lindex $xt($net) 0]}]
     paint_box metal4 [expr {$x-0.2}] [expr {$yport-0.3}] [expr {$x+0.2}] [expr {$yport+0.3}]
     box [g [expr {$x-0.2}]]um [g [expr {$yport-0.3}]]um [g [expr {$x+0.2}]]um [g [expr {$yport+0.3}]]um
     label $net FreeSans 0.2um 0 0 0 c metal4

@@ -120,6 +120,46 @@ Second round (design review R20):
   (+8 ps): its gates load rst. Fix: q inverters 1.4/1.7 µm, rst pull-up 3.5 µm, rstb pull-down nfet 3 µm: 171.2 ps
   at tt, 223.8 at ss, 131.5 at ff, the window's geometric centre for this ss/ff ratio (bench `pfd` at each corner).
 
+## norva_pfd drawn (layout/norva_pfd.tcl)
+
+The detector is drawn by one Magic script on the kit's device generators, one finger a device in its own guard ring
+(76 devices, 88 × 69 µm), the UP flip-flop on the left and the DN flip-flop on the right as mirror images about the
+axis, and checked by `signoff run signoff/pfd.toml` (drc: no violation in the KLayout deck or Magic's full rules;
+lvs: 76 devices and 9 ports match; pex, capacitance only) with the row pfd_static_offset. Its schematic lost its
+estimated wire loads (LVS refuses ideal capacitors): the extraction carries the wiring. One finger a device, so the
+extraction needs no merge. Figures: bench `pfd` (`signoff sim signoff/pfd.toml pfd`, the extraction unless marked
+schematic), runs under build/x; doc/plots/norva_pfd_layout.png is drawn from `make layout`'s GDS of the script
+committed with this note (doc/plots/pfd_layout_png.py).
+- What failed: the first drawing put 13–35 fF of wiring on each signal net (rst 34.6, qbu 28.7, xu2 25.9, qu 15.5
+  fF), and the overlap pulse read 508.3 / 647.8 / 403.8 ps at tt / ss / ff (row pfd_pulse: 120–250), up/upb skew up
+  to 48.7 ps at ss (run pfd_ext1). Cause: each row's sources and drains rose to tracks of their own and its gates
+  and bulks fell to tracks of their own, so a net of a CMOS gate sat on up to four track levels joined by metal4
+  trunks, with metal2 columns through every level. Fix, in part: two rows share the channel between them, a unit
+  may be turned upside down so that a gate's drains and its loads' gates meet in one channel, and the reset loop's
+  devices (XMU2/XMU3, XMU10, the AND) sit beside the axis. The final drawing's wiring at tt: rst 22.7, rstb 16.9,
+  qu 16.0, n 15.0, qbu 13.1, ou 26.3, xu2 23.5, yu2 20.8, up 13.7, upb 15.1 fF; pulse 368.9 / 482.3 / 283.4 ps, skew
+  4.6 / 7.9 / 7.6 ps, supply 220 / 210 / 233 µA (run pfd_ext3). Not enough: the estimates had 1.5–3 fF on the
+  reset loop's nets, and the generators' guard-ringed fingers with metal2 columns to metal3 channels give 13–23 fF.
+  The reset loop needs a compact drawing (shared diffusion, gates joined in poly, local interconnect) near the
+  estimates, or sizes for the drawn wiring (pending, norva:spec:pfd_pulse).
+- What failed: with shared channels a metal2 column rising from the lower row met one falling from the upper row
+  (Magic met2.2 and KLayout m2.2 at ±15.5 µm; LVS shorted vdd with vss, upb and dnb). Cause: the two columns' tracks
+  were in the wrong order. Fix: in a shared channel the track of a column from below takes a lower slot than the
+  track of any other net's column from above within 0.5 µm of it (the script stops on a cycle).
+- What failed: the aligned copy's |width of up − width of dn| read 3.3–4.1 ps after that drawing (0.03–0.04 ps before;
+  run pfd_ext2). Cause: the nets of both halves (rst, rstb, en) had one trunk each beside the axis, on the DN side,
+  which made od 0.5 fF heavier than ou. Fix: such a net has one trunk on the axis or two at ±k: 1.23 / 1.33 / 1.52
+  ps at ff / tt / ss (row pfd_static_offset: 15). What stays apart: the AND's stack nodes na1 and na2 cross the
+  axis on two slots, and the gate with en and the reset inverter on the axis are not mirrored.
+- What failed: on the schematic with no wire loads the overlap pulse at ff reads 110.57 ps (row pfd_pulse: min 120;
+  145.97 / 192.68 at tt / ss; 129.08 ps at ff with the estimates; run pfd_nowire). Cause: the estimates' 2–5 fF were
+  part of the reset delay. Not fixed here (the detector's sizes are not this drawing's to change): pending
+  norva:spec:pfd_pulse. pfd_skew_up and pfd_skew_dn stay met there (0.23 / 1.38 / 3.64 ps).
+- Side by side at ss (runs pfd_ss_ext, pfd_ss_sch): extraction against bare schematic, pulse 482.3 / 192.7 ps, up
+  width 667.9 / 402.2 ps, skew_up 7.64 / 1.38 ps, skew_dn 7.88 / 1.38 ps, updn_width_diff 1.52 / 0 ps, supply 209.6 /
+  114.8 µA. The skew rows (5 ps) are judged on the schematic until signoff/norva.toml gives the detector its layout
+  key; on this extraction they would be missed at ss and ff.
+
 ## norva_cp
 
 - The p booster railed (gpx 0.07 V, UP 26 µA off DN). Cause: folding sources of pfet_01v8 at l = 0.5 (|Vth|
