@@ -16,7 +16,7 @@ Vclk  vclk  0  {vdd}                                 $ input drivers only
 Vdd_l vdd_l 0  {vdd}
 Vdd_g vdd_g 0  {vdd}
 Vdd_a vdd_a 0  {vdd}                                 $ supply_ua: the aligned copy
-Ven   en    0  PWL(0 0 0.5n 0 0.55n {vdd})           $ low first, as the logic resets
+Ven   en    0  PWL(0 0 0.1n 0 0.15n {vdd})           $ low first, as the logic resets; 0.85 ns to arm before ref
 
 *------------------------------------------------------------------------------
 * ref and fb: 125 MHz through kit inverters (rising clock at 1 ns + k 8 ns)

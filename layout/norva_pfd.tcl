@@ -2,14 +2,15 @@
 # norva_pfd.tcl: the phase detector drawn from the kit's generators
 #------------------------------------------------------------------------------------------------------------------
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/norva_pfd.tcl
-# Each device is one generated finger in its own guard ring. The UP flip-flop is the left half and the DN flip-flop
-# the right half, drawn as mirror images about x = 0 (unit for unit, track for track, trunk for trunk; only the AND's
-# stack nodes na1 and na2 cross the axis, on two slots), so that the two paths carry the same wiring; the gate
-# with en and the reset inverter sit on the axis. Four rows, bottom up: output nfets, output pfets, core nfets, core
-# pfets. A unit's sources and drains go to the channel on one side of its row and its gate and bulk to the other (a
-# unit may be turned upside down for that), on metal2 columns to metal3 tracks; two rows share the channel between
-# them. Metal4 trunks join a net's channels, vdd and vss on both outer edges.
-# Writes build/layout/norva_pfd.gds (never committed); signoff/pfd.toml checks and extracts it.
+# Each device is one generated finger with no guard ring; each row has a tap strip under its cells (and pfet rows
+# one nwell). The UP flip-flop is the left half and the DN flip-flop the right half, drawn as mirror images about
+# x = 0 (unit for unit, track for track, trunk for trunk; only the AND's stack nodes na1 and na2 cross the axis, on
+# two slots), so that the two paths carry the same wiring; the gate with en and the reset inverter sit on the axis.
+# Four rows, bottom up: output nfets, output pfets, core nfets, core pfets. A unit's sources and drains go to the
+# channel on one side of its row and its gate to the other (a unit may be turned upside down for that), on metal2
+# columns to metal3 tracks; two rows share the channel between them. Metal4 trunks join a net's channels, vdd and
+# vss on both outer edges. Writes build/layout/norva_pfd.gds (never committed); signoff/pfd.toml checks and
+# extracts it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 file delete -force $root/build/layout/pfd_cells
@@ -97,13 +98,13 @@ proc bbox_of {rd} {
 }
 proc ctr {s} { lassign $s a b c d; return [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]] }
 
-# one generated finger a size: S D rise, G B fall
+# one generated finger a size: S D rise, G falls
 proc mos_cell {model w l} {
     global cellof geo
     set key "$model $w $l"
     if {[info exists cellof($key)]} { return $cellof($key) }
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model u w $w l $l nf 1 m 1 guard 1 topc 0 botc 1 viagb 100
+    magic::gencell sky130::sky130_fd_pr__$model u w $w l $l nf 1 m 1 guard 0 topc 0 botc 1
     set c [instance list celldef u]
     select clear
     writeall force $c
@@ -114,15 +115,13 @@ proc mos_cell {model w l} {
     set geo($c,rects) [magrects $c]
     set geo($c,bbox) [bbox_of $geo($c,rects)]
     set m1 [lsort -real -index 1 [shapes [dict get $geo($c,rects) metal1]]]
-    if {[llength $m1] != 4} { error "$c: [llength $m1] metal1 shapes" }
-    lassign $m1 ring gate c1 c2
+    if {[llength $m1] != 3} { error "$c: [llength $m1] metal1 shapes" }
+    lassign $m1 gate c1 c2
     if {[lindex $c1 0] > [lindex $c2 0]} { lassign [list $c2 $c1] c1 c2 }
     set geo($c,S) [list [lindex [ctr $c1] 0] [expr {[lindex $c1 3] - 0.18}] col]
     set geo($c,D) [list [lindex [ctr $c2] 0] [expr {[lindex $c2 3] - 0.18}] col]
     lassign [ctr $gate] gx gy
     set geo($c,G) [list $gx $gy bar]
-    set geo($c,B) [list [expr {$gx + 0.5}] [lindex [ctr $ring] 1] bar]
-    if {$gx + 0.66 > [lindex $ring 2]} { error "$c: no room for the bulk via" }
     return $c
 }
 proc via_at {kind x y} {
@@ -183,7 +182,8 @@ proc width_of {u} {
     lassign $geo([cell_of [bare $u]],bbox) a b c d
     return [expr {$c - $a}]
 }
-proc gap {a b} { return [expr {[is_p $a] || [is_p $b] ? 1.4 : 0.7}] }
+# nfets 0.4 um apart; pfets' wells abut (their diffusions 0.36 um apart)
+proc gap {a b} { return [expr {[is_p $a] && [is_p $b] ? 0.0 : 0.4}] }
 # a unit's terminals: {net dir x y} with x and y from the cell's origin placed at (ox, oy)
 proc terminals {u ox oy flip} {
     global dev geo
@@ -193,7 +193,7 @@ proc terminals {u ox oy flip} {
     set c [cell_of $name]
     set s [expr {$flip ? -1 : 1}]
     set out {}
-    foreach t [list [list S $ns up] [list D $nd up] [list G $ng down] [list B $nb down]] {
+    foreach t [list [list S $ns up] [list D $nd up] [list G $ng down]] {
         lassign $t term net dir
         lassign $geo($c,$term) tx ty
         if {$v} { set dir [expr {$dir eq "up" ? "down" : "up"}]; set ty [expr {-$ty}] }
@@ -210,7 +210,8 @@ proc origin {u x y flip} {
     return [list $ox $oy]
 }
 
-# x places; a row's height is its tallest cell
+# x places; a row's height is its tallest cell and its tap strip, below the cells
+set strip 1.0
 set xmax 0
 set r 0
 foreach row $rows {
@@ -231,8 +232,8 @@ foreach row $rows {
         set x [expr {$x + [width_of $u]}]
         set prev $u
     }
-    # the halves start one gap (the wider, 1.4 um) clear of the axis devices
-    set x [g [expr {($cw > 0 ? $cw / 2.0 + 1.4 : 0.7)}]]
+    # the halves start 0.4 um clear of the axis devices
+    set x [g [expr {($cw > 0 ? $cw / 2.0 + 0.4 : 0.2)}]]
     set prev ""
     foreach a $left b $right {
         if {$prev ne ""} { set x [expr {$x + [gap $prev $b]}] }
@@ -249,11 +250,15 @@ foreach row $rows {
         lassign $geo([cell_of [bare [lindex $item 0]]],bbox) bx1 by1 bx2 by2
         set h [expr {max($h, $by2 - $by1)}]
     }
-    set rowh($r) $h
+    set rowh($r) [expr {$h + $strip}]
+    set rowx($r) $x
+    set kinds [lsort -unique [lmap item $xs {is_p [lindex $item 0]}]]
+    if {[llength $kinds] != 1} { error "norva_pfd: row $r mixes nfets and pfets" }
+    set rowp($r) $kinds
     # terminals' x (and y from the row's bottom)
     foreach item $xs {
         lassign $item u x flip
-        foreach t [terminals $u {*}[origin $u $x 0 $flip] $flip] {
+        foreach t [terminals $u {*}[origin $u $x $strip $flip] $flip] {
             lassign $t net dir px py
             set ch [expr {$dir eq "up" ? $r + 1 : $r}]
             lappend xtap($ch,$net) $px
@@ -479,7 +484,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     foreach item $place_x($r) {
         lassign $item u x flip
         set c [cell_of [bare $u]]
-        lassign [origin $u $x $base($r) $flip] ox oy
+        lassign [origin $u $x [expr {$base($r) + $strip}] $flip] ox oy
         set orient [expr {[turned $u] ? ($flip ? "180" : "v") : ($flip ? "h" : "")}]
         box 0 0 0 0
         getcell $c child 0 0 parent ${ox}um ${oy}um {*}$orient
@@ -494,8 +499,47 @@ for {set r 0} {$r < $nrows} {incr r} {
             } else {
                 paint_box metal2 [expr {$px-0.14}] [expr {$ty-0.2}] [expr {$px+0.14}] [expr {$py+0.18}]
             }
-            paint_box via2 [expr {$px-0.14}] [expr {$ty-0.14}] [expr {$px+0.14}] [expr {$ty+0.14}]
+            # a column of the same net within 0.5 um on this track (one from each row): joined on metal2, one via2
+            set near ""
+            if {[info exists v2($ch,$net)]} {
+                foreach xo $v2($ch,$net) { if {abs($xo - $px) < 0.5} { set near $xo } }
+            }
+            if {$near ne ""} {
+                paint_box metal2 [expr {min($px, $near)-0.14}] [expr {$ty-0.2}] [expr {max($px, $near)+0.14}] [expr {$ty+0.2}]
+            } else {
+                paint_box via2 [expr {$px-0.14}] [expr {$ty-0.14}] [expr {$px+0.14}] [expr {$ty+0.14}]
+                lappend v2($ch,$net) $px
+            }
         }
+    }
+}
+
+# each row's tap strip under its cells, out to its rail's edge trunks on metal1; an nwell over each pfet row
+proc tap_strip {layer cont x1 y1 x2 y2} {
+    paint_box $layer $x1 $y1 $x2 $y2
+    paint_box locali [expr {$x1+0.08}] [expr {$y1+0.08}] [expr {$x2-0.08}] [expr {$y2-0.08}]
+    paint_box $cont [expr {$x1+0.165}] [expr {$y1+0.165}] [expr {$x2-0.165}] [expr {$y2-0.165}]
+    paint_box mcon [expr {$x1+0.165}] [expr {$y1+0.165}] [expr {$x2-0.165}] [expr {$y2-0.165}]
+}
+for {set r 0} {$r < $nrows} {incr r} {
+    set ys [expr {$base($r) + 0.25}]
+    set xr [expr {$rowx($r) + 0.3}]
+    set rail [expr {$rowp($r) ? "vdd" : "vss"}]
+    if {$rowp($r)} {
+        tap_strip nsubdiff nsubdiffcont -$xr $ys $xr [expr {$ys + 0.5}]
+        paint_box nwell [expr {-$xr-0.4}] [expr {$ys-0.4}] [expr {$xr+0.4}] [expr {$base($r) + $rowh($r) + 0.2}]
+    } else {
+        tap_strip psubdiff psubdiffcont -$xr $ys $xr [expr {$ys + 0.5}]
+    }
+    set ym [expr {$ys + 0.25}]
+    set xe2 [expr {$edge($rail) + 0.3}]
+    paint_box metal1 -$xe2 [expr {$ym-0.15}] $xe2 [expr {$ym+0.15}]
+    foreach x [list [expr {-$edge($rail)}] $edge($rail)] {
+        paint_box via1 [expr {$x-0.13}] [expr {$ym-0.13}] [expr {$x+0.13}] [expr {$ym+0.13}]
+        paint_box metal2 [expr {$x-0.3}] [expr {$ym-0.3}] [expr {$x+0.3}] [expr {$ym+0.3}]
+        paint_box via2 [expr {$x-0.14}] [expr {$ym-0.14}] [expr {$x+0.14}] [expr {$ym+0.14}]
+        paint_box metal3 [expr {$x-0.35}] [expr {$ym-0.35}] [expr {$x+0.35}] [expr {$ym+0.35}]
+        paint_box via3 [expr {$x-0.16}] [expr {$ym-0.16}] [expr {$x+0.16}] [expr {$ym+0.16}]
     }
 }
 

@@ -29,11 +29,11 @@ cell = view.cellview(0).cell
 box = cell.dbbox()
 lines = [
     f"norva_pfd: drawn layout, {box.width():.0f} x {box.height():.0f} um",
-    "from layout/norva_pfd.tcl (Magic) via build/layout/norva_pfd.gds (make layout)",
-    "left half UP, right half DN, mirrored; rows, bottom up:",
-    "output nfets, output pfets, core nfets, core pfets",
+    "layout/norva_pfd.tcl (Magic), make layout",
+    "UP left, DN right, mirrored; rows, bottom up:",
+    "output n, output p, core n, core p",
 ]
-step = box.height() / 28
+step = box.height() / 40
 for k, text in enumerate(lines):
     y = box.bottom - step * (1 + k)
     note = lay.Annotation()
@@ -48,7 +48,7 @@ for k, text in enumerate(lines):
 
 margin = box.width() * 0.03
 area = db.DBox(box.left - margin, box.bottom - step * 5.5, box.right + margin, box.top + margin)
-width = 800
+width = 560
 height = int(width * area.height() / area.width())
 view.save_image_with_options(png, width, height, 0, 1, 0, area, False)
 print(f"{png}: {os.path.getsize(png)} bytes")

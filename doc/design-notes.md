@@ -122,43 +122,65 @@ Second round (design review R20):
 
 ## norva_pfd drawn (layout/norva_pfd.tcl)
 
-The detector is drawn by one Magic script on the kit's device generators, one finger a device in its own guard ring
-(76 devices, 88 × 69 µm), the UP flip-flop on the left and the DN flip-flop on the right as mirror images about the
-axis, and checked by `signoff run signoff/pfd.toml` (drc: no violation in the KLayout deck or Magic's full rules;
-lvs: 76 devices and 9 ports match; pex, capacitance only) with the row pfd_static_offset. Its schematic lost its
-estimated wire loads (LVS refuses ideal capacitors): the extraction carries the wiring. One finger a device, so the
-extraction needs no merge. Figures: bench `pfd` (`signoff sim signoff/pfd.toml pfd`, the extraction unless marked
-schematic), runs under build/x; doc/plots/norva_pfd_layout.png is drawn from `make layout`'s GDS of the script
-committed with this note (doc/plots/pfd_layout_png.py).
-- What failed: the first drawing put 13–35 fF of wiring on each signal net (rst 34.6, qbu 28.7, xu2 25.9, qu 15.5
-  fF), and the overlap pulse read 508.3 / 647.8 / 403.8 ps at tt / ss / ff (row pfd_pulse: 120–250), up/upb skew up
-  to 48.7 ps at ss (run pfd_ext1). Cause: each row's sources and drains rose to tracks of their own and its gates
-  and bulks fell to tracks of their own, so a net of a CMOS gate sat on up to four track levels joined by metal4
-  trunks, with metal2 columns through every level. Fix, in part: two rows share the channel between them, a unit
-  may be turned upside down so that a gate's drains and its loads' gates meet in one channel, and the reset loop's
-  devices (XMU2/XMU3, XMU10, the AND) sit beside the axis. The final drawing's wiring at tt: rst 22.7, rstb 16.9,
-  qu 16.0, n 15.0, qbu 13.1, ou 26.3, xu2 23.5, yu2 20.8, up 13.7, upb 15.1 fF; pulse 368.9 / 482.3 / 283.4 ps, skew
-  4.6 / 7.9 / 7.6 ps, supply 220 / 210 / 233 µA (run pfd_ext3). Not enough: the estimates had 1.5–3 fF on the
-  reset loop's nets, and the generators' guard-ringed fingers with metal2 columns to metal3 channels give 13–23 fF.
-  The reset loop needs a compact drawing (shared diffusion, gates joined in poly, local interconnect) near the
-  estimates, or sizes for the drawn wiring (pending, norva:spec:pfd_pulse).
+The detector is drawn by one Magic script on the kit's device generators, one finger a device with no guard ring
+and a tap strip under each row (76 devices, 41 × 73 µm), the UP flip-flop on the left and the DN flip-flop on the
+right as mirror images about the axis, and checked by `signoff run signoff/pfd.toml` (drc: no violation in the
+KLayout deck or Magic's full rules; lvs: 76 devices and 9 ports match; pex, capacitance only) with the row
+pfd_static_offset. Its schematic lost its estimated wire loads (LVS refuses ideal capacitors): the extraction
+carries the wiring. One finger a device, so the extraction needs no merge. Figures: bench `pfd` (`signoff sim
+signoff/pfd.toml pfd`, the extraction unless marked schematic), runs under build/x, on a machine shared with other
+runs; doc/plots/norva_pfd_layout.png is drawn from `make layout`'s GDS of the script committed with this note
+(doc/plots/pfd_layout_png.py).
+- What failed: the first drawing (each finger in its own guard ring, 88 × 82 µm) put 13–35 fF of wiring on each
+  signal net (rst 34.6, qbu 28.7, xu2 25.9, qu 15.5 fF), and the overlap pulse read 508.3 / 647.8 / 403.8 ps at tt
+  / ss / ff (row pfd_pulse: 120–250), up/upb skew up to 48.7 ps at ss (run pfd_ext1). Cause: each row's sources
+  and drains rose to tracks of their own and its gates and bulks fell to tracks of their own, so a net of a CMOS
+  gate sat on up to four track levels joined by metal4 trunks, with metal2 columns through every level. Fix, in
+  part: two rows share the channel between them, a unit may be turned upside down so that a gate's drains and its
+  loads' gates meet in one channel, and the reset loop's devices (XMU2/XMU3, XMU10, the AND) sit beside the axis:
+  pulse 368.9 / 482.3 / 283.4 ps (run pfd_ext3, 88 × 69 µm). Then no guard ring on each finger, one tap strip a
+  row and one nwell a pfet row (the rows' width halved): rst 15.3, rstb 14.5, qu 13.7, n 12.2, qbu 11.4, ou 24.7,
+  xu2 22.8, yu2 19.2, up 16.3, upb 17.8 fF at tt (431.6 fF of wiring in all); pulse 334.6 / 436.3 / 258.2 ps,
+  skew 3.5 / 6.6 / 6.5 ps, supply 214 / 204 / 226 µA at tt / ss / ff (run pfd_ext7, with the bench's earlier en
+  below; runs pfd_ext4 and pfd_ext6 before it). Leaning each row's cells towards its stack's
+  middle channel, tap strips outwards, did not help (pulse 335.3 / 434.5 / 258.0 ps, skew up to 11.2 ps; run
+  pfd_ext5; not kept). Not enough: the estimates had 1.5–3 fF on the reset loop's nets, and the generators' single
+  fingers with metal2 columns to metal3 channels give 11–15 fF, most of it in the columns (qbu: 8 columns, 52 µm of
+  metal2; n: 6 columns, 40 µm). The reset loop needs a compact drawing (shared diffusion, gates joined in poly,
+  local interconnect) near the estimates, or sizes for the drawn wiring (pending, norva:spec:pfd_pulse).
 - What failed: with shared channels a metal2 column rising from the lower row met one falling from the upper row
   (Magic met2.2 and KLayout m2.2 at ±15.5 µm; LVS shorted vdd with vss, upb and dnb). Cause: the two columns' tracks
   were in the wrong order. Fix: in a shared channel the track of a column from below takes a lower slot than the
-  track of any other net's column from above within 0.5 µm of it (the script stops on a cycle).
-- What failed: the aligned copy's |width of up − width of dn| read 3.3–4.1 ps after that drawing (0.03–0.04 ps before;
-  run pfd_ext2). Cause: the nets of both halves (rst, rstb, en) had one trunk each beside the axis, on the DN side,
-  which made od 0.5 fF heavier than ou. Fix: such a net has one trunk on the axis or two at ±k: 1.23 / 1.33 / 1.52
-  ps at ff / tt / ss (row pfd_static_offset: 15). What stays apart: the AND's stack nodes na1 and na2 cross the
-  axis on two slots, and the gate with en and the reset inverter on the axis are not mirrored.
+  track of any other net's column from above within 0.5 µm of it (the script stops on a cycle). Two columns of one
+  net within 0.5 µm (met2.2, via2.2 without the guard rings) are joined on metal2 under one via2.
+- What failed: the aligned copy's |width of up − width of dn| read 3.3–4.1 ps after the shared channels (0.03–0.04
+  ps before; run pfd_ext2). Cause: the nets of both halves (rst, rstb, en) had one trunk each beside the axis, on
+  the DN side, which made od 0.5 fF heavier than ou. Fix: such a net has one trunk on the axis or two at ±k: 0.086 /
+  0.051 / 0.183 ps at tt / ss / ff on the final drawing (row pfd_static_offset: 15). What stays apart: the AND's
+  stack nodes na1 and na2 cross the axis on two slots, and the gate with en and the reset inverter on the axis are
+  not mirrored.
 - What failed: on the schematic with no wire loads the overlap pulse at ff reads 110.57 ps (row pfd_pulse: min 120;
   145.97 / 192.68 at tt / ss; 129.08 ps at ff with the estimates; run pfd_nowire). Cause: the estimates' 2–5 fF were
   part of the reset delay. Not fixed here (the detector's sizes are not this drawing's to change): pending
   norva:spec:pfd_pulse. pfd_skew_up and pfd_skew_dn stay met there (0.23 / 1.38 / 3.64 ps).
-- Side by side at ss (runs pfd_ss_ext, pfd_ss_sch): extraction against bare schematic, pulse 482.3 / 192.7 ps, up
-  width 667.9 / 402.2 ps, skew_up 7.64 / 1.38 ps, skew_dn 7.88 / 1.38 ps, updn_width_diff 1.52 / 0 ps, supply 209.6 /
-  114.8 µA. The skew rows (5 ps) are judged on the schematic until signoff/norva.toml gives the detector its layout
-  key; on this extraction they would be missed at ss and ff.
+- What failed: on the extraction the copies with ref or fb 200 ps ahead read up_width 309 ps at tt, shorter than
+  the overlap pulse (run pfd_ext6). Cause: the bench released en at 0.55 ns, 0.45 ns before the first ref edge, and
+  on the extraction the leading side's master had not armed by then; that copy started with the lagging output set
+  and read every later cycle a whole period off. Fix: en released at 0.15 ns (0.85 ns to arm): up_width 524.5 ps at
+  tt (run pfd_ext7). The schematic's figures are unchanged to the last digit (runs pfd_nowire, pfd_after).
+- Open: the skew rows (5 ps) are judged on the schematic until signoff/norva.toml gives the detector its layout
+  key; on this extraction they would be missed at ss and ff (6.56, 6.54 ps).
+
+Bench `pfd` at ss, the drawn detector's extraction beside its schematic (runs pfd_ss_ext, pfd_ss_sch; the schematic
+now has no wire loads):
+
+| Figure | Extraction | Schematic |
+|---|---|---|
+| reset_pulse_ps | 436.3 | 192.68 |
+| up_width_ps, dn_width_ps (200 ps ahead) | 621.3, 622.3 | 402.2, 402.2 |
+| skew_up_ps, skew_dn_ps | 6.56, 6.28 | 1.375, 1.375 |
+| updn_width_diff_ps (row pfd_static_offset, max 15) | 0.055 | 0 |
+| supply_ua | 203.7 | 114.8 |
 
 ## norva_cp
 
