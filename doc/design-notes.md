@@ -144,7 +144,9 @@ runs; doc/plots/norva_pfd_layout.png is drawn from `make layout`'s GDS of the sc
   skew 3.5 / 6.6 / 6.5 ps, supply 214 / 204 / 226 µA at tt / ss / ff (run pfd_ext7, with the bench's earlier en
   below; runs pfd_ext4 and pfd_ext6 before it). Leaning each row's cells towards its stack's
   middle channel, tap strips outwards, did not help (pulse 335.3 / 434.5 / 258.0 ps, skew up to 11.2 ps; run
-  pfd_ext5; not kept). Not enough: the estimates had 1.5–3 fF on the reset loop's nets, and the generators' single
+  pfd_ext5; not kept), nor did the output pfets of 4 and 11 µm drawn as two fingers each (the output rows 6 µm
+  lower, every net lighter, but xu 8.4 fF against yu 10.2: skew 11.4 / 16.3 / 5.5 ps, pulse 326.2 / 424.4 / 255.1 ps;
+  run pfd_ext8; not kept: the up and upb branches' balance sets the skew more than their load). Not enough: the estimates had 1.5–3 fF on the reset loop's nets, and the generators' single
   fingers with metal2 columns to metal3 channels give 11–15 fF, most of it in the columns (qbu: 8 columns, 52 µm of
   metal2; n: 6 columns, 40 µm). The reset loop needs a compact drawing (shared diffusion, gates joined in poly,
   local interconnect) near the estimates, or sizes for the drawn wiring (pending, norva:spec:pfd_pulse).
