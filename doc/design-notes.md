@@ -132,24 +132,25 @@ signoff/pfd.toml pfd`, the extraction unless marked schematic), runs under build
 runs; doc/plots/norva_pfd_layout.png is drawn from `make layout`'s GDS of the script committed with this note
 (doc/plots/pfd_layout_png.py).
 - What failed: the first drawing (each finger in its own guard ring, 88 × 82 µm) put 13–35 fF of wiring on each
-  signal net (rst 34.6, qbu 28.7, xu2 25.9, qu 15.5 fF), and the overlap pulse read 508.3 / 647.8 / 403.8 ps at tt
-  / ss / ff (row pfd_pulse: 120–250), up/upb skew up to 48.7 ps at ss (run pfd_ext1). Cause: each row's sources
-  and drains rose to tracks of their own and its gates and bulks fell to tracks of their own, so a net of a CMOS
-  gate sat on up to four track levels joined by metal4 trunks, with metal2 columns through every level. Fix, in
-  part: two rows share the channel between them, a unit may be turned upside down so that a gate's drains and its
-  loads' gates meet in one channel, and the reset loop's devices (XMU2/XMU3, XMU10, the AND) sit beside the axis:
-  pulse 368.9 / 482.3 / 283.4 ps (run pfd_ext3, 88 × 69 µm). Then no guard ring on each finger, one tap strip a
-  row and one nwell a pfet row (the rows' width halved): rst 15.3, rstb 14.5, qu 13.7, n 12.2, qbu 11.4, ou 24.7,
-  xu2 22.8, yu2 19.2, up 16.3, upb 17.8 fF at tt (431.6 fF of wiring in all); pulse 334.6 / 436.3 / 258.2 ps,
-  skew 3.5 / 6.6 / 6.5 ps, supply 214 / 204 / 226 µA at tt / ss / ff (run pfd_ext7, with the bench's earlier en
-  below; runs pfd_ext4 and pfd_ext6 before it). Leaning each row's cells towards its stack's
-  middle channel, tap strips outwards, did not help (pulse 335.3 / 434.5 / 258.0 ps, skew up to 11.2 ps; run
-  pfd_ext5; not kept), nor did the output pfets of 4 and 11 µm drawn as two fingers each (the output rows 6 µm
-  lower, every net lighter, but xu 8.4 fF against yu 10.2: skew 11.4 / 16.3 / 5.5 ps, pulse 326.2 / 424.4 / 255.1 ps;
-  run pfd_ext8; not kept: the up and upb branches' balance sets the skew more than their load). Not enough: the estimates had 1.5–3 fF on the reset loop's nets, and the generators' single
-  fingers with metal2 columns to metal3 channels give 11–15 fF, most of it in the columns (qbu: 8 columns, 52 µm of
-  metal2; n: 6 columns, 40 µm). The reset loop needs a compact drawing (shared diffusion, gates joined in poly,
-  local interconnect) near the estimates, or sizes for the drawn wiring (pending, norva:spec:pfd_pulse).
+  signal net (rst 34.6, qbu 28.7, xu2 25.9, qu 15.5 fF), and the overlap pulse read 508.3 / 647.8 / 403.8 ps at tt /
+  ss / ff (row pfd_pulse: 120–250), up/upb skew up to 48.7 ps at ss (run pfd_ext1). Cause: each row's sources and
+  drains rose to tracks of their own and its gates and bulks fell to tracks of their own, so a net of a CMOS gate
+  sat on up to four track levels joined by metal4 trunks, with metal2 columns through every level. Fix, in part: two
+  rows share the channel between them, a unit may be turned upside down so that a gate's drains and its loads' gates
+  meet in one channel, and the reset loop's devices (XMU2/XMU3, XMU10, the AND) sit beside the axis: pulse 368.9 /
+  482.3 / 283.4 ps (run pfd_ext3, 88 × 69 µm). Then no guard ring on each finger, one tap strip a row and one nwell
+  a pfet row (the rows' width halved): rst 15.3, rstb 14.5, qu 13.7, n 12.2, qbu 11.4, ou 24.7, xu2 22.8, yu2 19.2,
+  up 16.3, upb 17.8 fF at tt (431.6 fF of wiring in all); pulse 334.6 / 436.3 / 258.2 ps, skew 3.5 / 6.6 / 6.5 ps,
+  supply 214 / 204 / 226 µA at tt / ss / ff (run pfd_ext7, with the bench's en released earlier, below; runs
+  pfd_ext4 and pfd_ext6 before that). Leaning each row's cells towards its stack's middle channel, tap strips outwards, did not
+  help (pulse 335.3 / 434.5 / 258.0 ps, skew up to 11.2 ps; run pfd_ext5; not kept), nor did the output pfets of 4
+  and 11 µm drawn as two fingers each (the output rows 6 µm lower, every net lighter, but xu 8.4 fF against yu 10.2:
+  skew 11.4 / 16.3 / 5.5 ps, pulse 326.2 / 424.4 / 255.1 ps; run pfd_ext8; not kept: the up and upb branches'
+  balance sets the skew more than their load). Not enough: the estimates had 1.5–3 fF on the reset loop's nets, and
+  the generators' single fingers with metal2 columns to metal3 channels give 11–15 fF, most of it in the columns
+  (qbu: 8 columns, 52 µm of metal2; n: 6 columns, 40 µm). The reset loop needs a compact drawing (shared diffusion,
+  gates joined in poly, local interconnect) near the estimates, or sizes for the drawn wiring (pending,
+  norva:spec:pfd_pulse).
 - What failed: with shared channels a metal2 column rising from the lower row met one falling from the upper row
   (Magic met2.2 and KLayout m2.2 at ±15.5 µm; LVS shorted vdd with vss, upb and dnb). Cause: the two columns' tracks
   were in the wrong order. Fix: in a shared channel the track of a column from below takes a lower slot than the
@@ -157,8 +158,8 @@ runs; doc/plots/norva_pfd_layout.png is drawn from `make layout`'s GDS of the sc
   net within 0.5 µm (met2.2, via2.2 without the guard rings) are joined on metal2 under one via2.
 - What failed: the aligned copy's |width of up − width of dn| read 3.3–4.1 ps after the shared channels (0.03–0.04
   ps before; run pfd_ext2). Cause: the nets of both halves (rst, rstb, en) had one trunk each beside the axis, on
-  the DN side, which made od 0.5 fF heavier than ou. Fix: such a net has one trunk on the axis or two at ±k: 0.086 /
-  0.051 / 0.183 ps at tt / ss / ff on the final drawing (row pfd_static_offset: 15). What stays apart: the AND's
+  the DN side, which made od 0.5 fF heavier than ou. Fix: such a net has one trunk on the axis or two at ±k: 0.088 /
+  0.055 / 0.186 ps at tt / ss / ff on the final drawing (run pfd_ext7) (row pfd_static_offset: 15). What stays apart: the AND's
   stack nodes na1 and na2 cross the axis on two slots, and the gate with en and the reset inverter on the axis are
   not mirrored.
 - What failed: on the schematic with no wire loads the overlap pulse at ff reads 110.57 ps (row pfd_pulse: min 120;
@@ -183,6 +184,12 @@ now has no wire loads):
 | skew_up_ps, skew_dn_ps | 6.56, 6.28 | 1.375, 1.375 |
 | updn_width_diff_ps (row pfd_static_offset, max 15) | 0.055 | 0 |
 | supply_ua | 203.7 | 114.8 |
+
+The static phase error (bench `spe` at ss, out 0.45 / 0.85 / 1.25 V, row static_phase: 15 ps) with the detector's
+schematic before and after its wire loads went, and on scratch configurations (signoff/norva.toml with layout keys
+added, outside the project) with the drawn detector's extraction, then with both drawn blocks' (the pump merged by
+`make pex`): 4.40 / 2.14 / 5.19, 3.93 / 2.42 / 4.50, 4.45 / 1.13 / 7.53 and 6.08 / 10.67 / 6.75 ps (runs spe_before,
+spe_after, spe_pfdext, spe_bothext).
 
 ## norva_cp
 
