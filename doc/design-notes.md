@@ -122,15 +122,15 @@ Second round (design review R20):
 
 ## norva_pfd drawn (layout/norva_pfd.tcl)
 
-The detector is drawn by one Magic script on the kit's device generators, one finger a device with no guard ring
-and a tap strip under each row (76 devices, 41 × 73 µm), the UP flip-flop on the left and the DN flip-flop on the
-right as mirror images about the axis, and checked by `signoff run signoff/pfd.toml` (drc: no violation in the
-KLayout deck or Magic's full rules; lvs: 76 devices and 9 ports match; pex, capacitance only) with the row
-pfd_static_offset. Its schematic lost its estimated wire loads (LVS refuses ideal capacitors): the extraction
-carries the wiring. One finger a device, so the extraction needs no merge. Figures: bench `pfd` (`signoff sim
-signoff/pfd.toml pfd`, the extraction unless marked schematic), runs under build/x, on a machine shared with other
-runs; doc/plots/norva_pfd_layout.png is drawn from `make layout`'s GDS of the script committed with this note
-(doc/plots/pfd_layout_png.py).
+The detector is drawn by one Magic script on the kit's device generators, one finger a device with no guard ring and
+a tap strip under each row (76 devices, 41 × 73 µm with the first round's sizes, 41 × 76 µm with the second's), the
+UP flip-flop on the left and the DN flip-flop on the right as mirror images about the axis, and checked by `signoff
+run signoff/pfd.toml` (drc: no violation in the KLayout deck or Magic's full rules; lvs: 76 devices and 9 ports
+match; pex, capacitance only) with the row pfd_static_offset. Its schematic lost its estimated wire loads (LVS
+refuses ideal capacitors): the extraction carries the wiring. One finger a device, so the extraction needs no merge.
+Figures: bench `pfd` (`signoff sim signoff/pfd.toml pfd`, the extraction unless marked schematic), runs under
+build/x, on a machine shared with other runs; doc/plots/norva_pfd_layout.png is drawn from `make layout`'s GDS of
+the script committed with this note (doc/plots/pfd_layout_png.py).
 - What failed: the first drawing (each finger in its own guard ring, 88 × 82 µm) put 13–35 fF of wiring on each
   signal net (rst 34.6, qbu 28.7, xu2 25.9, qu 15.5 fF), and the overlap pulse read 508.3 / 647.8 / 403.8 ps at tt /
   ss / ff (row pfd_pulse: 120–250), up/upb skew up to 48.7 ps at ss (run pfd_ext1). Cause: each row's sources and
@@ -142,15 +142,15 @@ runs; doc/plots/norva_pfd_layout.png is drawn from `make layout`'s GDS of the sc
   a pfet row (the rows' width halved): rst 15.3, rstb 14.5, qu 13.7, n 12.2, qbu 11.4, ou 24.7, xu2 22.8, yu2 19.2,
   up 16.3, upb 17.8 fF at tt (431.6 fF of wiring in all); pulse 334.6 / 436.3 / 258.2 ps, skew 3.5 / 6.6 / 6.5 ps,
   supply 214 / 204 / 226 µA at tt / ss / ff (run pfd_ext7, with the bench's en released earlier, below; runs
-  pfd_ext4 and pfd_ext6 before that). Leaning each row's cells towards its stack's middle channel, tap strips outwards, did not
-  help (pulse 335.3 / 434.5 / 258.0 ps, skew up to 11.2 ps; run pfd_ext5; not kept), nor did the output pfets of 4
-  and 11 µm drawn as two fingers each (the output rows 6 µm lower, every net lighter, but xu 8.4 fF against yu 10.2:
-  skew 11.4 / 16.3 / 5.5 ps, pulse 326.2 / 424.4 / 255.1 ps; run pfd_ext8; not kept: the up and upb branches'
-  balance sets the skew more than their load). Not enough: the estimates had 1.5–3 fF on the reset loop's nets, and
-  the generators' single fingers with metal2 columns to metal3 channels give 11–15 fF, most of it in the columns
-  (qbu: 8 columns, 52 µm of metal2; n: 6 columns, 40 µm). The reset loop needs a compact drawing (shared diffusion,
-  gates joined in poly, local interconnect) near the estimates, or sizes for the drawn wiring (pending,
-  norva:spec:pfd_pulse).
+  pfd_ext4 and pfd_ext6 before that). Leaning each row's cells towards its stack's middle channel, tap strips
+  outwards, did not help (pulse 335.3 / 434.5 / 258.0 ps, skew up to 11.2 ps; run pfd_ext5; not kept), nor did the
+  output pfets of 4 and 11 µm drawn as two fingers each (the output rows 6 µm lower, every net lighter, but xu 8.4
+  fF against yu 10.2: skew 11.4 / 16.3 / 5.5 ps, pulse 326.2 / 424.4 / 255.1 ps; run pfd_ext8; not kept: the up and
+  upb branches' balance sets the skew more than their load). Not enough: the estimates had 1.5–3 fF on the reset
+  loop's nets, and the generators' single fingers with metal2 columns to metal3 channels give 11–15 fF, most of it
+  in the columns (qbu: 8 columns, 52 µm of metal2; n: 6 columns, 40 µm). The reset loop needs a compact drawing
+  (shared diffusion, gates joined in poly, local interconnect) near the estimates, or sizes for the drawn wiring
+  (second round, below).
 - What failed: with shared channels a metal2 column rising from the lower row met one falling from the upper row
   (Magic met2.2 and KLayout m2.2 at ±15.5 µm; LVS shorted vdd with vss, upb and dnb). Cause: the two columns' tracks
   were in the wrong order. Fix: in a shared channel the track of a column from below takes a lower slot than the
@@ -159,37 +159,83 @@ runs; doc/plots/norva_pfd_layout.png is drawn from `make layout`'s GDS of the sc
 - What failed: the aligned copy's |width of up − width of dn| read 3.3–4.1 ps after the shared channels (0.03–0.04
   ps before; run pfd_ext2). Cause: the nets of both halves (rst, rstb, en) had one trunk each beside the axis, on
   the DN side, which made od 0.5 fF heavier than ou. Fix: such a net has one trunk on the axis or two at ±k: 0.088 /
-  0.055 / 0.186 ps at tt / ss / ff on the final drawing (run pfd_ext7) (row pfd_static_offset: 15). What stays apart: the AND's
-  stack nodes na1 and na2 cross the axis on two slots, and the gate with en and the reset inverter on the axis are
-  not mirrored.
+  0.055 / 0.186 ps at tt / ss / ff on the first round's drawing (run pfd_ext7) (row pfd_static_offset: 15). What
+  stays apart: the AND's stack nodes na1 and na2 cross the axis on two slots, and the gate with en and the reset
+  inverter on the axis are not mirrored.
 - What failed: on the schematic with no wire loads the overlap pulse at ff reads 110.57 ps (row pfd_pulse: min 120;
   145.97 / 192.68 at tt / ss; 129.08 ps at ff with the estimates; run pfd_nowire). Cause: the estimates' 2–5 fF were
-  part of the reset delay. Not fixed here (the detector's sizes are not this drawing's to change): pending
-  norva:spec:pfd_pulse. pfd_skew_up and pfd_skew_dn stay met there (0.23 / 1.38 / 3.64 ps).
+  part of the reset delay. Fixed in the second round (below): 160.06 / 201.58 / 124.78 ps on the schematic.
+  pfd_skew_up and pfd_skew_dn stayed met there (0.23 / 1.38 / 3.64 ps).
 - What failed: on the extraction the copies with ref or fb 200 ps ahead read up_width 309 ps at tt, shorter than
   the overlap pulse (run pfd_ext6). Cause: the bench released en at 0.55 ns, 0.45 ns before the first ref edge, and
   on the extraction the leading side's master had not armed by then; that copy started with the lagging output set
   and read every later cycle a whole period off. Fix: en released at 0.15 ns (0.85 ns to arm): up_width 524.5 ps at
   tt (run pfd_ext7). The schematic's figures are unchanged to the last digit (runs pfd_nowire, pfd_after).
-- Open: the skew rows (5 ps) are judged on the schematic until signoff/norva.toml gives the detector its layout
-  key; on this extraction they would be missed at ss and ff (6.56, 6.54 ps).
+- Open after the first round: on the extraction the skew rows (5 ps) were missed at ss and ff (6.56, 6.54 ps).
 
-Bench `pfd` at ss, the drawn detector's extraction beside its schematic (runs pfd_ss_ext, pfd_ss_sch; the schematic
-now has no wire loads):
+Second round: sizes for the drawn wiring. The rows pfd_pulse, pfd_skew_up and pfd_skew_dn must hold on the bare
+schematic (signoff/norva.toml simulates it) and on the extraction (which goes into signoff/norva.toml later), at tt,
+ss and ff. Each size below changes the drawing too (the script reads its sizes from the schematic). Runs
+build/x/s_kN (schematic) and e_kN (extraction, a scratch configuration with the detector's layout key, not
+committed), bench `pfd` at tt, ss, ff; stage times from the aligned copy's nodes in the same decks.
+- What failed: the loop's devices about 2.5 times wider (run k1: slave stack 5 µm, its pull-up 8, q inverter
+  3.5/4.5, NAND 3/2.5, rst gate 8/2.5, rstb inverter 7/9, master reset 2) with the old output stages: on the
+  extraction no output of the aligned copy crossed half the supply, and the schematic read 74.4 / 106.9 ps at tt /
+  ss and no pulse at ff, skew 13.5–14.0 ps. Cause: the 1/2 µm o inverter drives 25 fF of drawn wire (o rose 130 ps
+  after qb fell), and its slow edges and the predrivers' swallowed the shorter pulse. Fix: the output stages doubled
+  (o inverter 2.5/5 µm, gate 2.5/5, upb inverter 1.6/6.8, predrivers 3.2/8, pair 1.4/2.4; run k2): extraction 218.2
+  / 278.1 / 163.9 ps, schematic 125.7 / 161.9 / 93.3 (min 120 missed at ff), skew up to 7.96 ps at ff on the
+  extraction. The old loop sizes with the new output stages (run k3): schematic 176.9 / 224.3 / 144.5, extraction
+  392.5 / 494.6 / 321.0 ps: a faster output path lengthens the pulse (it no longer eats 40–55 ps of it).
+- What failed: delay added as gate load (run k5: the rstb inverter's pfet 20 µm on rst) cost as much on the
+  extraction as a weaker driver: +19 ps on the schematic at tt, +41 ps on the extraction. Cause: the wider cell
+  makes the core row taller, and every column in it longer. Not kept.
+- What failed: skew on the extraction 4.6–7.9 ps at ff (runs k2, k6, k7). Cause: the transmission gate compares a
+  pfet and an nfet edge against the inverter's one, and at ff (−40 °C) the inverter's nfet edge leads and its pfet
+  edge lags: upb fell up to 4.6 ps before up rose while it rose 2.8 ps after up fell; the drawn wire widens that
+  spread. Fix: the cross-coupled pair 4/7 µm (run k8: ff 3.9 ps, but now upb 3.7 ps ahead at ss), then the upb
+  inverter 1.45/6.2 µm to centre it: 2.75 / 3.12 / 3.34 ps on the extraction, 1.37 / 1.44 / 2.01 ps on the schematic
+  (run k9).
+- What failed, and is not fixed: the pulse on the extraction. Kept sizes (loop about 1.5 times the first round's:
+  slave stack 3 µm, pull-up 4.5, q inverter 2.2/2.7, NAND 1.8/1.6, rst gate 3.6/1.6, rstb inverter 4.5/6, master
+  reset 1.4; rst's pull-up 3.6 µm sets the schematic's pulse at ff above 120 ps; runs k6, k7, k9): schematic 160.06
+  / 201.58 / 124.78 ps, extraction 313.86 / 392.28 / 247.20 ps at tt / ss / ff (max 250 missed at tt and ss). Cause:
+  each stage of the reset loop on the extraction takes 1.7–2.1 times its schematic time (at tt, run k6: qb falls
+  34.9 → 64.7 ps after ref, q rises 41.5 → 82.6, n falls 32.9 → 68.9, rst rises 40.0 → 68.3, rstb falls 20.8 → 41.5,
+  qb rises 32.8 → 60.6; with the first round's sizes 1.9–2.5 times), while the pulse's own spread ss / ff is 1.6 on
+  either netlist (201.58 / 124.78, 392.28 / 247.20). The row's window is 250 / 120 = 2.08 wide, so the extraction
+  can be at most about 1.3 times the schematic at one corner; wider devices bring it from 2.3 to 1.95 times and no
+  further, since the generators' single fingers make the rows taller with them and their metal2 columns longer
+  (431.6 → 470.1 fF of wiring; rst 17.0, rstb 16.4, q 15.2, n 13.3, qb 12.6, m 10.9 fF). Still needed: a drawing of
+  the reset loop with about a third of that wire on its six nets (shared diffusion, gates joined in poly, local
+  interconnect, cells abutted on the axis). Pending: pfd_extracted (signoff/pending).
+- The cost of the kept sizes: supply 191.1 / 183.5 / 201.2 µA on the schematic (119.5 / 114.8 / 124.9 before) and
+  304.9 / 290.6 / 324.0 µA on the extraction (214.0 / 203.7 / 225.8 before) at tt / ss / ff; drawn block 41 × 76 µm
+  (area 3137 µm², `signoff run signoff/pfd.toml`); pfd_static_offset 0.047 / 0.067 / 0.171 ps (run pfd_run_r2).
 
-| Figure | Extraction | Schematic |
-|---|---|---|
-| reset_pulse_ps | 436.3 | 192.68 |
-| up_width_ps, dn_width_ps (200 ps ahead) | 621.3, 622.3 | 402.2, 402.2 |
-| skew_up_ps, skew_dn_ps | 6.56, 6.28 | 1.375, 1.375 |
-| updn_width_diff_ps (row pfd_static_offset, max 15) | 0.055 | 0 |
-| supply_ua | 203.7 | 114.8 |
+Bench `pfd` at ss, the drawn detector's extraction beside its schematic (no wire loads), first round (runs
+pfd_ss_ext, pfd_ss_sch) and second round (runs pfd_ext_r2, pfd_sch_r2; `signoff sim signoff/norva.toml pfd` and the
+scratch configuration with the layout key):
+
+| Figure | Extraction, first | Schematic, first | Extraction, second | Schematic, second |
+|---|---|---|---|---|
+| reset_pulse_ps (row pfd_pulse, 120–250) | 436.3 | 192.68 | 392.28 | 201.58 |
+| up_width_ps, dn_width_ps (200 ps ahead) | 621.3, 622.3 | 402.2, 402.2 | 574.8, 575.0 | 403.7, 403.7 |
+| skew_up_ps, skew_dn_ps (rows pfd_skew_up, dn: 5) | 6.56, 6.28 | 1.375, 1.375 | 3.12, 3.04 | 1.439, 1.439 |
+| updn_width_diff_ps (row pfd_static_offset, max 15) | 0.055 | 0 | 0.067 | 0 |
+| supply_ua | 203.7 | 114.8 | 290.6 | 183.5 |
 
 The static phase error (bench `spe` at ss, out 0.45 / 0.85 / 1.25 V, row static_phase: 15 ps) with the detector's
 schematic before and after its wire loads went, and on scratch configurations (signoff/norva.toml with layout keys
 added, outside the project) with the drawn detector's extraction, then with both drawn blocks' (the pump merged by
 `make pex`): 4.40 / 2.14 / 5.19, 3.93 / 2.42 / 4.50, 4.45 / 1.13 / 7.53 and 6.08 / 10.67 / 6.75 ps (runs spe_before,
-spe_after, spe_pfdext, spe_bothext).
+spe_after, spe_pfdext, spe_bothext). With the second round's sizes: 3.49 / 2.39 / 4.49 ps on the schematic (run
+spe_r2; pd_gain 1.283 there against 1.463 with the first round's bare schematic and 1.329 with its estimates), 3.59
+/ 0.98 / 7.31 ps with the detector's extraction (run spe_pfdext_r2) and 6.67 / 14.92 / 5.93 ps with both (run
+spe_bothext_r2): at out 0.85 V 4.25 ps worse than the first round's 10.67 and 0.08 ps inside the row's 15. Not from
+the output pair or the upb inverter (the sizes of runs k7 and k8 read 7.15 / 14.59 / 6.48 and 6.86 / 14.23 / 5.98
+ps; runs spe_both_k7, spe_both_k8); its cause in the detector and pump together is not found yet (pending,
+static_phase_extracted).
 
 ## norva_cp
 
