@@ -234,8 +234,13 @@ spe_r2; pd_gain 1.283 there against 1.463 with the first round's bare schematic 
 / 0.98 / 7.31 ps with the detector's extraction (run spe_pfdext_r2) and 6.67 / 14.92 / 5.93 ps with both (run
 spe_bothext_r2): at out 0.85 V 4.25 ps worse than the first round's 10.67 and 0.08 ps inside the row's 15. Not from
 the output pair or the upb inverter (the sizes of runs k7 and k8 read 7.15 / 14.59 / 6.48 and 6.86 / 14.23 / 5.98
-ps; runs spe_both_k7, spe_both_k8); its cause in the detector and pump together is not found yet (pending,
-static_phase_extracted).
+ps; runs spe_both_k7, spe_both_k8); the first round's loop with the second round's output stages reads 8.34 / 19.80
+/ 9.65 ps (run spe_both_k3, sizes of run k3), so the doubled output stages raise it and the faster loop takes part
+of that back; why the pump's extraction is that sensitive to the detector's output stages is not found yet (pending,
+static_phase_extracted). The model bench at ss with the second round's sizes (run model_ss_r2; `signoff sim
+signoff/norva.toml model --corner ss`) meets its rows: bw_min 1.558 MHz (min 1.5), bw_max 2.070, phase margin
+63.55°, cold lock 13.63 µs; detector and pump gain 1.072 at trim code 4, overlap pulse 196.8 ps; the model bench was
+not run at tt or ff.
 
 ## norva_cp
 
