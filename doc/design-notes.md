@@ -315,6 +315,96 @@ Bench cost (benches/cp.sp; CI cost, design review R26):
   under 0.02, and the latch verdicts above; idd_ua and icp unchanged. The fault bulk_divider_swapped still fails
   cp_margin (−1 at tt, ss and ff, split; run build/x/fault_divider_after).
 
+Skewed corners (design review R22; the rows pump_margin_skew and pump_margin_skew_mc of the drawn configuration):
+- What failed: the boosters' margin nearly ran out at sf, 1.71 V, −40 °C: 0.028 on the schematic (0.023 on the
+  extraction), and of 20 mismatch samples there 5 were below 0.01 on the schematic (samples 9 and 10 latched, 6, 14
+  and 15 at −0.010, −0.007 and −0.012; run build/x/base_sfmc_sch); at sf 90 °C 0.307, at fs 0.423 / 0.607 (−40 / 90
+  °C; run build/x/base_skew_sch); at tt, ss and ff 0.358 / 0.366 / 0.347 (run build/x/base_ttssff). Cause: the p
+  booster's loop gain, L = (k·Gmb·Z)² with Gmb = gmb/(1 + (gm + gmb)·Rs) of the bulk-driven pfet on its 10 kΩ
+  folding resistor and Z the parallel of that pfet's cascode resistance, the sink XBP9 and the 2.4 MΩ divider and 3
+  MΩ sense resistors. Z was set mostly by the transistors. At sf the kit moves the lvt pfet's threshold by −0.149 V
+  (|Vth| up) and the nfet's by −0.027 V: read on the devices at −40 °C, XBP5's |Vth| is 0.756 V at sf against 0.451
+  V at fs and 0.493 V at tt. gp, the gate of XMP3 (held at its replica XMP3R), then sits low, XBP5's Vsd rises from
+  0.45 V (tt) to 0.72 V and its gds falls from 2.65 to 1.81 µS, so its cascode resistance rises from 0.92 to 1.43
+  MΩ; the divider's tap falls with gp, which forward-biases the well and raises gmb from 25.0 to 29.7 µS. L_p read
+  0.638 at tt and 0.972 at sf −40 °C (1.52 times); L_n 0.586 and 0.726 (1.24 times). At fs 90 °C the same cause
+  works the other way: XBP5's Vsd is at its Vdsat (0.29 V) and L_p is only 0.09–0.16 (the UP current's span over
+  the window is 0.36 % there). Method: a scratch deck (build/x/ex, not committed) with the pump bench's netlist,
+  corner and operating point at one out level and the bench's own 1 mHz AC with its four injections, and the
+  devices' gm, gmbs and gds; it reads the bench's L to 1e-6 (0.971976 at sf −40 °C, 0.45 V, code 8), in about 4 s
+  a corner.
+- What failed (tried, not kept): a longer sink (XBP9/10 and XBPCN w 4 l 8): L_p at sf −40 °C 1.58 times tt, worse,
+  as the transistors' share of Z grows; XBP5/6 w 20 l 2 alone: 1.48 times; XBP5/6 w 40 l 2 with the lower
+  resistors below: 1.34 times (against 1.24 at w 20).
+- What failed: lower resistors alone (dividers 0.8 MΩ, sense 1 MΩ, k kept) took the ratio to 1.27, with XBP5/6 w
+  20 l 2 to 1.19, and with dividers 0.4 MΩ and sense 0.5 MΩ to 1.13 (L_p then 0.18 at tt). Raising k to bring L back
+  lowers the tap's DC by k·(vdd − gp), which forward-biases the well most where gp is low, so at k 0.33 the ratio is
+  1.26 again (0.4 / 0.5 MΩ). That pump (k_p 0.33, k_n 0.43 on 0.4 MΩ dividers, 10 µA tails) held 0.381 at sf −40
+  °C and 0.46–0.49 at tt, ss and ff (runs build/x/a1_skew_sch, a1_ttssff), but: (1) the boosters' gain fell about
+  3.5 times with Z (0.45 → about 0.19 MΩ at tt): the pump's output conductance at tt, out 0.9 V rose from 206 to 800
+  nS, the UP current's span over the window from 0.025 to 0.095 %, and cp_top_code from 1.511 to 1.736 % at ss
+  (limit 2; run build/x/a2_trim_ss against build/x/base_trim_ss); (2) with k_n 0.43 the planted slip
+  bulk_divider_swapped (k → 1 − k = 0.57) left L_n 0.93 and a margin of 0.056 at tt, 0.08–0.11 at ss and ff: the
+  fault would pass cp_margin. Cause: low resistors cost gain in proportion, and k near 0.5 leaves a swapped divider
+  near the unswapped one.
+- What failed: the next pump, (a) XBN7/8 w 10 l 2 and XBP5/6 w 20 l 2 (their w/l kept, ro about doubled), (b) the p
+  booster's dividers 0.4 MΩ (k 0.36) and sense 0.5 MΩ, the n booster's dividers 0.8 MΩ (k 0.35) and sense 0.5 MΩ,
+  (c) both input-pair tails 30 µA, held on the schematic (sf −40 °C 0.350, its 20 samples 0.336–0.361; runs
+  build/x/a3_skew_sch, a3_sfmc_sch), but on its extraction 5 of the 20 samples at sf −40 °C printed −1 (samples 3,
+  7, 8, 12, 16; `signoff run signoff/cp.toml`, run build/x/a3_cprun.txt) though their states A and B agreed within
+  0.43 mV: gp sat at 0.145 V at code 15, out 1.25 V, within the bench's 0.15 V of the rail. Cause: there the UP side
+  is out of its compliance (sp 1.58 V against rp 1.48–1.52 V: XMP3 in triode), the p booster is driven to its limit
+  (L_p 0.01–0.04, as before this change), and its common-mode loop holds gp + gpx = 2·vgpr (about 1.72 V at sf −40
+  °C), so gp's floor is 2·vgpr less gpx's ceiling, which is its folding node pf2; with a 30 µA tail the pair can
+  lift pf2 to 1.60 V. Read on the extracted netlist of those samples with the scratch deck: gp's floor 0.14–0.19 V
+  with a 30 µA tail, 0.20–0.25 V with 20 µA, 0.31–0.35 V with 10 µA (runs build/x/ex/x_a3, x_p20, x_p10).
+- Fix: (a) and (b) as above with the p booster's k 138/400 = 0.345; (c) the n booster's tail 30 µA (XBNT 6 units)
+  and the p booster's 20 µA (XBPT 4 units; 10 µA each before). The pairs' gm buys back part of the gain that the
+  lower Z costs: the pump's output conductance at tt, out 0.9 V, code 8 (both sides on, scratch deck) is 206 nS
+  before, 800 nS with (a) and (b) and 10 µA tails, 421 nS as built (sp moves 1970 → 4260 µV per volt of out, sn 254
+  → 338; with 10 µA tails 7696 and 816). The
+  n booster's divider stays at 0.8 MΩ so that a swapped divider gives k 0.65 (L_n 2.4–3.2 at tt, ss and ff: it
+  latches). L at sf −40 °C is now 1.15 (n) and 1.25 (p) times its tt value. Cost: about 30 µA of supply. Results
+  (runs build/x/a4_*, and `signoff run signoff/cp.toml` for the extraction; before: the same commands on the
+  pump before this change, runs build/x/base_*; machine shared with other runs):
+
+  | row | before | after |
+  |---|---|---|
+  | pump_margin_skew, schematic: sf −40 / 90 °C, fs −40 / 90 °C | 0.028 / 0.307 / 0.423 / 0.607 | 0.350 / 0.410 / 0.498 / 0.541 |
+  | pump_margin_skew, extraction | 0.023 / 0.304 / 0.421 / 0.605 | 0.339 / 0.401 / 0.490 / 0.535 |
+  | pump_margin_skew_mc, schematic, 20 samples at sf −40 °C | −1 (samples 9, 10 latched; 5 below 0.01) | 0.337 (sample 12); all 0.337–0.361 |
+  | pump_margin_skew_mc, extraction | −1 (sample 20 latched; 5 at −0.0007, 15 at 0.0069) | 0.325 (sample 4); all 0.325–0.352 |
+  | pump_mismatch, extraction, 20 samples at ss | 1.474 % (sample 4) | 1.925 % (sample 14) |
+  | cp_margin, tt / ss / ff | 0.358 / 0.366 / 0.347 | 0.437 / 0.416 / 0.469 |
+  | cp_margin_mc, 60 samples | not rerun (0.292 in the README's CI run) | 0.409 (ss sample 5) |
+  | cp_mismatch, 20 samples at ss | not rerun (1.412 % in the README's CI run) | 1.350 % (sample 17) |
+  | cp_top_code, ss | 1.511 % | 1.483 % |
+  | cp_startup, tt / ss / ff at −40 and 90 °C | met at all six; settled 4.7–10.0 µs (ss −40 °C slowest) | met at all six; settled 4.5–9.5 µs after pd release (ss −40 °C slowest) |
+  | static_phase, ss (0.45 / 0.85 / 1.25 V) | 5.19 ps (4.40 / 2.14 / 5.19) | 5.20 ps (4.40 / 2.16 / 5.20) |
+
+  pump_mismatch's 20 samples on the extraction have the same spread as before (UP − DN at 0.9 V: mean 0.34 %,
+  σ 0.69 % against 0.36 % and 0.68 %; mismatch_pct's mean 0.656 % against 0.663 %); the worst sample moved because
+  the redrawn netlist gives each seed's draws to its devices in another order. The row stays thin (design target
+  1.5 %): at that spread about one sample in 130 would pass 2 %. Nominal figures at tt / ss / ff: mismatch_pct
+  0.238 / 0.337 / 0.091 → 0.246 / 0.333 / 0.106 %; the UP current's span over the window 0.025 / 0.034 / 0.026 →
+  0.052 / 0.061 / 0.066 %, at fs 90 °C 0.355 → 0.280 %; supply 1147.5 → 1177.4 µA at tt. The fault
+  bulk_divider_swapped, its patch rewritten for the new divider (k 0.35 → 0.65): cp_margin −1 at tt and ss and
+  −1.98 at ff, the two breaks split (run build/x/fault_divider_a4, on a copy of the pump with the patch applied).
+  The layout script needed no change: it draws every device from the schematic's sizes (booster rows still one mirrored row each in
+  its guard ring, the bulk-driven pfets in wells of their own); drc and lvs pass, and the planted well slip
+  (fault_layout_well) still fails lvs. Run-minutes (doc/ci_cost.py; shared machine, 3 runs side by side):
+  extraction `signoff run signoff/cp.toml`'s 44 bench runs 30.3 → 36.1 (sf samples 16.5 → 21.3, ss samples 11.4 →
+  11.7), schematic skewed corners 2.8 → 1.8, schematic sf samples 7.6 → 11.6 (the before run at -j 2).
+- Found: the kit's sf corner (slow-n fast-p in the specification's table) shifts the lvt pfet's threshold by
+  −0.149 V and the standard pfet's by −0.037 V, which for a pfet raises |Vth|, and the nfet's by −0.027 V: read on
+  the devices at −40 °C, the lvt pfets are the slower and the nfets the faster at sf (XBP5 |Vth| 0.756 V at sf,
+  0.451 V at fs; XBP1's Vth 0.779 V at sf, 0.828 V at fs). The review's reason holds either way (the pump's UP and
+  DN sides move apart); the corner's description is the specification's, not changed here.
+- Open: at sf −40 °C, code 15, the UP side leaves its compliance at out 1.25 V (sp 1.58 V against rp 1.48–1.52 V)
+  and in some samples already near 0.9 V (sample 3 of the extraction: L_p 0.12–0.24 at 0.9 V with tails of 10–30
+  µA); the p booster is then at its limit, as it was before this change. At fs 90 °C XBP5 sits at its Vdsat and L_p is 0.1–0.2, so the UP side
+  there is boosted little (span 0.28 %).
+
 ## norva_cp drawn (layout/norva_cp.tcl)
 
 The pump is drawn by one Magic script on the kit's device generators, one finger a unit (803 fingers, 12 dummies,
