@@ -393,8 +393,8 @@ Skewed corners (design review R22; the rows pump_margin_skew and pump_margin_ske
   The layout script needed no change: it draws every device from the schematic's sizes (booster rows still one mirrored row each in
   its guard ring, the bulk-driven pfets in wells of their own); drc and lvs pass, and the planted well slip
   (fault_layout_well) still fails lvs. Run-minutes (doc/ci_cost.py; shared machine, 3 runs side by side):
-  extraction `signoff run signoff/cp.toml`'s 44 bench runs 30.3 → 36.1 (sf samples 16.5 → 21.3, ss samples 11.4 →
-  11.7), schematic skewed corners 2.8 → 1.8, schematic sf samples 7.6 → 11.6 (the before run at -j 2).
+  extraction `signoff run signoff/cp.toml`'s 44 bench runs 30.3 → 36.1 and, in a second whole run with the pending
+  row removed (SIGNOFF PASS), 28.8 (first run: sf samples 16.5 → 21.3, ss samples 11.4 → 11.7), schematic skewed corners 2.8 → 1.8, schematic sf samples 7.6 → 11.6 (the before run at -j 2).
 - Found: the kit's sf corner (slow-n fast-p in the specification's table) shifts the lvt pfet's threshold by
   −0.149 V and the standard pfet's by −0.037 V, which for a pfet raises |Vth|, and the nfet's by −0.027 V: read on
   the devices at −40 °C, the lvt pfets are the slower and the nfets the faster at sf (XBP5 |Vth| 0.756 V at sf,
