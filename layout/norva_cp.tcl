@@ -249,8 +249,8 @@ proc section {names} { return [wrap [units $names]] }
 set rows {}
 foreach part {
     {XRNA1 XRNA2 XRNB1 XRNB2 XRNC1 XRNC2 XRPA1 XRPA2 XRPB1 XRPB2 XRPC1 XRPC2}
-    {XRVC XRRN XRRP XRSNA XRSNB XRSN XRSPA XRSPB XRSP XRNL XRPL XRNT1 XRNT2 XRNSA XRNSB XRPF1 XRPF2 XRPSA XRPSB
-     XRGP XRL1 XRL2}
+    {XRVC XRRN XRRP XRSNA XRSNB XRSN XRSPA XRSPB XRSP XRZN XRZP XRNL XRPL XRNT1 XRNT2 XRNSA XRNSB XRPF1 XRPF2
+     XRPSA XRPSB XRGP XRL1 XRL2}
     {XMP3R XMGPS XBPCT XBPC1 XBPC2 XBPCD XBPCM XBPCN}
 } { set rows [concat $rows [section $part]] }
 # boosters: mirrored, guard ring
@@ -266,13 +266,15 @@ foreach part {
     {XM10P XM11P XMIBP XMIIP XMNMC XMSPT XMSPA ~XMSPB XMSPLA ~XMSPLB}
 } { set rows [concat $rows [section $part]] }
 set rows [concat $rows [centroid 3 63 {XMN1B XMN1K1 XMN1K2 XMN1K3 XMNR XMNM XM10N}]]
+# drain switches beside their legs: the groups' in leg order, then the replicas' (always on); UP alike below
+set rows [concat $rows [section {XSN0 XSN1 XSN2 XSN3 XSNR XSNM}]]
 set rows [concat $rows [section {XMN3}]]
 set rows [concat $rows [section {XSUON XSUOP XSUDN XSUDP XSDON XSDOP XSDDN XSDDP XIU1N XIU1P XIU2N XIU2P XID1N
                                  XID1P XID2N XID2P}]]
 set rows [concat $rows [section {XMP3}]]
+set rows [concat $rows [section {XSP0 XSP1 XSP2 XSP3 XSPR}]]
 set rows [concat $rows [centroid 3 53 {XMP1B XMP1K1 XMP1K2 XMP1K3 XMPR}]]
 foreach part {
-    {XGN1N XGN1P XGN1C XGN2N XGN2P XGN2C XGN3N XGN3P XGN3C XGP1N XGP1P XGP1C XGP2N XGP2P XGP2C XGP3N XGP3P XGP3C}
     {XTI0N XTI0P XTI1N XTI1P XTI2N XTI2P XTI3N XTI3P XF1NA XF1NB XF1PA XF1PB XF2N XF2P XF3NA XF3NB XF3PA XF3PB
      XK1NA XK1NB XK1PA XK1PB XK1IN XK1IP XK2N XK2P XK2IN XK2IP XK3NA XK3NB XK3PA XK3PB XK3IN XK3IP}
     {XPIN XPIP XPH XPF XPTN XPTP}
@@ -527,9 +529,10 @@ foreach item [lsort -real -decreasing -index 1 $order] {
         foreach k [list [expr {$k0 + $dk}] [expr {$k0 - $dk}]] {
             if {$k < 0} continue
             set free 1
+            # 0.5 um between two trunks in one column: trunks whose ends met were one net (xn and k1)
             foreach other [array names used $k,*] {
                 set o [lindex [split $other ,] 1]
-                if {$lo($net) < $hi($o) && $hi($net) > $lo($o)} { set free 0; break }
+                if {$lo($net) < $hi($o) + 0.5 && $hi($net) + 0.5 > $lo($o)} { set free 0; break }
             }
             if {$free} { set found $k; break }
         }
