@@ -31,8 +31,9 @@ box = cell.dbbox()
 lines = [
     f"norva_cp: drawn layout, {box.width():.0f} x {box.height():.0f} um",
     "from layout/norva_cp.tcl (Magic) via build/layout/norva_cp.gds",
-    "left: MIM arrays; rows, bottom up: resistors, boosters,",
-    "buffer, mirrors, DN legs, switches, UP legs, logic",
+    "left: MIM arrays; rows, bottom up: resistors, boosters, buffer,",
+    "mirrors, DN legs, DN drain switches, steering, UP drain switches,",
+    "UP legs, logic",
 ]
 for k, text in enumerate(lines):
     y = box.bottom - 25 - 24 * k
@@ -47,7 +48,7 @@ for k, text in enumerate(lines):
     view.insert_annotation(note)
 
 top = box.top + 20
-bottom = box.bottom - 120
+bottom = box.bottom - 145
 half = (top - bottom) * 700 / 1200 / 2
 cx = (box.left + box.right) / 2
 view.save_image_with_options(png, 700, 1200, 0, 1, 0, db.DBox(cx - half, bottom, cx + half, top), False)

@@ -536,6 +536,40 @@ pump (commit ccd9db7, where that configuration gave the pump its layout key) unl
   pd_gain 1.539 against 1.533 (not traced). Magic's unmerged netlist costs 2.5–4 times the merged one (pump bench
   14 against 3.6–5.9 minutes a run, spe 44 against 17–21).
 
+Redrawn after the trim-step change (design review R23; norva_cp, fourth round):
+- What failed: lvs (pending cp:lvs): the script drew the pump before the trim step, 87 / 84 nfet_01v8, 46 / 37
+  pfet_01v8 and 35 / 40 pfet_01v8_lvt devices (layout / schematic). Cause: the schematic moved (drain switches
+  XSN0-3, XSP0-3, XSNR, XSPR, XSNM in place of the gate switches XGN1-3*, XGP1-3*; XRZN, XRZP added; the legs and
+  replicas drain onto the switches); the script reads sizes and nets from the schematic, but its placement lists
+  still named the gate switches. Fix: the drain switches are drawn as two rows, each between its legs'
+  common-centroid block and its cascode, in leg order with the replicas' switches last: XSN0 XSN1 XSN2 XSN3 XSNR
+  XSNM above the DN legs, XSP0 XSP1 XSP2 XSP3 XSPR below the UP legs (the UP row wraps into rows of 300 µm), so the
+  DN and UP sides are drawn alike about the steering; XRZN and XRZP in the resistor rows; the gate switches' row
+  removed. The legs' and replicas' common-centroid blocks are unchanged (3 × 63 and 3 × 53 units).
+- What failed: the first redraw did not match: 129 nets in the layout, 130 in the schematic, k1 and xn one net
+  (netgen also listed bf_ga among the unmatched). Cause: the trunk allocator let two nets share a metal4 column
+  when one's span ended exactly where the other's began (xn 503.69-631.05 µm and k1 631.05-855.41 µm, both at x 69
+  µm; its test for a free column was strict, so abutting trunks touched). A latent fault: on the earlier drawing no
+  two spans had met. Fix: trunks in one column keep 0.5 µm apart.
+- Result (commit e9a2c6d; `make pex`, then `signoff run signoff/cp.toml -j 3`, run build/x/draw_cp_after, a copy of
+  build/signoff/cp; the machine was shared): drc clean (KLayout deck and Magic), lvs match, area 4.0104 × 10⁵ µm²
+  (4.10 × 10⁵ before); 929 fingers and 12 dummies, 36 resistors, 49 MIM units; the merged extraction has 169
+  transistors and 17 MIM devices, the schematic's. The fault fault_layout_well is still caught by lvs (its patch's
+  context moved 16 lines). Rows on the extraction, before (the layout of commit 257f16a) → after:
+
+| row | corner | before | after |
+|---|---|---|---|
+| pump_mismatch (max 2 %) | ss, 20 samples | 1.475 % (sample 4) | 1.016 % (sample 15) |
+| pump_margin_skew (min 0.01) | sf −40 / 90 °C | 0.023 / 0.304 | 0.0233 / 0.3033 |
+| pump_margin_skew | fs −40 / 90 °C | 0.421 / 0.605 | 0.4221 / 0.6050 |
+| pump_margin_skew_mc (min 0.01, pending) | sf −40 °C, 20 samples | 3 below 0.01: sample 20 −1 (latched), 5 −0.00066, 15 0.0069; best 0.048 | 3 below 0.01: sample 6 0.0026, 17 0.0028, 7 0.0087; none latched; best 0.049 |
+
+  The samples are not the same draws before and after: the schematic gained 11 transistor lines and lost 18, so a
+  sample number names other mismatch values. Run-minutes (doc/ci_cost.py): 37.2 for the 44 runs (ss 20 samples
+  13.9, sf 20 samples 19.3, sf and fs at −40 / 90 °C 3.9), with three runs side by side on the shared machine; the
+  22 sf runs took 21.2 here, where the bench-cost entry above gives 14.5 for them on the layout before (54.2
+  before the bench's rework, 46.3 in build/c1/sfmc).
+
 ## norva_vco
 
 - The tail was starved (0.44 mA), the pfet tail deep in triode. Cause: pfet_01v8 needed Vsg 1.57 V for
