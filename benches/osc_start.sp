@@ -75,20 +75,31 @@ while done = 0
   let vh = 0.5*v(vddb)[length(time)-1]
   * new rising edges of fb
   let tk = 1
+  let skip = 1e-9
   while (tk > 0) & (n < 2000)
     let tk = -1
     * from 1 ns past the last edge: an edge interpolated between two steps
     * can fall before a nearer from and be found again
     let tfrom = 0
     if n > 0
-      let tfrom = te[n-1] + 1e-9
+      let tfrom = te[n-1] + skip
     end
     meas tran tk when v(fb)=$&vh rise=1 from=$&tfrom
     if tk > tfrom
       let te[n] = tk
       let n = n + 1
+      let skip = 1e-9
     else
-      let tk = -1
+      * an edge before from: a runt pulse of the dividers before the tank
+      * starts rose 0.96 ns after the last edge (tt 90 C), so the search from
+      * 1 ns found it again at every check; search from twice as far, to 64 ns
+      if (tk > 0) & (skip < 64e-9)
+        let skip = 2*skip
+        let tk = 1
+      else
+        let tk = -1
+        let skip = 1e-9
+      end
     end
   end
   * steady: the last 16 periods within 0.2 %, 32 tank cycles a period

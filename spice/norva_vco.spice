@@ -7,8 +7,8 @@
 * tail bias
 *------------------------------------------------------------------------------
 XMd  i_vco i_vco vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1    $ diode, 100 uA; lvt: Vsg 0.66 V
-XRf  i_vco ng    vss      sky130_fd_pr__res_xhigh_po_0p35  l=17.5                                                    $ 130 kohm
-XCf  ng    vdd            sky130_fd_pr__cap_mim_m3_1   w=16 l=16 mult=4 m=4                                          $ 2 pF: 0.6 MHz pole
+XRf  i_vco ng    vss      sky130_fd_pr__res_xhigh_po_0p35  l=4.4                                                     $ 33 kohm: ng follows the bias's start in ~0.15 us (0.5 us with 130 kohm at ss)
+XCf  ng    vdd            sky130_fd_pr__cap_mim_m3_1   w=16 l=16 mult=4 m=4                                          $ 2 pF: 2.4 MHz pole
 XMt  ts    ng    vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=40 m=40  $ x40, edge of triode
 
 *------------------------------------------------------------------------------
@@ -16,8 +16,8 @@ XMt  ts    ng    vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 nf=1 ad=2.9 a
 *------------------------------------------------------------------------------
 XMp1 tp tn ts  ts   sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16  $ W 80: least drift for the swing
 XMp2 tn tp ts  ts   sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
-XMn1 tp tn vss vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult=8 m=8    $ W 32: tank common mode ~0.75 V
-XMn2 tn tp vss vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult=8 m=8
+XMn1 tp tn vss vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult=12 m=12  $ W 48: start margin at ss 90 C (-1.57 mS net, -0.64 with W 32)
+XMn2 tn tp vss vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult=12 m=12
 
 *------------------------------------------------------------------------------
 * fixed tank capacitance
@@ -50,11 +50,11 @@ XRc2 gc2 vbc   vss  sky130_fd_pr__res_high_po   w=0.35 l=4
 *------------------------------------------------------------------------------
 * temperature compensation (design review R6)
 *------------------------------------------------------------------------------
-* vpr = 20 uA x 45 kohm rises ~0.29 V from -40 to 90 C; slice T's wells
+* vpr = 80 uA x 11 kohm rises ~0.29 V from -40 to 90 C; slice T's wells
 * sit on its copy vp, so its capacitance falls as the rest of the tank's rises.
-XMk  vpr ng  vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1  $ 20 uA, 1/5 of the diode
-XRp  vpr vss vss      sky130_fd_pr__res_high_po    w=0.35 l=47.7                                              $ 45 kohm: vpr 0.89-1.17 V
-XCp  vpr vss          sky130_fd_pr__cap_mim_m3_1   w=30 l=30 mult=4 m=4                                       $ 7.2 pF: 0.5 MHz pole
+XMk  vpr ng  vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4  $ 80 uA, 4/5 of the diode
+XRp  vpr vss vss      sky130_fd_pr__res_high_po    w=0.35 l=11.4                                              $ 11 kohm: vpr 0.89-1.17 V
+XCp  vpr vss          sky130_fd_pr__cap_mim_m3_1   w=30 l=30 mult=4 m=4                                       $ 7.2 pF: 2 MHz pole, 80 ns
 XCt1 tp  gt1          sky130_fd_pr__cap_mim_m3_1   w=38.7 l=38.7 mult=1 m=1                                   $ 3 pF coupling
 XCt2 tn  gt2          sky130_fd_pr__cap_mim_m3_1   w=38.7 l=38.7 mult=1 m=1
 XVt1 gt1 vp  vss      sky130_fd_pr__cap_var_hvt    w=1 l=0.18 vm=480                                          $ sized for least drift over corners
