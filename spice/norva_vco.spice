@@ -16,8 +16,8 @@ XMt  ts    ng    vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 nf=1 ad=2.9 a
 *------------------------------------------------------------------------------
 XMp1 tp tn ts  ts   sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16  $ W 80: least drift for the swing
 XMp2 tn tp ts  ts   sky130_fd_pr__pfet_01v8_lvt  w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
-XMn1 tp tn vss vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult=12 m=12  $ W 48: start margin at ss 90 C (-1.57 mS net, -0.64 with W 32)
-XMn2 tn tp vss vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult=12 m=12
+XMn1 tp tn vss vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult=8 m=8    $ W 32: W 40 and 48 start with more margin but drift more over temperature (design notes, Start-up)
+XMn2 tn tp vss vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult=8 m=8
 
 *------------------------------------------------------------------------------
 * fixed tank capacitance
