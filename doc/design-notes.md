@@ -631,6 +631,69 @@ Second round (the crossing ss, 1.71 V, −40 °C):
   0.6 % per 0.25 µs at 3 µs, so osc_settle_us prints 999 at ss (both temperatures, KLU and Sparse 1.3 alike:
   CI's whole run of 2026-12-22). The logic's start wait (3.0 µs) is therefore not yet shown to cover ss.
 
+Attempts 2 and 3 (review item C1; row osc_startup):
+- What failed (attempt 1, read again at ss 90 °C on a probe deck: osc_start's circuit in one plain transient to
+  4 µs with the oscillator's inner nodes saved, build/x/ss, schematic): the core of the bias runs from 0.6 µs after
+  release and is settled by 1.3 µs; the tail's gate ng then follows through 130 kΩ onto 2 pF and the 40 tail gates
+  with about 0.5 µs, so the tail's Vsg was 0.54 V at 1.7 µs after release against 0.69 V settled; the tank stayed
+  near 20 µV until 2.2 µs, when Vsg crossed about 0.61 V, and grew to 0.4 V by 2.4 µs. Then slice T's well bias vp,
+  which waits for vpr (20 µA from a copy of ng into 45 kΩ and 7.2 pF, 0.33 µs), was still rising 0.2 V/µs at
+  3 µs after release, and through slice T's +344 MHz/V it moved fb's period 0.6 % per 0.25 µs. Two causes, both
+  at ss: the start needed about 85 % of the settled tail current, and two slow bias nodes in series.
+- The start margin, from the tank's small-signal admittance at the bias point (AC of the differential current
+  into tp–tn, band 8, vctrl 0.5·vdd, buffer off; net conductance where its susceptance crosses zero, negative
+  starts): attempt 1 −0.64 mS at ss 90 °C, −1.10 at ss −40, −1.64 at tt 90, −2.51 at tt −40, −2.50 at ff 90. At
+  ss 90 °C the tail sits in triode (ts 1.565 V, Vsd 0.15 V): the pair's Vgs + Vsg use the supply, so the current is
+  set by headroom, not by the mirror; 50 % more i_vco gave only −0.83 mS. Tried at ss 90 °C: tail ×48 −0.75 mS;
+  pfet pair W 120 −1.20; nfet pair W 48 −1.57 (f0 −63 MHz); W 64 −2.31 (f0 −120 MHz); W 48 with tail ×48 −1.73.
+  The wider nfet pair lowers the tank's common mode (0.84 → 0.79 V at the bias point), which frees the pfets and
+  the tail, and its gm rises with it.
+- Attempt 2: nfet pair W 32 → 48; the tail's filter resistor 130 → 33 kΩ (pole 0.6 → 2.4 MHz with its 2 pF; at
+  ss 90 °C ng lags i_vco by 31 mV 1.5 µs after release, against 205 mV); vpr from 80 µA (4/5 of the diode) into
+  11 kΩ with the same 7.2 pF (80 ns; vpr 12 mV higher at tt). With W 48 the net conductance at half the settled
+  diode current is still −0.45 mS at ss 90 °C, so the tank starts early on ng's ramp. Probe deck at ss: the tank
+  passes 0.6 V at 1.5 µs after release (90 °C), vp is within 33 mV of its final value at 1.9 µs and 3 mV at
+  2.3 µs; tank 0.78 V (90 °C) and 0.72 V (−40 °C) at 3 µs, against 0.56 and 0.60 V.
+- What failed: the first osc_start run of attempt 2 (build/x/osc_a2) printed 999 at tt 90 °C and ff −40 °C with
+  the tank running at 1.03 and 1.22 V. Cause: the bench, not the circuit: while the bias starts, the dividers
+  give runt pulses on fb, and at tt 90 °C one rose 0.96 ns after the last edge found; the search from 1 ns past
+  that edge interpolated it again (0.04 ns before its from), so it was rejected and every later check stopped
+  there (60 edges at every check to 4 µs). The probe deck's fb at tt 90 °C kept toggling. Fix: benches/osc_start.sp
+  searches again from twice as far (2, 4, ... 64 ns) when the edge found falls before its from.
+- Attempt 2's figures (`signoff sim signoff/norva.toml osc_start --corner tt,ss,ff -j 2`, build/x/osc_a2b,
+  schematic): osc_settle_us 1.039 / 1.304 at tt (−40 / 90 °C), 1.441 / 1.562 at ss, 0.771 / 1.051 at ff: met.
+  Oscillator bench (build/x/vco_a2 against build/x/vco_before, band near 4 GHz at 0.85 V): swing 0.60 → 0.74 V
+  (ss −40 °C) and 0.59 → 0.83 V (ss 90 °C), 0.99 → 1.05 and 0.95 → 1.08 V at tt, 1.25 → 1.27 and 1.17 → 1.29 V at
+  ff; vco_stress 1.780 → 1.803 V (ff −40 °C); fmax 4.296 → 4.230 GHz (ff −40 °C); overlap 44.7 → 38.4 MHz (ss
+  −40 °C); Kvco at 4 GHz 3–10 % lower. What failed: vco_drift_high, 1.351 V at ss (limit 1.25): the drift over
+  −40..90 °C at ss went from −14.5 to −38.5 MHz (tt −4.3 → −20.1, ff +26.1 → +14.3), and the band chosen cold
+  (band 8) needs 1.351 V hot. Cause: the wider pair: its capacitance rises with temperature, and at ss the tail
+  it frees rises more with temperature (oscillator current 2.14 → 2.85 mA against 1.84 → 2.37 mA); W 32 with
+  the faster bias nodes alone drifts −16.2 MHz at ss. Jitter with attempt 2 (`signoff sim signoff/norva.toml
+  noise --corner tt`, build/x/noise_a2, estimate from schematic sensitivities): 0.686 ps (limit 1.5, stretch
+  1.1; 0.442 in CI's run of 097dbe9): the faster tail and vp poles pass more of the bias's noise. Not kept.
+- Attempt 3: attempt 2's bias nodes with a narrower pair. First W 40: −1.13 mS at ss 90 °C; vco_temp
+  (build/x/vt_n10, build/x/vt_n10b) ss 0.899–1.098 V (drift −29.8 MHz), tt 0.906–0.999 V (−14.6 MHz), but ff
+  0.820–1.2502 V (+18.6 MHz, the band chosen hot read cold): vco_drift_high missed by 0.2 mV, not kept. Taken:
+  W 32 (the pair of attempt 1) with attempt 2's tail filter and vpr, and the bench fix. The start margin
+  at ss 90 °C stays −0.64 mS (about 85 % of the settled tail current needed) and the swing at ss stays near
+  0.6 V; what changed is how soon the tail and vp follow the bias. A wider pair needs slice T (or the tail's
+  temperature behaviour) retuned with it, so that the drift over temperature does not grow: the next step for the
+  start margin and the swing at ss.
+- Attempt 3's figures (schematic; the machine was shared, so run-minutes are high): osc_start (`signoff sim
+  signoff/norva.toml osc_start --corner tt,ss,ff -j 2`, build/x/osc_a3) 1.019 / 1.300 µs at tt (−40 / 90 °C),
+  1.517 / 1.565 at ss, 0.769 / 1.058 at ff: met (attempt 1: 2.06 / 2.17, 999 / 999, 1.48 / 1.72 in CI's run of
+  097dbe9); the logic's start wait of 3.0 µs is 1.9 times the worst. vco_temp (build/x/vt_a3) 0.749–0.792 V at tt,
+  0.768–0.878 at ss, 0.881–1.045 at ff (before 0.777–0.807, 0.799–0.892, 0.899–1.081). Oscillator bench
+  (build/x/vco_a3, build/x/vco_a3ff, against build/x/vco_before): fmin worst 3.621 GHz (3.619), fmax worst 4.301
+  (4.296), overlap worst 44.7 MHz (44.7), vco_stress worst 1.780 V (1.780); swing at the 4 GHz band 0.99 / 0.95 V at
+  tt (−40 / 90 °C; before 0.99 / 0.95), 0.61 / 0.60 at ss (0.60 / 0.59), 1.25 / 1.17 at ff (1.25 / 1.17); the
+  oscillator's current (tail, bias copies and followers) 2.84 / 3.37 mA at tt (2.78 / 3.30), 1.90 / 2.43 at ss
+  (1.84 / 2.37), 3.74 / 4.26 at ff (3.66 / 4.17): the 60 µA more of vpr's copy.
+- Not run for attempt 3: the noise bench (attempt 2's 0.686 ps had the same tail filter and vpr, with the wider
+  pair), the model and loop benches (the oscillator's Kvco and vctrl capacitance at 4 GHz move by the figures
+  above; the power of the loop rises by the oscillator's extra current, at most 0.07 mA at tt, under 0.13 mW).
+
 ## Benches of the dividers and buffer (design review R19)
 
 - The divider and buffer benches biased their blocks from ideal current sources and drove them with ideal sines.
