@@ -84,7 +84,28 @@ RESULTS_TABLE
 The plots below are small PNGs committed with their scripts (`doc/plots/`); each caption names its run and what
 was simulated.
 
-PLOTS
+![tuning curves at tt](plots/tuning_tt.png)
+
+Tuning curves of the 16 bands at tt, 1.80 V, 27 °C, from the oscillator's schematic with the coil, the bias, the
+dividers and the buffer as loads (`signoff sim signoff/norva.toml vco --corner tt --at temp=27`, run of commit
+8543bc9 that `rtl/gen_trim_table.py` made for the trim table; drawn by `doc/plots/tuning.py`). Each band is drawn
+straight between its points at 0.45 and 1.25 V; the band that holds 4.000 GHz nearest mid-window (band 7) through
+its nine points. Shaded: 3.90–4.10 GHz.
+
+![lock transient at tt](plots/lock_transient_tt.png)
+
+The cold start at tt from the model (bench `model` in CIRUN; the controller itself runs through d_cosim, the
+blocks are the model fitted to that corner's runs on the pump's extraction and the other blocks' schematics): start
+wait, band search, fine count, trim settle, lock (`doc/plots/lock_transient.py`).
+
+![phase noise by source at tt](plots/phase_noise_tt.png)
+
+Output phase noise by source at tt, an estimate (bench `noise` in CIRUN; `model/noise_budget.py`): the loop's
+transfer functions at the corner's measured gain, with the oscillator's impulse sensitivity and the blocks'
+device noise from their schematics and the pump's extraction; the reference's own noise is the SoC's and not
+counted (`doc/plots/phase_noise.py`).
+
+The layouts of the pump and the detector are in sections 8.3 and 9.
 
 ## 7. Cold start and calibration
 
@@ -161,10 +182,10 @@ gives what NORVA changed for SKY130 and for a PLL's loop, and why. NORVA's figur
 ### 8.3 Layout
 
 The pump is drawn in Magic from the kit's device generators by one script (`layout/norva_cp.tcl`, `make layout`):
-one finger a generated unit in its own guard ring (857 fingers and 12 dummies), 34 resistors as 238 generator
-segments, 49 MIM units in one array per capacitor, 452 × 908 µm (4.10 × 10⁵ µm², signoff's figure
-norva_cp.area_um2). The DN output legs and their three replicas form one common-centroid block of three rows of 63
-units, the UP legs and their replica one of three rows of 53, each row ended by a dummy on the rail; each
+one finger a generated unit (947 transistor fingers, 12 of them dummies), 36 resistors, 49 MIM units in one array
+per capacitor, 452 × 892 µm (4.029 × 10⁵ µm², signoff's figure norva_cp.area_um2). The DN output legs and their three replicas form one common-centroid block of three rows of 63
+units, the UP legs and their replica one of three rows of 53, each row ended by a dummy on the rail; the coarse
+legs' drain switches lie in a row between each side's common-centroid block and its cascodes, in leg order; each
 booster's bulk-driven pfets sit in n-wells of their own, the booster's two sides mirrored about its tail inside a
 substrate guard ring; every port is labelled on metal2 at the top edge. `signoff run signoff/cp.toml` checks it:
 no DRC error in the kit's KLayout deck and in Magic's full rules, and an LVS match against `spice/norva_cp.spice`.

@@ -782,6 +782,19 @@ Redrawn after the trim-step change (design review R23; norva_cp, fourth round):
   22 sf runs took 21.2 here, where the bench-cost entry above gives 14.5 for them on the layout before (54.2
   before the bench's rework, 46.3 in build/c1/sfmc).
 
+The redrawn pump in the loop's configuration (signoff/norva.toml gives norva_cp its layout key again, commit
+8543bc9: every bench and the loop simulate the merged extraction):
+- What failed: the model's bandwidth at ss read 1.956–2.587 MHz (bw_max 2.5; tt 2.402–2.409, ff 2.072–2.260 MHz),
+  with the loop bench's detector-and-pump gain near lock 1.359 / 1.430 / 1.193 at ss / tt / ff and static offset
+  +6.34 / +11.66 / +23.99 ps at the logic's code 4 (run build/x/ext_all, `signoff sim signoff/norva.toml loop spur
+  cp cp_trim cp_start cp_step noise model -j 3`). Cause: the trim table was generated from the spe bench on the
+  pump's schematic (Kd 1.192 at tt), and the extraction's gain is higher (spe pd_gain 1.475 over its pulsed Icp at
+  tt, Kd 1.342 over the DC Icp). Fix: the table regenerated on the extraction (`python3 rtl/gen_trim_table.py`, runs
+  build/logic/sim/vco_tt, cp_trim_tt, spe_tt; the generator exits on the spe run at tt, whose static_phase reads
+  20.02 ps there, a row judged at ss only, so the table was written from those three run folders with --logs):
+  codes 2–4 in place of 3–5, one code lower at every residual. Model at ss 1.792–2.380 MHz and at tt 2.210 MHz,
+  code 3 (run build/x/tab_model); the logic bench's 16 cases pass with the new table (`make logic`).
+
 ## norva_vco
 
 - The tail was starved (0.44 mA), the pfet tail deep in triode. Cause: pfet_01v8 needed Vsg 1.57 V for
