@@ -14,6 +14,10 @@ NORVA cp_step bench
 .csparam vddc={vdd}
 .csparam tsc={ts}
 .option method=trap
+* xmu 0.45 damps trapezoidal ringing: after the trim bits' 100 ps edges, plain trap (xmu 0.5) left the currents
+* through the sources alternating by 1.4 % from one 5 ns step to the next on the pump's extraction while every node
+* was steady (design notes, norva_cp drawn), which read as never settled
+.option xmu=0.45
 * operating points as in cp_trim: dynamic gmin stepping from no first guess, 12 iterations a gmin step
 .option noopiter itl2=12
 

@@ -46,8 +46,15 @@ def bench_figures(bench, corner, logs=None):
         cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"temp={temp}", "--samples", "0",
                "--out", str(out)]
         print("running:", " ".join(cmd), flush=True)
-        if subprocess.run(cmd, cwd=ROOT).returncode != 0:
+        proc = subprocess.run(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        print(proc.stdout, end="")
+        # signoff sim exits non-zero also when a row misses at this corner (spe's static_phase is judged at ss
+        # only); the figures are still read then, and need() below fails on any that the run did not print
+        missed = re.findall(r"^row \S+, missed ", proc.stdout, re.M)
+        if proc.returncode != 0 and not missed:
             sys.exit(f"signoff sim {bench} --corner {corner} failed")
+        if missed:
+            print(f"note: {len(missed)} row(s) missed at {corner}; the figures are read all the same")
         folders = [out / "spec" / bench]
     for run_dir in [r for f in folders for r in sorted(f.glob(f"{corner}_temp_*")) + [f / corner]]:
         deck, log = run_dir / "run.sp", run_dir / "run.log"

@@ -794,6 +794,14 @@ The redrawn pump in the loop's configuration (signoff/norva.toml gives norva_cp 
   20.02 ps there, a row judged at ss only, so the table was written from those three run folders with --logs):
   codes 2–4 in place of 3–5, one code lower at every residual. Model at ss 1.792–2.380 MHz and at tt 2.210 MHz,
   code 3 (run build/x/tab_model); the logic bench's 16 cases pass with the new table (`make logic`).
+- What failed: cp_trim_step read 999 at tt on the extraction (never settled; 0.660 / 0.890 µs at ff / ss; run
+  build/x/ext_all): after the step 8 → 3 both UP and DN stayed 1.44 % off their new DC values to the end of the run.
+  Cause: trapezoidal ringing, not the pump: i(vo) alternated between 279.2 and 271.3 µA from one 5 ns step to the
+  next (the true 275.28 µA between them), and the trim input's source carried ±4.5 µA the same way, while every node
+  voltage was steady to a fraction of a millivolt (run build/x/step_dbg, the bench's deck with its waveforms
+  written). Fix: `.option xmu=0.45` in benches/cp_step.sp, as in the bias start-up bench: on the extraction
+  cp_trim_step 0.713 / 0.842 / 0.651 µs at tt / ss / ff (run build/x/step_xmu), inside the controller's 1.5 µs
+  trim settle.
 
 ## norva_vco
 
