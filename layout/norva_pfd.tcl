@@ -1,16 +1,19 @@
 #------------------------------------------------------------------------------------------------------------------
-# norva_pfd.tcl: the phase detector drawn from the kit's generators
+# norva_pfd.tcl: the phase detector drawn: output stages from the kit's generators, the reset loop drawn compactly
 #------------------------------------------------------------------------------------------------------------------
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/norva_pfd.tcl
-# Each device is one generated finger with no guard ring; each row has a tap strip under its cells (and pfet rows
-# one nwell). The UP flip-flop is the left half and the DN flip-flop the right half, drawn as mirror images about
-# x = 0 (unit for unit, track for track, trunk for trunk; only the AND's stack nodes na1 and na2 cross the axis, on
-# two slots), so that the two paths carry the same wiring; the gate with en and the reset inverter sit on the axis.
-# Four rows, bottom up: output nfets, output pfets, core nfets, core pfets. A unit's sources and drains go to the
-# channel on one side of its row and its gate to the other (a unit may be turned upside down for that), on metal2
-# columns to metal3 tracks; two rows share the channel between them. Metal4 trunks join a net's channels, vdd and
-# vss on both outer edges. Writes build/layout/norva_pfd.gds (never committed); signoff/pfd.toml checks and
-# extracts it.
+# The UP flip-flop is the left half and the DN flip-flop the right half, drawn as mirror images about x = 0, so that
+# the two paths carry the same wiring; the gate with en and the reset inverter sit on the axis.
+# Two output rows, bottom up: output nfets, output pfets, each device one generated finger with no guard ring and a
+# tap strip under each row (the pfet row in one nwell). A unit's sources and drains go to the channel on one side of
+# its row and its gate to the other (a unit may be turned upside down for that), on metal2 columns to metal3 tracks;
+# two rows share the channel between them; metal4 trunks join a net's channels, vdd and vss on both outer edges.
+# Above them the core (the flip-flops, the AND, the gate with en and the reset inverter: the whole reset loop and
+# its six nets qb, q, n, rst, rstb, m) drawn in the manner of a standard cell: an nfet band and a pfet band facing
+# each other across a band of local-interconnect tracks, vertical gates (an nfet and a pfet gate of one net in one
+# column are one poly line), shared diffusion, metal1 straps from the nodes to the tracks, tap strips and rails
+# outside; a device may be several fingers there. Only o (od) leaves the core downwards and ref, fb, en upwards.
+# Writes build/layout/norva_pfd.gds (never committed); signoff/pfd.toml checks and extracts it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 file delete -force $root/build/layout/pfd_cells
@@ -144,15 +147,70 @@ set rows {
      {}}
     {{XMU18 ^XMU20 XMU22 XMU24 ^XMUC2 XMUC4 ^XMU26 XMU28}    {XMD18 ^XMD20 XMD22 XMD24 ^XMDC2 XMDC4 ^XMD26 XMD28}
      {}}
-    {{XMU3 XMA3 XMA6 XMU13 ^XMU11 XMU8 ^XMU9 ^XMU15 XMU6 ^XMU4}
-     {XMD3 XMA5 XMA4 XMD13 ^XMD11 XMD8 ^XMD9 ^XMD15 XMD6 ^XMD4}
-     {^XMA9 XMR1 ^XMA10}}
-    {{^XMU2 ^XMU10 ^XMA1 ^XMU14 XMU12 XMU16 ^XMU1 ^XMU7 XMU5}
-     {^XMD2 ^XMD10 ^XMA2 ^XMD14 XMD12 XMD16 ^XMD1 ^XMD7 XMD5}
-     {XMA7 ^XMR2 XMA8}}
 }
+
+#------------------------------------------------------------------------------------------------------------------
+# the core (the flip-flops, the AND, the gate with en and the reset inverter: the whole reset loop) drawn compactly
+# above the output rows: one nfet band and one pfet band facing each other across a band of local-interconnect
+# tracks, the gates vertical in poly (an nfet and a pfet gate of one net in one column are one poly line), adjacent
+# devices sharing diffusion, each contacted signal node rising (nfets) or falling (pfets) on a metal1 strap to its
+# net's track, sources on metal1 straps to the rails outside. Columns from the axis outwards for the UP side (the DN
+# side takes the same columns mirrored; column 0 sits on the axis), each {nfet pfet}:
+#   a device name        a gate (a device of k columns in all is k parallel fingers of w/k)
+#   net, ~               a contacted node, an uncontacted one (a stack's inner node)
+#   net| , |net          a node that ends its diffusion outwards, or starts it (towards the axis: |)
+#   =                    the node goes on under this column;  .  nothing in this row
+# nfets hang from one top line and pfets stand on one bottom line, both towards the tracks, so that a drain's strap
+# and a gate's poly are as short as the tracks allow whatever the device's width.
+#------------------------------------------------------------------------------------------------------------------
+set core {
+    {rst    vdd}
+    {XMA9   XMA7}
+    {na3    rst}
+    {XMA10  XMA8}
+    {vss    vdd}
+    {XMR1   XMR2}
+    {rstb|  rstb|}
+    {|n     |n}
+    {XMA3   XMA1}
+    {~      vdd|}
+    {XMA4   .}
+    {vss    |vdd}
+    {XMU11  XMU12}
+    {qu|    qu|}
+    {|vss   |vdd}
+    {XMU13  XMU14}
+    {qbu    qbu}
+    {XMU8   XMU10}
+    {~      vdd|}
+    {XMU9   .}
+    {vss    |vdd}
+    {XMU15  XMU16}
+    {ou     ou}
+    {XMU15  XMU16}
+    {vss    vdd}
+    {=      XMU1}
+    {=      ~}
+    {XMU3   XMU2}
+    {mu     mu}
+    {XMU6   XMU7}
+    {vss    vdd}
+    {XMU4   XMU5}
+    {mub|   mub|}
+}
+# where the ports that only the core uses leave it for the top edge: en on the axis, ref and fb on a column free of
+# straps (chosen once the output trunks are placed)
+set core_exit_ref {18 20 24 26}
+
 proc bare {u} { return [string trimleft $u ^] }
 proc turned {u} { return [expr {[string index $u 0] eq "^"}] }
+# the DN side's device for an UP device of the core
+proc dn_dev {d} {
+    if {[string match XMU* $d]} { return XMD[string range $d 3 end] }
+    set m {XMA1 XMA2 XMA3 XMA5 XMA4 XMA6}
+    return [expr {[dict exists $m $d] ? [dict get $m $d] : $d}]
+}
+proc is_dev {t} { global dev; return [info exists dev($t)] }
 # every device placed once, and each DN device the mirror of its UP place
 foreach row $rows {
     lassign $row left right mid
@@ -168,6 +226,24 @@ foreach row $rows {
     }
     foreach u [concat $left $right $mid] { incr placed([bare $u]) }
 }
+foreach c $core {
+    foreach t $c {
+        if {![is_dev $t]} continue
+        set b [dn_dev $t]
+        if {![info exists dev($b)]} { error "norva_pfd: core: $t has no DN device" }
+        lassign [dict get $dev($t) nets] d1 g1 s1 b1
+        lassign [dict get $dev($b) nets] d2 g2 s2 b2
+        if {[lsort [list [mir $d1] [mir $s1]]] ne [lsort [list $d2 $s2]] || [mir $g1] ne $g2 || $b1 ne $b2 ||
+            [dict get $dev($t) w] != [dict get $dev($b) w] || [dict get $dev($t) l] != [dict get $dev($b) l]} {
+            error "norva_pfd: core: $b is not the mirror of $t"
+        }
+        set cplaced($t) 1
+        set cplaced($b) 1
+        incr nfing($t)
+        if {$b ne $t} { incr nfing($b) } else { incr nfing($t) }
+    }
+}
+foreach name [array names cplaced] { incr placed($name) }
 foreach name [array names dev] {
     if {![info exists placed($name)] || $placed($name) != 1} { error "norva_pfd: $name is not placed once" }
 }
@@ -232,8 +308,10 @@ foreach row $rows {
         set x [expr {$x + [width_of $u]}]
         set prev $u
     }
-    # the halves start 0.4 um clear of the axis devices
-    set x [g [expr {($cw > 0 ? $cw / 2.0 + 0.4 : 0.2)}]]
+    # the halves start 0.4 um clear of the axis devices, or 1.2 um apart with none between them: o and od (and the
+    # other mirrored pairs) rise on the innermost columns, and 0.4 um apart they coupled 2.5 fF, which slowed the
+    # later side's edge and raised the detector's gain near zero error
+    set x [g [expr {($cw > 0 ? $cw / 2.0 + 0.4 : 0.6)}]]
     set prev ""
     foreach a $left b $right {
         if {$prev ne ""} { set x [expr {$x + [gap $prev $b]}] }
@@ -268,6 +346,267 @@ foreach row $rows {
     incr r
 }
 set nrows $r
+
+#------------------------------------------------------------------------------------------------------------------
+# the core: columns, nodes and gates (u: distance from the axis), then its two rows left to right
+#------------------------------------------------------------------------------------------------------------------
+set ncol [llength $core]
+proc fw {d} { global dev nfing; return [expr {round(double([dict get $dev($d) w]) / $nfing($d) * 200.0) / 200.0}] }
+proc dl {d} { global dev; return [dict get $dev($d) l] }
+proc tok {i row} { global core; return [lindex [lindex $core $i] $row] }
+foreach t [lindex $core 0] { if {[is_dev $t] || [string match *|* $t]} { error "norva_pfd: core column 0 holds a node on the axis" } }
+for {set i 0} {$i < $ncol} {incr i} {
+    set cw 0.0
+    set isgate [expr {[is_dev [tok $i 0]] || [is_dev [tok $i 1]]}]
+    foreach row {0 1} {
+        set t [tok $i $row]
+        if {$isgate} {
+            if {[is_dev $t]} { set cw [expr {max($cw, [dl $t])}] } elseif {$t ni {= .}} { error "norva_pfd: core column $i: $t where a gate goes" }
+            continue
+        }
+        if {[is_dev $t]} { error "norva_pfd: core column $i: a gate where a node goes" }
+        if {$t in {= .}} continue
+        if {[string match *|* $t]} { set cw [expr {max($cw, 0.445)}]; continue }
+        set a [tok [expr {$i - 1}] $row]
+        set b [tok [expr {$i + 1}] $row]
+        set step [expr {$i > 0 && [is_dev $a] && [is_dev $b] && [fw $a] != [fw $b]}]
+        set cw [expr {max($cw, $step ? 0.40 : 0.33)}]
+    }
+    set colw($i) $cw
+}
+set ustart(0) [expr {-$colw(0) / 2.0}]
+set u [expr {$colw(0) / 2.0}]
+for {set i 1} {$i < $ncol} {incr i} { set ustart($i) $u; set u [expr {$u + $colw($i)}] }
+set umax $u
+set xmax [expr {max($xmax, $umax)}]
+proc flipbar {t} {
+    if {[string index $t 0] eq "|"} { return "[string range $t 1 end]|" }
+    if {[string index $t end] eq "|"} { return "|[string range $t 0 end-1]" }
+    return $t
+}
+proc mirtok {t} {
+    if {[is_dev $t]} { return [dn_dev $t] }
+    if {$t in {= . ~}} { return $t }
+    if {[string index $t 0] eq "|"} { return "|[mir [string range $t 1 end]]" }
+    if {[string index $t end] eq "|"} { return "[mir [string range $t 0 end-1]]|" }
+    return [mir $t]
+}
+# each row left to right: {token x1 x2}
+foreach row {0 1} {
+    set seq($row) {}
+    for {set i [expr {$ncol - 1}]} {$i >= 1} {incr i -1} {
+        lappend seq($row) [list [flipbar [tok $i $row]] [g [expr {-$ustart($i) - $colw($i)}]] [g [expr {-$ustart($i)}]]]
+    }
+    lappend seq($row) [list [tok 0 $row] [g $ustart(0)] [g [expr {-$ustart(0)}]]]
+    for {set i 1} {$i < $ncol} {incr i} {
+        lappend seq($row) [list [mirtok [tok $i $row]] [g $ustart($i)] [g [expr {$ustart($i) + $colw($i)}]]]
+    }
+}
+# parse a row into gates {dev xc l w} and nodes {net x1 x2 left-gate right-gate}; gate indices, -1 for none
+foreach row {0 1} {
+    set cgates($row) {}
+    set cnodes($row) {}
+    set open -1
+    set lastgate -1
+    foreach item $seq($row) {
+        lassign $item t x1 x2
+        if {[is_dev $t]} {
+            if {$open < 0} { error "norva_pfd: core row $row: gate $t at $x1 has no node before it" }
+            set xc [expr {($x1 + $x2) / 2.0}]
+            lappend cgates($row) [list $t $xc [dl $t] [fw $t]]
+            set lastgate [expr {[llength $cgates($row)] - 1}]
+            lset cnodes($row) $open 4 $lastgate
+            set open -2
+            continue
+        }
+        if {$t eq "."} {
+            if {$open != -1} { error "norva_pfd: core row $row: diffusion open at $x1" }
+            continue
+        }
+        if {$t eq "="} {
+            if {$open == -2} {
+                lappend cnodes($row) [list = $x1 $x2 $lastgate -1 1]
+                set open [expr {[llength $cnodes($row)] - 1}]
+            } elseif {$open < 0} { error "norva_pfd: core row $row: = at $x1 with no node" }
+            continue
+        }
+        if {[string index $t 0] eq "|"} {
+            if {$open != -1} { error "norva_pfd: core row $row: $t at $x1 inside a diffusion" }
+            lappend cnodes($row) [list [string range $t 1 end] $x1 $x2 -1 -1 1]
+            set open [expr {[llength $cnodes($row)] - 1}]
+            continue
+        }
+        set net [string trimright $t |]
+        if {$open >= 0 && [lindex $cnodes($row) $open 0] eq "="} {
+            lset cnodes($row) $open 0 $net
+            if {[string index $t end] eq "|"} { set open -1 }
+            continue
+        }
+        if {$open != -2} { error "norva_pfd: core row $row: node $t at $x1 not after a gate" }
+        lappend cnodes($row) [list $net $x1 $x2 $lastgate -1 [expr {$net ne "~"}]]
+        set open [expr {[string index $t end] eq "|" ? -1 : [llength $cnodes($row)] - 1}]
+    }
+    if {$open != -1} { error "norva_pfd: core row $row: diffusion open at the edge" }
+    # inner nodes' nets from their gates, then every gate between its drain and source
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set k 0
+        foreach nd $cnodes($row) {
+            if {[lindex $nd 0] eq "~"} {
+                foreach side {3 4} other {4 3} {
+                    set gi [lindex $nd $side]
+                    if {$gi < 0} continue
+                    set gd [lindex [lindex $cgates($row) $gi] 0]
+                    lassign [dict get $dev($gd) nets] d gg s
+                    # the gate's other node
+                    foreach nd2 $cnodes($row) {
+                        if {$nd2 eq $nd} continue
+                        if {[lindex $nd2 $other] == $gi && [lindex $nd2 0] ne "~"} {
+                            set known [lindex $nd2 0]
+                            lset cnodes($row) $k 0 [expr {$known eq $d ? $s : $d}]
+                        }
+                    }
+                }
+            }
+            incr k
+        }
+    }
+    set gi 0
+    foreach gt $cgates($row) {
+        set ends {}
+        foreach nd $cnodes($row) { if {[lindex $nd 3] == $gi || [lindex $nd 4] == $gi} { lappend ends [lindex $nd 0] } }
+        lassign [dict get $dev([lindex $gt 0]) nets] d gg s b
+        if {[lsort $ends] ne [lsort [list $d $s]]} { error "norva_pfd: core: [lindex $gt 0] between $ends, not $d and $s" }
+        if {($row == 0) != [string match n* [dict get $dev([lindex $gt 0]) model]]} { error "norva_pfd: core: [lindex $gt 0] in the wrong row" }
+        incr gi
+    }
+}
+# node diffusion: {x1 x2 wl wr} and its contact's x; rails' and signal nodes' straps
+proc node_geo {row k} {
+    global cnodes cgates
+    lassign [lindex $cnodes($row) $k] net x1 x2 gl gr
+    if {$gl >= 0} { lassign [lindex $cgates($row) $gl] d xc l wl; set a [expr {$xc + $l / 2.0}] }
+    if {$gr >= 0} { lassign [lindex $cgates($row) $gr] d xc l wr; set b [expr {$xc - $l / 2.0}] }
+    if {$gl < 0} { set wl $wr; set a [expr {$b - 0.31}]; set cx [expr {$b - 0.165}] }
+    if {$gr < 0} { set wr $wl; set b [expr {$a + 0.31}]; set cx [expr {$a + 0.165}] }
+    if {$gl >= 0 && $gr >= 0} {
+        set cx [expr {($a + $b) / 2.0}]
+        if {$b - $a < ($wl != $wr ? 0.395 : 0.325)} { error "norva_pfd: core: node $net at $a too short" }
+    }
+    return [list [g $a] [g $b] $wl $wr [g $cx]]
+}
+# middle-band items {layer x half net side}: gates' poly (pads 0.27 wide or the gate's length), straps' metal1
+set citems {}
+foreach row {0 1} {
+    set side [expr {$row == 0 ? "lo" : "hi"}]
+    foreach gt $cgates($row) {
+        lassign $gt d xc l w
+        lappend citems [list poly [g $xc] [expr {max($l, 0.27) / 2.0}] [lindex [dict get $dev($d) nets] 1] $side]
+    }
+    set k 0
+    foreach nd $cnodes($row) {
+        set net [lindex $nd 0]
+        if {$net ni {vdd vss} && [lindex $nd 5]} {
+            lassign [node_geo $row $k] a b wl wr cx
+            lappend citems [list m1 $cx 0.115 $net $side]
+        }
+        incr k
+    }
+}
+lappend citems [list m1 0.0 0.16 en hi]
+# joined: an nfet and a pfet item of one net at one x become one item across the band
+set joined {}
+foreach it $citems {
+    lassign $it ly x h net side
+    if {$side ne "lo"} continue
+    foreach it2 $citems {
+        lassign $it2 ly2 x2 h2 net2 side2
+        if {$side2 eq "hi" && $ly2 eq $ly && abs($x2 - $x) < 0.003 && $net2 eq $net} { lappend joined "$ly,$x,$net" }
+    }
+}
+proc is_joined {ly x net} { global joined; return [expr {"$ly,$x,$net" in $joined}] }
+# a lower and an upper item of two nets too close for their layer: the upper net's track two levels higher
+set cedge {}
+foreach it $citems {
+    lassign $it ly x h net side
+    if {$side ne "lo"} continue
+    foreach it2 $citems {
+        lassign $it2 ly2 x2 h2 net2 side2
+        if {$side2 ne "hi" || $ly2 ne $ly || $net2 eq $net} continue
+        set sp [expr {$ly eq "poly" ? 0.21 : 0.14}]
+        if {abs($x2 - $x) < $h + $h2 + $sp} {
+            if {[is_joined $ly $x $net] || [is_joined $ly $x2 $net2]} { error "norva_pfd: core: $net and $net2 cross at $x" }
+            lappend cedge [list $net $net2]
+        }
+    }
+}
+# tracks: each net's span; levels bottom up, a net after those it must clear, the longest first
+set cnets {}
+foreach it $citems {
+    lassign $it ly x h net side
+    lappend cx_of($net) $x
+    if {$net ni $cnets} { lappend cnets $net }
+}
+foreach side {-1 1} {
+    foreach i $core_exit_ref { lappend cx_of([expr {$side < 0 ? "ref" : "fb"}]) [expr {$side * ($ustart($i) + $colw($i) / 2.0)}] }
+}
+foreach net $cnets {
+    set v [lsort -real $cx_of($net)]
+    set cspan($net) [list [expr {[lindex $v 0] - 0.165}] [expr {[lindex $v end] + 0.165}]]
+}
+set left $cnets
+while {[llength $left]} {
+    set best ""
+    foreach net $left {
+        set ready 1
+        set lbv 0
+        foreach e $cedge {
+            lassign $e a b
+            if {$b ne $net} continue
+            if {![info exists clev($a)]} { set ready 0; break }
+            set lbv [expr {max($lbv, $clev($a) + 2)}]
+        }
+        if {!$ready} continue
+        lassign $cspan($net) p q
+        if {$best eq "" || $q - $p > $bestlen} { set best $net; set bestlen [expr {$q - $p}]; set bestlb $lbv }
+    }
+    if {$best eq ""} { error "norva_pfd: core: the tracks' order has a cycle among $left" }
+    lassign $cspan($best) p q
+    for {set k $bestlb} {1} {incr k} {
+        set ok 1
+        foreach o [array names clev] {
+            lassign $cspan($o) c d
+            if {!($p < $d + 0.17 && $c < $q + 0.17)} continue
+            if {$clev($o) == $k} { set ok 0; break }
+            # rst and rstb switch together in opposite directions: not on neighbouring levels
+            if {abs($clev($o) - $k) == 1 && [lsort [list $o $best]] eq {rst rstb}} { set ok 0; break }
+        }
+        if {$ok} break
+    }
+    set clev($best) $k
+    set left [lsearch -all -inline -not -exact $left $best]
+}
+set nlev 0
+foreach net $cnets { set nlev [expr {max($nlev, $clev($net) + 1)}] }
+# widest fingers in each row
+set wn 0
+set wp 0
+foreach gt $cgates(0) { set wn [expr {max($wn, [lindex $gt 3])}] }
+foreach gt $cgates(1) { set wp [expr {max($wp, [lindex $gt 3])}] }
+# the output o (od) leaves the core downwards on a metal2 column from its strap to its track in the channel below
+set cexit {}
+foreach row {0} {
+    set k 0
+    foreach nd $cnodes($row) {
+        if {[lindex $nd 0] in {ou od}} {
+            set cxx [lindex [node_geo $row $k] 4]
+            lappend cexit [list [lindex $nd 0] $cxx]
+            lappend xtap($nrows,[lindex $nd 0]) $cxx
+            lappend col($nrows) [list [lindex $nd 0] $cxx above]
+        }
+        incr k
+    }
+}
+puts "norva_pfd: core [llength $cgates(0)] + [llength $cgates(1)] fingers, $nlev track levels, [g [expr {2 * $umax}]] um wide"
 
 #------------------------------------------------------------------------------------------------------------------
 # trunks: every net in more than one channel (channel r lies below row r, channel r+1 above it), and every port
@@ -479,6 +818,13 @@ for {set ch 0} {$ch <= $nrows} {incr ch} {
         set y [expr {$y + $rowh($ch)}]
     }
 }
+# the core above the top channel: its nfet tap strip, nfet band, track band, pfet band, pfet tap strip
+set ycore $y
+set y_nt [expr {$ycore + 0.5 + 0.35 + 0.13 + $wn}]
+proc ylev {k} { global y_nt; return [expr {$y_nt + 0.5 + 0.34 * $k}] }
+set y_pb [expr {[ylev [expr {$nlev - 1}]] + 0.5}]
+set ytap_p [expr {$y_pb + $wp + 0.13 + 0.35}]
+set y [expr {$ytap_p + 0.5 + 0.4}]
 set yport [expr {$y + 1.5}]
 for {set r 0} {$r < $nrows} {incr r} {
     foreach item $place_x($r) {
@@ -541,6 +887,136 @@ for {set r 0} {$r < $nrows} {incr r} {
         paint_box metal3 [expr {$x-0.35}] [expr {$ym-0.35}] [expr {$x+0.35}] [expr {$ym+0.35}]
         paint_box via3 [expr {$x-0.16}] [expr {$ym-0.16}] [expr {$x+0.16}] [expr {$ym+0.16}]
     }
+}
+
+#------------------------------------------------------------------------------------------------------------------
+# the core drawn: diffusion, gates, contacts, straps, tracks, rails; its exits
+#------------------------------------------------------------------------------------------------------------------
+foreach row {0 1} {
+    set diff [expr {$row == 0 ? "ndiff" : "pdiff"}]
+    set dc [expr {$row == 0 ? "ndiffc" : "pdiffc"}]
+    set mos [expr {$row == 0 ? "nmos" : "pmos"}]
+    # y of a point at depth d into the band from its track-side edge
+    set s [expr {$row == 0 ? -1 : 1}]
+    set y0 [expr {$row == 0 ? $y_nt : $y_pb}]
+    set k 0
+    foreach nd $cnodes($row) {
+        set net [lindex $nd 0]
+        lassign [node_geo $row $k] a b wl wr cx
+        incr k
+        set wmin [expr {min($wl, $wr)}]
+        paint_box $diff $a [expr {min($y0, $y0 + $s * $wmin)}] $b [expr {max($y0, $y0 + $s * $wmin)}]
+        if {$wl > $wr} {
+            paint_box $diff $a [expr {min($y0, $y0 + $s * $wl)}] [expr {$b - 0.075}] [expr {max($y0, $y0 + $s * $wl)}]
+        } elseif {$wr > $wl} {
+            paint_box $diff [expr {$a + 0.075}] [expr {min($y0, $y0 + $s * $wr)}] $b [expr {max($y0, $y0 + $s * $wr)}]
+        }
+        if {![lindex $nd 5]} continue
+        # contact down the node, local interconnect over it
+        set c1 [expr {$y0 + $s * 0.06}]
+        set c2 [expr {$y0 + $s * ($wmin - 0.06)}]
+        paint_box $dc [expr {$cx-0.085}] [expr {min($c1,$c2)}] [expr {$cx+0.085}] [expr {max($c1,$c2)}]
+        paint_box locali [expr {$cx-0.085}] [expr {min($c1,$c2)-0.08}] [expr {$cx+0.085}] [expr {max($c1,$c2)+0.08}]
+        if {$net in {vdd vss}} {
+            # a source: its strap outwards to the rail
+            set m1 [expr {$c2 - $s * 0.17}]
+            paint_box viali [expr {$cx-0.085}] [expr {min($m1,$c2)}] [expr {$cx+0.085}] [expr {max($m1,$c2)}]
+            set yr [expr {$row == 0 ? $ycore + 0.25 : $ytap_p + 0.25}]
+            set e [expr {$m1 - $s * 0.06}]
+            paint_box metal1 [expr {$cx-0.115}] [expr {min($yr,$e)}] [expr {$cx+0.115}] [expr {max($yr,$e)}]
+            continue
+        }
+        # a signal node: its strap towards the tracks
+        set m1 [expr {$c1 + $s * 0.17}]
+        paint_box viali [expr {$cx-0.085}] [expr {min($m1,$c1)}] [expr {$cx+0.085}] [expr {max($m1,$c1)}]
+        set ly [ylev $clev($net)]
+        paint_box viali [expr {$cx-0.085}] [expr {$ly-0.085}] [expr {$cx+0.085}] [expr {$ly+0.085}]
+        set e1 [expr {$m1 + $s * 0.06}]
+        if {[is_joined m1 $cx $net]} {
+            set e2 [expr {$row == 0 ? $y_pb + 0.29 : $y_nt - 0.29}]
+        } else {
+            set e2 [expr {$ly - $s * 0.145}]
+        }
+        paint_box metal1 [expr {$cx-0.115}] [expr {min($e1,$e2)}] [expr {$cx+0.115}] [expr {max($e1,$e2)}]
+    }
+    foreach gt $cgates($row) {
+        lassign $gt d xc l w
+        set net [lindex [dict get $dev($d) nets] 1]
+        set ly [ylev $clev($net)]
+        set h [expr {$l / 2.0}]
+        paint_box $mos [expr {$xc-$h}] [expr {min($y0, $y0 + $s * $w)}] [expr {$xc+$h}] [expr {max($y0, $y0 + $s * $w)}]
+        set ye [expr {$y0 + $s * $w}]
+        set yc [expr {$ye + $s * 0.13}]
+        paint_box poly [expr {$xc-$h}] [expr {min($ye,$yc)}] [expr {$xc+$h}] [expr {max($ye,$yc)}]
+        if {[is_joined poly $xc $net]} {
+            set yt [expr {$row == 0 ? $y_pb : $y_nt}]
+        } else {
+            set yt [expr {$ly - $s * 0.165}]
+        }
+        paint_box poly [expr {$xc-$h}] [expr {min($y0,$yt)}] [expr {$xc+$h}] [expr {max($y0,$yt)}]
+        set hp [expr {max($l, 0.27) / 2.0}]
+        paint_box poly [expr {$xc-$hp}] [expr {$ly-0.165}] [expr {$xc+$hp}] [expr {$ly+0.165}]
+        paint_box polycont [expr {$xc-0.085}] [expr {$ly-0.085}] [expr {$xc+0.085}] [expr {$ly+0.085}]
+    }
+}
+# tracks in local interconnect
+foreach net $cnets {
+    lassign $cspan($net) p q
+    set ly [ylev $clev($net)]
+    paint_box locali $p [expr {$ly-0.085}] $q [expr {$ly+0.085}]
+}
+# tap strips and rails, out to the edge trunks; the nwell over the pfet band
+set xr [expr {$umax + 0.3}]
+tap_strip psubdiff psubdiffcont -$xr $ycore $xr [expr {$ycore + 0.5}]
+tap_strip nsubdiff nsubdiffcont -$xr $ytap_p $xr [expr {$ytap_p + 0.5}]
+paint_box nwell [expr {-$xr-0.4}] [expr {$y_pb-0.3}] [expr {$xr+0.4}] [expr {$ytap_p + 0.9}]
+foreach rail {vss vdd} ym [list [expr {$ycore + 0.25}] [expr {$ytap_p + 0.25}]] {
+    set xe2 [expr {$edge($rail) + 0.3}]
+    paint_box metal1 -$xe2 [expr {$ym-0.15}] $xe2 [expr {$ym+0.15}]
+    foreach x [list [expr {-$edge($rail)}] $edge($rail)] {
+        paint_box via1 [expr {$x-0.13}] [expr {$ym-0.13}] [expr {$x+0.13}] [expr {$ym+0.13}]
+        paint_box metal2 [expr {$x-0.3}] [expr {$ym-0.3}] [expr {$x+0.3}] [expr {$ym+0.3}]
+        paint_box via2 [expr {$x-0.14}] [expr {$ym-0.14}] [expr {$x+0.14}] [expr {$ym+0.14}]
+        paint_box metal3 [expr {$x-0.35}] [expr {$ym-0.35}] [expr {$x+0.35}] [expr {$ym+0.35}]
+        paint_box via3 [expr {$x-0.16}] [expr {$ym-0.16}] [expr {$x+0.16}] [expr {$ym+0.16}]
+    }
+    lappend tys($rail) $ym
+}
+# o and its mirror down to their tracks in the channel below
+foreach ex $cexit {
+    lassign $ex net cx
+    set yv [expr {$y_nt + 0.13}]
+    via_at col $cx $yv
+    set ty $ytrk($nrows,$net)
+    paint_box metal2 [expr {$cx-0.14}] [expr {$ty-0.2}] [expr {$cx+0.14}] [expr {$yv+0.18}]
+    paint_box via2 [expr {$cx-0.14}] [expr {$ty-0.14}] [expr {$cx+0.14}] [expr {$ty+0.14}]
+}
+# ports of the core alone: a stack from the track to metal4, which the trunk takes to the top edge
+proc core_stack {x y} {
+    paint_box viali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    paint_box metal1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    paint_box via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    paint_box metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    paint_box via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    paint_box metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    paint_box via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+set busy {}
+foreach net [array names xt] { if {$net in $ports} { lappend busy {*}$xt($net) } }
+set xref ""
+foreach i $core_exit_ref {
+    set x [expr {-($ustart($i) + $colw($i) / 2.0)}]
+    set ok 1
+    foreach b $busy { if {abs(abs($b) - abs($x)) < 0.75} { set ok 0 } }
+    if {$ok} { set xref [g $x]; break }
+}
+if {$xref eq ""} { error "norva_pfd: core: no column for ref clear of the output trunks" }
+foreach net {ref fb en} x [list $xref [expr {-$xref}] 0.0] {
+    set ly [ylev $clev($net)]
+    core_stack $x $ly
+    set xt($net) [list $x]
+    set tw($net) 0.2
+    set tys($net) [list $ly]
 }
 
 # metal3 tracks, with a via3 where the net's trunk (or an edge trunk) crosses

@@ -30,8 +30,8 @@ box = cell.dbbox()
 lines = [
     f"norva_pfd: drawn layout, {box.width():.0f} x {box.height():.0f} um",
     "layout/norva_pfd.tcl (Magic), make layout",
-    "UP left, DN right, mirrored; rows, bottom up:",
-    "output n, output p, core n, core p",
+    "UP left, DN right, mirrored; bottom up: output n row,",
+    "output p row, core (n band, local tracks, p band)",
 ]
 step = box.height() / 40
 for k, text in enumerate(lines):

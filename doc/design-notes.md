@@ -242,6 +242,80 @@ signoff/norva.toml model --corner ss`) meets its rows: bw_min 1.558 MHz (min 1.5
 63.55°, cold lock 13.63 µs; detector and pump gain 1.072 at trim code 4, overlap pulse 196.8 ps; the model bench was
 not run at tt or ff.
 
+Third round (issue 8, part 2): the reset loop drawn compactly. The core (the flip-flops, the AND, the gate with en and
+the reset inverter: every device on qb, q, n, rst, rstb and m) is no longer two rows of generated single fingers with
+metal2 columns to metal3 channels: the script draws it in the manner of a standard cell, an nfet band and a pfet band
+facing each other across a band of local-interconnect tracks, vertical gates (an nfet and a pfet gate of one net in
+one column are one poly line), shared diffusion, a metal1 strap from each contacted node to its net's track, sources
+on straps to the rails outside; a device there may be several fingers (86 fingers in the block, 54 of them in the
+core). The output rows are drawn as before, below it. Only o and od leave the core (downwards, on one metal2 column
+each) and ref, fb, en (upwards, on metal4). Runs under build/x: c1 and s1 (the first compact drawing, extraction and
+schematic), e_kN and s_kN (extraction through a scratch copy of signoff/norva.toml with the detector's layout key,
+schematic through signoff/norva.toml before the key), pfd_ext_r3 and pfd_sch_r3 (the kept drawing: signoff/norva.toml
+with the key, and a copy without it), bench `pfd` at tt, ss and ff.
+- What failed: the first compact drawing with the second round's sizes (XMU1 1.4 µm as XMU2 and XMA8 3.6 µm as
+  XMA7, so that each pair is one diffusion) read 200.64 / 255.74 / 156.31 ps on the extraction (row pfd_pulse: max
+  250 missed at ss; skew 3.91-4.05 / 4.21-4.40 / 3.69-3.70 ps; run c1) and 161.23 / 203.11 / 125.66 ps on the
+  schematic (run s1), with rst 6.93, rstb 5.36, q 4.18, n 4.19, qb 3.24, m 2.14 fF of drawn wire (a third of the
+  second round's or less). Cause: each stage still took 1.24-1.27 times its schematic time, and the window leaves
+  250 / 120 = 2.08 between the extraction at ss and the schematic at ff, which read 2.04 apart; rst and rstb, which
+  switch together in opposite directions, lay on neighbouring track levels (1.36 fF between them). Fix: the loop's
+  devices 1.4 times wider, so that the same wire is a smaller share (slave stack 4.2 µm, its pull-up 6.3, q inverter
+  3.1/3.8, NAND 2.5/2.2, rst gate's stack 2.2, rstb inverter 6.3/8.4, master 2.0; the drawing grows only in its bands'
+  height), and rst and rstb never on neighbouring levels (0.95 fF): the extraction then took 1.11-1.15 times the
+  schematic, but the schematic read 112.20 ps at ff (run s_k2: 147.32 / 186.72 / 112.20; extraction 166.29 / 213.98 /
+  124.14, run e_k2), and the skew on the extraction 7.1-10.2 ps (qb's faster edges made the upb inverter's nfet lead
+  the gate). Fix: rst's pull-up XMA7 (and XMA8 with it) 3.4 µm and the upb inverter's nfet XMU19 1.2 µm (run k3:
+  extraction 188.78 / 236.93 / 148.51 ps, skew 4.13 / 4.58 / 2.67 ps; schematic 163.10 / 203.06 / 128.31 ps), then the
+  gate's nfet XMU17 3.2 µm, for upb rose up to 4.6 ps before up fell at ss (run k5: skew 3.74 / 3.88 / 2.99 ps).
+  Tried and not kept: the upb inverter's pfet XMU20 5.4 µm (run k4): skew 3.51 / 3.66 / 2.55 ps, but the pulse 9 ps
+  longer at ss (245.84 ps).
+- What failed in the drawing on the way (`signoff run signoff/pfd.toml`): XMA9 and XMA10 as one finger on each side
+  of the axis with their stack node uncontacted were two series stacks with two nodes na3, and netgen merges parallel
+  devices, not parallel stacks (LVS: 38 nets against 37); fix: na3 contacted and joined on a track. XMU16's two
+  fingers were drawn 2 µm wide for 2.5 (LVS: W=4 against 5); cause: the script divided w=5 by 2 in integers; fix:
+  widths divided as reals. ref shorted to un1 and fb to dn1 (LVS; Magic mcon.2 at the exit): a stack's inner node,
+  once its net was known, was drawn contacted with a strap, and un1's strap met ref's exit; fix: a node keeps its
+  uncontacted mark. The exits of ref, fb and en broke met3.6, via2.4a and via2.5 (metal3 pads 0.4 µm square); fix:
+  metal2 0.4 and metal3 0.5 µm square. o and od coupled 2.49 fF (1.46 in the second round) on the output rows'
+  innermost columns, 0.4 µm apart about the axis; fix: the output rows' halves start 0.6 µm from the axis (1.35 fF;
+  pulse and skew moved by less than 0.5 ps).
+- Kept (runs pfd_ext_r3, pfd_sch_r3; `signoff run signoff/pfd.toml`: drc, lvs (86 fingers, 9 ports), pfd_static_offset,
+  SIGNOFF PASS): block 34 × 58 µm (1990.3 µm², 3137 before), 298.2 fF of wiring (470.1); rst 6.85, rstb 5.70, q 4.61
+  / 4.83, n 4.69, qb 3.49 / 3.44, m 2.25 / 2.28 fF (17.0, 16.4, 15.2, 13.3, 12.6, 10.9 before). The core's tracks
+  are local interconnect (about 12.8 Ω/sq): rst's runs 16.6 µm, about 1.2 kΩ end to end, which the project's
+  capacitance-only extraction does not see; no resistance extraction of the detector was run.
+
+| Figure (tt / ss / ff) | Extraction | Schematic |
+|---|---|---|
+| reset_pulse_ps (row pfd_pulse, 120-250) | 186.35 / 233.08 / 146.96 | 161.62 / 200.78 / 127.49 |
+| skew_up_ps, skew_dn_ps (rows pfd_skew_up, dn: 5) | 3.53, 3.53 / 3.65, 3.65 / 2.51, 2.38 | 1.46 / 1.96 / 1.22 |
+| up_width_ps, dn_width_ps (200 ps ahead) | 390.21, 388.55 / 438.53, 436.55 / 350.06, 348.56 | 363.29 / 402.75 / 328.94 |
+| updn_width_diff_ps (row pfd_static_offset, 15) | 0.412 / 0.493 / 0.385 | - |
+| supply_ua | 275.6 / 264.3 / 290.3 | 203.3 / 195.7 / 213.2 |
+
+The detector's layout key is now in signoff/norva.toml (every bench and the loop simulate its extraction). With it
+and the pump's merged extraction, bench `spe` at ss reads 5.95 / 10.13 / 9.18 ps at out 0.45 / 0.85 / 1.25 V (row
+static_phase: 15; pd_gain 1.639; run spe_both_r3; 6.74 / 9.22 / 9.89 ps, pd_gain 1.608, before the output rows' halves
+moved apart, run spe_both_k5). The model bench at ss (run model_ss_r3) meets bw_min 2.163 MHz, phase margin 58.81°
+and cold lock 14.92 µs, but misses bw_max: 2.853 MHz (max 2.5); detector and pump gain 1.517 at trim code 4, static
+offset +6.68 ps (fb late), overlap pulse 221.9 ps. With the detector's schematic at the third round's sizes (a copy
+of signoff/norva.toml without the key; runs model_sch_k5, spe_sch_k5) bw_max reads 2.497 MHz (gain 1.306; bw_min
+1.886, phase margin 60.75°) and spe 4.95 / 10.70 / 10.78 ps (pd_gain 1.472), against 2.070 MHz (gain 1.072) with the
+second round's. The model bench was not run at tt or ff.
+- What failed, and is not fixed: bw_max at ss on the extraction. Cause, in part: the detector-and-pump gain rose from
+  1.072 to 1.306 with the third round's sizes on the schematic and to 1.517 on the extraction. The detector alone,
+  with its two copies' edges 20 ps apart instead of 200 (runs g20_*, a scratch copy of bench `pfd` at ss), has a width
+  gain of 1.10 with the second round's sizes and 1.075 with the third's on the schematic, 1.28 on the extraction (the
+  later output rises 2.3 ps late and the earlier one falls 3.7 ps late); with every coupling between the UP and DN
+  nets moved to ground it stays 1.29 (run g20_mod), so it comes from within each side, most likely from the output
+  stages, whose drawn wire is unchanged (x2 24, y2 20, o 14.5 fF). The rest of the rise, on the schematic, is the
+  pump's answer to the detector's output edges: spe's pd_gain reads 1.283 with the second round's sizes, 1.39 with
+  the third round's loop and the second round's XMU17 / XMU19 (run spe_v1), 1.55 with the second round's loop and the
+  third round's XMU17 / XMU19 (run spe_v2), 1.472 with both of the third round's (pending, static_phase_extracted:
+  the pump's sensitivity to the detector's output stages). Still to try: the output rows drawn as compactly as the
+  core, and the output stages sized for a gain near the second round's.
+
 ## norva_cp
 
 - The p booster railed (gpx 0.07 V, UP 26 µA off DN). Cause: folding sources of pfet_01v8 at l = 0.5 (|Vth|
