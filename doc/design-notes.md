@@ -313,8 +313,21 @@ second round's. The model bench was not run at tt or ff.
   pump's answer to the detector's output edges: spe's pd_gain reads 1.283 with the second round's sizes, 1.39 with
   the third round's loop and the second round's XMU17 / XMU19 (run spe_v1), 1.55 with the second round's loop and the
   third round's XMU17 / XMU19 (run spe_v2), 1.472 with both of the third round's (pending, static_phase_extracted:
-  the pump's sensitivity to the detector's output stages). Still to try: the output rows drawn as compactly as the
-  core, and the output stages sized for a gain near the second round's.
+  the pump's sensitivity to the detector's output stages).
+- Tried and not kept: the output stages drawn in the core as well (no generated rows; the TG between the o inverter's
+  fingers, the predrivers, the cross-coupled pair and the output inverters in the same two bands, the TG's gates tied
+  to the rails through tracks; up, upb, dn, dnb leave upwards from their straps): SIGNOFF PASS on `signoff run
+  signoff/pfd.toml` the first time, 48 × 22 µm (1029.7 µm²; 995.6 with the master moved inwards of the o inverter),
+  x2 5.2-5.6, y2 5.2, o 4.9-7.4, up and upb 3.9-4.1 fF, and the detector's own width gain 1.05-1.065 (runs g20_o1,
+  g20_o2), but the pulse 211.53 / 265.92 / 170.77 ps (max 250 missed at ss; skew 2.98 / 4.10 / 2.90 ps; runs e_o1_*,
+  e_o2_*). Cause, from the aligned copy's node crossings at tt (runs p_s, p_e_r3, p_e_o2, bench `pfd` with probes; a
+  scratch deck): the loop's five stages (q rise, n fall, rst rise, rstb fall, qb rise) take 202.2 ps on the
+  schematic, 247.0 on the kept drawing's extraction and 251.5 on this one's (1.22-1.24 times), and the outputs' rising
+  path is slower than their falling path by 40.6 ps on the schematic, 40.0 on this extraction but 60.2 on the kept
+  one, whose heavy output wiring slows the rising path more. So the kept drawing's pulse is inside the window in part
+  because of that wiring, which also gives the detector its gain near zero error; with light output stages the loop
+  itself must come nearer its schematic time (about 1.1 times, against 1.22-1.24: about half its present wire again,
+  or wider devices still) before the pulse fits at ss on the extraction with the schematic above 120 ps at ff.
 
 ## norva_cp
 
