@@ -140,7 +140,7 @@ proc via_at {kind x y} {
 # placement: each row's UP devices from the axis outwards (the DN side takes the same places mirrored), then the
 # devices on the axis, left to right. "^" turns a unit upside down (sources and drains fall, gate and bulk rise), so
 # that a gate's output and the next gates' inputs meet in the channel between two rows. Rows, bottom up: output
-# nfets, output pfets (the output stack), core nfets, core pfets (the flip-flops, the AND and the reset inverter).
+# nfets, output pfets (the output stack); the core above them is placed by its own columns (below).
 #------------------------------------------------------------------------------------------------------------------
 set rows {
     {{XMU17 ^XMU19 ^XMU21 XMU23 XMUC1 ^XMUC3 XMU25 ^XMU27}   {XMD17 ^XMD19 ^XMD21 XMD23 XMDC1 ^XMDC3 XMD25 ^XMD27}
