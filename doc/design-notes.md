@@ -327,7 +327,11 @@ second round's. The model bench was not run at tt or ff.
   one, whose heavy output wiring slows the rising path more. So the kept drawing's pulse is inside the window in part
   because of that wiring, which also gives the detector its gain near zero error; with light output stages the loop
   itself must come nearer its schematic time (about 1.1 times, against 1.22-1.24: about half its present wire again,
-  or wider devices still) before the pulse fits at ss on the extraction with the schematic above 120 ps at ff.
+  or wider devices still) before the pulse fits at ss on the extraction with the schematic above 120 ps at ff. With
+  this drawing's extraction in a scratch copy of signoff/norva.toml (and the pump's), the model bench at ss meets
+  every row: bw_min 1.684, bw_max 2.235 MHz, phase margin 62.04°, cold lock 15.00 µs (detector and pump gain 1.155,
+  static offset +10.44 ps, overlap pulse 259.0 ps; run model_ss_o2), and bench `spe` at ss reads 9.22 / 13.16 / 13.07
+  ps (pd_gain 1.291; run spe_o2): the output stages' drawn wire is what raises the gain.
 
 ## norva_cp
 
