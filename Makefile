@@ -38,7 +38,7 @@ build: model-build
 # The pump drawn: Magic runs the block's script on the kit's device generators and writes the GDS (nothing of it
 # is committed); signoff extracts it (capacitance only) with the schematic's net names, and
 # layout/merge_parallel.py writes the parallel fingers as mult=N m=N, the netlist that the configurations simulate.
-# The detector is drawn the same way (its 86 fingers simulate as they are, so its extraction needs no merge);
+# The detector is drawn the same way (its 98 fingers simulate as they are, so its extraction needs no merge);
 # signoff/pfd.toml and signoff/norva.toml extract it themselves.
 layout:
 	@mkdir -p build/layout

@@ -1,18 +1,15 @@
 #------------------------------------------------------------------------------------------------------------------
-# norva_pfd.tcl: the phase detector drawn: output stages from the kit's generators, the reset loop drawn compactly
+# norva_pfd.tcl: the phase detector drawn compactly, in the manner of a standard cell
 #------------------------------------------------------------------------------------------------------------------
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/norva_pfd.tcl
 # The UP flip-flop is the left half and the DN flip-flop the right half, drawn as mirror images about x = 0, so that
-# the two paths carry the same wiring; the gate with en and the reset inverter sit on the axis.
-# Two output rows, bottom up: output nfets, output pfets, each device one generated finger with no guard ring and a
-# tap strip under each row (the pfet row in one nwell). A unit's sources and drains go to the channel on one side of
-# its row and its gate to the other (a unit may be turned upside down for that), on metal2 columns to metal3 tracks;
-# two rows share the channel between them; metal4 trunks join a net's channels, vdd and vss on both outer edges.
-# Above them the core (the flip-flops, the AND, the gate with en and the reset inverter: the whole reset loop and
-# its six nets qb, q, n, rst, rstb, m) drawn in the manner of a standard cell: an nfet band and a pfet band facing
-# each other across a band of local-interconnect tracks, vertical gates (an nfet and a pfet gate of one net in one
-# column are one poly line), shared diffusion, metal1 straps from the nodes to the tracks, tap strips and rails
-# outside; a device may be several fingers there. Only o (od) leaves the core downwards and ref, fb, en upwards.
+# the two paths carry the same wiring; the gate with en and the reset inverter sit on the axis. Every device is in
+# one block (the core, below): an nfet band and a pfet band facing each other across a band of local-interconnect
+# tracks, vertical gates (an nfet and a pfet gate of one net in one column are one poly line), shared diffusion,
+# metal1 straps from the nodes to the tracks, tap strips and rails outside; a device may be several fingers. ref, fb
+# and en leave it upwards from their tracks, up, upb, dn, dnb from their straps, on metal4 to the top edge; vdd and
+# vss reach metal4 trunks on both outer edges. The generated-row router below (one generated finger a device, metal2
+# columns to metal3 channels, metal4 trunks) is kept for rows, and draws none now.
 # Writes build/layout/norva_pfd.gds (never committed); signoff/pfd.toml checks and extracts it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -137,21 +134,15 @@ proc via_at {kind x y} {
 }
 
 #------------------------------------------------------------------------------------------------------------------
-# placement: each row's UP devices from the axis outwards (the DN side takes the same places mirrored), then the
-# devices on the axis, left to right. "^" turns a unit upside down (sources and drains fall, gate and bulk rise), so
-# that a gate's output and the next gates' inputs meet in the channel between two rows. Rows, bottom up: output
-# nfets, output pfets (the output stack); the core above them is placed by its own columns (below).
+# placement of generated rows: each row's UP devices from the axis outwards (the DN side takes the same places
+# mirrored), then the devices on the axis, left to right; "^" turns a unit upside down. None now: every device is in
+# the core.
 #------------------------------------------------------------------------------------------------------------------
-set rows {
-    {{XMU17 ^XMU19 ^XMU21 XMU23 XMUC1 ^XMUC3 XMU25 ^XMU27}   {XMD17 ^XMD19 ^XMD21 XMD23 XMDC1 ^XMDC3 XMD25 ^XMD27}
-     {}}
-    {{XMU18 ^XMU20 XMU22 XMU24 ^XMUC2 XMUC4 ^XMU26 XMU28}    {XMD18 ^XMD20 XMD22 XMD24 ^XMDC2 XMDC4 ^XMD26 XMD28}
-     {}}
-}
+set rows {}
 
 #------------------------------------------------------------------------------------------------------------------
-# the core (the flip-flops, the AND, the gate with en and the reset inverter: the whole reset loop) drawn compactly
-# above the output rows: one nfet band and one pfet band facing each other across a band of local-interconnect
+# the core (the flip-flops, the AND, the gate with en, the reset inverter and the output stages) drawn compactly:
+# one nfet band and one pfet band facing each other across a band of local-interconnect
 # tracks, the gates vertical in poly (an nfet and a pfet gate of one net in one column are one poly line), adjacent
 # devices sharing diffusion, each contacted signal node rising (nfets) or falling (pfets) on a metal1 strap to its
 # net's track, sources on metal1 straps to the rails outside. Columns from the axis outwards for the UP side (the DN
@@ -160,6 +151,7 @@ set rows {
 #   net, ~               a contacted node, an uncontacted one (a stack's inner node)
 #   net| , |net          a node that ends its diffusion outwards, or starts it (towards the axis: |)
 #   =                    the node goes on under this column;  .  nothing in this row
+#   vdd^, vss^           a rail node that also ties a gate's track to its rail (the TG's gates)
 # nfets hang from one top line and pfets stand on one bottom line, both towards the tracks, so that a drain's strap
 # and a gate's poly are as short as the tracks allow whatever the device's width.
 #------------------------------------------------------------------------------------------------------------------
@@ -185,10 +177,6 @@ set core {
     {~      vdd|}
     {XMU9   .}
     {vss    |vdd}
-    {XMU15  XMU16}
-    {ou     ou}
-    {XMU15  XMU16}
-    {vss    vdd}
     {=      XMU1}
     {=      ~}
     {XMU3   XMU2}
@@ -197,10 +185,37 @@ set core {
     {vss    vdd}
     {XMU4   XMU5}
     {mub|   mub|}
+    {|vss^  |vdd}
+    {XMU15  XMU16}
+    {ou     ou}
+    {XMU17  XMU18}
+    {xu     xu}
+    {XMU17  XMU18}
+    {ou     ou}
+    {XMU15  XMU16}
+    {vss    vdd^}
+    {XMU21  XMU22}
+    {xu2    xu2}
+    {XMUC3  XMUC4}
+    {vss    vdd}
+    {XMU25  XMU26}
+    {up     up}
+    {XMU25  XMU26}
+    {vss    vdd}
+    {XMU27  XMU28}
+    {upb    upb}
+    {XMU27  XMU28}
+    {vss    vdd}
+    {XMUC1  XMUC2}
+    {yu2    yu2}
+    {XMU23  XMU24}
+    {vss    vdd}
+    {XMU19  XMU20}
+    {yu|    yu|}
 }
 # where the ports that only the core uses leave it for the top edge: en on the axis, ref and fb on a column free of
 # straps (chosen once the output trunks are placed)
-set core_exit_ref {18 20 24 26}
+set core_exit_ref {18 20}
 
 proc bare {u} { return [string trimleft $u ^] }
 proc turned {u} { return [expr {[string index $u 0] eq "^"}] }
@@ -447,6 +462,15 @@ foreach row {0 1} {
         set open [expr {[string index $t end] eq "|" ? -1 : [llength $cnodes($row)] - 1}]
     }
     if {$open != -1} { error "norva_pfd: core row $row: diffusion open at the edge" }
+    # a rail node marked ^ also ties a gate's track to its rail (field 6)
+    set k 0
+    foreach nd $cnodes($row) {
+        set net [lindex $nd 0]
+        set tie [expr {[string index $net end] eq "^"}]
+        lset cnodes($row) $k 0 [string trimright $net ^]
+        lset cnodes($row) $k [list {*}[lrange [lindex $cnodes($row) $k] 0 5] $tie]
+        incr k
+    }
     # inner nodes' nets from their gates, then every gate between its drain and source
     for {set pass 0} {$pass < 2} {incr pass} {
         set k 0
@@ -505,7 +529,7 @@ foreach row {0 1} {
     set k 0
     foreach nd $cnodes($row) {
         set net [lindex $nd 0]
-        if {$net ni {vdd vss} && [lindex $nd 5]} {
+        if {($net ni {vdd vss} || [lindex $nd 6]) && [lindex $nd 5]} {
             lassign [node_geo $row $k] a b wl wr cx
             lappend citems [list m1 $cx 0.115 $net $side]
         }
@@ -548,6 +572,13 @@ foreach it $citems {
 }
 foreach side {-1 1} {
     foreach i $core_exit_ref { lappend cx_of([expr {$side < 0 ? "ref" : "fb"}]) [expr {$side * ($ustart($i) + $colw($i) / 2.0)}] }
+}
+# the outputs leave the core upwards from their straps, which cross the whole track band
+set oexit {}
+set k 0
+foreach nd $cnodes(0) {
+    if {[lindex $nd 0] in {up upb dn dnb}} { lappend oexit [list [lindex $nd 0] [lindex [node_geo 0 $k] 4]] }
+    incr k
 }
 foreach net $cnets {
     set v [lsort -real $cx_of($net)]
@@ -592,20 +623,6 @@ set wn 0
 set wp 0
 foreach gt $cgates(0) { set wn [expr {max($wn, [lindex $gt 3])}] }
 foreach gt $cgates(1) { set wp [expr {max($wp, [lindex $gt 3])}] }
-# the output o (od) leaves the core downwards on a metal2 column from its strap to its track in the channel below
-set cexit {}
-foreach row {0} {
-    set k 0
-    foreach nd $cnodes($row) {
-        if {[lindex $nd 0] in {ou od}} {
-            set cxx [lindex [node_geo $row $k] 4]
-            lappend cexit [list [lindex $nd 0] $cxx]
-            lappend xtap($nrows,[lindex $nd 0]) $cxx
-            lappend col($nrows) [list [lindex $nd 0] $cxx above]
-        }
-        incr k
-    }
-}
 puts "norva_pfd: core [llength $cgates(0)] + [llength $cgates(1)] fingers, $nlev track levels, [g [expr {2 * $umax}]] um wide"
 
 #------------------------------------------------------------------------------------------------------------------
@@ -808,6 +825,7 @@ set y 0.0
 for {set ch 0} {$ch <= $nrows} {incr ch} {
     lassign [slot_offsets $ch] off h
     set y [expr {$y + 1.0}]
+    if {![info exists onlev($ch)]} { set onlev($ch) {} }
     foreach net $onlev($ch) {
         set k $slot($ch,$net)
         set ytrk($ch,$net) [g [expr {$ch == 0 ? $y + $h - [lindex $off $k] : $y + [lindex $off $k]}]]
@@ -924,7 +942,7 @@ foreach row {0 1} {
             set yr [expr {$row == 0 ? $ycore + 0.25 : $ytap_p + 0.25}]
             set e [expr {$m1 - $s * 0.06}]
             paint_box metal1 [expr {$cx-0.115}] [expr {min($yr,$e)}] [expr {$cx+0.115}] [expr {max($yr,$e)}]
-            continue
+            if {![lindex $nd 6]} continue
         }
         # a signal node: its strap towards the tracks
         set m1 [expr {$c1 + $s * 0.17}]
@@ -982,18 +1000,9 @@ foreach rail {vss vdd} ym [list [expr {$ycore + 0.25}] [expr {$ytap_p + 0.25}]] 
     }
     lappend tys($rail) $ym
 }
-# o and its mirror down to their tracks in the channel below
-foreach ex $cexit {
-    lassign $ex net cx
-    set yv [expr {$y_nt + 0.13}]
-    via_at col $cx $yv
-    set ty $ytrk($nrows,$net)
-    paint_box metal2 [expr {$cx-0.14}] [expr {$ty-0.2}] [expr {$cx+0.14}] [expr {$yv+0.18}]
-    paint_box via2 [expr {$cx-0.14}] [expr {$ty-0.14}] [expr {$cx+0.14}] [expr {$ty+0.14}]
-}
 # ports of the core alone: a stack from the track to metal4, which the trunk takes to the top edge
-proc core_stack {x y} {
-    paint_box viali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+proc core_stack {x y {mcon 1}} {
+    if {$mcon} { paint_box viali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}] }
     paint_box metal1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
     paint_box via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
     paint_box metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
@@ -1017,6 +1026,14 @@ foreach net {ref fb en} x [list $xref [expr {-$xref}] 0.0] {
     set xt($net) [list $x]
     set tw($net) 0.2
     set tys($net) [list $ly]
+}
+set ymid [expr {($y_nt + $y_pb) / 2.0}]
+foreach ex $oexit {
+    lassign $ex net x
+    core_stack $x $ymid 0
+    set xt($net) [list $x]
+    set tw($net) 0.2
+    set tys($net) [list $ymid]
 }
 
 # metal3 tracks, with a via3 where the net's trunk (or an edge trunk) crosses

@@ -7,21 +7,21 @@
 * UP flip-flop (clocked by ref)
 *------------------------------------------------------------------------------
 * master arm and reset
-XMU1  mu1  ref  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ two in series charge m in the 4 ns low half; as XMU2, one diffusion
-XMU2  mu   rst  mu1  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ rst pulls m down through XMU3; the loop 1.4 times its second-round sizes dilutes its drawn wire
-XMU3  mu   rst  vss  vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ m falls with rst, well before rstb ends; 2 with the loop
+XMU1  mu1  ref  vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.2  l=0.15 ad=0.928  as=0.928  pd=6.98  ps=6.98  $ two in series charge m in the 4 ns low half; as XMU2, one diffusion
+XMU2  mu   rst  mu1  vdd  sky130_fd_pr__pfet_01v8  w=3.2  l=0.15 ad=0.928  as=0.928  pd=6.98  ps=6.98  $ rst pulls m down through XMU3; the loop 1.6 times its first compact sizes, so its drawn wire is a small share
+XMU3  mu   rst  vss  vss  sky130_fd_pr__nfet_01v8  w=3.2  l=0.15 ad=0.928  as=0.928  pd=6.98  ps=6.98  $ m falls with rst, well before rstb ends; 3.2 with the loop
 * master keeper
 XMU4  mub  mu   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42   $ minimum
 XMU5  mub  mu   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42   $ minimum
 XMU6  mu   mub  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1.5  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ long: either pull overrides it
 XMU7  mu   mub  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1.5  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ long: 0.5 um left m stuck at 0.77 V
 * slave set and reset
-XMU8  qbu  ref  un1  vss  sky130_fd_pr__nfet_01v8  w=4.2  l=0.15 ad=1.218  as=1.218  pd=8.98  ps=8.98  $ clock-to-output, equal on both sides; 4.2 with the loop (qb: 3.5 fF of drawn wire)
-XMU9  un1  mu   vss  vss  sky130_fd_pr__nfet_01v8  w=4.2  l=0.15 ad=1.218  as=1.218  pd=8.98  ps=8.98  $ as XMU8
-XMU10 qbu  rstb vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.3  l=0.15 ad=1.827  as=1.827  pd=13.18 ps=13.18  $ last stage of the reset loop: 6.3 with the loop
+XMU8  qbu  ref  un1  vss  sky130_fd_pr__nfet_01v8  w=6.7  l=0.15 ad=1.943  as=1.943  pd=13.98 ps=13.98  $ clock-to-output, equal on both sides; 6.7 with the loop (qb: 5.6 fF of drawn wire)
+XMU9  un1  mu   vss  vss  sky130_fd_pr__nfet_01v8  w=6.7  l=0.15 ad=1.943  as=1.943  pd=13.98 ps=13.98  $ as XMU8
+XMU10 qbu  rstb vdd  vdd  sky130_fd_pr__pfet_01v8  w=10   l=0.15 ad=2.9    as=2.9    pd=20.58 ps=20.58  $ last stage of the reset loop: 10 with the loop
 * q inverter and slave keeper
-XMU11 qu   qbu  vss  vss  sky130_fd_pr__nfet_01v8  w=3.1  l=0.15 ad=0.899  as=0.899  pd=6.78  ps=6.78  $ q drives the NAND and 4.6 fF of drawn wire: 3.1/3.8 with the loop
-XMU12 qu   qbu  vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.8  l=0.15 ad=1.102  as=1.102  pd=8.18  ps=8.18  $ as XMU11
+XMU11 qu   qbu  vss  vss  sky130_fd_pr__nfet_01v8  w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58  $ q drives the NAND and 6 fF of drawn wire: 5/6.1 with the loop
+XMU12 qu   qbu  vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.1  l=0.15 ad=1.769  as=1.769  pd=12.78 ps=12.78  $ as XMU11
 XMU13 qbu  qu   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ keeper, holds qb while clk low
 XMU14 qbu  qu   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42   $ keeper
 * split inverter o = not qb
@@ -52,18 +52,18 @@ XMU28 upb  yu2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11   l=0.15 ad=3.19   as=3.
 *------------------------------------------------------------------------------
 * DN flip-flop (clocked by fb): the UP side, device for device
 *------------------------------------------------------------------------------
-XMD1  md1  fb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMD2  md   rst  md1  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMD3  md   rst  vss  vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMD1  md1  fb   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.2  l=0.15 ad=0.928  as=0.928  pd=6.98  ps=6.98
+XMD2  md   rst  md1  vdd  sky130_fd_pr__pfet_01v8  w=3.2  l=0.15 ad=0.928  as=0.928  pd=6.98  ps=6.98
+XMD3  md   rst  vss  vss  sky130_fd_pr__nfet_01v8  w=3.2  l=0.15 ad=0.928  as=0.928  pd=6.98  ps=6.98
 XMD4  mdb  md   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42
 XMD5  mdb  md   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42
 XMD6  md   mdb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
 XMD7  md   mdb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
-XMD8  qbd  fb   dn1  vss  sky130_fd_pr__nfet_01v8  w=4.2  l=0.15 ad=1.218  as=1.218  pd=8.98  ps=8.98
-XMD9  dn1  md   vss  vss  sky130_fd_pr__nfet_01v8  w=4.2  l=0.15 ad=1.218  as=1.218  pd=8.98  ps=8.98
-XMD10 qbd  rstb vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.3  l=0.15 ad=1.827  as=1.827  pd=13.18 ps=13.18
-XMD11 qd   qbd  vss  vss  sky130_fd_pr__nfet_01v8  w=3.1  l=0.15 ad=0.899  as=0.899  pd=6.78  ps=6.78
-XMD12 qd   qbd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.8  l=0.15 ad=1.102  as=1.102  pd=8.18  ps=8.18
+XMD8  qbd  fb   dn1  vss  sky130_fd_pr__nfet_01v8  w=6.7  l=0.15 ad=1.943  as=1.943  pd=13.98 ps=13.98
+XMD9  dn1  md   vss  vss  sky130_fd_pr__nfet_01v8  w=6.7  l=0.15 ad=1.943  as=1.943  pd=13.98 ps=13.98
+XMD10 qbd  rstb vdd  vdd  sky130_fd_pr__pfet_01v8  w=10   l=0.15 ad=2.9    as=2.9    pd=20.58 ps=20.58
+XMD11 qd   qbd  vss  vss  sky130_fd_pr__nfet_01v8  w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+XMD12 qd   qbd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.1  l=0.15 ad=1.769  as=1.769  pd=12.78 ps=12.78
 XMD13 qbd  qd   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
 XMD14 qbd  qd   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5  ad=0.122  as=0.122  pd=1.42  ps=1.42
 XMD15 od   qbd  vss  vss  sky130_fd_pr__nfet_01v8  w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
@@ -91,20 +91,20 @@ XMD28 dnb  yd2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11   l=0.15 ad=3.19   as=3.
 * The NAND reads the buffered q nodes: on qb its state-dependent load made the
 * later edge up to 10 ps slower than the earlier one.
 * n = not(qu and qd)
-XMA1  n    qu   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58  $ pull-up; n carries 4.7 fF of drawn wire: 2.5 with the loop
-XMA2  n    qd   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58  $ pull-up
-XMA3  n    qu   na1  vss  sky130_fd_pr__nfet_01v8  w=2.2  l=0.15 ad=0.638  as=0.638  pd=4.98  ps=4.98  $ two swapped stacks: equal load on qu, qd; 2.2 each with the loop
-XMA4  na1  qd   vss  vss  sky130_fd_pr__nfet_01v8  w=2.2  l=0.15 ad=0.638  as=0.638  pd=4.98  ps=4.98  $ as XMA3
-XMA5  n    qd   na2  vss  sky130_fd_pr__nfet_01v8  w=2.2  l=0.15 ad=0.638  as=0.638  pd=4.98  ps=4.98  $ as XMA3
-XMA6  na2  qu   vss  vss  sky130_fd_pr__nfet_01v8  w=2.2  l=0.15 ad=0.638  as=0.638  pd=4.98  ps=4.98  $ as XMA3
+XMA1  n    qu   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ pull-up; n carries 6 fF of drawn wire: 4 with the loop
+XMA2  n    qd   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ pull-up
+XMA3  n    qu   na1  vss  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58  $ two swapped stacks: equal load on qu, qd; 3.5 each with the loop
+XMA4  na1  qd   vss  vss  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58   $ as XMA3
+XMA5  n    qd   na2  vss  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58   $ as XMA3
+XMA6  na2  qu   vss  vss  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58   $ as XMA3
 * rst = not(n and en): high while both are set, or en is low
-XMA7  rst  n    vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.4  l=0.15 ad=0.986  as=0.986  pd=7.38  ps=7.38  $ rst rises into its gates and 6.9 fF of drawn wire: sets the pulse (>= 120 ps at ff on the schematic, <= 250 at ss on the extraction)
-XMA8  rst  en   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.4  l=0.15 ad=0.986  as=0.986  pd=7.38  ps=7.38  $ en is static; as XMA7, whose drain it shares
-XMA9  rst  n    na3  vss  sky130_fd_pr__nfet_01v8  w=2.2  l=0.15 ad=0.638  as=0.638  pd=4.98  ps=4.98  $ stack; 2.2 with the loop
-XMA10 na3  en   vss  vss  sky130_fd_pr__nfet_01v8  w=2.2  l=0.15 ad=0.638  as=0.638  pd=4.98  ps=4.98  $ stack
+XMA7  rst  n    vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.6  l=0.15 ad=1.334  as=1.334  pd=9.78  ps=9.78  $ rst rises into its gates and 7.6 fF of drawn wire: sets the pulse (>= 120 ps at ff on the schematic, <= 250 at ss on the extraction)
+XMA8  rst  en   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.6  l=0.15 ad=1.334  as=1.334  pd=9.78  ps=9.78    $ en is static; as XMA7, whose drain it shares
+XMA9  rst  n    na3  vss  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58  $ stack; 3.5 with the loop
+XMA10 na3  en   vss  vss  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58   $ stack
 * rstb inverter
-XMR1  rstb rst  vss  vss  sky130_fd_pr__nfet_01v8  w=6.3  l=0.15 ad=1.827  as=1.827  pd=13.18 ps=13.18  $ rstb falls: ends the pulse; 6.3 with the loop, for rstb's 5.7 fF of drawn wire
-XMR2  rstb rst  vdd  vdd  sky130_fd_pr__pfet_01v8  w=8.4  l=0.15 ad=2.436  as=2.436  pd=17.38 ps=17.38  $ not in the pulse; 8.4 with XMR1, its fingers in the same columns
+XMR1  rstb rst  vss  vss  sky130_fd_pr__nfet_01v8  w=10   l=0.15 ad=2.9    as=2.9    pd=20.58 ps=20.58  $ rstb falls: ends the pulse; 10 with the loop, for rstb's 7 fF of drawn wire
+XMR2  rstb rst  vdd  vdd  sky130_fd_pr__pfet_01v8  w=13.4 l=0.15 ad=3.886  as=3.886  pd=27.38 ps=27.38  $ not in the pulse; 13.4 with XMR1, its fingers in the same columns
 
 *------------------------------------------------------------------------------
 * wiring: none here. The block is drawn (layout/norva_pfd.tcl) and its

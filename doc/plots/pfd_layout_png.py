@@ -30,10 +30,10 @@ box = cell.dbbox()
 lines = [
     f"norva_pfd: drawn layout, {box.width():.0f} x {box.height():.0f} um",
     "layout/norva_pfd.tcl (Magic), make layout",
-    "UP left, DN right, mirrored; bottom up: output n row,",
-    "output p row, core (n band, local tracks, p band)",
+    "UP left, DN right, mirrored; bottom up: n band,",
+    "local-interconnect tracks, p band",
 ]
-step = box.height() / 40
+step = max(box.height(), box.width()) / 28
 for k, text in enumerate(lines):
     y = box.bottom - step * (1 + k)
     note = lay.Annotation()

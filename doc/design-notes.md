@@ -242,34 +242,33 @@ signoff/norva.toml model --corner ss`) meets its rows: bw_min 1.558 MHz (min 1.5
 63.55°, cold lock 13.63 µs; detector and pump gain 1.072 at trim code 4, overlap pulse 196.8 ps; the model bench was
 not run at tt or ff.
 
-Third round (issue 8, part 2): the reset loop drawn compactly. The core (the flip-flops, the AND, the gate with en and
-the reset inverter: every device on qb, q, n, rst, rstb and m) is no longer two rows of generated single fingers with
-metal2 columns to metal3 channels: the script draws it in the manner of a standard cell, an nfet band and a pfet band
-facing each other across a band of local-interconnect tracks, vertical gates (an nfet and a pfet gate of one net in
-one column are one poly line), shared diffusion, a metal1 strap from each contacted node to its net's track, sources
-on straps to the rails outside; a device there may be several fingers (86 fingers in the block, 54 of them in the
-core). The output rows are drawn as before, below it. Only o and od leave the core (downwards, on one metal2 column
-each) and ref, fb, en (upwards, on metal4). Runs under build/x: c1 and s1 (the first compact drawing, extraction and
-schematic), e_kN and s_kN (extraction through a scratch copy of signoff/norva.toml with the detector's layout key,
-schematic through signoff/norva.toml before the key), pfd_ext_r3 and pfd_sch_r3 (the kept drawing: signoff/norva.toml
-with the key, and a copy without it), bench `pfd` at tt, ss and ff.
-- What failed: the first compact drawing with the second round's sizes (XMU1 1.4 µm as XMU2 and XMA8 3.6 µm as
-  XMA7, so that each pair is one diffusion) read 200.64 / 255.74 / 156.31 ps on the extraction (row pfd_pulse: max
-  250 missed at ss; skew 3.91-4.05 / 4.21-4.40 / 3.69-3.70 ps; run c1) and 161.23 / 203.11 / 125.66 ps on the
-  schematic (run s1), with rst 6.93, rstb 5.36, q 4.18, n 4.19, qb 3.24, m 2.14 fF of drawn wire (a third of the
-  second round's or less). Cause: each stage still took 1.24-1.27 times its schematic time, and the window leaves
-  250 / 120 = 2.08 between the extraction at ss and the schematic at ff, which read 2.04 apart; rst and rstb, which
-  switch together in opposite directions, lay on neighbouring track levels (1.36 fF between them). Fix: the loop's
-  devices 1.4 times wider, so that the same wire is a smaller share (slave stack 4.2 µm, its pull-up 6.3, q inverter
-  3.1/3.8, NAND 2.5/2.2, rst gate's stack 2.2, rstb inverter 6.3/8.4, master 2.0; the drawing grows only in its bands'
-  height), and rst and rstb never on neighbouring levels (0.95 fF): the extraction then took 1.11-1.15 times the
-  schematic, but the schematic read 112.20 ps at ff (run s_k2: 147.32 / 186.72 / 112.20; extraction 166.29 / 213.98 /
-  124.14, run e_k2), and the skew on the extraction 7.1-10.2 ps (qb's faster edges made the upb inverter's nfet lead
-  the gate). Fix: rst's pull-up XMA7 (and XMA8 with it) 3.4 µm and the upb inverter's nfet XMU19 1.2 µm (run k3:
-  extraction 188.78 / 236.93 / 148.51 ps, skew 4.13 / 4.58 / 2.67 ps; schematic 163.10 / 203.06 / 128.31 ps), then the
-  gate's nfet XMU17 3.2 µm, for upb rose up to 4.6 ps before up fell at ss (run k5: skew 3.74 / 3.88 / 2.99 ps).
-  Tried and not kept: the upb inverter's pfet XMU20 5.4 µm (run k4): skew 3.51 / 3.66 / 2.55 ps, but the pulse 9 ps
-  longer at ss (245.84 ps).
+Third round (issue 8, part 2): the detector drawn compactly. The script now draws every device itself in the
+manner of a standard cell: an nfet band and a pfet band facing each other across a band of local-interconnect tracks,
+vertical gates (an nfet and a pfet gate of one net in one column are one poly line), shared diffusion, a metal1 strap
+from each contacted node to its net's track, sources on straps to the rails outside; a device may be several fingers
+(98 in the block). ref, fb and en leave upwards from their tracks, up, upb, dn and dnb from their straps, on metal4.
+It went there in two steps: first the core alone (the flip-flops, the AND, the gate with en and the reset inverter:
+every device on qb, q, n, rst, rstb and m) above the generated output rows, then the output stages too. Runs under
+build/x: c1, s1 (the first core drawing, extraction and schematic), e_kN, s_kN, e_oN, e_bN, s_bN (extraction through a
+scratch copy of signoff/norva.toml with the detector's layout key, schematic through signoff/norva.toml before the key
+or a copy without it), pfd_ext_r3, pfd_sch_r3, bench `pfd` at tt, ss and ff; g20_* (bench `pfd` with the copies'
+edges 20 ps apart instead of 200, at ss: the detector's own width gain near zero error); p_* (node crossings of the
+aligned copy at tt); spe_*, model_* at ss.
+- What failed: the first core drawing with the second round's sizes (XMU1 1.4 µm as XMU2 and XMA8 3.6 µm as XMA7, so
+  that each pair is one diffusion) read 200.64 / 255.74 / 156.31 ps on the extraction (row pfd_pulse: max 250 missed
+  at ss; skew 3.91-4.05 / 4.21-4.40 / 3.69-3.70 ps; run c1) and 161.23 / 203.11 / 125.66 ps on the schematic (run
+  s1), with rst 6.93, rstb 5.36, q 4.18, n 4.19, qb 3.24, m 2.14 fF of drawn wire (a third of the second round's or
+  less). Cause: each stage still took 1.24-1.27 times its schematic time, and the window leaves 250 / 120 = 2.08
+  between the extraction at ss and the schematic at ff, which read 2.04 apart; rst and rstb, which switch together in
+  opposite directions, lay on neighbouring track levels (1.36 fF between them). Fix: the loop's devices 1.4 times
+  wider, so that the same wire is a smaller share, and rst and rstb never on neighbouring levels (0.95 fF): the
+  schematic then read 112.20 ps at ff (run s_k2: 147.32 / 186.72 / 112.20; extraction 166.29 / 213.98 / 124.14, run
+  e_k2), and the skew on the extraction 7.1-10.2 ps (qb's faster edges made the upb inverter's nfet lead the gate).
+  Fix: rst's pull-up XMA7 (and XMA8 with it) 3.4 µm and the upb inverter's nfet XMU19 1.2 µm (run k3: extraction
+  188.78 / 236.93 / 148.51 ps, skew 4.13 / 4.58 / 2.67 ps; schematic 163.10 / 203.06 / 128.31 ps), then the gate's
+  nfet XMU17 3.2 µm, for upb rose up to 4.6 ps before up fell at ss (run k5: skew 3.74 / 3.88 / 2.99 ps). Tried and
+  not kept: the upb inverter's pfet XMU20 5.4 µm (run k4): skew 3.51 / 3.66 / 2.55 ps, but the pulse 9 ps longer at
+  ss (245.84 ps).
 - What failed in the drawing on the way (`signoff run signoff/pfd.toml`): XMA9 and XMA10 as one finger on each side
   of the axis with their stack node uncontacted were two series stacks with two nodes na3, and netgen merges parallel
   devices, not parallel stacks (LVS: 38 nets against 37); fix: na3 contacted and joined on a track. XMU16's two
@@ -277,61 +276,57 @@ with the key, and a copy without it), bench `pfd` at tt, ss and ff.
   widths divided as reals. ref shorted to un1 and fb to dn1 (LVS; Magic mcon.2 at the exit): a stack's inner node,
   once its net was known, was drawn contacted with a strap, and un1's strap met ref's exit; fix: a node keeps its
   uncontacted mark. The exits of ref, fb and en broke met3.6, via2.4a and via2.5 (metal3 pads 0.4 µm square); fix:
-  metal2 0.4 and metal3 0.5 µm square. o and od coupled 2.49 fF (1.46 in the second round) on the output rows'
-  innermost columns, 0.4 µm apart about the axis; fix: the output rows' halves start 0.6 µm from the axis (1.35 fF;
-  pulse and skew moved by less than 0.5 ps).
-- Kept (runs pfd_ext_r3, pfd_sch_r3; `signoff run signoff/pfd.toml`: drc, lvs (86 fingers, 9 ports), pfd_static_offset,
-  SIGNOFF PASS): block 34 × 58 µm (1990.3 µm², 3137 before), 298.2 fF of wiring (470.1); rst 6.85, rstb 5.70, q 4.61
-  / 4.83, n 4.69, qb 3.49 / 3.44, m 2.25 / 2.28 fF (17.0, 16.4, 15.2, 13.3, 12.6, 10.9 before). The core's tracks
-  are local interconnect (about 12.8 Ω/sq): rst's runs 16.6 µm, about 1.2 kΩ end to end, which the project's
-  capacitance-only extraction does not see; no resistance extraction of the detector was run.
+  metal2 0.4 and metal3 0.5 µm square. o and od coupled 2.49 fF (1.46 in the second round) on the generated output
+  rows' innermost columns, 0.4 µm apart about the axis; fix: those rows' halves 0.6 µm from the axis (1.35 fF).
+- What failed: the core drawing with the generated output rows (run k5's sizes; runs pfd_ext_r3, pfd_sch_r3; SIGNOFF
+  PASS on signoff/pfd.toml, 34 × 58 µm, 1990.3 µm², 298.2 fF of wiring, static offset 0.412 / 0.493 / 0.385 ps) met
+  the detector's rows (extraction 186.35 / 233.08 / 146.96 ps, skew 3.53 / 3.65 / 2.51 ps; schematic 161.62 / 200.78
+  / 127.49 ps) and bench `spe` at ss with the pump's extraction (5.95 / 10.13 / 9.18 ps; run spe_both_r3), but with
+  its layout key the model bench at ss missed bw_max: 2.853 MHz (max 2.5; run model_ss_r3: detector and pump gain
+  1.517 at trim code 4, against 1.306 with the schematic at these sizes, run model_sch_k5, and 1.072 with the second
+  round's). Cause: the output stages' drawn wire (x2 24, y2 20, o 14.5 fF): the detector alone has a width gain near
+  zero error of 1.28 on this extraction against 1.075-1.10 on the schematics (runs g20_e6_ss, g20_s_ss, g20_v0), and
+  1.29 still with every coupling between the UP and DN nets moved to ground (run g20_mod), but 1.06 with the output
+  nets' wire scaled by 0.2 (run g20_mod_out). The same wire slowed the outputs' rising path 20 ps more than their
+  falling path (runs p_s, p_e_r3: 60.2 ps against 40.6 on the schematic), which shortened the pulse and hid that the
+  loop's five stages (q rise, n fall, rst rise, rstb fall, qb rise) took 1.22 times their schematic time (247.0 ps
+  against 202.2). The rest of the gain's rise is the pump's answer to the detector's output edges (spe's pd_gain on
+  the schematic: 1.283 with the second round's sizes, 1.39 with the k5 loop and the second round's XMU17 / XMU19, run
+  spe_v1, 1.55 with the second round's loop and k5's XMU17 / XMU19, run spe_v2, 1.472 with k5's; pending,
+  static_phase_extracted).
+- Fix: the output stages drawn in the core too (the TG between the o inverter's fingers, the TG's gates tied to the
+  rails through tracks, the predrivers, the cross-coupled pair and the output inverters in the same two bands; the
+  master inwards of the o inverter): x2 5.2, y2 5.2, o 4.9, up and upb 4.2 fF, width gain 1.05 (run g20_o2), and with
+  this extraction the model bench at ss met bw_max (2.235 MHz, gain 1.155; run model_ss_o2). But the pulse read 211.53
+  / 265.92 / 170.77 ps (run e_o2; 210.48 / 265.47 / 169.30 with the master outermost, run e_o1): the outputs' two
+  paths now differ by the schematic's 40 ps, and the loop's 1.24 times its schematic time (251.5 ps; run p_e_o2) left
+  the extraction at ss and the schematic at ff 2.09 apart. Fix: the loop's devices 1.6 times wider again (slave stack
+  6.7 µm, its pull-up 10, q inverter 5/6.1, NAND 4/3.5, rst gate's stack 3.5, rstb inverter 10/13.4, master 3.2): the
+  extraction at ss and the schematic at ff then 1.73 apart (run b1: extraction 182.69 / 229.89 / 142.86, schematic
+  148.76 / 185.09 / 114.23 ps), and rst's pull-up XMA7 (with XMA8) back to 4.6 µm to put the schematic's ff above 120
+  (run b2, 4.4 µm: 249.78 ps at ss on the extraction, 126.73 at ff on the schematic).
+- Kept (run b3; `signoff run signoff/pfd.toml`: drc, lvs (98 fingers, 9 ports), pfd_static_offset, SIGNOFF PASS):
+  block 47 × 26 µm (1206.8 µm², 3137 in the second round), 147.7 fF of wiring (470.1); rst 7.60, rstb 7.04, q 6.00
+  / 5.84, n 5.96, qb 5.58, m 2.62 fF (17.0, 16.4, 15.2, 13.3, 12.6, 10.9 in the second round), x2 5.20, y2 5.16, o
+  4.85, up 4.15, upb 4.18 fF; the detector's width gain near zero error 1.062 (run g20_b3). The margins are small:
+  4.9 ps under 250 at ss on the extraction, 3.7 ps over 120 at ff on the schematic, 0.8 ps under the skew's 5 at ss.
+  The tracks are local interconnect (about 12.8 Ω/sq): rst's runs about 17 µm, about 1.3 kΩ end to end, which the
+  project's capacitance-only extraction does not see; no resistance extraction of the detector was run.
 
-| Figure (tt / ss / ff) | Extraction | Schematic |
+| Figure (tt / ss / ff) | Extraction (run e_b3) | Schematic (run s_b3) |
 |---|---|---|
-| reset_pulse_ps (row pfd_pulse, 120-250) | 186.35 / 233.08 / 146.96 | 161.62 / 200.78 / 127.49 |
-| skew_up_ps, skew_dn_ps (rows pfd_skew_up, dn: 5) | 3.53, 3.53 / 3.65, 3.65 / 2.51, 2.38 | 1.46 / 1.96 / 1.22 |
-| up_width_ps, dn_width_ps (200 ps ahead) | 390.21, 388.55 / 438.53, 436.55 / 350.06, 348.56 | 363.29 / 402.75 / 328.94 |
-| updn_width_diff_ps (row pfd_static_offset, 15) | 0.412 / 0.493 / 0.385 | - |
-| supply_ua | 275.6 / 264.3 / 290.3 | 203.3 / 195.7 / 213.2 |
+| reset_pulse_ps (row pfd_pulse, 120-250) | 195.32 / 245.11 / 154.13 | 160.22 / 199.00 / 123.70 |
+| skew_up_ps, skew_dn_ps (rows pfd_skew_up, dn: 5) | 3.02, 3.02 / 4.20, 4.21 / 2.94, 2.94 | 1.42 / 1.92 / 1.22 |
+| up_width_ps, dn_width_ps (200 ps ahead) | 395.02, 395.18 / 444.43, 444.60 / 354.28, 354.41 | 362.10 / 401.27 / 325.47 |
+| updn_width_diff_ps (row pfd_static_offset, 15) | 0.033 / 0.038 / 0.030 | - |
+| supply_ua | 252.9 / 242.7 / 266.1 | 226.4 / 218.3 / 236.4 |
 
 The detector's layout key is now in signoff/norva.toml (every bench and the loop simulate its extraction). With it
-and the pump's merged extraction, bench `spe` at ss reads 5.95 / 10.13 / 9.18 ps at out 0.45 / 0.85 / 1.25 V (row
-static_phase: 15; pd_gain 1.639; run spe_both_r3; 6.74 / 9.22 / 9.89 ps, pd_gain 1.608, before the output rows' halves
-moved apart, run spe_both_k5). The model bench at ss (run model_ss_r3) meets bw_min 2.163 MHz, phase margin 58.81°
-and cold lock 14.92 µs, but misses bw_max: 2.853 MHz (max 2.5); detector and pump gain 1.517 at trim code 4, static
-offset +6.68 ps (fb late), overlap pulse 221.9 ps. With the detector's schematic at the third round's sizes (a copy
-of signoff/norva.toml without the key; runs model_sch_k5, spe_sch_k5) bw_max reads 2.497 MHz (gain 1.306; bw_min
-1.886, phase margin 60.75°) and spe 4.95 / 10.70 / 10.78 ps (pd_gain 1.472), against 2.070 MHz (gain 1.072) with the
-second round's. The model bench was not run at tt or ff.
-- What failed, and is not fixed: bw_max at ss on the extraction. Cause, in part: the detector-and-pump gain rose from
-  1.072 to 1.306 with the third round's sizes on the schematic and to 1.517 on the extraction. The detector alone,
-  with its two copies' edges 20 ps apart instead of 200 (runs g20_*, a scratch copy of bench `pfd` at ss), has a width
-  gain of 1.10 with the second round's sizes and 1.075 with the third's on the schematic, 1.28 on the extraction (the
-  later output rises 2.3 ps late and the earlier one falls 3.7 ps late); with every coupling between the UP and DN
-  nets moved to ground it stays 1.29 (run g20_mod), so it comes from within each side, most likely from the output
-  stages, whose drawn wire is unchanged (x2 24, y2 20, o 14.5 fF). The rest of the rise, on the schematic, is the
-  pump's answer to the detector's output edges: spe's pd_gain reads 1.283 with the second round's sizes, 1.39 with
-  the third round's loop and the second round's XMU17 / XMU19 (run spe_v1), 1.55 with the second round's loop and the
-  third round's XMU17 / XMU19 (run spe_v2), 1.472 with both of the third round's (pending, static_phase_extracted:
-  the pump's sensitivity to the detector's output stages).
-- Tried and not kept: the output stages drawn in the core as well (no generated rows; the TG between the o inverter's
-  fingers, the predrivers, the cross-coupled pair and the output inverters in the same two bands, the TG's gates tied
-  to the rails through tracks; up, upb, dn, dnb leave upwards from their straps): SIGNOFF PASS on `signoff run
-  signoff/pfd.toml` the first time, 48 × 22 µm (1029.7 µm²; 995.6 with the master moved inwards of the o inverter),
-  x2 5.2-5.6, y2 5.2, o 4.9-7.4, up and upb 3.9-4.1 fF, and the detector's own width gain 1.05-1.065 (runs g20_o1,
-  g20_o2), but the pulse 211.53 / 265.92 / 170.77 ps (max 250 missed at ss; skew 2.98 / 4.10 / 2.90 ps; runs e_o1_*,
-  e_o2_*). Cause, from the aligned copy's node crossings at tt (runs p_s, p_e_r3, p_e_o2, bench `pfd` with probes; a
-  scratch deck): the loop's five stages (q rise, n fall, rst rise, rstb fall, qb rise) take 202.2 ps on the
-  schematic, 247.0 on the kept drawing's extraction and 251.5 on this one's (1.22-1.24 times), and the outputs' rising
-  path is slower than their falling path by 40.6 ps on the schematic, 40.0 on this extraction but 60.2 on the kept
-  one, whose heavy output wiring slows the rising path more. So the kept drawing's pulse is inside the window in part
-  because of that wiring, which also gives the detector its gain near zero error; with light output stages the loop
-  itself must come nearer its schematic time (about 1.1 times, against 1.22-1.24: about half its present wire again,
-  or wider devices still) before the pulse fits at ss on the extraction with the schematic above 120 ps at ff. With
-  this drawing's extraction in a scratch copy of signoff/norva.toml (and the pump's), the model bench at ss meets
-  every row: bw_min 1.684, bw_max 2.235 MHz, phase margin 62.04°, cold lock 15.00 µs (detector and pump gain 1.155,
-  static offset +10.44 ps, overlap pulse 259.0 ps; run model_ss_o2), and bench `spe` at ss reads 9.22 / 13.16 / 13.07
-  ps (pd_gain 1.291; run spe_o2): the output stages' drawn wire is what raises the gain.
+and the pump's merged extraction, bench `spe` at ss reads 7.97 / 12.90 / 12.18 ps at out 0.45 / 0.85 / 1.25 V (row
+static_phase: 15; pd_gain 1.321; run spe_b3), and the model bench at ss (run model_ss_b3) meets its rows: bw_min 1.706
+MHz, bw_max 2.263, phase margin 61.91°, cold lock 14.98 µs; detector and pump gain 1.171 at trim code 4, static
+offset +9.49 ps (fb late), overlap pulse 238.6 ps. The model bench was not run at tt or ff, nor were the noise, loop
+and spur benches run with the detector's extraction.
 
 ## norva_cp
 
