@@ -310,6 +310,9 @@ aligned copy at tt); spe_*, model_* at ss.
   / 5.84, n 5.96, qb 5.58, m 2.62 fF (17.0, 16.4, 15.2, 13.3, 12.6, 10.9 in the second round), x2 5.20, y2 5.16, o
   4.85, up 4.15, upb 4.18 fF; the detector's width gain near zero error 1.062 (run g20_b3). The margins are small:
   4.9 ps under 250 at ss on the extraction, 3.7 ps over 120 at ff on the schematic, 0.8 ps under the skew's 5 at ss.
+  Tried and not kept: the upb inverter's nfet XMU19 1.6 µm (run b4): skew 1.82 / 2.03 / 2.63 ps, but the pulse 204.07
+  / 258.97 / 159.49 ps on the extraction (128.40 at ff on the schematic): the extraction at ss and the schematic at
+  ff 130.6 ps apart, more than the window's 130.
   The tracks are local interconnect (about 12.8 Ω/sq): rst's runs 14.6 µm, about 1.1 kΩ end to end, which the
   project's capacitance-only extraction does not see; no resistance extraction of the detector was run.
 
