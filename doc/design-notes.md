@@ -884,10 +884,10 @@ The redrawn pump in the loop's configuration (signoff/norva.toml gives norva_cp 
   codes 2–4 in place of 3–5, one code lower at every residual. Model at ss 1.792–2.380 MHz and at tt 2.210 MHz,
   code 3 (run build/x/tab_model); the logic bench's 16 cases pass with the new table (`make logic`).
   Then the detector's extraction joined the pump's (its compact drawing, merged from its own round; norva_pfd
-  drawn), which took the gain back down (model at ss on both extractions: gain 1.171 at code 4 with the first
-  table). The table was generated again on both extractions (spe at tt: pd_gain 1.303 over 394.2 µA, Kd 1.167;
+  drawn), which took the gain back down (model at ss on both extractions: gain 1.171 at code 4 with the table
+  of before this round, codes 3–5). The table was generated again on both extractions (spe at tt: pd_gain 1.303 over 394.2 µA, Kd 1.167;
   run build/logic/sim/spe_tt, with the vco and cp_trim folders above, which the detector does not enter): codes
-  3–5, entry for entry the first table's but for residual −1 (5, was 4) and +7 (4, was 3). The logic bench's 16
+  3–5, entry for entry the table of before this round but for residual −1 (5, was 4) and +7 (4, was 3). The logic bench's 16
   cases pass with it.
 - What failed: cp_trim_step read 999 at tt on the extraction (never settled; 0.660 / 0.890 µs at ff / ss; run
   build/x/ext_all): after the step 8 → 3 both UP and DN stayed 1.44 % off their new DC values to the end of the run.
