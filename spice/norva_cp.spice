@@ -195,7 +195,8 @@ XCGPX  vdd   gpx  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
 * 16 um nfet with 16 um pfet, so that its channel charge does not move with out. The UP switches' nfets are lvt: ap
 * sits about 0.2 V above out (0.1 V for an below it), where a standard nfet with its body effect has about 0.15 V of
 * overdrive, so the UP gates conducted through their pfets alone at mid-window and ap recovered from each edge at
-* half the DN side's rate (static offset at ss, out 0.85 V, on the extraction: 15.2 ps standard, 14.4 ps lvt)
+* half the DN side's rate (static offset at ss, out 0.85 V, on the extraction: 15.2 ps standard, 14.4 ps lvt in
+* the charge decks of the design notes; 14.0 ps in the spe bench)
 XSUON  out   upl   ap    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2 $ lvt: conducts at ap 1.1 V
 XSUOP  out   upbl  ap    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
 XSUDN  nd    upbl  ap    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2 $ as XSUON

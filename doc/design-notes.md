@@ -782,6 +782,107 @@ Redrawn after the trim-step change (design review R23; norva_cp, fourth round):
   22 sf runs took 21.2 here, where the bench-cost entry above gives 14.5 for them on the layout before (54.2
   before the bench's rework, 46.3 in build/c1/sfmc).
 
+The steering's attempt on the redrawn pump (issue 14, part 5):
+- Baseline, the extraction of the pump as redrawn (main 8543bc9; `signoff sim signoff/norva.toml model --corner
+  tt|ss` in runs build/x/base_model_tt and base_model_ss; ff and spe at ss read from the main session's runs
+  build/x/base_model_ff and base_spe_ss of the same commit): the detector and pump's gain near lock 1.431 / 1.359 /
+  1.173 at tt / ss / ff, static offset +12.11 / +6.34 / +24.28 ps (fb late), overlap pulse 153.1 / 193.8 / 118.4 ps
+  (trim code 4 at every corner); bw_max 2.409 / 2.587 / 2.260 MHz (over the 2.5 MHz row at ss), bw_min 2.402 / 1.956
+  / 2.072 MHz; spe at ss 4.15 / 10.22 / 10.99 ps at out 0.45 / 0.85 / 1.25 V (static_phase 10.99 ps, pd_gain 1.466).
+- Cause. Method: a scratch deck (build/x/scr/q.py, not committed) runs the model bench's own charge deck (detector,
+  pump, filter, vctrl's capacitance, 5 cycles after 40 ns) at the corner's lock point and trim code, with a zero-volt
+  source in series with each side's out switches and each side's nd switches, so that the charge of the UP and of the
+  DN pulse are read apart; it gives the model bench's figures to the last digit (−13.93 / +3.41 fC at ∓19.94 ps, tt).
+  At tt (code 4, Icp 303.8 µA, 0.909 V) the extraction's UP pulses brought 35.3 and 43.5 fC at 153.0 and 175.9 ps,
+  its DN pulses 40.1 and 49.4 fC at 153.2 and 175.7 ps (46.5 fC due at 153 ps); the schematic's UP 44.3 and 52.1 fC
+  at 156.4 and 178.2 ps, DN 46.5 and 52.4 fC. The charge grows with the pulse's width at 1.17 Icp (UP) and 1.36 Icp
+  (DN) on the extraction, 1.18 and 0.89 Icp on the schematic; the detector adds its own 1.14-1.15 (22.9 ps of pulse
+  difference for 19.9 ps of offset). Waveforms: the switch gates' edges took about 60 ps on the extraction (40 ps on
+  the schematic); while they cross mid-rail both gates of a side are off (with an at 0.81 V and ap at 1.10 V a
+  switch's nfet needs its gate above about 1.45 V and its pfet below about 0.25 V), the cascode's current runs into
+  the drain node: an fell 60-70 mV at each edge and took about 100 ps to come back (on the schematic about 50 mV, back in about 80 ps),
+  much of a 150-200 ps pulse. The charge a pulse loses against Icp·w shrinks as it widens: UP 11.2 fC at 153 ps and
+  10.0 fC at 176 ps, DN 6.5 and 4.0 fC (schematic: UP 3.2 and 2.0, DN 1.0 and 1.7 fC at 156 and 178 ps), a gain above
+  Icp. The drain nodes' own capacitance is not what sets it: with the extraction's capacitance removed by groups
+  (gain / static offset at tt; schematic 1.127 / +3.7 ps): none on an and ap 1.365 / +6.9; none on the detector's
+  ports up, upb, dn, dnb 1.304 / +7.4; none on the switch gates upl, upbl, dnl, dnbl 1.180 / +11.9; none on the ports
+  and the gates 1.168 / +4.7. The gate nets' 29-32 fF of wiring, beside about 50 fF of switch gate and driver drain,
+  slow the edges that open and close the switches; the ports' wiring slows the detector's own edges.
+- Tried on that extraction with its devices edited (same decks, gain / offset at tt): switches twice as wide 1.817 /
+  +22.9 ps (more gate on the same drivers); half as wide 1.322 / +4.9; all eight switches lvt (pfets at their 0.35
+  µm) 1.263 / +11.0; drivers twice as wide 1.289 / +12.7 (the detector, with twice the load, gave 9 ps shorter
+  pulses); switches and drivers twice as wide 1.368 / +22.6; two inverters a detector output, 4/8 then 16/32 µm,
+  1.187 / +15.7; 8/16 then 24/48 µm (the detector's load as before), 1.131 / +6.9 at tt, 1.134 / +10.5 at ss, 1.008 /
+  +7.9 at ff, with no wiring on the new nets. The schematic with drivers twice as wide reads 1.040 / +3.6.
+- Switch placement (the reference "Design of a High-Swing, Low-Mismatch Charge Pump Using Super-Transistor
+  Technique", Section II, Table 1): this pump steers at the cascodes' drains between two nodes held at one voltage
+  (out and nd), so each cascode stays in saturation and its booster sees no step; the slow transition that Table 1
+  gives the drain-switched pump is here the dead zone of the gates' edges, and it is the drive that the fix changes.
+  A source-switched steering would put the switches under the gain-boosted cascodes, whose boosters (10-30 µA into
+  1.8 pF) would have to follow every pulse, and it needs a second cascode and booster a side; a gate-switched one was
+  the trim's former way and settled in microseconds (fourth round). Neither was tried.
+- Circuit (commit de6f1f3): two inverters on each detector output, the first 8/16 µm (the detector's load as before),
+  the second three times as wide; the UP side's two nfet switches lvt (ap sits about 0.2 V above out, where a
+  standard nfet has about 0.15 V of overdrive with its body effect, so at mid-window the UP switches conducted
+  through their pfets alone). Drawn: the steering core one row a side, each side's switches between the drivers of
+  their gates.
+- What failed: the first drawing of that core (the four first stages at the two rows' ends) put the trunks of up and
+  dn, and of upb and dnb, side by side up to the top edge: 14.4 and 14.9 fF of coupling; the detector's pulses then
+  differed by 17 ps for 20 ps of offset, and with standard switches the gain read 0.981 / 1.024 / 0.848 and the
+  static offset +26.0 / +21.4 / +23.9 ps at tt / ss / ff (scratch deck). Fix: the DN row's first stages a quarter in
+  from its ends: those couplings under 0.6 fF; gate nets 44-49 fF, first-stage outputs 23-31 fF.
+- What failed: on the second drawing, with standard switches, 1.218 / 1.191 / 1.088 and +16.4 / +16.9 / +15.7 ps at
+  the lock points, and at ss, code 8 (the spe bench's points) −2.3 / +15.2 / −4.7 ps at 0.45 / 0.85 / 1.25 V. Cause:
+  the UP side's pulses still lost more charge than the DN side's (tt: UP 38.2 fC against 46.5 due at 153 ps, DN 44.3
+  against 46.7), at ap's weaker switch. Tried on that extraction (gain / offset at tt unless named): gate nets
+  without wiring 1.130 / +14.2; an and ap without wiring 1.242 / +13.4; UP pfet switches twice as wide 1.232 / +13.8;
+  all four steering nfets lvt 1.105 / +15.6 (+18.5 at ss); the UP side's nfets lvt 1.150 / +11.7 (kept); with the UP
+  pfets twice as wide too, ss code 8 −4.8 / +12.1 / −18.9 ps (1.25 V over); the UP lvt nfets twice as wide, ss code 8
+  +2.9 / +14.4 / −0.3 ps but +20.1 ps at the ss lock point (code 4); the first stage's inverters re-ratioed (standard
+  UP nfets: pfet 24 µm 1.300 / +12.2, nfet 5.5 µm 1.377 / +12.8, both stages' pfets 24 µm 1.394 / +14.5; lvt UP
+  nfets, at ss 0.85 V against +14.4: pfet 18, 20, 12 µm +13.3, +13.6, +11.5 ps, and with 12 µm −13.8 ps at ss 0.45
+  V): the offset moved 2-4 ps, not steadily with the ratio, and the gain rose with most of them.
+- Result (commit de6f1f3; `make pex`, then `signoff sim signoff/norva.toml BENCH` on the extraction, runs
+  build/x/s1_model_tt, _ss, _ff, s1_spe_ss, s1_cp (cp at tt, ss, ff with 20 samples each), s1_trim_ss, s1_start,
+  s1_step, s1_spur_ss; `signoff run signoff/cp.toml -j 2`, run build/x/s1_cprun: SIGNOFF PASS; the machine was
+  shared):
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| gain near lock (model bench, code 4) | 1.431 | 1.150 | 1.359 | 1.126 | 1.173 | 0.993 |
+| the same pump's schematic (charge decks) | 1.127 | 1.042 | 1.078 | 1.015 | 0.907 | 0.937 |
+| static offset at the lock point (ps, fb late) | +12.11 | +11.68 | +6.34 | +15.30 | +24.28 | +8.47 |
+| overlap pulse (ps) | 153.1 | 153.3 | 193.8 | 193.8 | 118.4 | 118.9 |
+| bw_max (MHz, max 2.5) | 2.409 | 1.974 | 2.587 | 2.183 | 2.260 | 1.945 |
+| bw_min (MHz, min 1.5) | 2.402 | 1.968 | 1.956 | 1.645 | 2.072 | 1.785 |
+| phase_margin (°, min 55) | 60.75 | 61.85 | 60.28 | 62.26 | 59.90 | 59.42 |
+| cold_lock (µs, max 30) | 14.92 | 14.92 | 14.92 | 15.15 | 14.92 | 14.92 |
+
+  spe at ss, out 0.45 / 0.85 / 1.25 V: 4.15 / 10.22 / 10.99 ps before, 4.44 / 14.00 / 4.38 ps after (static_phase
+  14.00 ps, limit 15; pd_gain 1.466 → 1.253). Other rows after, on the extraction: cp_mismatch 1.283 % (ss sample
+  19; limit 2); cp_margin 0.428 / 0.407 / 0.461 at tt / ss / ff, cp_margin_mc 0.397 (ss sample 16); cp_top_code
+  1.617 % at ss (limit 2); cp_startup 1 at tt, ss, ff, −40 and 90 °C; cp_trim_step 0.874 µs at ss and 0.685 µs at
+  ff, 999 at tt (below); ref_spur −75.41 dBc at ss (static offset 15.2 ps there); signoff/cp.toml: drc and lvs
+  pass, pump_mismatch 1.283 % (ss sample 19), pump_margin_skew 0.339 / 0.401 / 0.490 / 0.535 (sf −40 / 90 °C, fs −40
+  / 90 °C), pump_margin_skew_mc 0.328 (sf sample 16), the fault fault_layout_well still caught. The drawn pump: 971
+  fingers with the dummies (947 before), merged into 194 devices (186).
+- Kept: on the extraction the gain near lock is within 0.11 of its schematic's at tt and ss and 0.06 at ff (0.27-
+  0.30 before), bw_max holds at every corner (it was 2.587 MHz at ss), static_phase holds, and no row is lost. The
+  price is the static offset mid-window at ss: 14.00 ps in the spe bench against 10.99 ps before, 1 ps inside the
+  row, and +15.3 ps at the ss lock point (6.3 ps before); at tt and ff the lock-point offset fell (+11.7, +8.5 ps).
+  The detector's extraction (signoff/pending, pfd_extracted and static_phase_extracted) is not in these runs and
+  raised the mid-window figure before.
+- What failed, and was failing before: cp_trim_step at tt on the extraction prints 999. The step 8 → 0 leaves UP and
+  DN swinging about ±1.1 % (207.5-212.3 µA about a DC value of 209.9 µA) 5 µs after the step, on both sides. The pump
+  before this change, in the same deck run by hand (build/x/b_step_tt: the run folder of s1_step with the baseline's
+  merged extraction), prints 999 for 8 → 0 and 8 → 3 (after: 999 and 1.114 µs); at ss and ff both settle. Cause not
+  traced (it is not the steering: the step runs with one side held on); the servo loops' margins were measured on the
+  schematic only (fourth round).
+- Open: the mid-window static offset at ss is 1 ps inside its row; the UP side's pulses still lose more charge than
+  the DN side's on the extraction, and the offset moved 2-4 ps with every driver ratio tried. The charge decks are a
+  scratch tool (build/x/scr), not a bench. Not run: the loop bench, the noise bench's rows other than at tt (below),
+  the model bench on the schematic.
+
 ## norva_vco
 
 - The tail was starved (0.44 mA), the pfet tail deep in triode. Cause: pfet_01v8 needed Vsg 1.57 V for
