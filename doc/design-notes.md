@@ -880,8 +880,10 @@ The steering's attempt on the redrawn pump (issue 14, part 5):
   schematic only (fourth round).
 - Open: the mid-window static offset at ss is 1 ps inside its row; the UP side's pulses still lose more charge than
   the DN side's on the extraction, and the offset moved 2-4 ps with every driver ratio tried. The charge decks are a
-  scratch tool (build/x/scr), not a bench. Not run: the loop bench, the noise bench's rows other than at tt (below),
-  the model bench on the schematic.
+  scratch tool (build/x/scr), not a bench. Also run: the noise bench at tt on the extraction, jitter 0.344 ps (limit
+  1.5, bandwidth 1.974 MHz; run build/x/s1_noise_tt), and `make build` (supply 6.821 mA, 6.821 before). Not run: the
+  loop bench (two-run substitute and model comparison), the noise bench before the change, the model bench on the
+  schematic.
 
 ## norva_vco
 
