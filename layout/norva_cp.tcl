@@ -269,13 +269,8 @@ set rows [concat $rows [centroid 3 63 {XMN1B XMN1K1 XMN1K2 XMN1K3 XMNR XMNM XM10
 # drain switches beside their legs: the groups' in leg order, then the replicas' (always on); UP alike below
 set rows [concat $rows [section {XSN0 XSN1 XSN2 XSN3 XSNR XSNM}]]
 set rows [concat $rows [section {XMN3}]]
-# the steering core, one row a side: each side's switches between the drivers of their gates, so that the gate
-# nets upl, upbl, dnl and dnbl stay short. The first stages take the detector's outputs, whose trunks rise over
-# them to the top edge: up's and upb's at the UP row's ends, dn's and dnb's a quarter in from the DN row's, so that
-# no two of those trunks run side by side (with all four at the rows' ends, up-dn and upb-dnb coupled 14-15 fF
-# and the static offset rose to 21-26 ps)
-set rows [concat $rows [section {XIU1AN XIU1AP XIU1N XIU1P XSUON XSUDP XSUOP XSUDN XIU2N XIU2P XIU2AN XIU2AP}]]
-set rows [concat $rows [section {XID1N XID1P XID1AN XID1AP XSDON XSDDP XSDOP XSDDN XID2AN XID2AP XID2N XID2P}]]
+set rows [concat $rows [section {XSUON XSUOP XSUDN XSUDP XSDON XSDOP XSDDN XSDDP XIU1N XIU1P XIU2N XIU2P XID1N
+                                 XID1P XID2N XID2P}]]
 set rows [concat $rows [section {XMP3}]]
 set rows [concat $rows [section {XSP0 XSP1 XSP2 XSP3 XSPR}]]
 set rows [concat $rows [centroid 3 53 {XMP1B XMP1K1 XMP1K2 XMP1K3 XMPR}]]

@@ -192,42 +192,25 @@ XCGNX  gnx   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1               
 XCGP   vdd   gp   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
 XCGPX  vdd   gpx  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
 * each side steers to out or to nd through equal gates, so its drain sees one charge either way; every switch
-* 16 um nfet with 16 um pfet, so that its channel charge does not move with out. The UP switches' nfets are lvt: ap
-* sits about 0.2 V above out (0.1 V for an below it), where a standard nfet with its body effect has about 0.15 V of
-* overdrive, so the UP gates conducted through their pfets alone at mid-window and ap recovered from each edge at
-* half the DN side's rate (static offset at ss, out 0.85 V, on the extraction: 15.2 ps standard, 14.4 ps lvt in
-* the charge decks of the design notes; 14.0 ps in the spe bench)
-XSUON  out   upl   ap    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2 $ lvt: conducts at ap 1.1 V
+* 16 um nfet with 16 um pfet, so that its channel charge does not move with out
+XSUON  out   upl   ap    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
 XSUOP  out   upbl  ap    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSUDN  nd    upbl  ap    vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2 $ as XSUON
+XSUDN  nd    upbl  ap    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
 XSUDP  nd    upl   ap    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
 XSDON  out   dnl   an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
 XSDOP  out   dnbl  an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
 XSDDN  nd    dnbl  an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
 XSDDP  nd    dnl   an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-* local drivers, two inverters on each detector output. One 8/16 um inverter gave the switch gates 45-60 ps edges on
-* the extraction (26-35 fF of wiring besides 32 um of switch gate and the driver's drain), and the detector and
-* pump's gain near lock rose from 1.13 (schematic) to 1.43 at tt: while the edges cross mid-rail both gates of a
-* side are off, an and ap swing 60-70 mV, and they recover through the switches within the pulse only in part, so
-* the charge of a 150-200 ps pulse grows faster than Icp with its width (design notes, norva_cp drawn). The first
-* stage keeps the detector's load as before (24 um of gate on each output); the second, three times as wide, takes
-* the wiring and the switch gates.
-XIU1AN upla  up    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ first stage: the detector's load as before
-XIU1AP upla  up    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1   $ 2x for balance
-XIU1N  upl   upla  vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=3 m=3   $ 3x: about 30 ps edges into switch gates and wiring
-XIU1P  upl   upla  vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=3 m=3   $ 2x for balance
-XIU2AN upbla upb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
-XIU2AP upbla upb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
-XIU2N  upbl  upbla vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=3 m=3
-XIU2P  upbl  upbla vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=3 m=3
-XID1AN dnla  dn    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
-XID1AP dnla  dn    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
-XID1N  dnl   dnla  vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=3 m=3
-XID1P  dnl   dnla  vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=3 m=3
-XID2AN dnbla dnb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
-XID2AP dnbla dnb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
-XID2N  dnbl  dnbla vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=3 m=3
-XID2P  dnbl  dnbla vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=3 m=3
+* local drivers: one inverter on each detector output; 2/4 um gave 80 ps edges, so the switches spent most of
+* the overlap pulse in transition
+XIU1N  upl   upb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ 35 ps edges into 32 um of switch gate
+XIU1P  upl   upb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1   $ 2x for balance
+XIU2N  upbl  up    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XIU2P  upbl  up    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
+XID1N  dnl   dnb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XID1P  dnl   dnb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
+XID2N  dnbl  dn    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XID2P  dnbl  dn    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
 
 *------------------------------------------------------------------------------------------------------------------
 * booster n (gn): pfet pair folded into nfet sinks, bulk-driven common-gate pfets (reference, Section 2.2)
