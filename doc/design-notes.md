@@ -898,7 +898,7 @@ The redrawn pump in the loop's configuration (signoff/norva.toml gives norva_cp 
   cp_trim_step 0.713 / 0.842 / 0.651 µs at tt / ss / ff (run build/x/step_xmu), inside the controller's 1.5 µs
   trim settle.
 
-The steering's attempt on the redrawn pump (issue 14, part 5):
+One more attempt at the steering, on the redrawn pump (tried, not kept):
 - Baseline, the extraction of the pump as redrawn (main 8543bc9; `signoff sim signoff/norva.toml model --corner
   tt|ss` in runs build/x/base_model_tt and base_model_ss; ff and spe at ss read from the main session's runs
   build/x/base_model_ff and base_spe_ss of the same commit): the detector and pump's gain near lock 1.431 / 1.359 /
@@ -982,24 +982,27 @@ The steering's attempt on the redrawn pump (issue 14, part 5):
   pass, pump_mismatch 1.283 % (ss sample 19), pump_margin_skew 0.339 / 0.401 / 0.490 / 0.535 (sf −40 / 90 °C, fs −40
   / 90 °C), pump_margin_skew_mc 0.328 (sf sample 16), the fault fault_layout_well still caught. The drawn pump: 971
   fingers with the dummies (947 before), merged into 194 devices (186).
-- Kept: on the extraction the gain near lock is within 0.11 of its schematic's at tt and ss and 0.06 at ff (0.27-
-  0.30 before), bw_max holds at every corner (it was 2.587 MHz at ss), static_phase holds, and no row is lost. The
-  price is the static offset mid-window at ss: 14.00 ps in the spe bench against 10.99 ps before, 1 ps inside the
-  row, and +15.3 ps at the ss lock point (6.3 ps before); at tt and ff the lock-point offset fell (+11.7, +8.5 ps).
-  The detector's extraction (signoff/pending, pfd_extracted and static_phase_extracted) is not in these runs and
-  raised the mid-window figure before.
+- Not kept. On the pump's extraction alone the gain near lock came within 0.11 of its schematic's at tt and ss and
+  0.06 at ff (0.27-0.30 before), bw_max held at every corner (it was 2.587 MHz at ss with the table of that time),
+  and static_phase held at 14.00 ps (10.99 before); at the ss lock point the offset rose from +6.3 to +15.3 ps, and at
+  tt and ff it fell (+11.7, +8.5 ps). With the detector's extraction as well (its compact drawing, norva_pfd drawn;
+  this branch merged with it in a trial worktree, the trim table generated again there): bench spe at ss reads
+  2.48 / 15.00 / 2.63 ps at out 0.45 / 0.85 / 1.25 V (14.998 ps, 0.002 ps inside the row; pd_gain 1.124; run
+  build/x/spe_ss of that worktree), against 7.97 / 12.90 / 12.18 ps with the standard-Vt steering and one-stage
+  drivers on the same two extractions. The better gain was not worth the static phase error's last 2 ps of margin:
+  the trim table is generated from the gain measured on the extraction (the entries above), so the bandwidth rows
+  hold with either steering, while static_phase has no such correction. The pump went back to the standard-Vt
+  switches and one-stage drivers (the commit after this entry's merge).
 - What failed, and was failing before: cp_trim_step at tt on the extraction prints 999. The step 8 → 0 leaves UP and
   DN swinging about ±1.1 % (207.5-212.3 µA about a DC value of 209.9 µA) 5 µs after the step, on both sides. The pump
   before this change, in the same deck run by hand (build/x/b_step_tt: the run folder of s1_step with the baseline's
-  merged extraction), prints 999 for 8 → 0 and 8 → 3 (after: 999 and 1.114 µs); at ss and ff both settle. Cause not
-  traced (it is not the steering: the step runs with one side held on); the servo loops' margins were measured on the
-  schematic only (fourth round).
-- Open: the mid-window static offset at ss is 1 ps inside its row; the UP side's pulses still lose more charge than
-  the DN side's on the extraction, and the offset moved 2-4 ps with every driver ratio tried. The charge decks are a
-  scratch tool (build/x/scr), not a bench. Also run: the noise bench at tt on the extraction, jitter 0.344 ps (limit
-  1.5, bandwidth 1.974 MHz; run build/x/s1_noise_tt), and `make build` (supply 6.821 mA, 6.821 before). Not run: the
-  loop bench (two-run substitute and model comparison), the noise bench before the change, the model bench on the
-  schematic.
+  merged extraction), prints 999 for 8 → 0 and 8 → 3 (after: 999 and 1.114 µs); at ss and ff both settle. Cause:
+  the bench's trapezoidal ringing, not the pump (the entry above on cp_trim_step: xmu 0.45).
+- Open: with the kept steering the gain near lock on the extraction stays 0.3 above its schematic's at tt and ss
+  (the table's Kd is measured on the extraction, so the bandwidth holds). The charge decks are a scratch tool
+  (build/x/scr), not a bench. Also run on the tried steering: the noise bench at tt on the extraction, jitter 0.344
+  ps (limit 1.5, bandwidth 1.974 MHz; run build/x/s1_noise_tt), and `make build` (supply 6.821 mA, 6.821 before).
+  Not run on it: the loop bench (two-run substitute and model comparison), the model bench on the schematic.
 
 ## norva_vco
 
