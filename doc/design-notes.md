@@ -130,7 +130,7 @@ match; pex, capacitance only) with the row pfd_static_offset. Its schematic lost
 refuses ideal capacitors): the extraction carries the wiring. One finger a device, so the extraction needs no merge.
 Figures: bench `pfd` (`signoff sim signoff/pfd.toml pfd`, the extraction unless marked schematic), runs under
 build/x, on a machine shared with other runs; doc/plots/norva_pfd_layout.png is drawn from `make layout`'s GDS of
-the script committed with this note (doc/plots/pfd_layout_png.py).
+the script committed with this note (doc/plots/pfd_layout_png.py, since one script with the pump's: doc/plots/layout_png.py norva_pfd).
 - What failed: the first drawing (each finger in its own guard ring, 88 × 82 µm) put 13–35 fF of wiring on each
   signal net (rst 34.6, qbu 28.7, xu2 25.9, qu 15.5 fF), and the overlap pulse read 508.3 / 647.8 / 403.8 ps at tt /
   ss / ff (row pfd_pulse: 120–250), up/upb skew up to 48.7 ps at ss (run pfd_ext1). Cause: each row's sources and
