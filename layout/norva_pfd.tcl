@@ -18,13 +18,7 @@ file mkdir $root/build/layout/pfd_cells
 cd $root/build/layout/pfd_cells
 load norva_pfd -silent
 snap internal
-
-# grid
-proc g {x} { return [expr {round($x * 200.0) / 200.0}] }
-proc paint_box {layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
+source [file join $root layout magic_common.tcl]
 
 #------------------------------------------------------------------------------------------------------------------
 # schematic: devices, nets, sizes
@@ -53,51 +47,6 @@ proc mir {net} { global mirror; return [expr {[dict exists $mirror $net] ? [dict
 #------------------------------------------------------------------------------------------------------------------
 # generated cells and their terminals
 #------------------------------------------------------------------------------------------------------------------
-# a cell's rectangles, in um
-proc magrects {cell} {
-    set fh [open $cell.mag]
-    set r [dict create]
-    set layer ""
-    foreach line [split [read $fh] "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend r $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
-        }
-    }
-    close $fh
-    return $r
-}
-# touching rectangles merged
-proc shapes {rects} {
-    set out {}
-    foreach r $rects {
-        set keep {}
-        foreach s $out {
-            lassign $s a b c d
-            lassign $r e f h k
-            if {$e <= $c && $h >= $a && $f <= $d && $k >= $b} {
-                set r [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$h)}] [expr {max($d,$k)}]]
-            } else { lappend keep $s }
-        }
-        set out [concat $keep [list $r]]
-    }
-    if {[llength $out] != [llength $rects]} { return [shapes $out] }
-    return $out
-}
-proc bbox_of {rd} {
-    set bb {1e9 1e9 -1e9 -1e9}
-    dict for {layer rects} $rd {
-        if {$layer in {checkpaint properties}} continue
-        foreach r $rects {
-            lassign $bb a b c d
-            lassign $r e f h k
-            set bb [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$h)}] [expr {max($d,$k)}]]
-        }
-    }
-    return $bb
-}
-proc ctr {s} { lassign $s a b c d; return [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]] }
-
 # one generated finger a size: S D rise, G falls
 proc mos_cell {model w l} {
     global cellof geo
@@ -123,14 +72,6 @@ proc mos_cell {model w l} {
     lassign [ctr $gate] gx gy
     set geo($c,G) [list $gx $gy bar]
     return $c
-}
-proc via_at {kind x y} {
-    if {$kind eq "bar"} {
-        paint_box metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    } else {
-        paint_box metal1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
-    }
-    paint_box via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
 }
 
 #------------------------------------------------------------------------------------------------------------------
@@ -705,7 +646,6 @@ foreach net [array names kt] {
 # tracks: in each channel, a net's metal3 track spans its taps and its trunk (both edges for vdd and vss); a
 # mirrored pair shares a track slot when the two do not meet
 #------------------------------------------------------------------------------------------------------------------
-proc hw {net} { return [expr {$net in {vdd vss} ? 0.6 : 0.2}] }
 foreach key [array names xtap] {
     lassign [split $key ,] ch net
     set v $xtap($key)
