@@ -8,8 +8,7 @@
 # tracks, vertical gates (an nfet and a pfet gate of one net in one column are one poly line), shared diffusion,
 # metal1 straps from the nodes to the tracks, tap strips and rails outside; a device may be several fingers. ref, fb
 # and en leave it upwards from their tracks, up, upb, dn, dnb from their straps, on metal4 to the top edge; vdd and
-# vss reach metal4 trunks on both outer edges. The generated-row router below (one generated finger a device, metal2
-# columns to metal3 channels, metal4 trunks) is kept for rows, and draws none now.
+# vss reach metal4 trunks on both outer edges.
 # Writes build/layout/norva_pfd.gds (never committed); signoff/pfd.toml checks and extracts it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -43,43 +42,6 @@ set mirror [dict create mu1 md1 mu md mub mdb qbu qbd un1 dn1 qu qd ou od xu xd 
                         up dn upb dnb ref fb na1 na2]
 dict for {a b} $mirror { dict set mirror $b $a }
 proc mir {net} { global mirror; return [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : $net}] }
-
-#------------------------------------------------------------------------------------------------------------------
-# generated cells and their terminals
-#------------------------------------------------------------------------------------------------------------------
-# one generated finger a size: S D rise, G falls
-proc mos_cell {model w l} {
-    global cellof geo
-    set key "$model $w $l"
-    if {[info exists cellof($key)]} { return $cellof($key) }
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model u w $w l $l nf 1 m 1 guard 0 topc 0 botc 1
-    set c [instance list celldef u]
-    select clear
-    writeall force $c
-    select cell u
-    delete
-    select clear
-    set cellof($key) $c
-    set geo($c,rects) [magrects $c]
-    set geo($c,bbox) [bbox_of $geo($c,rects)]
-    set m1 [lsort -real -index 1 [shapes [dict get $geo($c,rects) metal1]]]
-    if {[llength $m1] != 3} { error "$c: [llength $m1] metal1 shapes" }
-    lassign $m1 gate c1 c2
-    if {[lindex $c1 0] > [lindex $c2 0]} { lassign [list $c2 $c1] c1 c2 }
-    set geo($c,S) [list [lindex [ctr $c1] 0] [expr {[lindex $c1 3] - 0.18}] col]
-    set geo($c,D) [list [lindex [ctr $c2] 0] [expr {[lindex $c2 3] - 0.18}] col]
-    lassign [ctr $gate] gx gy
-    set geo($c,G) [list $gx $gy bar]
-    return $c
-}
-
-#------------------------------------------------------------------------------------------------------------------
-# placement of generated rows: each row's UP devices from the axis outwards (the DN side takes the same places
-# mirrored), then the devices on the axis, left to right; "^" turns a unit upside down. None now: every device is in
-# the core.
-#------------------------------------------------------------------------------------------------------------------
-set rows {}
 
 #------------------------------------------------------------------------------------------------------------------
 # the core (the flip-flops, the AND, the gate with en, the reset inverter and the output stages) drawn compactly:
@@ -158,8 +120,6 @@ set core {
 # straps (chosen once the output trunks are placed)
 set core_exit_ref {18 20}
 
-proc bare {u} { return [string trimleft $u ^] }
-proc turned {u} { return [expr {[string index $u 0] eq "^"}] }
 # the DN side's device for an UP device of the core
 proc dn_dev {d} {
     if {[string match XMU* $d]} { return XMD[string range $d 3 end] }
@@ -168,20 +128,6 @@ proc dn_dev {d} {
 }
 proc is_dev {t} { global dev; return [info exists dev($t)] }
 # every device placed once, and each DN device the mirror of its UP place
-foreach row $rows {
-    lassign $row left right mid
-    foreach ua $left ub $right {
-        set a [bare $ua]
-        set b [bare $ub]
-        lassign [dict get $dev($a) nets] d1 g1 s1 b1
-        lassign [dict get $dev($b) nets] d2 g2 s2 b2
-        if {[list [mir $d1] [mir $g1] [mir $s1] $b1] ne [list $d2 $g2 $s2 $b2] || [turned $ua] != [turned $ub] ||
-            [dict get $dev($a) w] != [dict get $dev($b) w] || [dict get $dev($a) l] != [dict get $dev($b) l]} {
-            error "norva_pfd: $b is not the mirror of $a"
-        }
-    }
-    foreach u [concat $left $right $mid] { incr placed([bare $u]) }
-}
 foreach c $core {
     foreach t $c {
         if {![is_dev $t]} continue
@@ -203,105 +149,6 @@ foreach name [array names cplaced] { incr placed($name) }
 foreach name [array names dev] {
     if {![info exists placed($name)] || $placed($name) != 1} { error "norva_pfd: $name is not placed once" }
 }
-
-proc cell_of {name} {
-    global dev
-    return [mos_cell [dict get $dev($name) model] [dict get $dev($name) w] [dict get $dev($name) l]]
-}
-proc is_p {u} { global dev; return [string match p* [dict get $dev([bare $u]) model]] }
-proc width_of {u} {
-    global geo
-    lassign $geo([cell_of [bare $u]],bbox) a b c d
-    return [expr {$c - $a}]
-}
-# nfets 0.4 um apart; pfets' wells abut (their diffusions 0.36 um apart)
-proc gap {a b} { return [expr {[is_p $a] && [is_p $b] ? 0.0 : 0.4}] }
-# a unit's terminals: {net dir x y} with x and y from the cell's origin placed at (ox, oy)
-proc terminals {u ox oy flip} {
-    global dev geo
-    set name [bare $u]
-    set v [turned $u]
-    lassign [dict get $dev($name) nets] nd ng ns nb
-    set c [cell_of $name]
-    set s [expr {$flip ? -1 : 1}]
-    set out {}
-    foreach t [list [list S $ns up] [list D $nd up] [list G $ng down]] {
-        lassign $t term net dir
-        lassign $geo($c,$term) tx ty
-        if {$v} { set dir [expr {$dir eq "up" ? "down" : "up"}]; set ty [expr {-$ty}] }
-        lappend out [list $net $dir [g [expr {$ox + $s * $tx}]] [g [expr {$oy + $ty}]] [lindex $geo($c,$term) 2]]
-    }
-    return $out
-}
-# a unit's origin for its left edge x and bottom y
-proc origin {u x y flip} {
-    global geo
-    lassign $geo([cell_of [bare $u]],bbox) bx1 by1 bx2 by2
-    set ox [g [expr {$flip ? $x + $bx2 : $x - $bx1}]]
-    set oy [g [expr {[turned $u] ? $y + $by2 : $y - $by1}]]
-    return [list $ox $oy]
-}
-
-# x places; a row's height is its tallest cell and its tap strip, below the cells
-set strip 1.0
-set xmax 0
-set r 0
-foreach row $rows {
-    lassign $row left right mid
-    set cw 0.0
-    set prev ""
-    foreach u $mid {
-        if {$prev ne ""} { set cw [expr {$cw + [gap $prev $u]}] }
-        set cw [expr {$cw + [width_of $u]}]
-        set prev $u
-    }
-    set xs {}
-    set x [g [expr {-$cw / 2.0}]]
-    set prev ""
-    foreach u $mid {
-        if {$prev ne ""} { set x [expr {$x + [gap $prev $u]}] }
-        lappend xs [list $u $x 0]
-        set x [expr {$x + [width_of $u]}]
-        set prev $u
-    }
-    # the halves start 0.4 um clear of the axis devices, or 1.2 um apart with none between them: o and od (and the
-    # other mirrored pairs) rise on the innermost columns, and 0.4 um apart they coupled 2.5 fF, which slowed the
-    # later side's edge and raised the detector's gain near zero error
-    set x [g [expr {($cw > 0 ? $cw / 2.0 + 0.4 : 0.6)}]]
-    set prev ""
-    foreach a $left b $right {
-        if {$prev ne ""} { set x [expr {$x + [gap $prev $b]}] }
-        set w [width_of $b]
-        lappend xs [list $b $x 0]
-        lappend xs [list $a [expr {-$x - $w}] 1]
-        set x [expr {$x + $w}]
-        set prev $b
-    }
-    set xmax [expr {max($xmax, $x)}]
-    set place_x($r) $xs
-    set h 0
-    foreach item $xs {
-        lassign $geo([cell_of [bare [lindex $item 0]]],bbox) bx1 by1 bx2 by2
-        set h [expr {max($h, $by2 - $by1)}]
-    }
-    set rowh($r) [expr {$h + $strip}]
-    set rowx($r) $x
-    set kinds [lsort -unique [lmap item $xs {is_p [lindex $item 0]}]]
-    if {[llength $kinds] != 1} { error "norva_pfd: row $r mixes nfets and pfets" }
-    set rowp($r) $kinds
-    # terminals' x (and y from the row's bottom)
-    foreach item $xs {
-        lassign $item u x flip
-        foreach t [terminals $u {*}[origin $u $x $strip $flip] $flip] {
-            lassign $t net dir px py
-            set ch [expr {$dir eq "up" ? $r + 1 : $r}]
-            lappend xtap($ch,$net) $px
-            lappend col($ch) [list $net $px [expr {$dir eq "up" ? "below" : "above"}]]
-        }
-    }
-    incr r
-}
-set nrows $r
 
 #------------------------------------------------------------------------------------------------------------------
 # the core: columns, nodes and gates (u: distance from the axis), then its two rows left to right
@@ -334,7 +181,6 @@ set ustart(0) [expr {-$colw(0) / 2.0}]
 set u [expr {$colw(0) / 2.0}]
 for {set i 1} {$i < $ncol} {incr i} { set ustart($i) $u; set u [expr {$u + $colw($i)}] }
 set umax $u
-set xmax [expr {max($xmax, $umax)}]
 proc flipbar {t} {
     if {[string index $t 0] eq "|"} { return "[string range $t 1 end]|" }
     if {[string index $t end] eq "|"} { return "|[string range $t 0 end-1]" }
@@ -567,284 +413,28 @@ foreach gt $cgates(1) { set wp [expr {max($wp, [lindex $gt 3])}] }
 puts "norva_pfd: core [llength $cgates(0)] + [llength $cgates(1)] fingers, $nlev track levels, [g [expr {2 * $umax}]] um wide"
 
 #------------------------------------------------------------------------------------------------------------------
-# trunks: every net in more than one channel (channel r lies below row r, channel r+1 above it), and every port
-# (channel nrows+1 stands for the top edge); vdd and vss on both outer edges
+# the edge trunks (vdd and vss on both outer edges) and the heights: the core 2 um above the bottom edge, its nfet
+# tap strip, nfet band, track band, pfet band, pfet tap strip, then the ports' row at the top edge
 #------------------------------------------------------------------------------------------------------------------
-set ltop [expr {$nrows + 1}]
-foreach key [array names xtap] {
-    lassign [split $key ,] ch net
-    lappend levs($net) $ch
-    foreach x $xtap($key) { lappend xall($net) $x }
-}
-foreach net $ports { lappend levs($net) $ltop }
-set xe [g [expr {$xmax + 1.5}]]
+set xe [g [expr {$umax + 1.5}]]
 set edge(vss) [expr {$xe + 1.0}]
 set edge(vdd) [expr {$xe + 3.6}]
 set tw(vss) 1.0
 set tw(vdd) 1.0
-# signal trunks on a 1.2 um grid, k and -k for a mirrored pair
-proc lo_hi {net} { global levs; set v [lsort -integer $levs($net)]; return [list [lindex $v 0] [lindex $v end]] }
-proc free {k net} {
-    global used
-    lassign [lo_hi $net] a b
-    foreach key [array names used $k,*] {
-        set o [lindex [split $key ,] 1]
-        lassign [lo_hi $o] c d
-        if {$a <= $d && $c <= $b} { return 0 }
-    }
-    return 1
-}
-set want {}
-foreach net [array names levs] {
-    if {$net in {vdd vss}} continue
-    if {[llength [lsort -unique $levs($net)]] < 2} continue
-    lassign [lo_hi $net] a b
-    lappend want [list $net [expr {$b - $a}]]
-}
-# the nets of both halves first: one trunk on the axis, or two at k and -k
-set first {}
-set rest {}
-foreach item [lsort -integer -decreasing -index 1 [lsort -index 0 $want]] {
-    if {[mir [lindex $item 0]] eq [lindex $item 0]} { lappend first $item } else { lappend rest $item }
-}
-# ports last among them: the reset nets take the axis
-set first [concat [lsearch -all -inline -not -regexp $first "^([join $ports |]) "] \
-                  [lsearch -all -inline -regexp $first "^([join $ports |]) "]]
-foreach item [concat $first $rest] {
-    set net [lindex $item 0]
-    if {[info exists kt($net)]} continue
-    set m [mir $net]
-    if {$m eq $net} {
-        for {set k 0} {1} {incr k} {
-            if {$k == 0 && [free 0 $net]} { set kt($net) 0; break }
-            if {$k > 0 && [free $k $net] && [free [expr {-$k}] $net]} { set kt($net) [list $k [expr {-$k}]]; break }
-        }
-        foreach k $kt($net) { set used($k,$net) 1 }
-        continue
-    }
-    set v [lsort -real $xall($net)]
-    set k0 [expr {int(round([lindex $v [expr {[llength $v] / 2}]] / 1.2))}]
-    for {set dk 0} {1} {incr dk} {
-        set found ""
-        foreach k [list [expr {$k0 + $dk}] [expr {$k0 - $dk}]] {
-            if {$k != 0 && [free $k $net] && [free [expr {-$k}] $m]} { set found $k; break }
-        }
-        if {$found ne ""} break
-    }
-    set used($found,$net) 1
-    set kt($net) $found
-    set used([expr {-$found}],$m) 1
-    set kt($m) [expr {-$found}]
-}
-foreach net [array names kt] {
-    set xt($net) {}
-    foreach k $kt($net) { lappend xt($net) [expr {1.2 * $k}] }
-    set tw($net) 0.2
-}
-
-#------------------------------------------------------------------------------------------------------------------
-# tracks: in each channel, a net's metal3 track spans its taps and its trunk (both edges for vdd and vss); a
-# mirrored pair shares a track slot when the two do not meet
-#------------------------------------------------------------------------------------------------------------------
-foreach key [array names xtap] {
-    lassign [split $key ,] ch net
-    set v $xtap($key)
-    if {$net in {vdd vss}} {
-        lappend v [expr {-$edge($net)}] $edge($net)
-    } elseif {[info exists xt($net)]} { lappend v {*}$xt($net) }
-    set v [lsort -real $v]
-    set ext($ch,$net) [list [expr {[lindex $v 0] - 0.35}] [expr {[lindex $v end] + 0.35}]]
-    lappend onlev($ch) $net
-}
-proc clear_of {lev slot net} {
-    global slotnets ext
-    lassign $ext($lev,$net) a b
-    if {![info exists slotnets($lev,$slot)]} { return 1 }
-    foreach o $slotnets($lev,$slot) {
-        lassign $ext($lev,$o) c d
-        if {$a < $d + 0.4 && $c < $b + 0.4} { return 0 }
-    }
-    return 1
-}
-proc apart {lev a b} {
-    global ext
-    lassign $ext($lev,$a) p q
-    lassign $ext($lev,$b) c d
-    return [expr {!($p < $d + 0.4 && $c < $q + 0.4)}]
-}
-for {set lev 0} {$lev <= $nrows} {incr lev} {
-    set nslot($lev) 0
-    if {![info exists onlev($lev)]} continue
-    # nodes: a net, or a mirrored pair whose tracks do not meet (one slot for both)
-    set nodes {}
-    foreach net [lsort $onlev($lev)] {
-        if {[info exists nodeof($net)]} continue
-        set m [mir $net]
-        set members [list $net]
-        if {$m ne $net && $m in $onlev($lev) && [apart $lev $net $m]} { lappend members $m }
-        foreach x $members { set nodeof($x) [llength $nodes] }
-        set span 0
-        foreach x $members { lassign $ext($lev,$x) a b; set span [expr {max($span, $b - $a)}] }
-        lappend nodes [list $members [expr {[lindex $members 0] in {vdd vss} ? 1e6 : $span}]]
-    }
-    # a metal2 column rising from the row below must end under any column of another net that falls from the row
-    # above within 0.5 um of it: its track takes a lower slot
-    set n [llength $nodes]
-    for {set i 0} {$i < $n} {incr i} { set indeg($i) 0; set succ($i) {} }
-    if {[info exists col($lev)]} {
-        foreach c1 $col($lev) {
-            lassign $c1 n1 x1 s1
-            if {$s1 ne "below"} continue
-            foreach c2 $col($lev) {
-                lassign $c2 n2 x2 s2
-                if {$s2 ne "above" || $n1 eq $n2 || abs($x1 - $x2) >= 0.5} continue
-                set i $nodeof($n1)
-                set j $nodeof($n2)
-                if {$i == $j} { error "norva_pfd: channel $lev: $n1 and $n2 share a slot and cross" }
-                if {$j ni $succ($i)} { lappend succ($i) $j; incr indeg($j) }
-            }
-        }
-    }
-    # slots bottom up, the rails and the longest tracks first among the nodes free to go
-    for {set i 0} {$i < $n} {incr i} { set lb($i) 0 }
-    set done 0
-    while {$done < $n} {
-        set best -1
-        for {set i 0} {$i < $n} {incr i} {
-            if {[info exists nslotof($i)] || $indeg($i) > 0} continue
-            if {$best < 0 || [lindex $nodes $i 1] > [lindex $nodes $best 1]} { set best $i }
-        }
-        if {$best < 0} {
-            set left {}
-            for {set i 0} {$i < $n} {incr i} { if {![info exists nslotof($i)]} { lappend left [lindex $nodes $i 0] } }
-            error "norva_pfd: channel $lev: columns cross in a cycle: $left"
-        }
-        set members [lindex $nodes $best 0]
-        for {set k $lb($best)} {1} {incr k} {
-            set ok 1
-            foreach x $members { if {![clear_of $lev $k $x]} { set ok 0 } }
-            if {$ok} break
-        }
-        set nslotof($best) $k
-        foreach x $members { set slot($lev,$x) $k; lappend slotnets($lev,$k) $x }
-        foreach j $succ($best) { incr indeg($j) -1; set lb($j) [expr {max($lb($j), $k + 1)}] }
-        incr done
-    }
-    array unset nodeof
-    array unset nslotof
-    array unset indeg
-    array unset succ
-    array unset lb
-    set n 0
-    foreach key [array names slotnets $lev,*] { set n [expr {max($n, [lindex [split $key ,] 1] + 1)}] }
-    set nslot($lev) $n
-}
-foreach key [array names slot] {
-    lassign [split $key ,] lev net
-    set m [mir $net]
-}
-# a channel's slots: offset of each slot's centre from the channel's bottom, and the channel's height
-proc slot_offsets {lev} {
-    global nslot slotnets
-    set pos 0.0
-    set out {}
-    for {set k 0} {$k < $nslot($lev)} {incr k} {
-        set h 0.2
-        foreach net $slotnets($lev,$k) { set h [expr {max($h, [hw $net])}] }
-        lappend out [expr {$pos + $h}]
-        set pos [expr {$pos + 2 * $h + 0.4}]
-    }
-    return [list $out [expr {max(0.0, $pos - 0.4)}]]
-}
-
-#------------------------------------------------------------------------------------------------------------------
-# channels and rows stacked; units, vias, metal2 columns to the tracks
-#------------------------------------------------------------------------------------------------------------------
-# a channel's slots count from the row below it upwards, except the bottom channel's, which count downwards
-set y 0.0
-for {set ch 0} {$ch <= $nrows} {incr ch} {
-    lassign [slot_offsets $ch] off h
-    set y [expr {$y + 1.0}]
-    if {![info exists onlev($ch)]} { set onlev($ch) {} }
-    foreach net $onlev($ch) {
-        set k $slot($ch,$net)
-        set ytrk($ch,$net) [g [expr {$ch == 0 ? $y + $h - [lindex $off $k] : $y + [lindex $off $k]}]]
-    }
-    set y [expr {$y + $h + 1.0}]
-    if {$ch < $nrows} {
-        set base($ch) $y
-        set y [expr {$y + $rowh($ch)}]
-    }
-}
-# the core above the top channel: its nfet tap strip, nfet band, track band, pfet band, pfet tap strip
-set ycore $y
+set ycore 2.0
 set y_nt [expr {$ycore + 0.5 + 0.35 + 0.13 + $wn}]
 proc ylev {k} { global y_nt; return [expr {$y_nt + 0.5 + 0.34 * $k}] }
 set y_pb [expr {[ylev [expr {$nlev - 1}]] + 0.5}]
 set ytap_p [expr {$y_pb + $wp + 0.13 + 0.35}]
 set y [expr {$ytap_p + 0.5 + 0.4}]
 set yport [expr {$y + 1.5}]
-for {set r 0} {$r < $nrows} {incr r} {
-    foreach item $place_x($r) {
-        lassign $item u x flip
-        set c [cell_of [bare $u]]
-        lassign [origin $u $x [expr {$base($r) + $strip}] $flip] ox oy
-        set orient [expr {[turned $u] ? ($flip ? "180" : "v") : ($flip ? "h" : "")}]
-        box 0 0 0 0
-        getcell $c child 0 0 parent ${ox}um ${oy}um {*}$orient
-        select clear
-        foreach t [terminals $u $ox $oy $flip] {
-            lassign $t net dir px py vk
-            via_at $vk $px $py
-            set ch [expr {$dir eq "up" ? $r + 1 : $r}]
-            set ty $ytrk($ch,$net)
-            if {$dir eq "up"} {
-                paint_box metal2 [expr {$px-0.14}] [expr {$py-0.18}] [expr {$px+0.14}] [expr {$ty+0.2}]
-            } else {
-                paint_box metal2 [expr {$px-0.14}] [expr {$ty-0.2}] [expr {$px+0.14}] [expr {$py+0.18}]
-            }
-            # a column of the same net within 0.5 um on this track (one from each row): joined on metal2, one via2
-            set near ""
-            if {[info exists v2($ch,$net)]} {
-                foreach xo $v2($ch,$net) { if {abs($xo - $px) < 0.5} { set near $xo } }
-            }
-            if {$near ne ""} {
-                paint_box metal2 [expr {min($px, $near)-0.14}] [expr {$ty-0.2}] [expr {max($px, $near)+0.14}] [expr {$ty+0.2}]
-            } else {
-                paint_box via2 [expr {$px-0.14}] [expr {$ty-0.14}] [expr {$px+0.14}] [expr {$ty+0.14}]
-                lappend v2($ch,$net) $px
-            }
-        }
-    }
-}
 
-# each row's tap strip under its cells, out to its rail's edge trunks on metal1; an nwell over each pfet row
+# a tap strip: its diffusion, local interconnect over it and contacts along it
 proc tap_strip {layer cont x1 y1 x2 y2} {
     paint_box $layer $x1 $y1 $x2 $y2
     paint_box locali [expr {$x1+0.08}] [expr {$y1+0.08}] [expr {$x2-0.08}] [expr {$y2-0.08}]
     paint_box $cont [expr {$x1+0.165}] [expr {$y1+0.165}] [expr {$x2-0.165}] [expr {$y2-0.165}]
     paint_box mcon [expr {$x1+0.165}] [expr {$y1+0.165}] [expr {$x2-0.165}] [expr {$y2-0.165}]
-}
-for {set r 0} {$r < $nrows} {incr r} {
-    set ys [expr {$base($r) + 0.25}]
-    set xr [expr {$rowx($r) + 0.3}]
-    set rail [expr {$rowp($r) ? "vdd" : "vss"}]
-    if {$rowp($r)} {
-        tap_strip nsubdiff nsubdiffcont -$xr $ys $xr [expr {$ys + 0.5}]
-        paint_box nwell [expr {-$xr-0.4}] [expr {$ys-0.4}] [expr {$xr+0.4}] [expr {$base($r) + $rowh($r) + 0.2}]
-    } else {
-        tap_strip psubdiff psubdiffcont -$xr $ys $xr [expr {$ys + 0.5}]
-    }
-    set ym [expr {$ys + 0.25}]
-    set xe2 [expr {$edge($rail) + 0.3}]
-    paint_box metal1 -$xe2 [expr {$ym-0.15}] $xe2 [expr {$ym+0.15}]
-    foreach x [list [expr {-$edge($rail)}] $edge($rail)] {
-        paint_box via1 [expr {$x-0.13}] [expr {$ym-0.13}] [expr {$x+0.13}] [expr {$ym+0.13}]
-        paint_box metal2 [expr {$x-0.3}] [expr {$ym-0.3}] [expr {$x+0.3}] [expr {$ym+0.3}]
-        paint_box via2 [expr {$x-0.14}] [expr {$ym-0.14}] [expr {$x+0.14}] [expr {$ym+0.14}]
-        paint_box metal3 [expr {$x-0.35}] [expr {$ym-0.35}] [expr {$x+0.35}] [expr {$ym+0.35}]
-        paint_box via3 [expr {$x-0.16}] [expr {$ym-0.16}] [expr {$x+0.16}] [expr {$ym+0.16}]
-    }
 }
 
 #------------------------------------------------------------------------------------------------------------------
@@ -976,23 +566,6 @@ foreach ex $oexit {
     set tys($net) [list $ymid]
 }
 
-# metal3 tracks, with a via3 where the net's trunk (or an edge trunk) crosses
-foreach key [array names ytrk] {
-    lassign [split $key ,] lev net
-    set ty $ytrk($key)
-    set w [hw $net]
-    lassign $ext($key) a b
-    paint_box metal3 $a [expr {$ty-$w}] $b [expr {$ty+$w}]
-    if {$net in {vdd vss}} {
-        set xs [list [expr {-$edge($net)}] $edge($net)]
-    } elseif {[info exists xt($net)]} {
-        set xs $xt($net)
-    } else { set xs {} }
-    foreach x $xs {
-        paint_box via3 [expr {$x-0.16}] [expr {$ty-0.16}] [expr {$x+0.16}] [expr {$ty+0.16}]
-        lappend tys($net) $ty
-    }
-}
 # metal4 trunks; ports reach the top edge
 foreach net [array names tys] {
     set v [lsort -real $tys($net)]
@@ -1022,7 +595,8 @@ foreach net $ports {
 }
 
 select top cell
-puts "norva_pfd: $nrows rows, [array size tys] trunks, box [box values]"
+# the Makefile reads this line ("0 rows": every device is in the core)
+puts "norva_pfd: 0 rows, [array size tys] trunks, box [box values]"
 writeall force
 gds write $root/build/layout/norva_pfd.gds
 quit -noprompt
