@@ -47,7 +47,7 @@ layout:
 	@test -s build/layout/norva_cp.gds || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no build/layout/norva_cp.gds"; exit 1; }
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../layout/norva_pfd.tcl < /dev/null > magic_pfd.log 2>&1 || { tail -20 magic_pfd.log; exit 1; }
-	@grep -q '^norva_pfd: [0-9]* rows' build/layout/magic_pfd.log || { tail -20 build/layout/magic_pfd.log; echo "layout: layout/norva_pfd.tcl did not finish"; exit 1; }
+	@grep -q '^norva_pfd: drawn,' build/layout/magic_pfd.log || { tail -20 build/layout/magic_pfd.log; echo "layout: layout/norva_pfd.tcl did not finish"; exit 1; }
 	@test -s build/layout/norva_pfd.gds || { tail -20 build/layout/magic_pfd.log; echo "layout: Magic wrote no build/layout/norva_pfd.gds"; exit 1; }
 
 pex: layout

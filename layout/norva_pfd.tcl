@@ -595,8 +595,8 @@ foreach net $ports {
 }
 
 select top cell
-# the Makefile reads this line ("0 rows": every device is in the core)
-puts "norva_pfd: 0 rows, [array size tys] trunks, box [box values]"
+# the Makefile reads this line: the script ran to its end
+puts "norva_pfd: drawn, [array size tys] trunks, box [box values]"
 writeall force
 gds write $root/build/layout/norva_pfd.gds
 quit -noprompt
