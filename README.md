@@ -10,10 +10,10 @@ the kit's devices, simulated in ngspice 45; the loop is also modelled in ngspice
 controller itself through d_cosim), fitted at each corner to that corner's block simulations.
 
 Built: the nine blocks on transistors, the controller, the model with its noise budget, the corners, the charge
-pump drawn in Magic (DRC and LVS clean; its extraction signs off the pump's mismatch, while the loop's benches still
-simulate its schematic) and the reference-spur bench. Not built yet: the phase detector's layout, the controller's
-OpenROAD flow and the datasheet's other sections (`doc/datasheet.md` holds the pump's); what is not met or not
-built stands in `signoff/pending`.
+pump and the phase detector drawn in Magic (DRC and LVS clean, each signed off as a drawn block; the loop's
+configuration simulates both extractions in every bench), the reference-spur bench, the controller through the kit's
+OpenROAD flow, and the datasheet (`doc/datasheet.md`: pins, registers, operating conditions, results, plots, cold
+start, what changed from the 180 nm pump design, and what is not met). What is not met stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -144,10 +144,12 @@ The tests, which CI runs through `.ci/run` (build from source, then `signoff run
     make test
 
 Both install what they need (the Python packages numpy and, for the plots, matplotlib) and build the model's
-compiled parts (OpenVAF and Verilator); `make test` also draws the pump (`make layout`: Magic runs
-`layout/norva_cp.tcl` on the kit's device generators) and extracts it (`make pex`: `signoff extract`, then
-`layout/merge_parallel.py`, which writes each drawn device's parallel fingers as one device of mult=N m=N). signoff
-itself runs Magic, Netgen and KLayout for the pump's DRC and LVS. Other targets: `make bench B=cp C=ss` (one bench at one corner through
+compiled parts (OpenVAF and Verilator); `make test` also draws the pump and the detector (`make layout`: Magic runs
+`layout/norva_cp.tcl` and `layout/norva_pfd.tcl` on the kit's device generators) and extracts the pump (`make pex`:
+`signoff extract`, then `layout/merge_parallel.py`, which writes each drawn device's parallel fingers as one device of
+mult=N m=N; signoff extracts the detector itself). signoff itself runs Magic, Netgen and KLayout for both blocks' DRC
+and LVS, and the bench `flow` runs the kit's stock OpenROAD flow on the controller (`flow/run_flow.py`, also `make
+flow`). Other targets: `make bench B=cp C=ss` (one bench at one corner through
 `signoff sim`), `make loop C=ss` (the loop bench at one corner), `make loop-full C=ff` (all nine blocks on
 transistors until settled, about 30 minutes or more), `make drift` (calibrated cold and warmed, and the reverse, in
 the model), `make logic` (the controller's bench), `make crossings` (each block's shortest bench at the crossing
@@ -162,7 +164,8 @@ The lock transient above is from the model: the cold start at tt of the bench `m
 
 ## Repository
 
-`spice/` blocks · `layout/` the pump's Magic script, its extraction configuration and the fingers' merge ·
+`spice/` blocks · `layout/` the pump's and the detector's Magic scripts, the pump's extraction configuration and
+the fingers' merge · `flow/` the controller through the kit's OpenROAD flow (script and constraints) ·
 `benches/` decks, the one script of the model, noise and loop benches (`benches/loop.py`) and the spur bench ·
 `model/` Verilog-A oscillator and filter, the model's deck, the d_cosim wrapper, the noise budget · `rtl/` the
 controller and its generated trim table (with its generator) · `tb/` the controller's Verilator bench, Icarus reset

@@ -127,7 +127,7 @@ on band 0 or 15 with the count still off sets cal_fail, leaves the loop open wit
 lock. In lock, the count difference accumulated over successive windows reaching 2 clears lock and sets
 STATUS.unlock_seen; with CONTROL.auto_recal set, the controller recalibrates (preset on, PFD off, start wait with the
 dividers running, search, fine count, trim, lock). The start wait of 3.0 µs is meant to cover the oscillator's start
-(row osc_startup, section 5 and section 9).
+(row osc_startup, section 5).
 
 ## 8. Charge pump (norva_cp)
 
@@ -138,8 +138,9 @@ and into a dummy node (held at the output's voltage by a class-AB buffer) while 
 bias block's i_cp (a V/R reference, 25 µA) and by the trim code t3..t0: Icp ≈ 200 µA × 1.0968^code, 0.5× to 2× of
 code 8, 210 to 831 µA at tt (bench cp_trim, schematic). The coarse trim switches groups of output legs at their
 drains, so the legs' gates keep one load at every code; after a trim step UP and DN are within 1 % of their new
-values 0.63 / 0.76 / 0.62 µs later at tt / ss / ff (bench cp_step, schematic, worst of 8 → 0, 8 → 15, 3 → 15, 8 → 3): the
-controller must hold the preset on and the detector off for 1.0 µs after writing a code (row cp_trim_step).
+values CPSTEP µs later at tt / ss / ff (bench cp_step on the extraction, worst of 8 → 0, 8 → 15, 3 → 15, 8 → 3;
+row cp_trim_step, at most 1.0 µs), and the controller holds the preset on and the detector off for 1.5 µs after
+writing a code (section 7).
 `pre` ties the output to a 0.5 vdd tap of a poly ladder for the controller's calibration.
 
 The ports are listed in the table below, in the subcircuit's order.
@@ -194,7 +195,7 @@ It is extracted with capacitance only (`make pex`).
 ![norva_cp layout](plots/norva_cp_layout.png)
 
 The figure is the drawn layout: the GDS that `make layout` writes from `layout/norva_cp.tcl`, drawn by
-`doc/plots/layout_png.py`.
+`doc/plots/layout_png.py norva_cp`.
 
 ### 8.4 The extracted pump
 
@@ -210,3 +211,61 @@ brought the extracted static offset to 0.7 / 7.4 / 11.6 ps at ss but moved the g
 1.49 at ff on its own schematic), so it was not kept (design notes, norva_cp drawn). Until the steering is mended,
 the loop's figures come from the pump's schematic, and `signoff/pending` (pump_extracted_loop) says so. These
 figures are from `signoff sim signoff/norva.toml` (benches spe, spur, cp and loop) with the pump's layout key.
+
+## 9. Phase detector (norva_pfd)
+
+The detector is a tri-state phase-frequency detector: two master-slave flip-flops with keepers, clocked by ref
+and fb, a reset loop (a NAND of both outputs and its inverters) that clears both once both are high, and output
+stages that give the pump up and dn with their complements upb and dnb, the true output's path through an always-on
+transmission gate so that its delay matches the inverted path's, and a weak cross-coupled pair across the two
+predrivers that pulls their crossings together. Its overlap pulse (both outputs high after aligned edges) lets the pump's two sides settle before
+their currents cancel, so that small phase errors are not lost in a dead zone; the rows hold it at 120–250 ps.
+
+It is drawn in Magic by one script (`layout/norva_pfd.tcl`, `make layout`) in the manner of a standard cell: an
+nfet band and a pfet band with a band of local-interconnect tracks between them, vertical gates with an nfet's and
+a pfet's gate of one net as one poly line, shared diffusion, the UP and DN halves mirrored about the axis; ref, fb
+and en enter and up, upb, dn, dnb leave on metal4 at the top. The block is 47 × 26 µm (1206.8 µm²) with 147.7 fF
+of wiring. `signoff run signoff/pfd.toml` checks it: no DRC error in the kit's KLayout deck and in Magic's full
+rules, an LVS match against `spice/norva_pfd.spice` (98 fingers, 9 ports), and its row pfd_static_offset (aligned
+ref and fb through kit inverters: |width of up − width of dn| at most 15 ps). The sign-off configuration of the
+loop simulates its extraction (capacitance only) in every bench.
+
+The table below gives the detector's figures on its extraction and on its schematic (bench pfd, CIRUN_PFD).
+
+| Figure | Limit | Extraction tt / ss / ff | Schematic tt / ss / ff |
+|---|---|---|---|
+| Overlap pulse (row pfd_pulse) | 120–250 ps | 195.32 / 245.11 / 154.13 ps | 160.22 / 199.00 / 123.70 ps |
+| Skew of up against upb, dn against dnb (rows pfd_skew_up, pfd_skew_dn) | ≤ 5 ps | 3.02 / 4.20 / 2.94 ps | 1.42 / 1.92 / 1.22 ps |
+| Width of up less width of dn, aligned inputs (row pfd_static_offset, signoff/pfd.toml) | ≤ 15 ps | 0.033 / 0.038 / 0.030 ps | — |
+| Supply current at 125 MHz | — | 252.9 / 242.7 / 266.1 µA | 226.4 / 218.3 / 236.4 µA |
+
+The margins are small: the pulse is 4.9 ps under 250 ps at ss on the extraction and 3.7 ps over 120 ps at ff on the
+schematic, and the skew 0.8 ps under 5 ps at ss. The drawn tracks are local interconnect, about 1.1 kΩ end to end
+on the reset net, which the capacitance-only extraction does not see; no resistance extraction was run.
+
+![norva_pfd layout](plots/norva_pfd_layout.png)
+
+The figure is the drawn layout: the GDS that `make layout` writes from `layout/norva_pfd.tcl`, drawn by
+`doc/plots/layout_png.py norva_pfd`.
+
+## 10. What is not met, and what was not run
+
+This section lists plainly what the figures of section 5 do not cover or do not meet; `signoff/pending` holds the
+same list for the sign-off.
+
+- Rows not met: UNMET_ROWS
+- The closed loop on transistors alone at every corner is not run to lock in CI (it takes over 30 minutes a corner):
+  the specification's two-run substitute stands in (run A: the settling run with the oscillator and dividers on the
+  model fitted at the corner; run B: reference cycles on all nine blocks' transistors started in lock), and `make
+  loop-full C=ff` runs the whole transistor loop as a make target.
+- Random jitter and phase noise are estimates from simulated sensitivities and device noise (ngspice has no
+  periodic noise analysis), not a transient measurement.
+- Only the pump and the phase detector are drawn; the filter, the oscillator, the bias, the dividers and the buffer
+  are judged on their schematics with estimated wire loads. Both drawn blocks are extracted with capacitance only;
+  no resistance extraction was run (the detector's local-interconnect reset track is about 1.1 kΩ end to end).
+- The detector and pump's gain near lock on the extraction is higher than on their schematics at tt and ss (section
+  8.4); the trim table is generated from the gain measured on the extractions, so the bandwidth rows hold, but the
+  margin of the static phase error at ss is about 2 ps.
+- CI cost: the project aims CI at 200 ngspice run-minutes with no single run over 15 minutes (design review R26);
+  CI_COST
+- Fractional-N operation is not part of this IP.
