@@ -46,6 +46,18 @@ def rows_of(config):
     return rows + data.get("spec", [])
 
 
+def extracted_cells(build, name, bench):
+    """The drawn blocks that a bench's runs simulated as extractions, from the comment line that heads each cell in
+    a run's cells.spice ("* norva_cp, extracted by ..."). signoff's values.csv names one netlist a configuration of kind models
+    ("schematic") even where some of its cells are extractions, so the table reads the runs' own cell lists."""
+    found = set()
+    for cells in (build / name / "spec" / bench).glob("*/cells.spice"):
+        for line in cells.read_text().splitlines():
+            if line.startswith("* ") and ", extracted by " in line:
+                found.add(line[1:].split(",")[0].strip())
+    return sorted(found)
+
+
 def number(value):
     return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
 
@@ -101,6 +113,9 @@ def main():
                 state = "met" if ok else ("not met (pending)" if key in pending else "not met")
             bench = row["figure"].split(".")[0]
             netlist = ", ".join(sorted(netlists[rname]))
+            drawn = extracted_cells(build, name, bench)
+            if drawn and netlist == "schematic":
+                netlist = f"{' and '.join(drawn)} extracted, the other cells schematic"
             source = ROW_SOURCE.get(rname, SOURCE.get(bench))
             if source:
                 netlist = f"{source} ({netlist})" if netlist else source

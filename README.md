@@ -38,66 +38,80 @@ Ports and bias currents: `doc/interfaces.md`.
 
 ## Results
 
-Every figure below is from one whole sign-off run, `.ci/run` on a clean clone of commit 097dbe9, 2026-12-24, with an
-empty HOME (`signoff run` on `signoff/cp.toml` and `signoff/norva.toml`, side by side). The commits after it change
-the pump bench (two transients carry its state, 5 µs latch releases; design notes, norva_cp, bench cost: on the
-schematic every figure within 0.002, at sf on the extraction four samples no longer read as latched, pending
-pump_margin_skew_mc) and give the two configurations their own share of the cores; what was run of them is
-`signoff sim` of the pump bench on both netlists at every corner and sample that CI runs, and the fault
-bulk_divider_swapped. Later commits change the pump for the trim step (design review R23: coarse legs switched at
-their drains, PI zeros in both servos; design notes, norva_cp, fourth round) and add the row cp_trim_step; of the
-pump's rows, `signoff sim` of cp, cp_trim, spe, cp_start and cp_step at every corner, temperature and sample that CI
-runs reads cp_mismatch 1.371 %, cp_top_code 1.652 %, static_phase 4.83 ps, cp_margin_mc worst 0.282, cp_startup 1;
-the loop's benches, the model and the extraction (the layout is not yet redrawn) were not rerun. Verdicts: SIGNOFF OPEN for `signoff/cp.toml` (pump_margin_skew_mc) and for `signoff/norva.toml` (everything that failed is on
-`signoff/pending`). "From" says what was simulated: the schematic (hand-written SPICE on kit transistors), the
-extracted layout (the pump as drawn, capacitance only), or the model (the behavioural loop of `model/`, fitted at
-each corner to that corner's schematic runs). signoff/norva.toml still simulates the pump's schematic (pending
-pump_extracted_loop). Corners: tt, ss, ff at the specification's supply and temperature; rows
-marked −40/90 °C run at both.
+Every figure below is from one whole sign-off run, `.ci/run` on a clean clone of commit 7ff303b, 2026-12-24, with an
+empty HOME on 8 cores: `signoff run` on `signoff/cp.toml` (the pump drawn, on its merged extraction),
+`signoff/pfd.toml` (the detector drawn, on its extraction) and `signoff/norva.toml` (the loop's configuration, whose
+every bench simulates both drawn blocks' extractions and the other blocks' schematics). "Netlist" says what was
+simulated: a layout's extraction, the schematic (hand-written SPICE on kit transistors with junction areas and
+estimated wire loads), the model (the behavioural loop of `model/`, fitted at each corner to that corner's block
+runs), or the RTL. At each corner the worst value over the row's temperatures (−40 and 90 °C where the row names
+them) and mismatch samples is given; sf and fs are the pump's skewed corners. The table is written by
+`doc/results_table.py` from the run's values; the datasheet (`doc/datasheet.md`, section 5) carries the same table.
 
-| Row | Limit | tt | ss | ff | Bench | From | State |
-|---|---|---|---|---|---|---|---|
-| vco_fmin (−40/90 °C) | ≤ 3.90 GHz | | | worst 3.619 (90 °C) | vco | schematic | met |
-| vco_fmax (−40/90 °C) | ≥ 4.10 GHz | | | worst 4.296 (−40 °C) | vco | schematic | met |
-| vco_overlap (−40/90 °C) | ≥ 8 MHz | | worst 44.65 (−40 °C) | | vco | schematic | met |
-| vco_stress (−40/90 °C) | ≤ 1.95 V | | | worst 1.780 (−40 °C) | vco | schematic | met |
-| vco_drift_low / high (band chosen at one end of −40..90 °C, read at the other) | 0.45–1.25 V | 0.777–0.807 | 0.799–0.892 | 0.899–1.081 | vco_temp | schematic | met |
-| bw_min / bw_max | 1.5 / 2.5 MHz | 1.910 / 1.929 | 1.604 / 2.131 | 2.010 / 2.109 | model | model | met |
-| phase_margin | ≥ 55° | 62.7 | 63.3 | 60.6 | model | model | met |
-| cold_lock | ≤ 30 µs | 13.44 | 13.57 | 13.44 | model | model (controller by d_cosim) | met |
-| jitter (10 kHz–62.5 MHz) | ≤ 1.5 ps (stretch 1.1) | 0.442 | | | noise | estimate from schematic sensitivities and device noise | met |
-| cp_mismatch (20 samples) | ≤ 2 % | | 1.412 (sample 1) | | cp | schematic | met |
-| pump_mismatch (signoff/cp.toml, 20 samples) | ≤ 2 % | | 1.475 (sample 4) | | cp | extracted layout | met (attempt 4) |
-| pump layout: drc, lvs (signoff/cp.toml) | 0 errors, match | | | | drc, lvs | layout (4.10 × 10⁵ µm²) | met |
-| cp_margin / cp_margin_mc (60 samples) | ≥ 0.01 | | | worst 0.347 / 0.292 | cp | schematic | met |
-| cp_top_code | ≤ 2 % | | 1.511 | | cp_trim | schematic | met |
-| cp_startup (−40/90 °C) | 1 | 1 | 1 | 1 | cp_start | schematic | met |
-| cp_trim_step (after 8 → 0, 8 → 15, 3 → 15, 8 → 3) | ≤ 1.0 µs | 0.629 | 0.764 | 0.625 | cp_step | schematic (`signoff sim`, not the CI run) | met |
-| static_phase (0.45/0.85/1.25 V) | ≤ 15 ps | | 5.19 | | spe | schematic | met |
-| power | ≤ 36 mW | 14.00 | | | loop (run B) | schematic | met |
-| lock_typical / lock_corners | ≤ 25 ps | 10.95 | 13.87 | 1.21 | loop (run A) | schematic detector, pump, filter, bias; oscillator on the model | met |
-| count_typical / count_corners | 31.99–32.01 | 32.0011 | 32.0025 | 31.9998 | loop (run B) | schematic | met |
-| correction_typical / corners | 1 | 1 | 1 | 1 | loop (run B) | schematic | met |
-| model_agreement | ≤ 20 % | 18.97 | 11.35 | 18.84 | loop (run B and its twin) | model against schematic | met |
-| logic_bench / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 15 / 0 | | | logic | RTL (Verilator, Icarus) | met |
-| pfd_pulse | 120–250 ps | | | worst 129.1 | pfd | schematic | met |
-| pfd_skew_up / dn | ≤ 5 ps | | | worst 3.93 / 3.93 | pfd | schematic | met |
-| div16_2p6, div2_4p6, div2_3p5 | 1 | 1 | 1 | 1 | div16, div | schematic | met |
-| obuf_duty | ≤ 3 % | | worst 0.77 | | obuf | schematic | met |
-| bias_startup / _slow (−40/90 °C) | ≤ 3 µs | | worst 1.755 / 1.742 (90 °C) | | startup | schematic | met |
-| osc_startup (−40/90 °C) | ≤ 3 µs | 2.06 / 2.17 | 999 / 999 (not steady by 3 µs) | 1.48 / 1.72 | osc_start | schematic | not met (pending) |
-| ref_spur (stretch −50) | ≤ −45 dBc | | −80.34 | | spur | schematic (the pump's extraction is not yet in the loop's benches, datasheet section 2.4) | met |
-| flow_setup / flow_hold / flow_route | ≥ 0 ns / ≥ 0 ns / 0 | | | | flow | — | not built (pending) |
+| Configuration | Row | Limit | tt | ss | ff | sf | fs | Netlist | State |
+|---|---|---|---|---|---|---|---|---|---|
+| cp | pump_mismatch | ≤ 2 % |  | 1.659 |  |  |  | layout | met |
+| cp | pump_margin_skew | ≥ 0.01 |  |  |  | 0.3393 | 0.4902 | layout | met |
+| cp | pump_margin_skew_mc | ≥ 0.01 |  |  |  | 0.3245 |  | layout | met |
+| norva | vco_fmin | ≤ 3.9 GHz | 3.617 | 3.593 | 3.621 |  |  | schematic | met |
+| norva | vco_fmax | ≥ 4.1 GHz | 4.455 | 4.594 | 4.301 |  |  | schematic | met |
+| norva | vco_overlap | ≥ 8 MHz | 53.93 | 44.71 | 62.33 |  |  | schematic | met |
+| norva | bw_min | ≥ 1.5 MHz | 2.097 | 1.857 | 1.784 |  |  | model fitted to the corner's block runs (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | bw_max | ≤ 2.5 MHz | 2.288 | 2.473 | 1.945 |  |  | model fitted to the corner's block runs (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | phase_margin | ≥ 55 deg | 61.13 | 60.88 | 59.42 |  |  | model fitted to the corner's block runs (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | cold_lock | ≤ 30 us | 14.92 | 14.98 | 33 |  |  | model fitted to the corner's block runs (norva_cp and norva_pfd extracted, the other cells schematic) | not met (pending) |
+| norva | jitter | ≤ 1.5 ps | 0.3222 |  |  |  |  | model, with device noise from the schematic (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | jitter_stretch | ≤ 1.1 ps | 0.3222 |  |  |  |  | model, with device noise from the schematic (norva_cp and norva_pfd extracted, the other cells schematic) | stretch, met |
+| norva | cp_mismatch | ≤ 2 % |  | 1.659 |  |  |  | norva_cp extracted, the other cells schematic | met |
+| norva | cp_margin | ≥ 0.01 | 0.4281 | 0.4069 | 0.4606 |  |  | norva_cp extracted, the other cells schematic | met |
+| norva | cp_margin_mc | ≥ 0.01 | 0.417 | 0.3979 | 0.45 |  |  | norva_cp extracted, the other cells schematic | met |
+| norva | ref_spur | ≤ -45 dBc |  | -77.48 |  |  |  | norva_cp and norva_pfd extracted, the other cells schematic | met |
+| norva | ref_spur_stretch | ≤ -50 dBc |  | -77.48 |  |  |  | norva_cp and norva_pfd extracted, the other cells schematic | stretch, met |
+| norva | static_phase | ≤ 15 ps |  | 12.9 |  |  |  | norva_cp and norva_pfd extracted, the other cells schematic | met |
+| norva | power | ≤ 36 mW | 14.5 |  |  |  |  | run B: all nine blocks on transistors (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | lock_typical | ≤ 25 ps | 22.32 |  |  |  |  | run A: transistors, the oscillator and dividers on the model (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | lock_corners | ≤ 25 ps | 22.32 | 21.79 | 40.75 |  |  | run A: transistors, the oscillator and dividers on the model (norva_cp and norva_pfd extracted, the other cells schematic) | not met (pending) |
+| norva | count_typical | 31.99 – 32.01 | 32 |  |  |  |  | run B: all nine blocks on transistors (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | count_corners | 31.99 – 32.01 | 32 | 32 | 32 |  |  | run B: all nine blocks on transistors (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | correction_typical | ≥ 1 | 1 |  |  |  |  | run B: all nine blocks on transistors (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | correction_corners | ≥ 1 | 1 | 1 | 1 |  |  | run B: all nine blocks on transistors (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | model_agreement | ≤ 20 % | 16.53 | 13.18 | 8.17 |  |  | run B against the model's twin (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | logic_bench | ≤ 0 | 0 |  |  |  |  | RTL (configured) | met |
+| norva | logic_cases | ≥ 6 | 16 |  |  |  |  | RTL (configured) | met |
+| norva | logic_reset | ≤ 0 | 0 |  |  |  |  | RTL (configured) | met |
+| norva | flow_setup | ≥ 0 ns | 1.651 |  |  |  |  | routed logic (stock flow) (configured) | met |
+| norva | flow_hold | ≥ 0 ns | 0.1661 |  |  |  |  | routed logic (stock flow) (configured) | met |
+| norva | flow_route | ≤ 0 | 0 |  |  |  |  | routed logic (stock flow) (configured) | met |
+| norva | vco_stress | ≤ 1.95 V | 1.723 | 1.66 | 1.78 |  |  | schematic | met |
+| norva | vco_drift_low | ≥ 0.45 V | 0.7486 | 0.7682 | 0.8811 |  |  | schematic | met |
+| norva | vco_drift_high | ≤ 1.25 V | 0.7915 | 0.8779 | 1.045 |  |  | schematic | met |
+| norva | pfd_pulse | 120 – 250 ps | 195.3 | 245.1 | 154.1 |  |  | norva_pfd extracted, the other cells schematic | met |
+| norva | pfd_skew_up | ≤ 5 ps | 3.015 | 4.204 | 2.939 |  |  | norva_pfd extracted, the other cells schematic | met |
+| norva | pfd_skew_dn | ≤ 5 ps | 3.017 | 4.208 | 2.94 |  |  | norva_pfd extracted, the other cells schematic | met |
+| norva | div16_2p6 | ≥ 1 | 1 | 1 | 1 |  |  | schematic | met |
+| norva | div2_4p6 | ≥ 1 | 1 | 1 | 1 |  |  | schematic | met |
+| norva | div2_3p5 | ≥ 1 | 1 | 1 | 1 |  |  | schematic | met |
+| norva | obuf_duty | ≤ 3 % | 0.7449 | 0.7713 | 0.7667 |  |  | schematic | met |
+| norva | bias_startup | ≤ 3 us | 1.444 | 1.755 | 1.221 |  |  | schematic | met |
+| norva | bias_startup_slow | ≤ 3 us | 1.438 | 1.742 | 1.218 |  |  | schematic | met |
+| norva | osc_startup | ≤ 3 us | 1.3 | 1.565 | 1.058 |  |  | schematic | met |
+| norva | cp_top_code | ≤ 2 % |  | 1.619 |  |  |  | norva_cp extracted, the other cells schematic | met |
+| norva | cp_startup | ≥ 1 | 1 | 1 | 1 |  |  | norva_cp extracted, the other cells schematic | met |
+| norva | cp_trim_step | ≤ 1 us | 0.7131 | 0.8423 | 0.6512 |  |  | norva_cp extracted, the other cells schematic | met |
+| pfd | pfd_static_offset | ≤ 15 ps | 0.033 | 0.038 | 0.03 |  |  | layout | met |
 
-Faults: bulk_divider_swapped caught by cp_margin (−1 at tt), fault_filter_cap by phase_margin (25.9° at ff),
-fault_bank_search by logic_bench (59 failures), fault_layout_well by the pump's lvs (wnb joined to vdd). Where
-only the worst figure is given, the others are in the run's reports (`build/signoff/norva/report.json`,
-`build/signoff/cp/report.json`). The run took 80 minutes on 8 cores (79 by `.ci/run`'s own count), 451 CPU-minutes
-(user time of the whole run). The ngspice run-minutes summed from its run folders (`doc/ci_cost.py`, each run's
-wall time) come to 862: the two configurations ran side by side with all 8 cores each, so every run took about
-twice its time; the commits after it share the cores out. Both are over the 200 run-minutes aimed at, and run B's
-closed run is one ngspice run of 15–20 minutes; the cost table by bench and what was cut are in the design notes
-(CI cost).
+Verdicts: SIGNOFF PASS for `signoff/cp.toml` and `signoff/pfd.toml`. In `signoff/norva.toml` every row is met but
+cold_lock and lock_corners at ff, which stand on `signoff/pending` with their figures and attempts (the detector and
+pump's static offset at ff is +30.92 ps on their extractions; datasheet section 8.4); its fault check failed in that
+run on bulk_divider_swapped, which the run could not build: the slip was planted in the pump's schematic but not
+drawn into the extraction that the configuration simulates. The commits after it rebuild the extraction for that
+fault (`build = "make pex"`); FAULT_AFTER. Faults caught in the run: fault_filter_cap by phase_margin (23.60° at ff),
+fault_bank_search by logic_bench (59 failures), fault_layout_well by the pump's lvs (`signoff/cp.toml`).
+
+Cost: the run took 63.6 minutes on 8 cores, 285 CPU-minutes of user time, and 294.1 ngspice run-minutes summed from
+its run folders (`doc/ci_cost.py`; 442 ngspice runs). The loop bench's run B is one ngspice run of 21–25 minutes a
+corner on the extractions; both the 200 run-minutes and the 15 minutes a run aimed at are missed (design notes, CI
+cost; `signoff/pending`, ci_budget).
 
 ## Registers
 
@@ -157,10 +171,12 @@ corners: slow and cold, fast and hot at 1.71 V, passives against transistors), `
 
 ![lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The lock transient above is from the model: the cold start at tt of the bench `model` in the sign-off run of c7acc87 (`make sim` runs the same cold start). Tuning curves
-(`doc/plots/tuning_tt.png`) are from the oscillator's schematic (`signoff sim signoff/norva.toml vco --corner tt
---at temp=27`); phase noise by source (`doc/plots/phase_noise_tt.png`) is an estimate from the schematic
-(impulse sensitivity and device noise, bench `noise`).
+The lock transient above is from the model: the cold start at tt of the bench `model` in the clean-clone CI run of
+7ff303b, fitted to that corner's runs with the pump and the detector extracted (`make sim` runs the same cold start).
+Tuning curves (`doc/plots/tuning_tt.png`) are from the oscillator's schematic (`signoff sim signoff/norva.toml vco
+--corner tt --at temp=27`, run by `rtl/gen_trim_table.py` at commit 8543bc9; the oscillator has not changed since);
+phase noise by source (`doc/plots/phase_noise_tt.png`) is an estimate (impulse sensitivity and device noise, bench
+`noise` of the same CI run). The datasheet gives their captions and the layouts' plots.
 
 ## Repository
 

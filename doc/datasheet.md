@@ -77,7 +77,69 @@ The table below gives the conditions under which every figure of section 5 holds
 
 ## 5. Results
 
-RESULTS_TABLE
+Every figure in the table below is from one run, the clean-clone CI run of commit 7ff303b (`.ci/run`, empty HOME, 2026-12-24): `signoff run` whole on `signoff/cp.toml` (the
+pump drawn, on its merged extraction), `signoff/pfd.toml` (the detector drawn, on its extraction) and
+`signoff/norva.toml` (the loop's configuration: the pump's and the detector's extractions in every bench, the other
+blocks' schematics). At each corner the table gives the worst value over the row's temperatures and samples (both
+ends for a row with a window); sf and fs are the pump's skewed corners. "Netlist" says what was simulated: a layout's
+extraction, the schematic, the model fitted to the corner's block runs, or the RTL. The table is written by
+`doc/results_table.py` from the run's values. Verdicts of that run: SIGNOFF PASS for `signoff/cp.toml` and
+`signoff/pfd.toml`; for `signoff/norva.toml` every row is met but the two on `signoff/pending` (cold_lock and
+lock_corners at ff, section 10), and its fault check failed on one fault that the run could not build (the pump's
+swapped-divider slip was planted in the schematic but not drawn into the extraction that the configuration
+simulates; mended after the run by rebuilding the extraction for that fault, which then fails cp_margin as meant).
+
+| Configuration | Row | Limit | tt | ss | ff | sf | fs | Netlist | State |
+|---|---|---|---|---|---|---|---|---|---|
+| cp | pump_mismatch | ≤ 2 % |  | 1.659 |  |  |  | layout | met |
+| cp | pump_margin_skew | ≥ 0.01 |  |  |  | 0.3393 | 0.4902 | layout | met |
+| cp | pump_margin_skew_mc | ≥ 0.01 |  |  |  | 0.3245 |  | layout | met |
+| norva | vco_fmin | ≤ 3.9 GHz | 3.617 | 3.593 | 3.621 |  |  | schematic | met |
+| norva | vco_fmax | ≥ 4.1 GHz | 4.455 | 4.594 | 4.301 |  |  | schematic | met |
+| norva | vco_overlap | ≥ 8 MHz | 53.93 | 44.71 | 62.33 |  |  | schematic | met |
+| norva | bw_min | ≥ 1.5 MHz | 2.097 | 1.857 | 1.784 |  |  | model fitted to the corner's block runs (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | bw_max | ≤ 2.5 MHz | 2.288 | 2.473 | 1.945 |  |  | model fitted to the corner's block runs (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | phase_margin | ≥ 55 deg | 61.13 | 60.88 | 59.42 |  |  | model fitted to the corner's block runs (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | cold_lock | ≤ 30 us | 14.92 | 14.98 | 33 |  |  | model fitted to the corner's block runs (norva_cp and norva_pfd extracted, the other cells schematic) | not met (pending) |
+| norva | jitter | ≤ 1.5 ps | 0.3222 |  |  |  |  | model, with device noise from the schematic (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | jitter_stretch | ≤ 1.1 ps | 0.3222 |  |  |  |  | model, with device noise from the schematic (norva_cp and norva_pfd extracted, the other cells schematic) | stretch, met |
+| norva | cp_mismatch | ≤ 2 % |  | 1.659 |  |  |  | norva_cp extracted, the other cells schematic | met |
+| norva | cp_margin | ≥ 0.01 | 0.4281 | 0.4069 | 0.4606 |  |  | norva_cp extracted, the other cells schematic | met |
+| norva | cp_margin_mc | ≥ 0.01 | 0.417 | 0.3979 | 0.45 |  |  | norva_cp extracted, the other cells schematic | met |
+| norva | ref_spur | ≤ -45 dBc |  | -77.48 |  |  |  | norva_cp and norva_pfd extracted, the other cells schematic | met |
+| norva | ref_spur_stretch | ≤ -50 dBc |  | -77.48 |  |  |  | norva_cp and norva_pfd extracted, the other cells schematic | stretch, met |
+| norva | static_phase | ≤ 15 ps |  | 12.9 |  |  |  | norva_cp and norva_pfd extracted, the other cells schematic | met |
+| norva | power | ≤ 36 mW | 14.5 |  |  |  |  | run B: all nine blocks on transistors (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | lock_typical | ≤ 25 ps | 22.32 |  |  |  |  | run A: transistors, the oscillator and dividers on the model (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | lock_corners | ≤ 25 ps | 22.32 | 21.79 | 40.75 |  |  | run A: transistors, the oscillator and dividers on the model (norva_cp and norva_pfd extracted, the other cells schematic) | not met (pending) |
+| norva | count_typical | 31.99 – 32.01 | 32 |  |  |  |  | run B: all nine blocks on transistors (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | count_corners | 31.99 – 32.01 | 32 | 32 | 32 |  |  | run B: all nine blocks on transistors (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | correction_typical | ≥ 1 | 1 |  |  |  |  | run B: all nine blocks on transistors (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | correction_corners | ≥ 1 | 1 | 1 | 1 |  |  | run B: all nine blocks on transistors (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | model_agreement | ≤ 20 % | 16.53 | 13.18 | 8.17 |  |  | run B against the model's twin (norva_cp and norva_pfd extracted, the other cells schematic) | met |
+| norva | logic_bench | ≤ 0 | 0 |  |  |  |  | RTL (configured) | met |
+| norva | logic_cases | ≥ 6 | 16 |  |  |  |  | RTL (configured) | met |
+| norva | logic_reset | ≤ 0 | 0 |  |  |  |  | RTL (configured) | met |
+| norva | flow_setup | ≥ 0 ns | 1.651 |  |  |  |  | routed logic (stock flow) (configured) | met |
+| norva | flow_hold | ≥ 0 ns | 0.1661 |  |  |  |  | routed logic (stock flow) (configured) | met |
+| norva | flow_route | ≤ 0 | 0 |  |  |  |  | routed logic (stock flow) (configured) | met |
+| norva | vco_stress | ≤ 1.95 V | 1.723 | 1.66 | 1.78 |  |  | schematic | met |
+| norva | vco_drift_low | ≥ 0.45 V | 0.7486 | 0.7682 | 0.8811 |  |  | schematic | met |
+| norva | vco_drift_high | ≤ 1.25 V | 0.7915 | 0.8779 | 1.045 |  |  | schematic | met |
+| norva | pfd_pulse | 120 – 250 ps | 195.3 | 245.1 | 154.1 |  |  | norva_pfd extracted, the other cells schematic | met |
+| norva | pfd_skew_up | ≤ 5 ps | 3.015 | 4.204 | 2.939 |  |  | norva_pfd extracted, the other cells schematic | met |
+| norva | pfd_skew_dn | ≤ 5 ps | 3.017 | 4.208 | 2.94 |  |  | norva_pfd extracted, the other cells schematic | met |
+| norva | div16_2p6 | ≥ 1 | 1 | 1 | 1 |  |  | schematic | met |
+| norva | div2_4p6 | ≥ 1 | 1 | 1 | 1 |  |  | schematic | met |
+| norva | div2_3p5 | ≥ 1 | 1 | 1 | 1 |  |  | schematic | met |
+| norva | obuf_duty | ≤ 3 % | 0.7449 | 0.7713 | 0.7667 |  |  | schematic | met |
+| norva | bias_startup | ≤ 3 us | 1.444 | 1.755 | 1.221 |  |  | schematic | met |
+| norva | bias_startup_slow | ≤ 3 us | 1.438 | 1.742 | 1.218 |  |  | schematic | met |
+| norva | osc_startup | ≤ 3 us | 1.3 | 1.565 | 1.058 |  |  | schematic | met |
+| norva | cp_top_code | ≤ 2 % |  | 1.619 |  |  |  | norva_cp extracted, the other cells schematic | met |
+| norva | cp_startup | ≥ 1 | 1 | 1 | 1 |  |  | norva_cp extracted, the other cells schematic | met |
+| norva | cp_trim_step | ≤ 1 us | 0.7131 | 0.8423 | 0.6512 |  |  | norva_cp extracted, the other cells schematic | met |
+| pfd | pfd_static_offset | ≤ 15 ps | 0.033 | 0.038 | 0.03 |  |  | layout | met |
 
 ## 6. Plots
 
@@ -94,13 +156,13 @@ its nine points. Shaded: 3.90–4.10 GHz.
 
 ![lock transient at tt](plots/lock_transient_tt.png)
 
-The cold start at tt from the model (bench `model` in CIRUN; the controller itself runs through d_cosim, the
+The cold start at tt from the model (bench `model` in the clean-clone CI run of 7ff303b; the controller itself runs through d_cosim, the
 blocks are the model fitted to that corner's runs on the pump's extraction and the other blocks' schematics): start
 wait, band search, fine count, trim settle, lock (`doc/plots/lock_transient.py`).
 
 ![phase noise by source at tt](plots/phase_noise_tt.png)
 
-Output phase noise by source at tt, an estimate (bench `noise` in CIRUN; `model/noise_budget.py`): the loop's
+Output phase noise by source at tt, an estimate (bench `noise` in the clean-clone CI run of 7ff303b; `model/noise_budget.py`): the loop's
 transfer functions at the corner's measured gain, with the oscillator's impulse sensitivity and the blocks'
 device noise from their schematics and the pump's extraction; the reference's own noise is the SoC's and not
 counted (`doc/plots/phase_noise.py`).
@@ -138,7 +200,7 @@ and into a dummy node (held at the output's voltage by a class-AB buffer) while 
 bias block's i_cp (a V/R reference, 25 µA) and by the trim code t3..t0: Icp ≈ 200 µA × 1.0968^code, 0.5× to 2× of
 code 8, 210 to 831 µA at tt (bench cp_trim, schematic). The coarse trim switches groups of output legs at their
 drains, so the legs' gates keep one load at every code; after a trim step UP and DN are within 1 % of their new
-values CPSTEP µs later at tt / ss / ff (bench cp_step on the extraction, worst of 8 → 0, 8 → 15, 3 → 15, 8 → 3;
+values 0.713 / 0.842 / 0.651 µs later at tt / ss / ff (bench cp_step on the extraction, worst of 8 → 0, 8 → 15, 3 → 15, 8 → 3;
 row cp_trim_step, at most 1.0 µs), and the controller holds the preset on and the detector off for 1.5 µs after
 writing a code (section 7).
 `pre` ties the output to a 0.5 vdd tap of a poly ladder for the controller's calibration.
@@ -172,7 +234,7 @@ gives what NORVA changed for SKY130 and for a PLL's loop, and why. NORVA's figur
 | Output window | 0.2–1.79 V (Section 3) | 0.45–1.25 V | The oscillator's tuning needs no more, and at ss (1.71 V) the cascoded legs keep their headroom at 800 µA. |
 | FVF mirror bias V_b1 (2.1) | a fixed V_b1 puts M_10 in triode; the current follows equation (5), which depends on V_b1 − V_tn | V_b1 of each mirror set by a servo amplifier (10 µA tail, pair 20 µm², 21.6 pF dominant pole behind a PI-zero resistor, series RC on the replica drain) so that a replica of 20 output legs carries exactly 4 × i_cp × the fine trim factor; DN copies its replica, UP (a replica of 38 legs) is servoed to a second DN replica of 38 legs | Equation (5) makes Icp move with SKY130's threshold spread over the corners; the servo ties Icp to i_cp and UP to DN, so the mismatch rests on matched replicas, not on the nonlinear law. |
 | FVF devices (2.1) | β_9 = β_10 assumed (equation 4) | DN: XM10N nfet w 10 l 1 × 10 (triode), XM11N w 10 l 0.5; UP: XM10P lvt pfet w 5 l 0.5 × 16 (triode), XM11P lvt w 10 l 0.5 | l 1 as the legs so that the thresholds track; the UP follower is lvt because a pfet_01v8 needed 1.0 V of Vsg, above what 1.71 V leaves. |
-| Output legs | one current source each side (M_1, M_2) | units of w 10 l 1 at 5 µA: 40 base + 18/26/37 switched legs each side; UP legs pfet_01v8, not lvt; replicas 20 units (DN), 38 (UP and its DN twin) | 1 µm length and 10 µm² a unit for matching: the kit's lvt pfet has 1.9× the threshold mismatch of pfet_01v8. The UP replica and its DN twin set the UP/DN ratio (64 % of its variance at 20 units, by a 1 mV gate step on each device times its σ(Vt)); at 38 units the worst of 20 samples at ss is 1.475 % on the extraction (design notes, norva_cp drawn). |
+| Output legs | one current source each side (M_1, M_2) | units of w 10 l 1 at 5 µA: 40 base + 18/26/37 switched legs each side; UP legs pfet_01v8, not lvt; replicas 20 units (DN), 38 (UP and its DN twin) | 1 µm length and 10 µm² a unit for matching: the kit's lvt pfet has 1.9× the threshold mismatch of pfet_01v8. The UP replica and its DN twin set the UP/DN ratio (64 % of its variance at 20 units, by a 1 mV gate step on each device times its σ(Vt)); at 38 units the worst of 20 samples at ss is 1.659 % on the extraction (row pump_mismatch, the clean-clone CI run of 7ff303b). |
 | Cascodes (2.2, M_5/M_6 boosted) | sizes not in the text | XMN3 nfet w 10 l 0.15 × 20, XMP3 lvt pfet w 10 l 0.35 × 40: 800 µA at 0.15 V of Vdsat | Headroom at the top code within the 0.45–1.25 V window. |
 | Booster OTA (2.2) | FVF-biased split input pairs (M_1–M_4), improved recycling structure (M_11–M_14), bulk-driven common-gate M_5/M_6, active loads; 260 µA, 79 dB, 160 MHz into 7 pF | an input pair (pfet pair with a 30 µA tail for the nfet cascode, nfet pair with a 20 µA tail for the pfet cascode) folded into nfet sinks (n booster) or 10 kΩ poly resistors (p booster); bulk-driven lvt pfets (w 10 l 2 in the n booster, w 20 l 2 in the p booster) as the common-gate stage, on 15 kΩ (n) and 10 kΩ (p) poly source resistors; common-mode feedback by 0.5 MΩ sense resistors, the p booster's referred to a replica of one XMP3 finger; 1.8 pF on each output | The booster only holds a cascode's gate at DC against the steering's kicks, so tails of tens of µA serve (the pump's budget is 2.5 mW; it draws 2.1 mW at tt); the tails are 20–30 µA rather than 10 µA to buy back the gain that the low dividers cost (design notes, norva_cp, skewed corners). The recycling structure and the FVF tails, which the paper adds for gain-bandwidth and slew into 7 pF, are not used. Source resistors rather than current sources: with current sources the bulk drive was degenerated by 1 + g_m·r_o and the loop gain L was 0.01 (design notes, norva_cp). |
 | k (2.2, equation 6) | chosen so that 1 − g_mb5·k·r_o5 > 0 and near zero; value not in the text | n booster k = 277/800 = 0.35, p booster k = 138/400 = 0.345; margin 1 − L 0.44 at tt (L 0.56), 0.416 worst nominal of tt, ss and ff (ss) and 0.409 worst of their 60 mismatch samples; 0.350 at sf −40 °C (0.339 on the extraction) and 0.325 worst of its 20 samples on the extraction (bench cp) | A positive-feedback booster latches at L ≥ 1. L follows the transistors' output resistance and body bias, which move apart at the skewed corners (the UP side is pfets): with dividers and sense resistors low against the transistors, L at sf −40 °C is 1.15 (n) and 1.25 (p) times its tt value (1.24 and 1.52 with 2.4 MΩ dividers), and k is set for about 0.35 of margin there; checked over the window, at the top code and in mismatch (design review R3, R18, R22). |
@@ -197,20 +259,34 @@ It is extracted with capacitance only (`make pex`).
 The figure is the drawn layout: the GDS that `make layout` writes from `layout/norva_cp.tcl`, drawn by
 `doc/plots/layout_png.py norva_cp`.
 
-### 8.4 The extracted pump
+### 8.4 The extracted pump in the loop
 
-The extraction adds 0.1–0.7 pF of wiring and in-cell capacitance to the pump's nodes (sp 0.69, sn 0.61, nd 0.49,
-ap 0.19, an 0.12, out 0.12 pF), mostly coupling between neighbouring metal3 tracks along the rows and inside the
-kit's finger cells. Its DC behaviour is the schematic's (pump bench margins 0.356 / 0.364 / 0.345 at tt, ss and
-ff), and its UP/DN mismatch in 20 samples at ss is 1.475 % at worst (sample 4; `signoff run signoff/cp.toml`, row
-pump_mismatch, limit 2 %). Its pulsed behaviour is not the schematic's: on the layout of commit ccd9db7 the
-detector and pump's static offset at out 0.85 V read 14.9 ps at ss, 21.2 ps at tt and 17.6 ps at ff (3.0, 6.3 and
-4.7 ps on the schematic), and their gain near lock 1.46 at ff (1.09), which moved the model's bandwidth at ff to
-2.73 MHz and its agreement with the transistors to 23.1 %. A steering with lvt switches and two-stage drivers
-brought the extracted static offset to 0.7 / 7.4 / 11.6 ps at ss but moved the gain near lock to 1.5–1.65 (and to
-1.49 at ff on its own schematic), so it was not kept (design notes, norva_cp drawn). Until the steering is mended,
-the loop's figures come from the pump's schematic, and `signoff/pending` (pump_extracted_loop) says so. These
-figures are from `signoff sim signoff/norva.toml` (benches spe, spur, cp and loop) with the pump's layout key.
+Every bench of the loop's configuration simulates the pump's extraction (capacitance only, parallel fingers merged)
+beside the detector's. The extraction adds wiring and in-cell capacitance to the pump's nodes, mostly coupling
+between neighbouring metal3 tracks along the rows and inside the kit's finger cells. Its DC behaviour is
+the schematic's: the pump's rows on the extraction are in section 5 (cp_mismatch, cp_margin, cp_margin_mc,
+cp_top_code, cp_startup, cp_trim_step, and in `signoff/cp.toml` pump_mismatch and the skewed corners' margins).
+
+Its pulsed behaviour is not the schematic's. The switch gates and the detector's outputs carry the drawn wiring, so
+the switch edges are slower than on the schematic (about 60 ps against 40 ps at tt with the pump's extraction
+alone; design notes, norva_cp drawn), both switches of a side are briefly off at each edge, and the UP side loses more charge there than the DN side. The table below gives the
+detector and pump's gain near lock (net charge at ±20 ps about the lock point over the pump's DC current) and their
+static offset at the logic's trim code, as the model bench measures them on both extractions (the clean-clone CI run of 7ff303b).
+
+| Corner | Trim code | Gain near lock | Static offset (fb late) | Overlap pulse |
+|---|---|---|---|---|
+| tt | 4 | 1.232 | +16.17 ps | 189.4 ps |
+| ss | 4 | 1.171 | +9.49 ps | 238.6 ps |
+| ff | 4 | 0.992 | +30.92 ps | 149.4 ps |
+
+The trim table is generated from the gain measured on the extractions (`rtl/gen_trim_table.py`: the spe bench at
+tt, Kd 1.167 over the DC current), so the bandwidth rows hold at every corner. The static offset at ff exceeds the
+25 ps of the lock rows: the model's cold start at ff raises the lock flag but its phase error does not stay under
+25 ps, and the settling run ends at about 40 ps (rows cold_lock and lock_corners at ff, section 10). Three steerings
+were tried (design notes, norva_cp drawn): lvt switches with two-stage drivers (gain near lock 1.5–1.65), the
+standard-Vt switches with one-stage drivers kept here, and two-stage drivers with lvt UP nfets, which took the
+offset at ff to +8.5 ps on the pump's extraction but the static phase error at ss to 14.998 ps with both
+extractions (limit 15; 12.90 ps with the steering kept), so it was not kept.
 
 ## 9. Phase detector (norva_pfd)
 
@@ -230,7 +306,7 @@ rules, an LVS match against `spice/norva_pfd.spice` (98 fingers, 9 ports), and i
 ref and fb through kit inverters: |width of up − width of dn| at most 15 ps). The sign-off configuration of the
 loop simulates its extraction (capacitance only) in every bench.
 
-The table below gives the detector's figures on its extraction and on its schematic (bench pfd, CIRUN_PFD).
+The table below gives the detector's figures on its extraction and on its schematic (bench pfd, the clean-clone CI run of 7ff303b; schematic figures from `signoff sim signoff/norva.toml pfd --schematic --corner tt,ss,ff` of commit 7ff303b, run build/x/pfd_sch).
 
 | Figure | Limit | Extraction tt / ss / ff | Schematic tt / ss / ff |
 |---|---|---|---|
@@ -253,7 +329,11 @@ The figure is the drawn layout: the GDS that `make layout` writes from `layout/n
 This section lists plainly what the figures of section 5 do not cover or do not meet; `signoff/pending` holds the
 same list for the sign-off.
 
-- Rows not met: UNMET_ROWS
+- Rows not met, both at ff and both from one cause: cold_lock (the model's cold start raises the lock flag at
+  14.93 µs, but its phase error does not stay under 25 ps, so the bench prints 33 µs against 30) and lock_corners
+  (run A settles to 40.75 ps against 25). The detector and pump's static offset at ff is +30.92 ps on their
+  extractions (section 8.4); three steerings were tried (design notes, norva_cp drawn). At tt and ss both rows are
+  met (cold lock 14.92 / 14.98 µs, lock error 22.32 / 21.79 ps).
 - The closed loop on transistors alone at every corner is not run to lock in CI (it takes over 30 minutes a corner):
   the specification's two-run substitute stands in (run A: the settling run with the oscillator and dividers on the
   model fitted at the corner; run B: reference cycles on all nine blocks' transistors started in lock), and `make
@@ -267,5 +347,7 @@ same list for the sign-off.
   8.4); the trim table is generated from the gain measured on the extractions, so the bandwidth rows hold, but the
   margin of the static phase error at ss is about 2 ps.
 - CI cost: the project aims CI at 200 ngspice run-minutes with no single run over 15 minutes (design review R26);
-  CI_COST
+  the clean-clone CI run of 7ff303b took 63.6 minutes on 8 cores, 285 CPU-minutes and 294.1 ngspice run-minutes,
+  and the loop bench's run B is one ngspice run of 21–25 minutes a corner on the extractions (`signoff/pending`,
+  ci_budget).
 - Fractional-N operation is not part of this IP.

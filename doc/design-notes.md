@@ -898,6 +898,18 @@ The redrawn pump in the loop's configuration (signoff/norva.toml gives norva_cp 
   cp_trim_step 0.713 / 0.842 / 0.651 µs at tt / ss / ff (run build/x/step_xmu), inside the controller's 1.5 µs
   trim settle.
 
+- What failed: with both drawn blocks' extractions in signoff/norva.toml (the detector's compact drawing and the
+  pump as drawn) and the table generated on them, the model's cold start at ff raised the lock flag at 14.933 µs but
+  its phase error never stayed under 25 ps (row cold_lock prints 33 µs, limit 30), and run A settled to 40.75 ps at ff
+  (row lock_corners, limit 25; tt 22.32, ss 21.79 ps). Cause: the detector and pump's static offset at ff, +30.92 ps
+  (fb late) at code 4 in the model bench and +30.60 ps at the loop bench's lock point, against +15.66 / +9.78 ps at
+  tt / ss (gain near lock 0.992-1.012 / 1.233 / 1.172); on the pump's extraction alone it was +24.28 ps at ff. Run
+  build/x/pre2 (`signoff sim signoff/norva.toml loop model spur spe noise -j 5`), where every other row read met:
+  bw 1.784-2.473 MHz, phase margin 59.42-61.14°, static_phase 7.97 / 12.90 / 12.18 ps at ss (pd_gain 1.321),
+  ref_spur −77.48 dBc, jitter 0.322 ps, model_agreement 8.17-16.53 %, lock_typical 22.32 ps. Not mended: the
+  steering that took the offset at ff to +8.47 ps on the pump's extraction took static_phase at ss to 14.998 ps
+  with both extractions (next entry), so the two rows stand in signoff/pending with their figures.
+
 One more attempt at the steering, on the redrawn pump (tried, not kept):
 - Baseline, the extraction of the pump as redrawn (main 8543bc9; `signoff sim signoff/norva.toml model --corner
   tt|ss` in runs build/x/base_model_tt and base_model_ss; ff and spe at ss read from the main session's runs
