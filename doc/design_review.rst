@@ -5,11 +5,15 @@ NORVA review table
 Each finding of the NORVA design review (the review of the plan, R1–R12; the review of the first loop,
 R13–R21; the review of the drawn pump, R22–R26) and each case of the second review of the plan (C1, C2), with its severity, its fix or the reason for
 none, the test or run that covers it, and where it stands. "Schematic" means the blocks' hand-written SPICE
-simulated with junction areas and estimated wire loads; the pump is drawn and signed off as a drawn block
-(``signoff/cp.toml``), while the loop's configuration still simulates every block's schematic. "Model" means the
+simulated with junction areas and estimated wire loads. The pump and the phase detector are both drawn and signed
+off as drawn blocks (``signoff/cp.toml``, ``signoff/pfd.toml``), and the loop's configuration
+(``signoff/norva.toml``) simulates both extractions in every bench that holds them (the pump's merged extraction,
+the detector's Magic extraction); "schematic" then means the other blocks' hand-written SPICE. "Model" means the
 behavioural loop of ``model/``, fitted at each corner to that corner's block simulations. A finding is closed only
-by a run that was made; the run is named. Figures in the Status column are from one run, the sign-off run of 257f16a (``.ci/run`` on a clean clone,
-the README's), unless another run is named beside them.
+by a run that was made; the run is named. Figures in the Status column are from one run, the clean-clone CI run of
+7ff303b (``.ci/run`` on a clean clone with an empty HOME, 2026-12-24, 8 cores, 63.6 minutes wall; ``signoff/pfd.toml``
+and ``signoff/cp.toml`` SIGNOFF PASS, ``signoff/norva.toml`` SIGNOFF FAIL only because its fault bulk_divider_swapped
+could not run, with cold_lock and lock_corners missed at ff and pending), unless another run is named beside them.
 
 Severity: **high**, the loop cannot lock, calibrate or meet a binding row; **medium**, a binding row is met only
 by luck or by a figure that a bench does not measure; **low**, a rule of the specification is broken without a
@@ -33,14 +37,20 @@ row moving.
        twin of the filter resistor); the UP and DN legs copy the replica.
      - Bench ``bias`` (i_cp·R against vdd/9 at each corner); bench ``cp_trim`` (Icp at every code and corner);
        model rows bw_min, bw_max at every corner.
-     - closed on the schematic and the model: i_cp·R follows vdd/9 (bench ``bias``); Icp at every code and corner from the pump itself; bandwidth 1.878–1.889 / 1.612–2.143 / 1.917–2.115 MHz at tt / ss / ff (model rows bw_min, bw_max)
+     - closed on the pump's extraction and the model: Icp 209.6 / 439.9 / 831.9 µA at codes 0 / 8 / 15 at tt,
+       169.8 / 356.3 / 674.0 at ss, 264.4 / 555.0 / 1048.7 at ff (loop bench), every code at ss from bench
+       ``cp_trim``; bandwidth 2.097–2.288 / 1.858–2.473 / 1.784–1.945 MHz at tt / ss / ff (model rows bw_min,
+       bw_max). Bench ``bias`` (i_cp·R against vdd/9) is not run by this run (no row uses it), and no run of it
+       is named in the design notes: that figure is not quoted
    * - R2
      - A feedback margin of 0.1 turns negative at ff −40 °C and in mismatch samples: the booster latches and
        the loop cannot lock.
      - high
      - k of the bulk dividers sets the margin 1 − g_mb·k·r_o ≥ 0.35 at tt, designed at ff first.
      - Rows cp_margin (every corner) and cp_margin_mc (20 samples at each corner), bench ``cp``.
-     - closed on the schematic: margin worst 0.347 over tt, ss and ff, worst of 20 samples a corner 0.292, over out 0.45–1.25 V and the top code (rows cp_margin, cp_margin_mc)
+     - closed on the extraction: margin worst 0.4069 over tt, ss and ff (ss; 0.4281 / 0.4069 / 0.4606), worst of 20
+       samples a corner 0.3979 (ss sample 1), over out 0.45–1.25 V and the top code, no run latched (rows
+       cp_margin, cp_margin_mc)
    * - R3
      - The margin as first planned read 1/(1 − x): a margin of 0.005 printed as 200, and a latched booster
        could pass.
@@ -49,7 +59,12 @@ row moving.
        there and driven at its DC point; both unbalanced starts; −1 when latched or when the two breaks of one
        booster disagree. The planted slip swaps a divider's resistors (k → 1 − k).
      - Bench ``cp``; the faults check (bulk_divider_swapped caught by cp_margin).
-     - closed on the schematic: the planted swap reads L = −5.82 and 0.22 on the n booster's breaks and fb_margin −1 (faults check, bulk_divider_swapped)
+     - open in CI: this run's faults check could not run bulk_divider_swapped (the slip patched the pump's
+       schematic, the configuration simulates the pump's extraction, which the fault did not rebuild: all 3
+       cp_margin runs stopped on the netlist check), the only failed check of ``signoff/norva.toml``; mended after
+       the run by giving the fault ``build = "make pex"``, not yet run again in CI. On a copy of the pump with the
+       patch applied the swap reads cp_margin −1 at tt and ss and −1.98 at ff, the two breaks split (run
+       build/x/fault_divider_a4, design notes, norva_cp drawn)
    * - R4
      - One count of a 256-cycle window was coarser than the band overlap; the preset sat too low; a band chosen
        fast needed vctrl ≈ 0.3 V and never locked.
@@ -58,7 +73,11 @@ row moving.
        step and a recount; Kvco 100–180 MHz/V; overlap ≥ 40 % of a step.
      - Rows vco_overlap, vco_fmin, vco_fmax at both temperatures; the logic bench's band-edge case; model row
        cold_lock at every corner.
-     - closed: overlap ≥ 44.7 MHz at every corner and temperature (row vco_overlap); the logic bench's band-edge and range-edge cases; cold start 13.44 / 13.50 / 13.44 µs at tt / ss / ff in the model (row cold_lock)
+     - closed for the search: overlap ≥ 44.71 MHz at every corner and temperature (row vco_overlap, ss −40 °C);
+       the logic bench's cases band_edge, range_edge_low and range_edge_high, 0 failures; the model's cold start
+       calibrates at every corner (cal_fail 0, lock flag at 14.933 µs). Row cold_lock 14.92 / 14.98 µs at tt /
+       ss, and 33 µs at ff, where the phase error never stays under 25 ps (the static offset, R21; pending
+       cold_lock)
    * - R5
      - The fb counter was sampled as it changed: windows read 31, 32 or 33 in lock, so loss of lock was flagged
        while locked and recalibration dropped the transmitters' clock.
@@ -66,57 +85,69 @@ row moving.
      - Sample on the opposite reference edge; lock within ±1 count; loss of lock only when the accumulated
        difference reaches 2.
      - Logic bench case "fb aligned to ref with jitter" (no false unlock); the model's cold start.
-     - closed in the logic bench: fb aligned to ref with 40 ps rms jitter over 2000 windows, no false unlock; a slow slip drops lock at 1.5 cycles
+     - closed in the logic bench: case aligned_jitter, fb aligned to ref with 39.8 ps rms jitter over 63999 fb edges
+       (2000 windows), 0 failures, no false unlock; case slow_slip drops lock at 1.54 cycles of slip
    * - R6
      - A part calibrated at −40 °C drifts out of the control window at 90 °C and unlocks in service.
      - high
      - A temperature-compensating varactor slice (slice T, 480 units a side) whose wells sit on a voltage that rises with temperature (a copy of the bias's current into positive-coefficient poly), buffered so that it settles fast.
      - Rows vco_drift_low and vco_drift_high (bench ``vco_temp``); ``make drift`` in the model.
-     - closed on the schematic: drift at the preset −4.3 / −14.5 / +26.1 MHz at tt / ss / ff (was −70 MHz), lock points of a band chosen at one end within 0.777–1.081 V at the other (rows vco_drift_low, vco_drift_high); ``make drift`` in the model: calibrated at −40 °C and warmed to 90 °C it stays locked at 0.801 V, calibrated at 90 °C and cooled at 1.009 V (tt, model)
+     - closed on the schematic: drift at the preset −6.4 / −16.2 / +24.1 MHz at tt / ss / ff (was −70 MHz), lock
+       points of a band chosen at one end within 0.749–1.045 V at the other (rows vco_drift_low, vco_drift_high,
+       bench ``vco_temp``); ``make drift`` in the model (tt, model; a run outside CI whose commit the design notes
+       do not record): calibrated at −40 °C and warmed to 90 °C it stays locked at 0.801 V, calibrated at 90 °C
+       and cooled at 1.009 V
    * - R7
      - With b = 16 and the sampling lag the margin misses 55° at 2× bandwidth; a binary trim has a 20 % step
        at its bottom.
      - medium
      - b = C1/C2 ≈ 20 counting everything on vctrl; the trim decoded geometrically, ≈ 9.7 % a code.
      - Model rows phase_margin, bw_min, bw_max at every corner; bench ``cp_trim`` (Icp at all 16 codes).
-     - closed: b = 20 at tt counting vctrl's capacitance as the oscillator bench reads it; the trim is geometric (209.7–831.4 µA at tt, 8.7–10.6 % a step, bench ``cp_trim``); phase margin 62.7 / 62.8 / 60.1° at tt / ss / ff (model row phase_margin)
+     - closed: C1 45.45 pF against 2.412 pF on vctrl at tt (filter 1.151, oscillator 1.036, pump 0.225; loop
+       bench), so b = C1/C2 = 18.8; the trim is geometric (UP 170.3–674.1 µA at ss, 8.7–10.5 % a step, bench ``cp_trim`` on
+       the extraction; 209.6–831.9 µA at tt, loop bench); phase margin 61.1 / 60.9 / 59.4° at tt / ss / ff (model
+       row phase_margin)
    * - R8
      - At ss a kit-cell TSPC stage and a 4 GHz CMOS buffer run out of speed.
      - high
      - The project's own TSPC sized for ≥ 2.6 GHz at ss; buffer stages of fanout ≤ 2 sized at ss with a duty
        loop.
      - Rows div16_2p6, div2_4p6, div2_3p5, obuf_duty, count_corners.
-     - closed on the schematic: rows div16_2p6, div2_4p6, div2_3p5, obuf_duty met at every corner (obuf duty error ≤ 0.78 %) and at the four crossing corners; count_corners 32.0029 / 32.0020 / 32.0002 at tt / ss / ff (loop, run B)
+     - closed on the schematic: rows div16_2p6, div2_4p6, div2_3p5, obuf_duty met at tt, ss and ff (obuf duty
+       error ≤ 0.771 %); at the four crossing corners 0.63–0.87 % (``make crossings``, design notes, norva_obuf, second round);
+       count_corners 32.00005 / 32.00096 / 31.99992 at tt / ss / ff (loop, run B, both extractions)
    * - R9
      - The overlap pulse grows to 450–600 ps at ss and the switches' net charge was left out: static phase
        error 16–18 ps against 15.
      - high
      - Overlap pulse 120–250 ps over the corners; every term budgeted at ss; dummy switches.
      - Rows pfd_pulse and static_phase (worst over the window at ss).
-     - closed on the schematic: overlap pulse worst 129.1 ps (row pfd_pulse); static phase error at ss 5.19 ps worst over the window (row static_phase)
+     - closed on the extractions: overlap pulse 154.1–245.1 ps over tt, ss and ff, worst 245.1 ps at ss (row
+       pfd_pulse, the detector's extraction); static phase error at ss 12.90 ps worst over the window (row
+       static_phase, both extractions)
    * - R10
      - The static phase error row names an extracted detector, while the plan drew only the pump.
      - medium
      - The detector is drawn in the last step; until then the pending key static_phase_extracted says that the
        row runs on the schematics.
      - The detector's and the pump's analog configurations, later.
-     - open: the pump is drawn (``signoff/cp.toml``: drc and lvs pass, pump_mismatch 1.475 % on the extraction);
-       its extraction moves the static offset at out 0.85 V to 14.9 ps at ss (3.0 on the schematic, layout of
-       ccd9db7), and a steering with lvt switches that mended it moved the gain near lock instead (design notes,
-       norva_cp drawn), so ``signoff/norva.toml`` keeps the pump's schematic (pending pump_extracted_loop); the
-       detector is drawn in the last issue
+     - closed on the extractions: both blocks are drawn and signed off (``signoff/cp.toml``: drc, lvs, pex pass,
+       pump_mismatch 1.659 % on the extraction; ``signoff/pfd.toml``: drc, lvs, pex pass, pfd_static_offset 0.038
+       ps worst), and ``signoff/norva.toml`` simulates both extractions in every bench; row static_phase at ss
+       12.90 ps (limit 15): 7.97 / 12.90 / 12.18 ps at out 0.45 / 0.85 / 1.25 V (bench ``spe``)
    * - R11
      - The register bus had no clock; a ref/2 logic clock catches a one-cycle strobe only half the time.
      - medium
      - The bus is synchronous to clk62, which the IP exports.
      - Logic bench register cases.
-     - closed in the logic bench: register writes, reads, overrides and an unknown address (ignored, reads zero)
+     - closed in the logic bench: case registers (writes, reads, overrides and an unknown address, ignored, reads
+       zero), 0 failures
    * - R12
      - At 800 µA (2× trim) the UP side has about 0.46 V of headroom at 1.71 V.
      - medium
      - Sizes checked at the top code at ss.
      - Row cp_top_code (bench ``cp_trim`` at ss).
-     - closed on the schematic: 1.511 % at the top code at ss (row cp_top_code)
+     - closed on the extraction: 1.619 % at the top code at ss (row cp_top_code)
    * - R13
      - Kit transistors carried ``m=N`` without ``mult=N``, so N copies had one copy's mismatch: cp_mismatch and
        cp_margin_mc were measured on a far worse matched pump than the one drawn; with mult added the pump still
@@ -125,47 +156,62 @@ row moving.
      - ``mult=N m=N`` on every kit transistor of N copies; matching area in the replicas, legs, servos and FVF
        mirrors.
      - Rows cp_mismatch (attempt 2) and cp_margin_mc rerun.
-     - closed on the schematic: ``mult=N m=N`` everywhere (varactors ``vm=N``, the kit's own multiplier); cp_mismatch attempt 2: 1.68 % worst of 20 samples at ss (limit 2 %); now 1.412 % (sample 1); cp_margin_mc worst 0.290
+     - closed on the extraction: ``mult=N m=N`` everywhere (varactors ``vm=N``, the kit's own multiplier);
+       cp_mismatch 1.659 % worst of 20 samples at ss (sample 8; limit 2 %; 1.68 % at its attempt 2, design notes,
+       norva_cp), the same in ``signoff/cp.toml``'s pump_mismatch; cp_margin_mc worst 0.3979
    * - R14
      - The bank switches exceed the 1.8 V devices' rating whenever their bit is off: 2.19–2.56 V every cycle.
      - high
      - The off bank nodes biased at 0.5·vdd from a buffered ladder tap; the on switches' gates driven to 0.92·vdd.
      - Row vco_stress (worst terminal voltage of the bank switches and the pair over a cycle, every corner,
        −40 and 90 °C, ≤ 1.95 V).
-     - closed on the schematic: 1.645–1.780 V at every corner and both temperatures (row vco_stress; was 2.19–2.56 V)
+     - closed on the schematic: 1.645–1.780 V at every corner and both temperatures (row vco_stress; was
+       2.19–2.56 V)
    * - R15
      - The loop bandwidth landed 17–23 % above the 2.0 MHz centre: the detector's gain is 1.13, the pump gives
        415 µA at the nominal code, and the trim used Kvco away from the lock point; bw_max failed at ff.
      - high
      - The trim table targets Kd·Icp(code)·R·Kvco at the lock point as measured.
      - Model rows bw_min, bw_max, phase_margin at every corner.
-     - closed in the model: trim table generated from the measured Kd·Icp(code)·R·Kvco at the lock point (codes 3–5); bandwidth 1.878–1.889 / 1.612–2.143 / 1.917–2.115 MHz at tt / ss / ff, margin 62.7 / 62.8 / 60.1° (model rows)
+     - closed in the model: trim table generated from the measured Kd·Icp(code)·R·Kvco at the lock point (model
+       rows at codes 3–5; the logic's code 4 at every corner); bandwidth 2.097–2.288 / 1.858–2.473 / 1.784–1.945
+       MHz at tt / ss / ff, margin 61.1 / 60.9 / 59.4° (model rows)
    * - R16
      - The static phase error bench ran at one control voltage; at ss it read about 35 ps at 1.25 V.
      - high
      - Equal 16 µm steering switches on both sides; the dummy-node buffer's cascodes at l 1 and its nfet pair widened (2–4 mV offset); 8/16 µm local switch drivers, so the steering edges are short against the overlap pulse.
      - Row static_phase, the worst of out = 0.45, 0.85 and 1.25 V at ss; the same at tt and ff outside the row.
-     - closed on the schematic: worst of 0.45 / 0.85 / 1.25 V at ss 5.19 ps (row static_phase)
+     - closed on the extractions: worst of 0.45 / 0.85 / 1.25 V at ss 12.90 ps (7.97 / 12.90 / 12.18 ps; row
+       static_phase, limit 15); tt and ff are not run by this run
    * - R17
      - The capacitance on vctrl is about twice the planned 0.5 pF, so b fell to 13–15 and the run-A stand-in
        settled a different loop.
      - medium
      - The oscillator bench prints vctrl_cap_pf (a step up and down, in oscillation); norva_lf's C2 drawn 1.13 pF; the model and the spe bench carry the measured value; the slices' gate resistors 5 kΩ and 2.3 kΩ, so the capacitance is one value across the loop's band.
      - The oscillator bench's vctrl_cap_pf; model row phase_margin at every corner.
-     - closed: the oscillator bench reads 0.83–1.20 pF over the corners (C2 drawn 1.13 pF for b = 20 at tt); the loop bench reads vctrl's capacitance in oscillation after its settling run at each corner (1.087 pF at tt, band 7, 0.761 V, ``signoff sim signoff/norva.toml loop --corner tt`` of c7c92c4), and phase_margin holds (62.7 / 62.8 / 60.1°)
+     - closed: the oscillator bench reads 0.84–1.20 pF over the corners and temperatures (vctrl_cap_pf); the loop
+       bench reads vctrl's capacitance in oscillation after its settling run: 1.036 / 0.806 / 1.131 pF at tt / ss
+       / ff, and with the filter's C2 (1.151 / 1.291 / 1.018 pF) and the pump 2.412 / 2.318 / 2.390 pF on vctrl;
+       phase_margin holds (61.1 / 60.9 / 59.4°)
    * - R18
      - The pump's margin was measured at one operating point; at ss the p booster's loop gain reached 0.98 in a
        sample and the margin fell to 0.068 at out 0.45 V; a positive-feedback booster has a second DC state.
      - high
      - Margin and latch test at out 0.45, 0.9, 1.25 V at codes 8 and 15, worst taken; common-mode feedback of the p booster referred to a replica of a cascode finger; the servos' capacitors split between the rails for start-up.
      - Rows cp_margin and cp_margin_mc over out 0.45, 0.9, 1.25 V and the top code; row cp_startup.
-     - closed on the schematic but for convergence: margin worst of six points per run; row cp_startup met at every corner at −40 and 90 °C; every DC point of the pump still needs gmin stepping (open, design notes). The latch test was blind (each dc point solved afresh); it is now a 6 µs transient from both pushes, 0.3–6.2 mV apart on the schematic; on the extraction it found the common-mode loops ringing, mended by 0.1 pF across each sense resistor (design notes, norva_cp drawn)
+     - closed on the extraction but for convergence: margin worst of six points per run (cp_margin 0.4069,
+       cp_margin_mc 0.3979); row cp_startup met at every corner at −40 and 90 °C; every DC point of the pump still
+       needs gmin stepping (open, design notes). The latch test is a 6 µs transient from both pushes: over this
+       run's 107 pump runs on the extraction none latched and the two pushes end at most 0.24 µV apart; it had
+       found the common-mode loops ringing, mended by 0.1 pF across each sense resistor (design notes, norva_cp
+       drawn)
    * - R19
      - The divider and buffer benches biased their blocks from ideal sources and drove them with ideal sines.
      - low
      - The divider and buffer benches take their bias from norva_bias and their input from a driven tank (a sine behind the tank's loss resistance and capacitance, kit poly and MIM); div16 from a kit clock buffer.
      - Rows div2_4p6, div2_3p5, div16_2p6, obuf_duty rerun.
-     - closed on the schematic: rows met at tt, ss, ff
+     - closed on the schematic: rows met at tt, ss, ff (div2_4p6, div2_3p5, div16_2p6 1 at each; obuf_duty
+       0.745 / 0.771 / 0.767 %)
    * - R20
      - The detector, pump, oscillator and bias schematics carried no estimated wire loads, and project files
        cited issue numbers.
@@ -181,7 +227,13 @@ row moving.
      - high
      - The pump's static offset brought to ≤ 8.6 ps at every out and corner (local drivers); the oscillator settles within 1 MHz in 20–52 ns after start (buffered slice and bank bias); run A's oscillator is the model's, fitted at the corner with vctrl's capacitance and the settling; the loop bench leaves the oscillator 60 ns open loop before the detector starts.
      - Row lock_corners; spe at ff outside the row; ``make loop-full C=ff``.
-     - closed on the schematic: the pump's static offset +3.7 to +6.3 ps at the lock point (loop bench, code 8; row static_phase 5.19 ps at ss); row lock_corners (run A: oscillator on the model, with vctrl's capacitance and both settling terms) 10.58 / 15.68 / 1.10 ps at tt / ss / ff; the full transistor loop from the same 250 ps error for 1 µs (``benches/loop.py --mode full --settle 1e-6``) ends at 5.25 / 15.55 / 4.44 ps, under 25 ps from 544 / 768 / 472 ns, ss still converging. Run A reads higher than the transistors at ff: its oscillator's slow settling term, fitted with τ at the fit's 1 µs limit, acts as a frequency ramp through the run (about 13 ps of steady error by the loop's equations; not checked further)
+     - open on the extractions: the detector and pump's static offset at the lock point is +15.66 / +9.78 /
+       +30.60 ps at tt / ss / ff (loop bench, the logic's code 4), and row lock_corners (run A: oscillator on the
+       model, with vctrl's capacitance and both settling terms) reads 22.32 / 21.79 / 40.75 ps, missed at ff
+       (limit 25; pending lock_corners, with its attempts). Closed on the schematics before the extractions went
+       in: lock_corners 10.58 / 15.68 / 1.10 ps (the sign-off run of 257f16a); the full transistor loop from a
+       250 ps error for 1 µs (``benches/loop.py --mode full --settle 1e-6``, schematic, 2026-12-22, design notes,
+       the model and the loop bench) ends at 5.25 / 15.55 / 4.44 ps, under 25 ps from 544 / 768 / 472 ns
    * - R22
      - The boosters' margin nearly ran out at the skewed corner sf (1.71 V, −40 °C): 0.028 on the schematic, and of
        20 mismatch samples three latched; a k set at tt, ss and ff does not hold where the p and n devices move
@@ -192,7 +244,10 @@ row moving.
        30 µA (n) and 20 µA (p), so that L moves 1.15 / 1.25 times its tt value at sf −40 °C (was up to 1.52).
      - Rows pump_margin_skew (sf and fs, −40 and 90 °C) and pump_margin_skew_mc (20 samples at sf) in
        ``signoff/cp.toml`` on the extraction; cp_margin, cp_margin_mc on the schematic.
-     - R22_STATUS
+     - closed on the extraction: pump_margin_skew 0.3393 / 0.4008 at sf −40 / 90 °C and 0.4902 / 0.5352 at fs −40
+       / 90 °C, worst 0.3393 at sf −40 °C; pump_margin_skew_mc worst 0.3245 of 20 samples at sf (sample 7; all
+       0.3245–0.3484, none latched), ``signoff/cp.toml`` SIGNOFF PASS; in ``signoff/norva.toml``, now on the
+       extraction, cp_margin worst 0.4069 (ss) and cp_margin_mc worst 0.3979 (ss sample 1)
    * - R23
      - The pump rang for about 2.5 µs after a trim step (UP's servo at 25° of margin), and the controller turns the
        detector on one clk62 cycle after writing the code; no bench took a step.
@@ -207,7 +262,12 @@ row moving.
      - ``signoff sim signoff/norva.toml cp_step --corner tt,ss,ff``; the servo margins by ``doc/servo_margin.py``;
        the logic bench's check of every PFD start against the last trim change and its case manual_mid_search;
        cold_lock.
-     - R23_STATUS
+     - closed on the extraction: row cp_trim_step 0.713 / 0.842 / 0.651 µs at tt / ss / ff (worst step 8 → 3, UP
+       side; limit 1.0 µs), inside the controller's 1.5 µs trim settle by 0.66 µs at least; the logic bench's 16
+       cases (logic_cases), 0 failures, manual_mid_search among them; cold_lock 14.92 / 14.98 µs at tt / ss and 33
+       µs at ff, where the loop calibrates and raises the lock flag at 14.933 µs but its phase error does not stay
+       under 25 ps (the static offset, R21; pending cold_lock). The servo margins (``doc/servo_margin.py``) are
+       not run by CI: design notes, norva_cp drawn
    * - R24
      - The model took the detector and pump's gain and static offset from a charge deck at trim code 8, while the
        trim table puts the loop at codes 3–5 (at tt +5.44 ps at code 8, +10.27 ps at code 3, the review's run).
@@ -216,9 +276,10 @@ row moving.
        on the settled table; the model's cold start is checked to choose that code, and the deck runs again at the
        logic's code otherwise.
      - Model rows and model_agreement (benches ``model``, ``loop``), noise (bench ``noise``).
-     - closed: the loop bench at tt measures at code 4 (gain 1.125, static offset +5.18 ps at 0.936 V,
-       ``signoff sim signoff/norva.toml loop --corner tt`` of c7c92c4: model_agreement 17.73 %, bandwidth
-       1.918–1.929 MHz); the sign-off run of 257f16a predates the change
+     - closed: the logic chose code 4 at every corner, and the detector and pump ran at it: loop bench gain
+       1.233 / 1.172 / 1.012, static offset +15.66 / +9.78 / +30.60 ps at tt / ss / ff; model bench 1.232 /
+       1.171 / 0.992, +16.17 / +9.49 / +30.92 ps (at tt and ss the charge deck ran first at code 5 and again at
+       the logic's code 4; at ff at code 4 directly); model_agreement 16.53 / 13.18 / 8.17 %
    * - R25
      - Every pump figure on the extraction stands on the merged netlist (parallel fingers as one device), which was
        never compared with Magic's own, and which averaged ad/as without turning reversed fingers.
@@ -227,30 +288,36 @@ row moving.
        m and mult must agree.
      - Pump bench and static phase error bench at ss, merged against Magic's unmerged netlist (design notes,
        norva_cp drawn).
-     - closed: no finger is reversed on this layout, so the netlist is the same byte for byte; per net it carries
+     - closed: no finger is reversed on that layout, so the netlist is the same byte for byte; per net it carries
        Magic's gate, junction, MIM and wiring capacitance; at ss the pump's mismatch is 0.33746 % in both, and the
        static phase error 14.403 ps merged against 14.394 ps unmerged at 0.85 V (within 0.01 ps at 0.45 and 1.25 V)
+       (``signoff sim`` on scratch configurations, on the pump as drawn before its fourth round, design notes,
+       norva_cp drawn; not part of this run)
    * - R26
      - CI takes 85–94 minutes on 8 cores and about 450 ngspice run-minutes, and would not finish within 120 minutes
        on a 2-core machine.
      - medium
      - At most 200 run-minutes with no ngspice run over 15 minutes, with no row, corner, sample or fault removed.
      - The clean-clone CI's wall time and run-minutes (design notes, CI cost).
-     - open: the clean-clone CI run of 097dbe9 took 80 minutes on 8 cores and 451 CPU-minutes (its run folders
-       sum to 862 wall-clock run-minutes, the two configurations side by side on the same cores); the loop bench's
-       run B stays about 14–20 minutes a run, the oscillator bench's runs 6–20; the pump bench's rework after it
-       cuts about 70 of the CI's CPU-minutes; at most 200 run-minutes is not reached (design notes, CI cost)
+     - open: this run took 63.6 minutes wall on 8 cores ("real 63m37.9s"), 285 CPU-minutes of user time and 294.1
+       ngspice run-minutes (``doc/ci_cost.py``: 442 ngspice runs in 165 run folders); its longest single ngspice
+       run is the loop bench's run B at ff, 24.5 minutes (21.3 at ss, 23.5 at tt); at most 200 run-minutes and
+       no run over 15 minutes are not reached (pending ci_budget; design notes, CI cost)
    * - C1
      - No bench started the bias and the oscillator; the search trusted a fixed 3 µs start wait.
      - medium
      - A start-up bench of the bias, oscillator and dividers after a supply ramp and pd release, at every corner
        at −40 and 90 °C; the logic's start wait exceeds its worst with margin.
      - Rows bias_startup, bias_startup_slow, osc_startup.
-     - C1_STATUS
+     - closed on the schematic: bias_startup worst 1.755 µs (ss 90 °C; 0.848–1.755 µs over the six),
+       bias_startup_slow worst 1.742 µs (ss 90 °C; 0.843–1.742 µs), osc_startup worst 1.565 µs (ss 90 °C;
+       0.769–1.565 µs), at tt, ss and ff at −40 and 90 °C, all under the logic's 3.0 µs start wait (1.25 µs to
+       spare at the worst)
    * - C2
      - model_error_pct divided by the step is diluted by the settled tail, so an absurd model passes.
      - high
      - The rms difference of the two phase-error responses over a window that covers the rise and the first
        overshoot (at least 300 ns), divided by the rms of the transistor response over the same window.
      - Row model_agreement (bench ``loop``).
-     - closed: model_agreement 13.63 / 11.07 / 15.93 % at tt / ss / ff over run B's 320 ns (the rise and the first overshoot)
+     - closed: model_agreement 16.53 / 13.18 / 8.17 % at tt / ss / ff over 40 reference cycles (312 ns) of run B
+       (the rise and the first overshoot)
