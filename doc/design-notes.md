@@ -910,6 +910,13 @@ The redrawn pump in the loop's configuration (signoff/norva.toml gives norva_cp 
   steering that took the offset at ff to +8.47 ps on the pump's extraction took static_phase at ss to 14.998 ps
   with both extractions (next entry), so the two rows stand in signoff/pending with their figures.
 
+- What failed: in the clean-clone CI run of 7ff303b the fault bulk_divider_swapped could not run: signoff refused
+  the pump's extraction as "not an extraction of this cell" (the patch swaps the divider resistors in the
+  schematic, and the extraction was the unpatched drawing's). Cause: with the layout key every bench simulates the
+  extraction, which a schematic-only slip leaves as it was. Fix: the fault rebuilds it (`build = "make pex"`); the
+  drawing reads its sizes from the schematic, so the slip is drawn too, and cp_margin reads −1 to −2.06 under it
+  (`signoff run signoff/norva.toml --only faults`, build/signoff/norva/faults/bulk_divider_swapped).
+
 One more attempt at the steering, on the redrawn pump (tried, not kept):
 - Baseline, the extraction of the pump as redrawn (main 8543bc9; `signoff sim signoff/norva.toml model --corner
   tt|ss` in runs build/x/base_model_tt and base_model_ss; ff and spe at ss read from the main session's runs
@@ -1634,6 +1641,28 @@ Not met: at most 200 run-minutes, and no run over 15 minutes (vco's single runs 
 this run, about 6 on a machine with one run a core; run B's closed run 14.3). Measured since with the pump bench's
 rework, one run a core: 0.8 against 2.5 run-minutes for the three nominal schematic runs and 14.5 against 54.2 for
 22 extraction runs, which takes about 100 of cp's 108 runs' CPU-minutes in CI to about 30.
+
+After the third attempt, with both drawn blocks' extractions in the loop's configuration: the clean-clone CI run
+of 7ff303b (`.ci/run`, empty HOME, 8 cores, 2026-12-24; run folders copied to /work/runs/ci_7ff303b, outside the
+project): 63.6 minutes wall, 285 CPU-minutes of user time, 294.1 ngspice run-minutes in 442 runs (`doc/ci_cost.py`;
+the configurations now share out the cores, so the run-minutes are near the CPU time). By bench:
+
+| Bench | Runs (folders) | ngspice runs | Run-minutes | Longest single ngspice run (min) |
+|---|---|---|---|---|
+| loop (both extractions) | 3 | 74 | 139.1 | 24.5 (run B at ff; 23.5 at tt, 21.3 at ss) |
+| cp (signoff/norva.toml, extraction) | 63 | 63 | 25.1 | 0.7 |
+| model | 3 | 92 | 22.5 | 1.2 |
+| osc_start | 6 | 6 | 22.3 | 4.6 |
+| cp (signoff/cp.toml, extraction) | 44 | 44 | 18.5 | 0.8 |
+| faults (the model at 3 corners for the filter slip) | 3 | 90 | 18.3 | 1.1 |
+| vco | 6 | 6 | 17.9 | 3.4 |
+| noise | 1 | 21 | 8.6 | 3.4 |
+| spe, spur, obuf, cp_start, cp_step, vco_temp, pfd (both configurations), div, cp_trim, div16, startup | 35 | 45 | 20.4 | 4.9 |
+
+Not met: the 200 run-minutes and the 15 minutes a run (signoff/pending, ci_budget). Run B on the extractions is one
+ngspice run of 21–25 minutes a corner (about 14 on the schematics), and the loop bench takes 47 % of the whole. The
+faults row does not count the swapped-divider fault, which this run could not build (its extraction is rebuilt
+since; about 1 minute of `make pex` and three pump runs more).
 
 ## Noise budget (model/noise_budget.py)
 
