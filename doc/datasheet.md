@@ -157,14 +157,15 @@ its nine points. Shaded: 3.90–4.10 GHz.
 ![lock transient at tt](plots/lock_transient_tt.png)
 
 The cold start at tt from the model (bench `model` in the clean-clone CI run of 7ff303b; the controller itself runs through d_cosim, the
-blocks are the model fitted to that corner's runs on the pump's extraction and the other blocks' schematics): start
+blocks are the model fitted to that corner's runs on the pump's and the detector's extractions and the other blocks'
+schematics): start
 wait, band search, fine count, trim settle, lock (`doc/plots/lock_transient.py`).
 
 ![phase noise by source at tt](plots/phase_noise_tt.png)
 
 Output phase noise by source at tt, an estimate (bench `noise` in the clean-clone CI run of 7ff303b; `model/noise_budget.py`): the loop's
 transfer functions at the corner's measured gain, with the oscillator's impulse sensitivity and the blocks'
-device noise from their schematics and the pump's extraction; the reference's own noise is the SoC's and not
+device noise from their schematics and the pump's and the detector's extractions; the reference's own noise is the SoC's and not
 counted (`doc/plots/phase_noise.py`).
 
 The layouts of the pump and the detector are in sections 8.3 and 9.
@@ -263,8 +264,8 @@ The figure is the drawn layout: the GDS that `make layout` writes from `layout/n
 
 Every bench of the loop's configuration simulates the pump's extraction (capacitance only, parallel fingers merged)
 beside the detector's. The extraction adds wiring and in-cell capacitance to the pump's nodes, mostly coupling
-between neighbouring metal3 tracks along the rows and inside the kit's finger cells. Its DC behaviour is
-the schematic's: the pump's rows on the extraction are in section 5 (cp_mismatch, cp_margin, cp_margin_mc,
+between neighbouring metal3 tracks along the rows and inside the kit's finger cells. Its DC rows hold on
+the extraction, as on the schematic (section 5: cp_mismatch, cp_margin, cp_margin_mc,
 cp_top_code, cp_startup, cp_trim_step, and in `signoff/cp.toml` pump_mismatch and the skewed corners' margins).
 
 Its pulsed behaviour is not the schematic's. The switch gates and the detector's outputs carry the drawn wiring, so
