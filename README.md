@@ -129,7 +129,7 @@ synchroniser). An unknown address (6 to 15) is ignored on write and reads zero. 
 | | | 3 auto_recal | 0 | rw | 1 starts a recalibration on loss of lock. |
 | | | 4 clear_unlock | 0 | w, reads 0 | Writing 1 clears STATUS.unlock_seen. |
 | 0x1 | BAND_OVR | 3:0 | 8 | rw | Band used when manual (to norva_vco b3..b0; a higher code is a lower frequency). |
-| 0x2 | TRIM_OVR | 3:0 | 8 | rw | Pump trim used when manual (to norva_cp t3..t0; about 200 µA × 1.0968^code). A write while manual and locked steps the pump in the closed loop at once: the loop's bandwidth moves by about 9.7 % a code, and for up to 1.0 µs (row cp_trim_step; 0.76 µs at ss) UP and DN are more than 1 % off their new values, which the loop sees as a passing phase offset of about their difference over Icp times the detector's overlap pulse (120–250 ps); this step in the closed loop has not been simulated. Lock detection is not paused. To change the trim without that, write TRIM_OVR before setting manual, or recalibrate in manual. |
+| 0x2 | TRIM_OVR | 3:0 | 8 | rw | Pump trim used when manual (to norva_cp t3..t0; about 200 µA × 1.0968^code). A write while manual and locked steps the pump in the closed loop at once: the loop's bandwidth moves by about 9.7 % a code, and for up to 1.0 µs (row cp_trim_step; 0.84 µs at ss on the extraction, the clean-clone CI run of 7ff303b) UP and DN are more than 1 % off their new values, which the loop sees as a passing phase offset of about their difference over Icp times the detector's overlap pulse (120–250 ps); this step in the closed loop has not been simulated. Lock detection is not paused. To change the trim without that, write TRIM_OVR before setting manual, or recalibrate in manual. |
 | 0x3 | STATUS | 0 lock | 0 | r | Locked: 4 windows of 32 reference cycles each within ±1 count of 32 (and within ±1 in sum). Falls when the count difference accumulated over the windows since lock reaches 2. |
 | | | 1 unlock_seen | 0 | r | Sticky: lock was lost since reset or the last clear_unlock. |
 | | | 2 cal_fail | 0 | r | The search ended on band 0 or 15 with the fine count still more than half a band step off (3 counts) toward the missing band, or no feedback counted: the loop stays open with the preset on and lock is never reported. |

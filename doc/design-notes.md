@@ -329,7 +329,8 @@ and the pump's merged extraction, bench `spe` at ss reads 7.97 / 12.90 / 12.18 p
 static_phase: 15; pd_gain 1.321; run spe_b3), and the model bench at ss (run model_ss_b3) meets its rows: bw_min 1.706
 MHz, bw_max 2.263, phase margin 61.91°, cold lock 14.98 µs; detector and pump gain 1.171 at trim code 4, static
 offset +9.49 ps (fb late), overlap pulse 238.6 ps. The model bench was not run at tt or ff, nor were the noise, loop
-and spur benches run with the detector's extraction.
+and spur benches run with the detector's extraction in that round; they ran since, with the trim table generated again
+on both extractions (norva_cp drawn: the redrawn pump in the loop's configuration; the clean-clone CI run of 7ff303b).
 
 ## norva_cp
 
