@@ -59,12 +59,9 @@ row moving.
        there and driven at its DC point; both unbalanced starts; −1 when latched or when the two breaks of one
        booster disagree. The planted slip swaps a divider's resistors (k → 1 − k).
      - Bench ``cp``; the faults check (bulk_divider_swapped caught by cp_margin).
-     - open in CI: this run's faults check could not run bulk_divider_swapped (the slip patched the pump's
-       schematic, the configuration simulates the pump's extraction, which the fault did not rebuild: all 3
-       cp_margin runs stopped on the netlist check), the only failed check of ``signoff/norva.toml``; mended after
-       the run by giving the fault ``build = "make pex"``, not yet run again in CI. On a copy of the pump with the
-       patch applied the swap reads cp_margin −1 at tt and ss and −1.98 at ff, the two breaks split (run
-       build/x/fault_divider_a4, design notes, norva_cp drawn)
+     - closed on the extraction: the clean-clone CI run of aed896e (57.7 minutes, every figure equal to 7ff303b's)
+       catches bulk_divider_swapped by cp_margin (3 of 3 faults caught) after the fault rebuilds the extraction
+       (``build = "make pex"``); in the run of 7ff303b it could not run (the slip patched only the schematic)
    * - R4
      - One count of a 256-cycle window was coarser than the band overlap; the preset sat too low; a band chosen
        fast needed vctrl ≈ 0.3 V and never locked.

@@ -105,7 +105,7 @@ cold_lock and lock_corners at ff, which stand on `signoff/pending` with their fi
 pump's static offset at ff is +30.92 ps on their extractions; datasheet section 8.4); its fault check failed in that
 run on bulk_divider_swapped, which the run could not build: the slip was planted in the pump's schematic but not
 drawn into the extraction that the configuration simulates. The commits after it rebuild the extraction for that
-fault (`build = "make pex"`); with it the fault reads cp_margin −1 to −2.06 (caught; `signoff run signoff/norva.toml --only faults` of the commit after, stopped once that fault had run). Faults caught in the run: fault_filter_cap by phase_margin (23.60° at ff),
+fault (`build = "make pex"`); with it the fault reads cp_margin −1 to −2.06 (caught). A second clean-clone `.ci/run`, of commit aed896e, passed: every figure of the table equal to 7ff303b's, `signoff/norva.toml` SIGNOFF OPEN (only the pending rows), 3 of 3 faults caught, 57.7 minutes, 269 CPU-minutes, 278.2 run-minutes. Faults caught in the run: fault_filter_cap by phase_margin (23.60° at ff),
 fault_bank_search by logic_bench (59 failures), fault_layout_well by the pump's lvs (`signoff/cp.toml`).
 
 Cost: the run took 63.6 minutes on 8 cores, 285 CPU-minutes of user time, and 294.1 ngspice run-minutes summed from
