@@ -48,8 +48,9 @@ def rows_of(config):
 
 def extracted_cells(build, name, bench):
     """The drawn blocks that a bench's runs simulated as extractions, from the comment line that heads each cell in
-    a run's cells.spice ("* norva_cp, extracted by ..."). signoff's values.csv names one netlist a configuration of kind models
-    ("schematic") even where some of its cells are extractions, so the table reads the runs' own cell lists."""
+    a run's cells.spice ("* norva_cp, extracted by ..."). signoff's values.csv names one netlist for a configuration
+    of kind models ("schematic") even where some of its cells are extractions, so the table reads the runs' own cell
+    lists (signoff/pending, netlist_label)."""
     found = set()
     for cells in (build / name / "spec" / bench).glob("*/cells.spice"):
         for line in cells.read_text().splitlines():

@@ -242,79 +242,77 @@ signoff/norva.toml model --corner ss`) meets its rows: bw_min 1.558 MHz (min 1.5
 63.55°, cold lock 13.63 µs; detector and pump gain 1.072 at trim code 4, overlap pulse 196.8 ps; the model bench was
 not run at tt or ff.
 
-Third round (issue 8, part 2): the detector drawn compactly. The script now draws every device itself in the
-manner of a standard cell: an nfet band and a pfet band facing each other across a band of local-interconnect tracks,
-vertical gates (an nfet and a pfet gate of one net in one column are one poly line), shared diffusion, a metal1 strap
-from each contacted node to its net's track, sources on straps to the rails outside; a device may be several fingers
-(98 in the block). ref, fb and en leave upwards from their tracks, up, upb, dn and dnb from their straps, on metal4.
-It went there in two steps: first the core alone (the flip-flops, the AND, the gate with en and the reset inverter:
-every device on qb, q, n, rst, rstb and m) above the generated output rows, then the output stages too. Runs under
-build/x: c1, s1 (the first core drawing, extraction and schematic), e_kN, s_kN, e_oN, e_bN, s_bN (extraction through a
-scratch copy of signoff/norva.toml with the detector's layout key, schematic through signoff/norva.toml before the key
-or a copy without it), pfd_ext_r3, pfd_sch_r3, bench `pfd` at tt, ss and ff; g20_* (bench `pfd` with the copies'
-edges 20 ps apart instead of 200, at ss: the detector's own width gain near zero error); p_* (node crossings of the
-aligned copy at tt); spe_*, model_* at ss.
-- What failed: the first core drawing with the second round's sizes (XMU1 1.4 µm as XMU2 and XMA8 3.6 µm as XMA7, so
-  that each pair is one diffusion) read 200.64 / 255.74 / 156.31 ps on the extraction (row pfd_pulse: max 250 missed
-  at ss; skew 3.91-4.05 / 4.21-4.40 / 3.69-3.70 ps; run c1) and 161.23 / 203.11 / 125.66 ps on the schematic (run
-  s1), with rst 6.93, rstb 5.36, q 4.18, n 4.19, qb 3.24, m 2.14 fF of drawn wire (a third of the second round's or
-  less). Cause: each stage still took 1.24-1.27 times its schematic time, and the window leaves 250 / 120 = 2.08
-  between the extraction at ss and the schematic at ff, which read 2.04 apart; rst and rstb, which switch together in
-  opposite directions, lay on neighbouring track levels (1.36 fF between them). Fix: the loop's devices 1.4 times
-  wider, so that the same wire is a smaller share, and rst and rstb never on neighbouring levels (0.95 fF): the
-  schematic then read 112.20 ps at ff (run s_k2: 147.32 / 186.72 / 112.20; extraction 166.29 / 213.98 / 124.14, run
-  e_k2), and the skew on the extraction 7.1-10.2 ps (qb's faster edges made the upb inverter's nfet lead the gate).
-  Fix: rst's pull-up XMA7 (and XMA8 with it) 3.4 µm and the upb inverter's nfet XMU19 1.2 µm (run k3: extraction
-  188.78 / 236.93 / 148.51 ps, skew 4.13 / 4.58 / 2.67 ps; schematic 163.10 / 203.06 / 128.31 ps), then the gate's
-  nfet XMU17 3.2 µm, for upb rose up to 4.6 ps before up fell at ss (run k5: skew 3.74 / 3.88 / 2.99 ps). Tried and
-  not kept: the upb inverter's pfet XMU20 5.4 µm (run k4): skew 3.51 / 3.66 / 2.55 ps, but the pulse 9 ps longer at
-  ss (245.84 ps).
-- What failed in the drawing on the way (`signoff run signoff/pfd.toml`): XMA9 and XMA10 as one finger on each side
-  of the axis with their stack node uncontacted were two series stacks with two nodes na3, and netgen merges parallel
-  devices, not parallel stacks (LVS: 38 nets against 37); fix: na3 contacted and joined on a track. XMU16's two
-  fingers were drawn 2 µm wide for 2.5 (LVS: W=4 against 5); cause: the script divided w=5 by 2 in integers; fix:
-  widths divided as reals. ref shorted to un1 and fb to dn1 (LVS; Magic mcon.2 at the exit): a stack's inner node,
-  once its net was known, was drawn contacted with a strap, and un1's strap met ref's exit; fix: a node keeps its
-  uncontacted mark. The exits of ref, fb and en broke met3.6, via2.4a and via2.5 (metal3 pads 0.4 µm square); fix:
-  metal2 0.4 and metal3 0.5 µm square. o and od coupled 2.49 fF (1.46 in the second round) on the generated output
-  rows' innermost columns, 0.4 µm apart about the axis; fix: those rows' halves 0.6 µm from the axis (1.35 fF).
-- What failed: the core drawing with the generated output rows (run k5's sizes; runs pfd_ext_r3, pfd_sch_r3; SIGNOFF
-  PASS on signoff/pfd.toml, 34 × 58 µm, 1990.3 µm², 298.2 fF of wiring, static offset 0.412 / 0.493 / 0.385 ps) met
-  the detector's rows (extraction 186.35 / 233.08 / 146.96 ps, skew 3.53 / 3.65 / 2.51 ps; schematic 161.62 / 200.78
-  / 127.49 ps) and bench `spe` at ss with the pump's extraction (5.95 / 10.13 / 9.18 ps; run spe_both_r3), but with
-  its layout key the model bench at ss missed bw_max: 2.853 MHz (max 2.5; run model_ss_r3: detector and pump gain
-  1.517 at trim code 4, against 1.306 with the schematic at these sizes, run model_sch_k5, and 1.072 with the second
-  round's). Cause: the output stages' drawn wire (x2 24, y2 20, o 14.5 fF): the detector alone has a width gain near
-  zero error of 1.28 on this extraction against 1.075-1.10 on the schematics (runs g20_e6_ss, g20_s_ss, g20_v0), and
-  1.29 still with every coupling between the UP and DN nets moved to ground (run g20_mod), but 1.06 with the output
-  nets' wire scaled by 0.2 (run g20_mod_out). The same wire slowed the outputs' rising path 20 ps more than their
-  falling path (runs p_s, p_e_r3: 60.2 ps against 40.6 on the schematic), which shortened the pulse and hid that the
-  loop's five stages (q rise, n fall, rst rise, rstb fall, qb rise) took 1.22 times their schematic time (247.0 ps
-  against 202.2). The rest of the gain's rise is the pump's answer to the detector's output edges (spe's pd_gain on
-  the schematic: 1.283 with the second round's sizes, 1.39 with the k5 loop and the second round's XMU17 / XMU19, run
-  spe_v1, 1.55 with the second round's loop and k5's XMU17 / XMU19, run spe_v2, 1.472 with k5's; pending,
-  static_phase_extracted).
-- Fix: the output stages drawn in the core too (the TG between the o inverter's fingers, the TG's gates tied to the
-  rails through tracks, the predrivers, the cross-coupled pair and the output inverters in the same two bands; the
-  master inwards of the o inverter): x2 5.2, y2 5.2, o 4.9, up and upb 4.2 fF, width gain 1.05 (run g20_o2), and with
-  this extraction the model bench at ss met bw_max (2.235 MHz, gain 1.155; run model_ss_o2). But the pulse read 211.53
-  / 265.92 / 170.77 ps (run e_o2; 210.48 / 265.47 / 169.30 with the master outermost, run e_o1): the outputs' two
-  paths now differ by the schematic's 40 ps, and the loop's 1.24 times its schematic time (251.5 ps; run p_e_o2) left
-  the extraction at ss and the schematic at ff 2.09 apart. Fix: the loop's devices 1.6 times wider again (slave stack
-  6.7 µm, its pull-up 10, q inverter 5/6.1, NAND 4/3.5, rst gate's stack 3.5, rstb inverter 10/13.4, master 3.2): the
-  extraction at ss and the schematic at ff then 1.73 apart (run b1: extraction 182.69 / 229.89 / 142.86, schematic
-  148.76 / 185.09 / 114.23 ps), and rst's pull-up XMA7 (with XMA8) back to 4.6 µm to put the schematic's ff above 120
-  (run b2, 4.4 µm: 249.78 ps at ss on the extraction, 126.73 at ff on the schematic).
-- Kept (run b3; `signoff run signoff/pfd.toml`: drc, lvs (98 fingers, 9 ports), pfd_static_offset, SIGNOFF PASS):
-  block 47 × 26 µm (1206.8 µm², 3137 in the second round), 147.7 fF of wiring (470.1); rst 7.60, rstb 7.04, q 6.00
-  / 5.84, n 5.96, qb 5.58, m 2.62 fF (17.0, 16.4, 15.2, 13.3, 12.6, 10.9 in the second round), x2 5.20, y2 5.16, o
-  4.85, up 4.15, upb 4.18 fF; the detector's width gain near zero error 1.062 (run g20_b3). The margins are small:
-  4.9 ps under 250 at ss on the extraction, 3.7 ps over 120 at ff on the schematic, 0.8 ps under the skew's 5 at ss.
-  Tried and not kept: the upb inverter's nfet XMU19 1.6 µm (run b4): skew 1.82 / 2.03 / 2.63 ps, but the pulse 204.07
-  / 258.97 / 159.49 ps on the extraction (128.40 at ff on the schematic): the extraction at ss and the schematic at
-  ff 130.6 ps apart, more than the window's 130.
-  The tracks are local interconnect (about 12.8 Ω/sq): rst's runs 14.6 µm, about 1.1 kΩ end to end, which the
-  project's capacitance-only extraction does not see; no resistance extraction of the detector was run.
+Third round (design review R10: the detector drawn, so that static_phase runs on both extractions): the detector
+drawn compactly. The script now draws every device itself in the manner of a standard cell: an nfet band and a pfet
+band facing each other across a band of local-interconnect tracks, vertical gates (an nfet and a pfet gate of one
+net in one column are one poly line), shared diffusion, a metal1 strap from each contacted node to its net's track,
+sources on straps to the rails outside; a device may be several fingers (98 in the block). ref, fb and en leave
+upwards from their tracks, up, upb, dn and dnb from their straps, on metal4. It went there in two steps: first the
+core alone (the flip-flops, the AND, the gate with en and the reset inverter: every device on qb, q, n, rst, rstb
+and m) above the generated output rows, then the output stages too. Runs under build/x: c1, s1 (the first core
+drawing, extraction and schematic), e_kN, s_kN, e_oN, e_bN, s_bN (extraction through a scratch copy of
+signoff/norva.toml with the detector's layout key, schematic through signoff/norva.toml before the key or a copy
+without it), pfd_ext_r3, pfd_sch_r3, bench `pfd` at tt, ss and ff; g20_* (bench `pfd` with the copies' edges 20 ps
+apart instead of 200, at ss: the detector's own width gain near zero error); p_* (node crossings of the aligned copy
+at tt); spe_*, model_* at ss. - What failed: the first core drawing with the second round's sizes (XMU1 1.4 µm as
+XMU2 and XMA8 3.6 µm as XMA7, so that each pair is one diffusion) read 200.64 / 255.74 / 156.31 ps on the extraction
+(row pfd_pulse: max 250 missed at ss; skew 3.91-4.05 / 4.21-4.40 / 3.69-3.70 ps; run c1) and 161.23 / 203.11 /
+125.66 ps on the schematic (run s1), with rst 6.93, rstb 5.36, q 4.18, n 4.19, qb 3.24, m 2.14 fF of drawn wire (a
+third of the second round's or less). Cause: each stage still took 1.24-1.27 times its schematic time, and the
+window leaves 250 / 120 = 2.08 between the extraction at ss and the schematic at ff, which read 2.04 apart; rst and
+rstb, which switch together in opposite directions, lay on neighbouring track levels (1.36 fF between them). Fix:
+the loop's devices 1.4 times wider, so that the same wire is a smaller share, and rst and rstb never on neighbouring
+levels (0.95 fF): the schematic then read 112.20 ps at ff (run s_k2: 147.32 / 186.72 / 112.20; extraction 166.29 /
+213.98 / 124.14, run e_k2), and the skew on the extraction 7.1-10.2 ps (qb's faster edges made the upb inverter's
+nfet lead the gate). Fix: rst's pull-up XMA7 (and XMA8 with it) 3.4 µm and the upb inverter's nfet XMU19 1.2 µm (run
+k3: extraction 188.78 / 236.93 / 148.51 ps, skew 4.13 / 4.58 / 2.67 ps; schematic 163.10 / 203.06 / 128.31 ps), then
+the gate's nfet XMU17 3.2 µm, for upb rose up to 4.6 ps before up fell at ss (run k5: skew 3.74 / 3.88 / 2.99 ps).
+Tried and not kept: the upb inverter's pfet XMU20 5.4 µm (run k4): skew 3.51 / 3.66 / 2.55 ps, but the pulse 9 ps
+longer at ss (245.84 ps). - What failed in the drawing on the way (`signoff run signoff/pfd.toml`): XMA9 and XMA10
+as one finger on each side of the axis with their stack node uncontacted were two series stacks with two nodes na3,
+and netgen merges parallel devices, not parallel stacks (LVS: 38 nets against 37); fix: na3 contacted and joined on
+a track. XMU16's two fingers were drawn 2 µm wide for 2.5 (LVS: W=4 against 5); cause: the script divided w=5 by 2
+in integers; fix: widths divided as reals. ref shorted to un1 and fb to dn1 (LVS; Magic mcon.2 at the exit): a
+stack's inner node, once its net was known, was drawn contacted with a strap, and un1's strap met ref's exit; fix: a
+node keeps its uncontacted mark. The exits of ref, fb and en broke met3.6, via2.4a and via2.5 (metal3 pads 0.4 µm
+square); fix: metal2 0.4 and metal3 0.5 µm square. o and od coupled 2.49 fF (1.46 in the second round) on the
+generated output rows' innermost columns, 0.4 µm apart about the axis; fix: those rows' halves 0.6 µm from the axis
+(1.35 fF). - What failed: the core drawing with the generated output rows (run k5's sizes; runs pfd_ext_r3,
+pfd_sch_r3; SIGNOFF PASS on signoff/pfd.toml, 34 × 58 µm, 1990.3 µm², 298.2 fF of wiring, static offset 0.412 /
+0.493 / 0.385 ps) met the detector's rows (extraction 186.35 / 233.08 / 146.96 ps, skew 3.53 / 3.65 / 2.51 ps;
+schematic 161.62 / 200.78 / 127.49 ps) and bench `spe` at ss with the pump's extraction (5.95 / 10.13 / 9.18 ps; run
+spe_both_r3), but with its layout key the model bench at ss missed bw_max: 2.853 MHz (max 2.5; run model_ss_r3:
+detector and pump gain 1.517 at trim code 4, against 1.306 with the schematic at these sizes, run model_sch_k5, and
+1.072 with the second round's). Cause: the output stages' drawn wire (x2 24, y2 20, o 14.5 fF): the detector alone
+has a width gain near zero error of 1.28 on this extraction against 1.075-1.10 on the schematics (runs g20_e6_ss,
+g20_s_ss, g20_v0), and 1.29 still with every coupling between the UP and DN nets moved to ground (run g20_mod), but
+1.06 with the output nets' wire scaled by 0.2 (run g20_mod_out). The same wire slowed the outputs' rising path 20 ps
+more than their falling path (runs p_s, p_e_r3: 60.2 ps against 40.6 on the schematic), which shortened the pulse
+and hid that the loop's five stages (q rise, n fall, rst rise, rstb fall, qb rise) took 1.22 times their schematic
+time (247.0 ps against 202.2). The rest of the gain's rise is the pump's answer to the detector's output edges
+(spe's pd_gain on the schematic: 1.283 with the second round's sizes, 1.39 with the k5 loop and the second round's
+XMU17 / XMU19, run spe_v1, 1.55 with the second round's loop and k5's XMU17 / XMU19, run spe_v2, 1.472 with k5's;
+pending, static_phase_extracted). - Fix: the output stages drawn in the core too (the TG between the o inverter's
+fingers, the TG's gates tied to the rails through tracks, the predrivers, the cross-coupled pair and the output
+inverters in the same two bands; the master inwards of the o inverter): x2 5.2, y2 5.2, o 4.9, up and upb 4.2 fF,
+width gain 1.05 (run g20_o2), and with this extraction the model bench at ss met bw_max (2.235 MHz, gain 1.155; run
+model_ss_o2). But the pulse read 211.53 / 265.92 / 170.77 ps (run e_o2; 210.48 / 265.47 / 169.30 with the master
+outermost, run e_o1): the outputs' two paths now differ by the schematic's 40 ps, and the loop's 1.24 times its
+schematic time (251.5 ps; run p_e_o2) left the extraction at ss and the schematic at ff 2.09 apart. Fix: the loop's
+devices 1.6 times wider again (slave stack 6.7 µm, its pull-up 10, q inverter 5/6.1, NAND 4/3.5, rst gate's stack
+3.5, rstb inverter 10/13.4, master 3.2): the extraction at ss and the schematic at ff then 1.73 apart (run b1:
+extraction 182.69 / 229.89 / 142.86, schematic 148.76 / 185.09 / 114.23 ps), and rst's pull-up XMA7 (with XMA8) back
+to 4.6 µm to put the schematic's ff above 120 (run b2, 4.4 µm: 249.78 ps at ss on the extraction, 126.73 at ff on
+the schematic). - Kept (run b3; `signoff run signoff/pfd.toml`: drc, lvs (98 fingers, 9 ports), pfd_static_offset,
+SIGNOFF PASS): block 47 × 26 µm (1206.8 µm², 3137 in the second round), 147.7 fF of wiring (470.1); rst 7.60, rstb
+7.04, q 6.00 / 5.84, n 5.96, qb 5.58, m 2.62 fF (17.0, 16.4, 15.2, 13.3, 12.6, 10.9 in the second round), x2 5.20,
+y2 5.16, o 4.85, up 4.15, upb 4.18 fF; the detector's width gain near zero error 1.062 (run g20_b3). The margins are
+small: 4.9 ps under 250 at ss on the extraction, 3.7 ps over 120 at ff on the schematic, 0.8 ps under the skew's 5
+at ss. Tried and not kept: the upb inverter's nfet XMU19 1.6 µm (run b4): skew 1.82 / 2.03 / 2.63 ps, but the pulse
+204.07 / 258.97 / 159.49 ps on the extraction (128.40 at ff on the schematic): the extraction at ss and the
+schematic at ff 130.6 ps apart, more than the window's 130. The tracks are local interconnect (about 12.8 Ω/sq):
+rst's runs 14.6 µm, about 1.1 kΩ end to end, which the project's capacitance-only extraction does not see; no
+resistance extraction of the detector was run.
 
 | Figure (tt / ss / ff) | Extraction (run e_b3) | Schematic (run s_b3) |
 |---|---|---|
