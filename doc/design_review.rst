@@ -230,7 +230,9 @@ row moving.
        (limit 25; pending lock_corners, with its attempts). Closed on the schematics before the extractions went
        in: lock_corners 10.58 / 15.68 / 1.10 ps (the sign-off run of 257f16a); the full transistor loop from a
        250 ps error for 1 µs (``benches/loop.py --mode full --settle 1e-6``, schematic, 2026-12-22, design notes,
-       the model and the loop bench) ends at 5.25 / 15.55 / 4.44 ps, under 25 ps from 544 / 768 / 472 ns
+       the model and the loop bench) ends at 5.25 / 15.55 / 4.44 ps, under 25 ps from 544 / 768 / 472 ns. A fourth
+       attempt on the spe bench's decks (design notes, norva_cp drawn) traced the offset to the UP side, which
+       loses about 40 ps of each pulse at tt and ff against about 9 on the DN side; no circuit changed yet
    * - R22
      - The boosters' margin nearly ran out at the skewed corner sf (1.71 V, −40 °C): 0.028 on the schematic, and of
        20 mismatch samples three latched; a k set at tt, ss and ff does not hold where the p and n devices move

@@ -1022,6 +1022,60 @@ One more attempt at the steering, on the redrawn pump (tried, not kept):
   ps (limit 1.5, bandwidth 1.974 MHz; run build/x/s1_noise_tt), and `make build` (supply 6.821 mA, 6.821 before).
   Not run on it: the loop bench (two-run substitute and model comparison), the model bench on the schematic.
 
+The static offset at ff, a fourth attempt: where the UP side's charge goes (tried, not kept; no circuit changed)
+- What fails: rows lock_corners and cold_lock at ff with both drawn blocks' extractions (signoff/pending). The spe
+  bench's deck, run at tt and ff outside its row (`signoff sim signoff/norva.toml spe --corner tt,ff`, run
+  build/x/exp/spe_base; ss: build/x/exp/spe_bss), prints the zero of net charge at code 8, signed (fb late
+  positive), at out 0.45 / 0.85 / 1.25 V: tt −3.66 / +23.07 / −7.92 ps, ff −0.54 / +19.62 / −1.70 ps; at ss
+  7.97 / 12.90 / 12.18 ps (the row's absolute figures; the signs at tt and ff from the same decks run again with
+  the sign printed, build/x/exp/v_base_tt and v_base_ff). The error peaks in mid-window, where each side's
+  transmission gates conduct through one device only (UP through its pfets, DN through its nfets).
+- Method: variants of those decks with the extracted netlists edited (scratch scripts build/x/exp/mk*.py, not
+  committed: the drawing was not changed), each run by ngspice in its run folder with signoff's own start-up file
+  (without it, `ngbehavior=hsa` is off and every figure moves: a first round of the split drivers below read 10 ps
+  at tt mid-window for that reason and was discarded).
+
+| variant (edited extraction) | tt 0.45 / 0.85 / 1.25 V | ss | ff |
+|---|---|---|---|
+| as drawn | −3.66 / +23.07 / −7.92 | 7.97 / 12.90 / 12.18 (abs) | −0.54 / +19.62 / −1.70 |
+| each switch gate on its own driver, make-before-break ratios (nfet gates: pfet 12 / nfet 4 µm; pfet gates: nfet 6 / pfet 8 µm) | −8.14 / +23.30 / −8.97 | −12.27 / +11.58 / −12.42 | −3.41 / +19.21 / −2.74 |
+| the same, nfet gates pfet 10 / nfet 6, pfet gates nfet 5 / pfet 12 µm | −3.47 / +28.36 / −9.47 | −7.27 / +14.23 / −10.49 | −6.90 / +25.68 / −4.03 |
+| the eight switches half as wide | −3.27 / +10.40 / +2.92 | −4.32 / +6.94 / +2.89 | −3.00 / +20.21 / −1.82 |
+| the eight switches 0.75 times as wide | −4.53 / +17.67 / −2.38 | −7.92 / +10.22 / −8.43 | −2.27 / +27.13 / −1.65 |
+| dummy switches on out, half the out switch (gate on the complement) | −15.49 / +18.95 / −9.26 | not run | −12.21 / +13.55 / −3.28 |
+| the same, as wide as the out switch | −27.25 / +15.23 / −10.76 | not run | −23.70 / +8.35 / −5.08 |
+| the detector's reset longer (10 fF on its NAND output) | −3.93 / +23.33 / −7.93 | not run | −0.54 / +18.83 / −1.02 |
+| the same, 25 fF | −4.33 / +23.18 / −7.77 | not run | −0.72 / +17.90 / −0.70 |
+| nd held at out by an ideal source through 1 Ω | +4.35 / +25.65 / −6.33 | not run | +3.02 / +20.12 / −1.43 |
+| 50 pF more on each cascode gate (gp, gn) | −3.19 / +24.39 / −7.34 | not run | −0.10 / +20.95 / −0.66 |
+
+  Ruled out by these: the dead zone of the gate edges as such (the first make-before-break drivers leave mid-window
+  within 0.5 ps at tt and ff, the second move it up), the overlap pulse's width, the dummy-node buffer's offset and speed, and the cascode gates'
+  kick. Narrower switches halve the peak at tt and ss but not at ff; dummy switches move the whole curve down and
+  trade the window's ends for its middle.
+- Where the charge goes (build/x/exp/q_tt, q_ff: the same deck at fb offset 0, out 0.85 V, code 8, with a
+  zero-volt source in series with each side's out switches and each side's dump switches; five cycles, 40–80 ns):
+  pulses of 194.25 ps at tt and 165.4 ps at ff on both sides at the detector's outputs. Per cycle, the UP side
+  brought 69.0 fC to out at tt against 85.9 due (442.0 µA into nd between pulses times the width): −16.9 fC; DN
+  81.2 against 85.3: −4.1 fC. At ff UP 65.9 against 87.3 (527.6 µA): −21.4 fC; DN 82.5 against 86.8: −4.3 fC. The
+  UP side loses about 40 ps of its pulse at both corners, the DN side about 9 ps. Waveforms at ff (one pulse, the
+  deck's wave.txt): between pulses ap sits at 1.036 V with 525 µA into nd; at the pulse's start both UP gates
+  spend about 20–40 ps where neither switch conducts (out 0.84 V: the out pfet needs upbl below about 0.3 V, the dump
+  pfet is off once upl passes it), the out switch's current reaches half of Icp only about 85 ps after the
+  detector's edge and peaks at 1.05 mA at 156 ps while ap climbs to 1.10 V; after the pulse ap rises to 1.148 V
+  and is still 1.083 V 400 ps later, and the dump switch carries 700–750 µA for about 200 ps: the charge that
+  ap's capacitance took at the pulse's start goes to nd, not to out. an moves from 0.772 to 0.669 V and is back
+  in about 300 ps, with a smaller excess. Cause, as far as these runs go: ap's capacitance (the UP cascode's
+  40 fingers of lvt pfet at l 0.35, twice the DN cascode's width at more than twice its length, with the four
+  switches' drains and the node's wiring) times the rise that the gates' dead zone and the weak mid-rail pfet
+  switch give it, released through the same weak switch in a time longer than the pulse. The make-before-break
+  drivers kept the dead zone but not the slow release, which is why they did not move it.
+- Next, not tried: less capacitance on ap (a shorter or standard-Vt UP cascode at the booster's headroom), a lower
+  UP switch resistance in mid-window that holds at ss (the lvt UP nfets of the third attempt, which took ff to
+  +8.47 ps on the pump's extraction alone), and the half-wide switches for tt and ss with the top code's drop
+  checked (cp_top_code). Each needs the drawing, `make pex`, the pump and loop benches at every corner and the trim
+  table generated again; none is done yet, and the circuit and its drawing are as they were before this entry.
+
 ## norva_vco
 
 - The tail was starved (0.44 mA), the pfet tail deep in triode. Cause: pfet_01v8 needed Vsg 1.57 V for
