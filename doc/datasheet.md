@@ -287,7 +287,10 @@ tt, Kd 1.167 over the DC current), so the bandwidth rows hold at every corner. T
 were tried (design notes, norva_cp drawn): lvt switches with two-stage drivers (gain near lock 1.5–1.65), the
 standard-Vt switches with one-stage drivers kept here, and two-stage drivers with lvt UP nfets, which took the
 offset at ff to +8.5 ps on the pump's extraction but the static phase error at ss to 14.998 ps with both
-extractions (limit 15; 12.90 ps with the steering kept), so it was not kept.
+extractions (limit 15; 12.90 ps with the steering kept), so it was not kept. A fourth attempt, on the static
+phase bench's decks, found where the charge goes: the UP side loses about 40 ps of each pulse at tt and ff (the DN
+side about 9), because the charge that its drain node takes at the pulse's start drains to the dummy node after
+the pulse; no circuit has been changed for it yet.
 
 ## 9. Phase detector (norva_pfd)
 
@@ -333,7 +336,8 @@ same list for the sign-off.
 - Rows not met, both at ff and both from one cause: cold_lock (the model's cold start raises the lock flag at
   14.93 µs, but its phase error does not stay under 25 ps, so the bench prints 33 µs against 30) and lock_corners
   (run A settles to 40.75 ps against 25). The detector and pump's static offset at ff is +30.92 ps on their
-  extractions (section 8.4); three steerings were tried (design notes, norva_cp drawn). At tt and ss both rows are
+  extractions (section 8.4); three steerings were tried and a fourth attempt traced the cause to the UP side's drain
+  node (design notes, norva_cp drawn). At tt and ss both rows are
   met (cold lock 14.92 / 14.98 µs, lock error 22.32 / 21.79 ps).
 - The closed loop on transistors alone at every corner is not run to lock in CI (it takes over 30 minutes a corner):
   the specification's two-run substitute stands in (run A: the settling run with the oscillator and dividers on the
