@@ -1070,10 +1070,15 @@ The static offset at ff, a fourth attempt: where the UP side's charge goes (trie
   switches' drains and the node's wiring) times the rise that the gates' dead zone and the weak mid-rail pfet
   switch give it, released through the same weak switch in a time longer than the pulse. The make-before-break
   drivers kept the dead zone but not the slow release, which is why they did not move it.
+- Two more levers on the same decks. Per pulse at ff (fb offset 0, the three pulses of 40–60 ns; build/x/exp/q_ffb,
+  q_ffc, q_ffpw2, q_fflvt): as drawn UP 66.1 and DN 82.5 fC; with 200 fF more on ap UP 62.3 fC (DN 82.4), about
+  19 fC less per pF; with the UP pfet switches twice as wide UP 66.5 fC; with the UP nfet switches lvt UP 80.2 and
+  DN 83.0 fC. The spe decks with the UP nfet switches lvt and the drivers as drawn (build/x/exp/v_lvtu_ss, _ff):
+  ff −0.18 / +3.29 / −1.54 ps, but ss −8.72 / +20.85 / −11.94 ps (12.90 ps as drawn, limit 15): the switch that
+  mends ff breaks the static phase row at ss, as the third attempt's drawing did by a smaller margin.
 - Next, not tried: less capacitance on ap (a shorter or standard-Vt UP cascode at the booster's headroom), a lower
-  UP switch resistance in mid-window that holds at ss (the lvt UP nfets of the third attempt, which took ff to
-  +8.47 ps on the pump's extraction alone), and the half-wide switches for tt and ss with the top code's drop
-  checked (cp_top_code). Each needs the drawing, `make pex`, the pump and loop benches at every corner and the trim
+  UP switch resistance in mid-window that holds at ss as well as ff (the lvt UP nfets alone do not, above), and the
+  half-wide switches for tt and ss with the top code's drop checked (cp_top_code). Each needs the drawing, `make pex`, the pump and loop benches at every corner and the trim
   table generated again; none is done yet, and the circuit and its drawing are as they were before this entry.
 
 ## norva_vco
