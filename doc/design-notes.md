@@ -1049,19 +1049,20 @@ The static offset at ff, a fourth attempt: where the UP side's charge goes (trie
 | nd held at out by an ideal source through 1 Ω | +4.35 / +25.65 / −6.33 | not run | +3.02 / +20.12 / −1.43 |
 | 50 pF more on each cascode gate (gp, gn) | −3.19 / +24.39 / −7.34 | not run | −0.10 / +20.95 / −0.66 |
 
-  Ruled out by these: the dead zone of the gate edges as such (the first make-before-break drivers leave mid-window
-  within 0.5 ps at tt and ff, the second move it up), the overlap pulse's width, the dummy-node buffer's offset and speed, and the cascode gates'
-  kick. Narrower switches halve the peak at tt and ss but not at ff; dummy switches move the whole curve down and
-  trade the window's ends for its middle.
-- Where the charge goes (build/x/exp/q_tt, q_ff: the same deck at fb offset 0, out 0.85 V, code 8, with a
-  zero-volt source in series with each side's out switches and each side's dump switches; five cycles, 40–80 ns):
+  Ruled out by these: the gates' timing as such (the first make-before-break drivers leave mid-window within
+  0.5 ps at tt and ff, the second move it up), the overlap pulse's width, the dummy-node buffer's offset and speed,
+  and the cascode gates' kick. Narrower switches halve the peak at tt and ss but not at ff; dummy switches move the
+  whole curve down and trade the window's ends for its middle.
+- Where the charge goes (build/x/exp/q_tt and q_ff: the same deck at fb offset 0, out 0.85 V, code 8, with a
+  zero-volt source in series with each side's out switches and each side's dump switches; five cycles, 40–80 ns;
+  q_ff's folder now holds the deck cut to 60 ns that wrote the waveforms below):
   pulses of 194.25 ps at tt and 165.4 ps at ff on both sides at the detector's outputs. Per cycle, the UP side
   brought 69.0 fC to out at tt against 85.9 due (442.0 µA into nd between pulses times the width): −16.9 fC; DN
   81.2 against 85.3: −4.1 fC. At ff UP 65.9 against 87.3 (527.6 µA): −21.4 fC; DN 82.5 against 86.8: −4.3 fC. The
   UP side loses about 40 ps of its pulse at both corners, the DN side about 9 ps. Waveforms at ff (one pulse, the
   deck's wave.txt): between pulses ap sits at 1.036 V with 525 µA into nd; at the pulse's start both UP gates
-  spend about 20–40 ps where neither switch conducts (out 0.84 V: the out pfet needs upbl below about 0.3 V, the dump
-  pfet is off once upl passes it), the out switch's current reaches half of Icp only about 85 ps after the
+  spend about 20–40 ps where neither switch conducts (out 0.84 V: the out pfet needs upbl below about 0.3 V, the
+  dump pfet is off once upl passes it), the out switch's current reaches half of Icp only about 85 ps after the
   detector's edge and peaks at 1.05 mA at 156 ps while ap climbs to 1.10 V; after the pulse ap rises to 1.148 V
   and is still 1.083 V 400 ps later, and the dump switch carries 700–750 µA for about 200 ps: the charge that
   ap's capacitance took at the pulse's start goes to nd, not to out. an moves from 0.772 to 0.669 V and is back
@@ -1069,7 +1070,7 @@ The static offset at ff, a fourth attempt: where the UP side's charge goes (trie
   40 fingers of lvt pfet at l 0.35, twice the DN cascode's width at more than twice its length, with the four
   switches' drains and the node's wiring) times the rise that the gates' dead zone and the weak mid-rail pfet
   switch give it, released through the same weak switch in a time longer than the pulse. The make-before-break
-  drivers kept the dead zone but not the slow release, which is why they did not move it.
+  drivers change the gates' timing only, not the weak switch's slow release.
 - Two more levers on the same decks. Per pulse at ff (fb offset 0, the three pulses of 40–60 ns; build/x/exp/q_ffb,
   q_ffc, q_ffpw2, q_fflvt): as drawn UP 66.1 and DN 82.5 fC; with 200 fF more on ap UP 62.3 fC (DN 82.4), about
   19 fC less per pF; with the UP pfet switches twice as wide UP 66.5 fC; with the UP nfet switches lvt UP 80.2 and
@@ -1078,8 +1079,9 @@ The static offset at ff, a fourth attempt: where the UP side's charge goes (trie
   mends ff breaks the static phase row at ss, as the third attempt's drawing did by a smaller margin.
 - Next, not tried: less capacitance on ap (a shorter or standard-Vt UP cascode at the booster's headroom), a lower
   UP switch resistance in mid-window that holds at ss as well as ff (the lvt UP nfets alone do not, above), and the
-  half-wide switches for tt and ss with the top code's drop checked (cp_top_code). Each needs the drawing, `make pex`, the pump and loop benches at every corner and the trim
-  table generated again; none is done yet, and the circuit and its drawing are as they were before this entry.
+  half-wide switches for tt and ss with the top code's drop checked (cp_top_code). Each needs the drawing,
+  `make pex`, the pump and loop benches at every corner and the trim table generated again; none is done yet, and
+  the circuit and its drawing are as they were before this entry.
 
 ## norva_vco
 
