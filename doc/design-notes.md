@@ -1049,8 +1049,8 @@ The static offset at ff, a fourth attempt: where the UP side's charge goes (trie
 | nd held at out by an ideal source through 1 Ω | +4.35 / +25.65 / −6.33 | not run | +3.02 / +20.12 / −1.43 |
 | 50 pF more on each cascode gate (gp, gn) | −3.19 / +24.39 / −7.34 | not run | −0.10 / +20.95 / −0.66 |
 
-  Ruled out by these: the gates' timing as such (the first make-before-break drivers leave mid-window within
-  0.5 ps at tt and ff, the second move it up), the overlap pulse's width, the dummy-node buffer's offset and speed,
+  Not moved by: the two make-before-break sizings tried (the first leaves mid-window within 0.5 ps at tt and
+  ff, the second moves it up), the overlap pulse's width, the dummy-node buffer's offset and speed,
   and the cascode gates' kick. Narrower switches halve the peak at tt and ss but not at ff; dummy switches move the
   whole curve down and trade the window's ends for its middle.
 - Where the charge goes (build/x/exp/q_tt and q_ff: the same deck at fb offset 0, out 0.85 V, code 8, with a
