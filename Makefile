@@ -123,7 +123,10 @@ clean:
 	rm -rf build
 
 # Each block's shortest bench at the crossing corners (tests/cases/crossings.toml), outside CI:
-# build/crossings/table.md.
+# build/crossings/table.md; then the static-phase bench on the drawn detector and pump at sf and fs, both ends of
+# the temperature range (tests/cases/crossings_drawn.toml): build/crossings_drawn/table.md.
 .PHONY: crossings
 crossings:
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py; a=$$?; \
+	  $(PYTHON) benches/crossings.py --config tests/cases/crossings_drawn.toml --out build/crossings_drawn; \
+	  b=$$?; exit $$((a | b))

@@ -26,6 +26,7 @@ INFO = {
     "obuf": ["skew_ps", "swing_v", "supply_ua"],
     "bias": ["i_vco_ua", "i_div_ua", "i_buf_ua", "i_ota_ua", "i_cp_ua", "i_cp_r_v"],
     "cp": ["mismatch_pct"],
+    "spe": ["spe_450_signed_ps", "spe_850_signed_ps", "spe_1250_signed_ps", "spe_trim_worst_ps", "pd_gain"],
     "vco": ["kvco_mhz_per_v", "band4g", "swing_vpk", "ivco_ma"],
 }
 
@@ -113,9 +114,12 @@ def main():
             print(f"{b} {c['name']}: {sec:.0f} s" + (f", {err}" if err else ""), flush=True)
 
     misses = 0
+    extracted = [c["name"] for c in conf.get("cell", []) if c.get("layout") or c.get("extracted")]
+    drawn = (f"Extracted {', '.join(extracted)} (capacitance only), the other blocks schematic" if extracted
+             else "Schematic")
     lines = ["# NORVA crossing corners", "",
-             "Schematic: each block's shortest bench at the crossings of the specification's ranges, run by "
-             "`make crossings` (benches/crossings.py, tests/cases/crossings.toml, `signoff sim` one run at a time). "
+             f"{drawn}: each block's shortest bench at the crossings of the specification's ranges, run by "
+             f"`make crossings` (benches/crossings.py, {args.config}, `signoff sim` one run at a time). "
              "Rows are those of signoff/norva.toml and its locked limits; a failed run is a miss.", "",
              "| Corner | Process | Supply | Temperature | R and C |", "|---|---|---|---|---|"]
     for c in corners:

@@ -64,6 +64,14 @@ CV_NS = 20.0                        # step up to step down (ns)
 CV_CYCLES = 64                      # each step's window: two divider periods of tank cycles
 LEAD = 60e-9                        # open loop before the detector starts: the oscillator settles in 20-52 ns
 PROBE = LEAD + 40e-9                # open-loop probe: the lead and the first three compared cycles
+# Run A's settling criterion (design review R30): the mean edge offset over the last 10 reference cycles moved by
+# less than SETTLED_PS from the mean over the 10 cycles SETTLED_SPAN earlier. The filter's slow tail (R C1, about
+# 0.36 us) leaves under a third of SETTLED_PS then. A run that has not settled runs again twice as long, up to
+# SETTLE_MAX; past that the bench prints run_a_settled = 0, which its row fails.
+SETTLED_PS = 1.0
+SETTLED_SPAN = 0.5e-6
+SETTLE_A = 2.0e-6                   # run A's first length after the detector starts: tt and ss settled from 1.5 us
+SETTLE_MAX = 4.0e-6
 TUNE_RISES = (6, 15)                # a tuning point: the tank's rising crossings it is read between
 # Sparse 1.3: KLU gave the same oscillator frequency 10 % sooner at ff, but stopped the oscillator bench at tt -40 C
 # with "out of range for cosh" (design notes, CI cost)
@@ -302,13 +310,36 @@ def filter_ac_deck(vp):
                       ".endc"])
 
 
-def charge_deck(vdd, offset, vlock, cv, code=8):
-    """Detector, pump and filter: net charge per cycle with fb offset from ref; the overlap pulse."""
+def clock_lines(vdd, dly):
+    """ref and fb with the edges they have in the loop (design review R30): ref from the kit clock buffer, as the
+    loop's decks drive it; fb from the divider itself (its output buffer, wire load and the logic's input), clocked at
+    2 GHz and let out of reset dly later. fb's offset is read from the crossings: the divider's delay moves with the
+    corner."""
+    return [f"Vr rs 0 PULSE(0 {vdd} 6.25n 40p 40p 3.96n 8n)", "Xr rs 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_4",
+            f"Vck ck 0 PULSE(0 {vdd} {1.3e-9 + dly:g} 30p 30p 220p 500p)",
+            f"Vrs rsb 0 PWL(0 0 {2e-9 + dly:g} 0 {2.05e-9 + dly:g} {vdd})",
+            "Xdiv vdd 0 ck rsb fb norva_div16", "Xfbl fb 0 0 vddd vddd fb_l sky130_fd_sc_hd__inv_2"]
+
+
+def edges_deck(vdd):
+    """The loop's ref and fb edges into the detector: fb's offset at dly 0 and both edges' 20-80 % rise times."""
+    lo, mid, hi = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
+    return "\n".join([f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vdd}", *clock_lines(vdd, 0.0), f"Ven en 0 {vdd}",
+                      "Xpfd vdd 0 ref fb en up upb dn dnb norva_pfd", ".save v(ref) v(fb)", ".tran 2p 24n 0 10p",
+                      ".control", "run",
+                      f"meas tran tr when v(ref)={mid} rise=2", f"meas tran tf when v(fb)={mid} rise=2",
+                      f"meas tran ra when v(ref)={lo} rise=2", f"meas tran rb when v(ref)={hi} rise=2",
+                      f"meas tran fa when v(fb)={lo} rise=2", f"meas tran fb8 when v(fb)={hi} rise=2",
+                      "let d0 = tf - tr", "let ref_rise = rb - ra", "let fb_rise = fb8 - fa",
+                      "print d0 ref_rise fb_rise", ".endc"])
+
+
+def charge_deck(vdd, offset, dly, vlock, cv, code=8):
+    """Detector, pump and filter: net charge per cycle with fb about offset from ref (dly moves the divider); the
+    overlap pulse."""
     codes = {f"t{k}": code >> k & 1 for k in range(4)} | {"pre": 0, "pd": 0}
     short = "dn" if offset > 0 else "up"
-    lines = [f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vdd}",
-             f"Vr rs 0 PULSE(0 {vdd} 2n 40p 40p 3.96n 8n)", f"Vf fs 0 PULSE(0 {vdd} {2e-9 + offset:g} 40p 40p 3.96n 8n)",
-             "Xr rs 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_4", "Xf fs 0 0 vddd vddd fb sky130_fd_sc_hd__clkbuf_4",
+    lines = [f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vdd}", *clock_lines(vdd, dly),
              f"Ven en_n 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)", "Xen en_n 0 0 vddd vddd en sky130_fd_sc_hd__inv_2",
              *drivers(codes, vdd),
              *PUMP_BIAS,
@@ -624,9 +655,19 @@ def charge(setup, m, code):
     overlap pulse. ngspice sometimes stops these runs with "Timestep too small" at a clock edge (seen at +-25 ps at tt,
     and at +-20 ps at tt -40 C): the same measure is tried at two other offsets before the bench fails."""
     vlock, cv = m["vlock_charge"], m["cv"]
+    if "d0" not in m:
+        log = setup.run("edges", edges_deck(m["vdd"]), group="pump")
+        m["d0"], m["ref_rise"], m["fb_rise"] = (value(log, k) for k in ("d0", "ref_rise", "fb_rise"))
+        # run A's fb is the oscillator model's tanh edge, vdd/2 (1 + tanh(sin(th)/wedge)): 20-80 % in
+        # 2 atanh(0.6) wedge / (2 pi fref), set to the divider's own
+        m["wedge"] = m["fb_rise"] * 2 * math.pi / T_REF / (2 * math.atanh(0.6))
+        say(f"  the loop's edges into the detector: ref rises in {m['ref_rise'] * 1e12:.1f} ps, fb in "
+            f"{m['fb_rise'] * 1e12:.1f} ps (20-80 %; fb from the divider, ref from the kit clock buffer); fb "
+            f"{m['d0'] * 1e12:+.1f} ps after ref at the divider's start; run A's oscillator model gets wedge "
+            f"{m['wedge']:.5f} for the same fb edge")
     for attempt, step in enumerate((20e-12, 21e-12, 23e-12)):
         try:
-            logs = setup.run_many([(f"charge_c{code}_{k}", charge_deck(m["vdd"], off, vlock, cv, code))
+            logs = setup.run_many([(f"charge_c{code}_{k}", charge_deck(m["vdd"], off, off - m["d0"], vlock, cv, code))
                                    for k, off in enumerate((-step, step))], "pump")
             break
         except SystemExit:
@@ -691,6 +732,8 @@ def vco_model_card(m, name="norva_vco_m", drift=None, extra=""):
     words = [f"vdd={m['vdd']}", f"vp={m['vp']:.5f}", f"a1={a[0]:.6e}", f"a2={a[1]:.6e}", f"a3={a[2]:.6e}",
              f"dfs={m['dfs']:.5e}", f"taus={m['taus']:.5e}", f"dfs2={m['dfs2']:.5e}",
              f"taus2={m['taus2']:.5e}", f"cv={m['cv']:.5e}", f"iq={m['iq']:.5e}"]
+    if "wedge" in m:
+        words.append(f"wedge={m['wedge']:.5f}")
     words += [f"fp{b}={m['f_pre_s'][b]:.7e}" for b in range(16)] + [f"ks{b}={ks[b]:.5f}" for b in range(16)]
     if drift:
         other, twarm, tramp = drift
@@ -1153,6 +1196,28 @@ def mode_noise(setup, args):
     say(f"run_minutes = {sum(setup.seconds.values()) / 60:.2f}")
 
 
+def settling_run(setup, p, settle, cells, stand_ins, head):
+    """Run A, run until its error has settled (SETTLED_PS over SETTLED_SPAN): from the preset near the lock value
+    and a 250 ps phase error (architecture, the transistor loop's start), run again twice as long while it has not,
+    up to SETTLE_MAX."""
+    span = int(round(SETTLED_SPAN / T_REF))
+    while True:
+        run = closed_run(setup, p, "run_a", 250e-12, settle, cells, stand_ins, head, 50e-12, False)
+        e = run["errors"]
+        if len(e) < span + 10:
+            fail(f"run A holds {len(e)} compared cycles, fewer than the {span + 10} its settling criterion reads")
+        run["mean_ps"] = float(np.mean(e[-10:])) * 1e12
+        run["moved_ps"] = run["mean_ps"] - float(np.mean(e[-10 - span:-span])) * 1e12
+        run["settled"] = abs(run["moved_ps"]) < SETTLED_PS
+        run["length_us"] = settle * 1e6
+        say(f"run_a: mean error over the last 10 cycles {run['mean_ps']:+.2f} ps, {run['moved_ps']:+.2f} ps from the 10 "
+            f"cycles {SETTLED_SPAN * 1e6:.1f} us before: {'settled' if run['settled'] else 'not settled'} (criterion "
+            f"{SETTLED_PS:.1f} ps) after {settle * 1e6:.2f} us")
+        if run["settled"] or settle * 2 > SETTLE_MAX + 1e-9:
+            return run
+        settle *= 2
+
+
 def run_b(setup, m, cold):
     """Run B: all nine blocks on transistors, in lock from the logic's band and trim, with a phase step."""
     poly = band_curve(m, cold["band"])
@@ -1182,7 +1247,7 @@ def mode_split(setup, args):
 
     # run A, and run B with the model's twin, side by side: they share only what was measured above
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        job_a = pool.submit(closed_run, setup, pa, "run_a", 250e-12, args.settle, cells, stand, head, 50e-12, False)
+        job_a = pool.submit(settling_run, setup, pa, args.settle or SETTLE_A, cells, stand, head)
         job_b = pool.submit(b_and_twin)
         run_a = job_a.result()
         p, b, (edges, twin) = job_b.result()
@@ -1201,7 +1266,20 @@ def mode_split(setup, args):
         "A, run B and the cold start use, and prints its band lines above and the cold start below for reference")
     print_model(rows, cold, rows_too=False)
     say(f"settle_a_ns = {run_a['settle_ns'] if run_a['settle_ns'] is not None else math.nan:.1f}")
+    if not run_a["settled"]:
+        say(f"run A had not settled after {run_a['length_us']:.2f} us (its error moved {run_a['moved_ps']:+.2f} ps over "
+            f"the last {SETTLED_SPAN * 1e6:.1f} us): lock_error_ps below is not a settled figure, and run_a_settled = 0 "
+            "fails its row")
+    say(f"run_a_settled = {int(run_a['settled'])}")
+    say(f"run_a_length_us = {run_a['length_us']:.2f}")
+    say(f"run_a_moved_ps = {run_a['moved_ps']:.3f}")
     say(f"lock_error_ps = {run_a['lock_error_ps']:.3f}")
+    # the model's static offset (charge runs at the logic's code, the loop's edges) against where run A settles
+    gap = run_a["mean_ps"] - m["tos"] * 1e12
+    say(f"the model's static offset at code {m['code']} {m['tos'] * 1e12:+.2f} ps; run A's mean error over its last 10 "
+        f"cycles {run_a['mean_ps']:+.2f} ps ({gap:+.2f} ps apart)")
+    say(f"model_offset_ps = {m['tos'] * 1e12:.3f}")
+    say(f"run_a_offset_ps = {run_a['mean_ps']:.3f}")
     say(f"cycles_per_ref = {b['cycles_per_ref']:.5f}")
     say(f"correction_sign = {b['correction_sign']}")
     say(f"power_mw = {b['power_mw']:.3f}")
@@ -1215,9 +1293,10 @@ def mode_full(setup, args):
     poly = band_curve(m, cold["band"])
     vlock = lock_point(poly) or m["vp"]
     p = {"band": cold["band"], "trim": cold["trim"], "kvco": poly.deriv()(vlock - 0.85), "vpreset": vlock}
-    run = closed_run(setup, p, "loop", 250e-12, args.settle, setup.cells)
+    settle = args.settle or SETTLE_A
+    run = closed_run(setup, p, "loop", 250e-12, settle, setup.cells)
     say(f"the transistor loop: all nine blocks from the logic's band {cold['band']} and trim {cold['trim']}, 250 ps, "
-        f"{args.settle * 1e6:.2f} us")
+        f"{settle * 1e6:.2f} us")
     say(f"settle_ns = {run['settle_ns'] if run['settle_ns'] is not None else math.nan:.1f}")
     for key in ("lock_error_ps", "cycles_per_ref", "power_mw"):
         say(f"{key} = {run[key]:.5f}")
@@ -1257,7 +1336,8 @@ def main():
     parser.add_argument("--mode", default="model", choices=["model", "noise", "split", "full", "drift"])
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--out")
-    parser.add_argument("--settle", type=float, default=1.0e-6, help="closed-loop time of run A and mode full (s)")
+    parser.add_argument("--settle", type=float, help="closed-loop time of run A's first run and of mode full (s; "
+                        f"default {SETTLE_A:g}); run A runs on, twice as long each time, until it has settled")
     parser.add_argument("--stamp", action="store_true", help="record the compiled parts' sources (make build)")
     args = parser.parse_args()
     if args.stamp:

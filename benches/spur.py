@@ -35,8 +35,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
-from loop import (F_TARGET, HALF_STEP, N_DIV, PUMP_BIAS, T_REF, Setup, crossings, curve_fit, drivers,  # noqa: E402
-                  fail, fine_step, frequencies, lock_point, oscillator_deck, residual, say, search, trim_table, value)
+from loop import (F_TARGET, HALF_STEP, N_DIV, PUMP_BIAS, T_REF, Setup, clock_lines, crossings, curve_fit,  # noqa: E402
+                  drivers, edges_deck, fail, fine_step, frequencies, lock_point, oscillator_deck, residual, say, search, trim_table, value)
 
 # ------------------------------------------------------------------------------
 # constants
@@ -261,13 +261,12 @@ def kit_load(setup, osc):
 # ripple in lock
 # ------------------------------------------------------------------------------
 def ripple_deck(setup, offset, osc, name, stop=RIPPLE_NS):
-    """Detector, pump and filter fed by the bias; fb offset from ref; the oscillator's load at f_ref on vctrl."""
+    """Detector, pump and filter fed by the bias; fb about offset from ref, with the edges ref and fb have in the
+    loop (the divider moved by offset less its own delay d0); the oscillator's load at f_ref on vctrl."""
     vlock, code = osc["vlock"], osc["trim"]
     vdd = setup.vdd
     codes = {f"t{k}": code >> k & 1 for k in range(4)} | {"pre": 0, "pd": 0}
-    lines = [f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vdd}",
-             f"Vr rs 0 PULSE(0 {vdd} 2n 40p 40p 3.96n 8n)", f"Vf fs 0 PULSE(0 {vdd} {2e-9 + offset:.6g} 40p 40p 3.96n 8n)",
-             "Xr rs 0 0 vddd vddd ref sky130_fd_sc_hd__clkbuf_4", "Xf fs 0 0 vddd vddd fb sky130_fd_sc_hd__clkbuf_4",
+    lines = [f"Vdd vdd 0 {vdd}", f"Vddd vddd 0 {vdd}", *clock_lines(vdd, offset - osc["d0"]),
              f"Ven en_n 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)", "Xen en_n 0 0 vddd vddd en sky130_fd_sc_hd__inv_2",
              *drivers(codes, vdd), *PUMP_BIAS,
              "Xpfd vdd 0 ref fb en up upb dn dnb norva_pfd",
@@ -315,8 +314,12 @@ def fourier(t, v, a, b):
 
 def ripple(setup, osc):
     say(f"ripple: detector, pump (code {osc['trim']}) and filter fed by the bias; on vctrl the oscillator's load at 125 MHz "
-        f"({osc['cv'] * 1e12:.4f} pF, {osc['rv']:.0f} ohm); from {osc['vlock']:.4f} V; ref and fb 125 MHz through kit clock "
-        f"buffers; reltol {RELTOL}; {SEARCH_NS:.0f} ns runs for the static offset, {RIPPLE_NS:.0f} ns at it")
+        f"({osc['cv'] * 1e12:.4f} pF, {osc['rv']:.0f} ohm); from {osc['vlock']:.4f} V; ref from a kit clock buffer and fb "
+        f"from the divider, as in the loop; reltol {RELTOL}; {SEARCH_NS:.0f} ns runs for the static offset, {RIPPLE_NS:.0f} ns at it")
+    log = setup.run("edges", edges_deck(setup.vdd), group="ripple")
+    osc["d0"] = value(log, "d0")
+    say(f"  fb {osc['d0'] * 1e12:+.1f} ps after ref at the divider's start; ref rises in {value(log, 'ref_rise') * 1e12:.1f} ps, "
+        f"fb in {value(log, 'fb_rise') * 1e12:.1f} ps (20-80 %)")
     # net charge a cycle at two offsets, then at their zero
     jobs = [(f"ripple_{k}", ripple_deck(setup, off, osc, f"ripple_{k}", SEARCH_NS)) for k, off in enumerate(OFFSETS)]
     setup.run_many(jobs, "ripple")
@@ -324,7 +327,7 @@ def ripple(setup, osc):
     for k, off in enumerate(OFFSETS):
         _, _, _, o, q = read_ripple(setup, setup.dir / f"ripple_{k}.txt")
         pts.append((off, o, q))
-        say(f"  fb source at {off * 1e12:+.1f} ps: fb - ref {o * 1e12:+.2f} ps at the buffers, {q * 1e15:+.3f} fC a cycle")
+        say(f"  fb source at {off * 1e12:+.1f} ps: fb - ref {o * 1e12:+.2f} ps at the detector, {q * 1e15:+.3f} fC a cycle")
     # a static offset outside the two: on along their line, a little past its zero, until the sign turns
     for extra in range(4):
         if min(p[2] for p in pts) < 0 < max(p[2] for p in pts):
@@ -341,7 +344,7 @@ def ripple(setup, osc):
         setup.run(name, ripple_deck(setup, off, osc, name, SEARCH_NS), group="ripple")
         _, _, _, o, q = read_ripple(setup, setup.dir / f"{name}.txt")
         pts.append((off, o, q))
-        say(f"  fb source at {off * 1e12:+.1f} ps: fb - ref {o * 1e12:+.2f} ps at the buffers, {q * 1e15:+.3f} fC a cycle")
+        say(f"  fb source at {off * 1e12:+.1f} ps: fb - ref {o * 1e12:+.2f} ps at the detector, {q * 1e15:+.3f} fC a cycle")
     # the nearest points either side of zero
     lo = max((p for p in pts if p[2] < 0), key=lambda p: p[2])
     hi = min((p for p in pts if p[2] > 0), key=lambda p: p[2])
@@ -350,7 +353,7 @@ def ripple(setup, osc):
         name = f"ripple_z{attempt}"
         setup.run(name, ripple_deck(setup, shift, osc, name), group="ripple")
         t, v, r, o, q = read_ripple(setup, setup.dir / f"{name}.txt")
-        say(f"  fb source at {shift * 1e12:+.2f} ps: fb - ref {o * 1e12:+.2f} ps at the buffers, {q * 1e15:+.4f} fC a cycle")
+        say(f"  fb source at {shift * 1e12:+.2f} ps: fb - ref {o * 1e12:+.2f} ps at the detector, {q * 1e15:+.4f} fC a cycle")
         if abs(q) <= Q_TOL:
             break
         # secant with the bracketing point on the other side of zero
