@@ -112,9 +112,9 @@ XCSN   vb1nc vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=7 m=7               
 XCSN2  vb1nc vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=5 m=5                                                         $ 9 pF
 XRZN   vb1n  vb1nc vss sky130_fd_pr__res_high_po_0p35 l=9                                                              $ 10 kohm: zero at 0.74 MHz
 * rn is high-impedance (two current sources meet there), a second integrator in the servo loop: the series
-* 5 kohm + 10.8 pF and the pair's degeneration leave one slope at the 1.3 MHz crossover (32 deg at tt)
-XRSN   rn    rsn  vss  sky130_fd_pr__res_high_po_0p35 l=5                                                               $ 5 kohm
-XCSRN  rsn   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=6 m=6                                                         $ 10.8 pF: zero at 3 MHz
+* 5.9 kohm + 10.8 pF and the pair's degeneration leave one slope at the 1.3 MHz crossover (32 deg at tt)
+XRSN   rn    rsn  vss  sky130_fd_pr__res_high_po_0p35 l=5                                                               $ 5.9 kohm at tt (kit deck: body 5.2, head 0.7)
+XCSRN  rsn   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=6 m=6                                                         $ 10.8 pF: zero at 2.5 MHz
 
 *------------------------------------------------------------------------------------------------------------------
 * UP flipped-voltage-follower mirror, servoed to a second DN replica
@@ -125,7 +125,7 @@ XMIBP  pg    i_ota vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=1   ad=0.58  a
 XMIIP  xp    i_ota vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=4 m=4   $ I_in 20 uA
 XMPR   rpd   pg    vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=38 m=38 $ UP replica, 38 legs: matching, and pg's load; not lvt
 XMNM   rmd   ng    vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=38 m=38 $ DN replica twin, 38 legs as XMPR
-XSPR   rp    vss   rpd   vdd  sky130_fd_pr__pfet_01v8_lvt w=9.5 l=0.35 ad=2.755 as=2.755 pd=19.58 ps=19.58 mult=16 m=16   $ on: the legs' drain switch, 4 um a leg
+XSPR   rp    vss   rpd   vdd  sky130_fd_pr__pfet_01v8     w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58 mult=16 m=16   $ on: the legs' drain switch, 4 um a leg
 XSNM   rm    vdd   rmd   vss  sky130_fd_pr__nfet_01v8     w=4.75 l=0.15 ad=1.378 as=1.378 pd=9.58 ps=9.58  mult=4 m=4   $ on: 0.5 um a leg
 XMNMC  rp    vcm   rm    vss  sky130_fd_pr__nfet_01v8_lvt w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=38 m=38 $ holds rm at vrn; unit as XMNMCD
 * servo: nfet-input 5T, 10 uA tail; rp high -> vb1p low -> less current
@@ -136,12 +136,12 @@ XRSPA  spta  spt   vss  sky130_fd_pr__res_high_po_0p35 l=48                     
 XRSPB  sptb  spt   vss  sky130_fd_pr__res_high_po_0p35 l=48
 XMSPLA spa   spa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ long load
 XMSPLB vb1p  spa   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58 mult=1 m=1
-* 21.6 pF behind 5 kohm (a PI zero at 1.5 MHz): pg, loaded by the replica and the legs, lags vb1p by about 50 deg
+* 21.6 pF behind 5.4 kohm (a PI zero at 1.35 MHz): pg, loaded by the replica and the legs, lags vb1p by about 50 deg
 * from 0.1 to 5 MHz, which left 25 deg at tt (11-12 deg at code 0); now 69-90 deg at a 5.5-7.0 MHz crossover at
 * tt, ss and ff, codes 0, 8, 15 (doc/servo_margin.py)
 XCSP   vb1pc vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=9 m=9                                                         $ 16.2 pF; 9:3 puts vb1p near
 XCSP2  vb1pc vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3                                                         $ 5.4 pF; its 0.72 vdd at power-up
-XRZP   vb1p  vb1pc vss sky130_fd_pr__res_high_po_0p35 l=4.5                                                            $ 5 kohm
+XRZP   vb1p  vb1pc vss sky130_fd_pr__res_high_po_0p35 l=4.5                                                            $ 5.4 kohm at tt (kit deck: body 4.7, head 0.7)
 * rp is not a second integrator (the replica's own output resistance, about 30 kohm at 0.2 V, sets it), but the
 * RC to vdd holds rp high while the supply ramps: without it vb1p wound up at pd release, pg ran to 0 V and was not
 * back 10 us later at ss -40 C (bench cp_start)
@@ -167,18 +167,21 @@ XMP1B  dp0   pgl   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   a
 XMP1K1 dp1   pgl   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=18 m=18
 XMP1K2 dp2   pgl   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=26 m=26
 XMP1K3 dp3   pgl   vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=37 m=37
-* drain switches, width in proportion to the group (0.5 um a leg nfet at l 0.15, 4 um a leg lvt pfet at its least
-* l 0.35): 5-15 mV at 5 uA a leg, equal for every group; at 2 um a leg the UP legs' smaller Vsd took cp_top_code
-* from 1.51 to 1.97 % at ss. The base group's switch is always on, so that all 121 legs see one drop, and the
-* replicas carry the same switch (XSNR, XSPR, XSNM)
+* drain switches, width in proportion to the group (0.5 um a leg nfet at l 0.15, 4 um a leg pfet at l 0.15):
+* 5-15 mV at 5 uA a leg, equal for every group; at 2 um a leg the UP legs' smaller Vsd took cp_top_code from 1.51
+* to 1.97 % at ss. The base group's switch is always on, so that all 121 legs see one drop, and the replicas carry
+* the same switch (XSNR, XSPR, XSNM). The UP switches were lvt pfets at l 0.35 (design review R31): at fs 90 C the
+* kit puts that device's |Vth| near 0 V, so the off XSP3 (code 8) passed 16.5 uA of its legs' current to sp and
+* UP read 4.5 % above DN; a standard pfet at l 0.15 leaks 2 nA/um there (0.26 uA/um as lvt) and passes as much
+* on-current at every corner but ss and sf -40 C (7-11 % less there)
 XSN0   sn    vdd   dn0   vss  sky130_fd_pr__nfet_01v8     w=5   l=0.15 ad=1.45 as=1.45  pd=10.58 ps=10.58 mult=4 m=4   $ 20 um
 XSN1   sn    k1    dn1   vss  sky130_fd_pr__nfet_01v8     w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58  mult=2 m=2   $ 9 um
 XSN2   sn    k2    dn2   vss  sky130_fd_pr__nfet_01v8     w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 mult=2 m=2  $ 13 um
 XSN3   sn    k3    dn3   vss  sky130_fd_pr__nfet_01v8     w=4.625 l=0.15 ad=1.341 as=1.341 pd=9.83 ps=9.83 mult=4 m=4  $ 18.5 um
-XSP0   sp    vss   dp0   vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9  as=2.9   pd=20.58 ps=20.58 mult=16 m=16   $ 160 um
-XSP1   sp    kb1   dp1   vdd  sky130_fd_pr__pfet_01v8_lvt w=9  l=0.35 ad=2.61  as=2.61  pd=18.58 ps=18.58 mult=8 m=8   $ 72 um
-XSP2   sp    kb2   dp2   vdd  sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.35 ad=1.885 as=1.885 pd=13.58 ps=13.58 mult=16 m=16 $ 104 um
-XSP3   sp    kb3   dp3   vdd  sky130_fd_pr__pfet_01v8_lvt w=9.25 l=0.35 ad=2.683 as=2.683 pd=19.08 ps=19.08 mult=16 m=16 $ 148 um
+XSP0   sp    vss   dp0   vdd  sky130_fd_pr__pfet_01v8     w=10 l=0.15 ad=2.9  as=2.9   pd=20.58 ps=20.58 mult=16 m=16   $ 160 um
+XSP1   sp    kb1   dp1   vdd  sky130_fd_pr__pfet_01v8     w=9  l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58 mult=8 m=8   $ 72 um
+XSP2   sp    kb2   dp2   vdd  sky130_fd_pr__pfet_01v8     w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 mult=16 m=16 $ 104 um
+XSP3   sp    kb3   dp3   vdd  sky130_fd_pr__pfet_01v8     w=9.25 l=0.15 ad=2.683 as=2.683 pd=19.08 ps=19.08 mult=16 m=16 $ 148 um
 
 *------------------------------------------------------------------------------------------------------------------
 * cascodes and steering
@@ -191,19 +194,29 @@ XCGN   gn    vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1               
 XCGNX  gnx   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1                                                         $ matches gn
 XCGP   vdd   gp   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
 XCGPX  vdd   gpx  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
-* each side steers to out or to nd through equal gates, so its drain sees one charge either way; every switch
-* 16 um nfet with 16 um pfet, so that its channel charge does not move with out
-XSUON  out   upl   ap    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSUOP  out   upbl  ap    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSUDN  nd    upbl  ap    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSUDP  nd    upl   ap    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSDON  out   dnl   an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSDOP  out   dnbl  an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSDDN  nd    dnbl  an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
-XSDDP  nd    dnl   an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2
+* each side steers to out or to nd through equal gates, so its drain sees one charge either way. The UP pfets sit
+* in their own n-well on ap (design review R27): in the vdd well, at out 0.85 V and ap 1.05 V, their body effect
+* took |Vtp| to 0.84 / 0.91 / 0.98 V at ss / tt / ff, so while the gates crossed neither UP switch conducted, ap
+* charged and that charge drained to nd after the pulse (UP lost about 40 ps of each pulse, DN about 9); with
+* source and well on ap the kit gives |Vtp| 0.71 / 0.79 / 0.89 V, and the well adds about 20-30 fF on ap. spe at
+* code 8, out 0.45 / 0.85 / 1.25 V (fb late positive), all switches 16 um with the UP wells: tt -5.6 / +21.4 /
+* -11.9, ss -11.1 / +10.4 / -18.0, ff -1.0 / +17.5 / -3.6 ps; all 8 um: tt -3.7 / +8.9 / +2.4, ss -6.6 / +5.2 /
+* +1.3, ff -1.9 / +17.3 / -0.5 ps, but the UP current fell 21.7 % from 0.45 to 1.25 V at code 15 at ss (the 8 um
+* pfet's drop at 800 uA); as drawn, UP pfets 16 um and the other six 8 um: tt +1.4 / +10.8 / -1.7, ss +0.1 / +6.1
+* / -5.1, ff +1.6 / +20.6 / -0.5 ps, cp_top_code 1.12 % at ss (half the nfet gate: less channel charge and drain
+* on ap and an, less load on the drivers)
+XSUON  out   upl   ap    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XSUOP  out   upbl  ap    ap   sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2   $ own well on ap (R27); 16 um: its drop at code 15, 1.25 V
+XSUDN  nd    upbl  ap    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XSUDP  nd    upl   ap    ap   sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2   $ own well on ap (R27); 16 um: its drop at code 15, 1.25 V
+XSDON  out   dnl   an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XSDOP  out   dnbl  an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XSDDN  nd    dnbl  an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XSDDP  nd    dnl   an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
 * local drivers: one inverter on each detector output; 2/4 um gave 80 ps edges, so the switches spent most of
-* the overlap pulse in transition
-XIU1N  upl   upb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ 35 ps edges into 32 um of switch gate
+* the overlap pulse in transition. UP drivers with faster falls than rises (nfet 12 / pfet 12 um, then 16 / 8 um)
+* took ff mid-window from +17.3 to +26.7 and +43.3 ps and ss at 1.25 V to -15.2 ps: not kept
+XIU1N  upl   upb   vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ 49-51 ps rising, 38-40 falling (10-90 %) at the switch gates, extraction, tt
 XIU1P  upl   upb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1   $ 2x for balance
 XIU2N  upbl  up    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
 XIU2P  upbl  up    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16  l=0.15 ad=4.64 as=4.64  pd=32.58 ps=32.58 mult=1 m=1
