@@ -125,7 +125,7 @@ XMIBP  pg    i_ota vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=1   ad=0.58  a
 XMIIP  xp    i_ota vss   vss  sky130_fd_pr__nfet_01v8     w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58  mult=4 m=4   $ I_in 20 uA
 XMPR   rpd   pg    vdd   vdd  sky130_fd_pr__pfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=38 m=38 $ UP replica, 38 legs: matching, and pg's load; not lvt
 XMNM   rmd   ng    vss   vss  sky130_fd_pr__nfet_01v8     w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=38 m=38 $ DN replica twin, 38 legs as XMPR
-XSPR   rp    vss   rpd   vdd  sky130_fd_pr__pfet_01v8     w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58 mult=16 m=16   $ on: the legs' drain switch, 4 um a leg
+XSPR   rp    vss   rpd   vdd  sky130_fd_pr__pfet_01v8     w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58 mult=16 m=16   $ on: the legs' drain switch, 4 um a leg; as XSP0-3
 XSNM   rm    vdd   rmd   vss  sky130_fd_pr__nfet_01v8     w=4.75 l=0.15 ad=1.378 as=1.378 pd=9.58 ps=9.58  mult=4 m=4   $ on: 0.5 um a leg
 XMNMC  rp    vcm   rm    vss  sky130_fd_pr__nfet_01v8_lvt w=10  l=1   ad=2.9   as=2.9   pd=20.58 ps=20.58 mult=38 m=38 $ holds rm at vrn; unit as XMNMCD
 * servo: nfet-input 5T, 10 uA tail; rp high -> vb1p low -> less current
@@ -181,7 +181,7 @@ XSN3   sn    k3    dn3   vss  sky130_fd_pr__nfet_01v8     w=4.625 l=0.15 ad=1.34
 XSP0   sp    vss   dp0   vdd  sky130_fd_pr__pfet_01v8     w=10 l=0.15 ad=2.9  as=2.9   pd=20.58 ps=20.58 mult=16 m=16   $ 160 um
 XSP1   sp    kb1   dp1   vdd  sky130_fd_pr__pfet_01v8     w=9  l=0.15 ad=2.61  as=2.61  pd=18.58 ps=18.58 mult=8 m=8   $ 72 um
 XSP2   sp    kb2   dp2   vdd  sky130_fd_pr__pfet_01v8     w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 mult=16 m=16 $ 104 um
-XSP3   sp    kb3   dp3   vdd  sky130_fd_pr__pfet_01v8     w=9.25 l=0.15 ad=2.683 as=2.683 pd=19.08 ps=19.08 mult=16 m=16 $ 148 um
+XSP3   sp    kb3   dp3   vdd  sky130_fd_pr__pfet_01v8     w=9.25 l=0.15 ad=2.683 as=2.683 pd=19.08 ps=19.08 mult=16 m=16 $ 148 um; lvt off: 16.5 uA at fs 90 C
 
 *------------------------------------------------------------------------------------------------------------------
 * cascodes and steering
@@ -205,14 +205,14 @@ XCGPX  vdd   gpx  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
 * pfet's drop at 800 uA); as drawn, UP pfets 16 um and the other six 8 um: tt +1.4 / +10.8 / -1.7, ss +0.1 / +6.1
 * / -5.1, ff +1.6 / +20.6 / -0.5 ps, cp_top_code 1.12 % at ss (half the nfet gate: less channel charge and drain
 * on ap and an, less load on the drivers)
-XSUON  out   upl   ap    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XSUON  out   upl   ap    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ 8 um: tt mid-window +10.8 ps (+21.4 at 16 um)
 XSUOP  out   upbl  ap    ap   sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2   $ own well on ap (R27); 16 um: its drop at code 15, 1.25 V
-XSUDN  nd    upbl  ap    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XSUDN  nd    upbl  ap    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ 8 um: tt mid-window +10.8 ps (+21.4 at 16 um)
 XSUDP  nd    upl   ap    ap   sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=2 m=2   $ own well on ap (R27); 16 um: its drop at code 15, 1.25 V
-XSDON  out   dnl   an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
-XSDOP  out   dnbl  an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
-XSDDN  nd    dnbl  an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
-XSDDP  nd    dnl   an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1
+XSDON  out   dnl   an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ 8 um: tt mid-window +10.8 ps (+21.4 at 16 um)
+XSDOP  out   dnbl  an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ 8 um: tt mid-window +10.8 ps (+21.4 at 16 um)
+XSDDN  nd    dnbl  an    vss  sky130_fd_pr__nfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ 8 um: tt mid-window +10.8 ps (+21.4 at 16 um)
+XSDDP  nd    dnl   an    vdd  sky130_fd_pr__pfet_01v8     w=8   l=0.15 ad=2.32 as=2.32  pd=16.58 ps=16.58 mult=1 m=1   $ 8 um: tt mid-window +10.8 ps (+21.4 at 16 um)
 * local drivers: one inverter on each detector output; 2/4 um gave 80 ps edges, so the switches spent most of
 * the overlap pulse in transition. UP drivers with faster falls than rises (nfet 12 / pfet 12 um, then 16 / 8 um)
 * took ff mid-window from +17.3 to +26.7 and +43.3 ps and ss at 1.25 V to -15.2 ps: not kept
