@@ -246,7 +246,7 @@ gives what NORVA changed for SKY130 and for a PLL's loop, and why. NORVA's figur
 ### 8.3 Layout
 
 The pump is drawn in Magic from the kit's device generators by one script (`layout/norva_cp.tcl`, `make layout`):
-one finger a generated unit (947 transistor fingers, 12 of them dummies), 36 resistors, 49 MIM units in one array
+one finger a generated unit (941 transistor fingers, 12 of them dummies), 36 resistors, 49 MIM units in one array
 per capacitor, 452 × 892 µm (4.029 × 10⁵ µm², signoff's figure norva_cp.area_um2). The DN output legs and their three replicas form one common-centroid block of three rows of 63
 units, the UP legs and their replica one of three rows of 53, each row ended by a dummy on the rail; the coarse
 legs' drain switches lie in a row between each side's common-centroid block and its cascodes, in leg order; each
