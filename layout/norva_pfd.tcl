@@ -305,13 +305,241 @@ proc node_geo {row k} {
     }
     return [list [g $a] [g $b] $wl $wr [g $cx]]
 }
-# middle-band items {layer x half net side}: gates' poly (pads 0.27 wide or the gate's length), straps' metal1
-set citems {}
+#------------------------------------------------------------------------------------------------------------------
+# gate straps (design review R28). Fed from its track, a gate sat behind its poly across the band (up to 4 um, 48
+# ohm/sq) and its track's local interconnect: 1.6-2.8 kohm from driver to gate on an extraction that keeps
+# resistance. So a gate's poly now ends in a contact beside its own device, on one of two pad rows at the band's edge,
+# and a short local-interconnect stub takes it to a neighbouring node column that no drain strap uses (a rail's or a
+# stack's inner node), where a metal1 strap rises to the net's track as a drain's does; or the stub reaches the net's
+# own drain strap, or a pad of the same net. An nfet and a pfet gate of one net in one column, once joined by one
+# poly line across the band, are each contacted at their own end. What stays: Magic puts a gate's terminal at the
+# middle of its finger, so half the finger's width of poly (160 ohm/um) remains in every gate's path.
+#------------------------------------------------------------------------------------------------------------------
+# the pad rows' depths into the band: the first clears the nodes' contacts by 0.17 (li.3), the second the first's
+# pads and stubs by 0.17 (a pad 0.33 tall: li1's 0.08 end enclosure of the contact put across the band, so that the
+# pads of neighbouring gates 0.48 apart keep 0.31 between them)
+set gpad_d {0.36 0.78}
+proc li_clash {a b} {
+    lassign $a x1 x2 y1 y2 n1
+    lassign $b u1 u2 v1 v2 n2
+    if {$n1 eq $n2} { return 0 }
+    return [expr {$x1 < $u2 + 0.1699 && $u1 < $x2 + 0.1699 && $y1 < $v2 + 0.1699 && $v1 < $y2 + 0.1699}]
+}
+# drain straps of each row {x net}; the en exit counts as one in the pfet row
+foreach row {0 1} {
+    set rstraps($row) {}
+    set k 0
+    foreach nd $cnodes($row) {
+        set net [lindex $nd 0]
+        if {($net ni {vdd vss} || [lindex $nd 6]) && [lindex $nd 5]} { lappend rstraps($row) [list [lindex [node_geo $row $k] 4] $net] }
+        incr k
+    }
+}
+lappend rstraps(1) [list 0.0 en]
+# gstrap(row,gate) = {node pad-row column-x pad-x}; vstrap(row,node) = {net x pad-row nearest the edge}. The
+# UP half is chosen (nearest free column first, then the second pad row) and the DN half takes its mirror image, so
+# that the two paths stay alike; a stub may pass under neighbouring gates' poly to a column up to 1.5 um away.
+proc node_at {row x} {
+    global cnodes
+    set k 0
+    foreach nd $cnodes($row) {
+        if {abs([lindex [node_geo $row $k] 4] - $x) < 0.003} { return $k }
+        incr k
+    }
+    return -1
+}
+proc gate_at {row x} {
+    global cgates
+    set gi 0
+    foreach gt $cgates($row) { if {abs([lindex $gt 1] - $x) < 0.003} { return $gi }; incr gi }
+    return -1
+}
+# the tracks' order before any gate strap: every gate's poly and every drain strap, as for the tracks below
+proc has_cycle {edges} {
+    set succ [dict create]
+    foreach e $edges { lassign $e a b; dict lappend succ $a $b }
+    set state [dict create]
+    proc visit {n} {
+        upvar 1 succ succ state state
+        if {[dict exists $state $n]} { return [expr {[dict get $state $n] == 1}] }
+        dict set state $n 1
+        if {[dict exists $succ $n]} { foreach m [dict get $succ $n] { if {[visit $m]} { return 1 } } }
+        dict set state $n 2
+        return 0
+    }
+    foreach n [dict keys $succ] { if {[visit $n]} { return 1 } }
+    return 0
+}
+# the longest chain of the order (edges), which sets the tracks' levels at least
+proc chain_len {edges} {
+    set succ [dict create]
+    foreach e $edges { lassign $e a b; dict lappend succ $a $b }
+    set memo [dict create]
+    proc depth {n} {
+        upvar 1 succ succ memo memo
+        if {[dict exists $memo $n]} { return [dict get $memo $n] }
+        set d 0
+        if {[dict exists $succ $n]} { foreach m [dict get $succ $n] { set d [expr {max($d, 1 + [depth $m])}] } }
+        dict set memo $n $d
+        return $d
+    }
+    set best 0
+    foreach n [dict keys $succ] { set best [expr {max($best, [depth $n])}] }
+    return $best
+}
+set sitems {}
 foreach row {0 1} {
     set side [expr {$row == 0 ? "lo" : "hi"}]
     foreach gt $cgates($row) {
         lassign $gt d xc l w
-        lappend citems [list poly [g $xc] [expr {max($l, 0.27) / 2.0}] [lindex [dict get $dev($d) nets] 1] $side]
+        lappend sitems [list poly [g $xc] [expr {max($l, 0.27) / 2.0}] [lindex [dict get $dev($d) nets] 1] $side]
+    }
+    foreach st $rstraps($row) { lassign $st x net; lappend sitems [list m1 $x 0.115 $net $side] }
+}
+set sedges {}
+set rjoined {}
+foreach it $sitems {
+    lassign $it ly x h net side
+    if {$side ne "lo"} continue
+    foreach it2 $sitems {
+        lassign $it2 ly2 x2 h2 net2 side2
+        if {$side2 ne "hi" || $ly2 ne $ly} continue
+        if {$net2 eq $net} { if {$ly eq "m1" && abs($x2 - $x) < 0.003} { lappend rjoined "$net,$x" }; continue }
+        if {abs($x2 - $x) < $h + $h2 + ($ly eq "poly" ? 0.21 : 0.14)} { lappend sedges [list $net $net2] }
+    }
+}
+set vrow(0) {}
+set vrow(1) {}
+set chain0 [chain_len $sedges]
+foreach row {0 1} {
+    set other [expr {1 - $row}]
+    set vother $vrow($other)
+    set placed_li {}
+    set order {}
+    set gi 0
+    # the reset loop's nets first, then the output path's, each from the axis outwards
+    set prio {rst rstb n qu qbu ref xu2 yu2 ou xu yu}
+    foreach gt $cgates($row) {
+        if {[lindex $gt 1] < 0.001} {
+            set pn [lsearch -exact $prio [lindex [dict get $dev([lindex $gt 0]) nets] 1]]
+            lappend order [list $gi [lindex $gt 1] [expr {($pn < 0 ? 100 : $pn) * 100 - [lindex $gt 1]}]]
+        }
+        incr gi
+    }
+    # a second pass for the gates left, which may now reach a pad of their own net
+    foreach pass {0 1} {
+        foreach o [lsort -real -index 2 $order] {
+            lassign $o gi xg
+            if {[info exists gstrap($row,$gi)]} continue
+            lassign [lindex $cgates($row) $gi] d xg l w
+            set net [lindex [dict get $dev($d) nets] 1]
+            if {$net in {vdd vss}} continue
+            set mgi [gate_at $row [expr {-$xg}]]
+            set mnet [lindex [dict get $dev([lindex [lindex $cgates($row) $mgi] 0]) nets] 1]
+            # free columns within 1.5 um, nearest first
+            set cands {}
+            set k 0
+            foreach nd $cnodes($row) {
+                set nn [lindex $nd 0]
+                set cx [lindex [node_geo $row $k] 4]
+                incr k
+                if {abs($cx - $xg) > 1.5} continue
+                # the net's own drain strap serves as it is, and leaves the free columns to other nets
+                if {$nn eq $net && [lindex $nd 5]} { lappend cands [list [expr {$k - 1}] $cx [expr {abs($cx - $xg) - 2.0}] own]; continue }
+                if {!(([lindex $nd 5] == 0) || ($nn in {vdd vss} && ![lindex $nd 6]))} continue
+                # not where a port leaves the core (en on the axis, ref and fb on the first of their columns, which
+                # the output trunks leave free)
+                set near 0
+                foreach st $rstraps($row) { lassign $st sx sn; if {$sn ne $net && abs($sx - $cx) < 0.46} { set near 1 } }
+                set i [lindex $core_exit_ref 0]
+                if {abs(abs($cx) - ($ustart($i) + $colw($i) / 2.0)) < 0.5} { set near 1 }
+                if {$near} continue
+                lappend cands [list [expr {$k - 1}] $cx [expr {abs($cx - $xg)}] free]
+            }
+            # or a pad of the net's own already placed on this row, through which its column serves this gate too
+            foreach key [array names gstrap $row,*] {
+                set g2 [lindex [split $key ,] 1]
+                set x2 [lindex [lindex $cgates($row) $g2] 1]
+                lassign $gstrap($key) k2 kd2 cx2
+                if {[lindex [dict get $dev([lindex [lindex $cgates($row) $g2] 0]) nets] 1] ne $net || abs($x2 - $xg) > 1.5} continue
+                lappend cands [list $k2 $x2 [expr {abs($x2 - $xg) + 0.01}] pad $kd2 $cx2]
+            }
+            set done 0
+            for {set kd 0} {$kd < [llength $gpad_d]} {incr kd} {
+                set dep [lindex $gpad_d $kd]
+                foreach c [lsort -real -index 2 $cands] {
+                    lassign $c k cx dist kind kd2 cx2
+                    if {$kind eq "pad" && $kd2 != $kd} continue
+                    set mk [expr {$kind eq "pad" ? [node_at $row [expr {-$cx2}]] : [node_at $row [expr {-$cx}]]}]
+                    if {$mk < 0} continue
+                    set ok 1
+                    set medges {}
+                    if {$kind eq "free"} {
+                        # the column, and its mirror, free of other nets in this row; another net's strap above or
+                        # below it in the other row only orders the two tracks (the lower strap's net two levels
+                        # lower), and the order must stay free of cycles; never beside a strap across the whole band
+                        foreach {kk xx nt} [list $k $cx $net $mk [expr {-$cx}] $mnet] {
+                            if {[info exists vstrap($row,$kk)] && [lindex $vstrap($row,$kk) 0] ne $nt} { set ok 0 }
+                            foreach st [concat $rstraps($other) $vother] {
+                                lassign $st sx sn
+                                # the net's own strap beside it but not in line: their mcons at the track too close
+                                if {$sn eq $nt && abs($sx - $xx) > 0.003 && abs($sx - $xx) < 0.46} { set ok 0 }
+                                if {$sn eq $nt || abs($sx - $xx) >= 0.46} continue
+                                if {[lsearch -exact $rjoined "$sn,$sx"] >= 0} { set ok 0 }
+                                lappend medges [expr {$row == 0 ? [list $nt $sn] : [list $sn $nt]}]
+                            }
+                        }
+                        if {$mk == $k && $mnet ne $net} { set ok 0 }
+                        if {$ok && [has_cycle [concat $sedges $medges]]} { set ok 0 }
+                        # nor a longer chain: each link is two more track levels across the band
+                        if {$ok && [llength $medges] && [chain_len [concat $sedges $medges]] > $chain0} { set ok 0 }
+                    }
+                    if {!$ok} continue
+                    set new {}
+                    foreach {x c2 nt} [list $xg $cx $net [expr {-$xg}] [expr {-$cx}] $mnet] {
+                        lappend new [list [expr {$x - 0.085}] [expr {$x + 0.085}] [expr {$dep - 0.165}] [expr {$dep + 0.165}] $nt]
+                        lappend new [list [expr {min($x, $c2) - 0.085}] [expr {max($x, $c2) + 0.085}] [expr {$dep - 0.085}] [expr {$dep + 0.085}] $nt]
+                    }
+                    # the stub passes no other gate's pad on its row, nor another net's stub
+                    foreach r $placed_li { foreach n $new { if {[li_clash $n $r]} { set ok 0 } } }
+                    if {$xg != 0 && [li_clash [lindex $new 1] [lindex $new 3]]} { set ok 0 }
+                    if {!$ok} continue
+                    lappend placed_li {*}$new
+                    lappend sedges {*}$medges
+                    if {$kind eq "free"} { lappend vrow($row) [list $cx $net] [list [expr {-$cx}] $mnet] }
+                    foreach {gg kk xx nt} [list $gi $k $cx $net $mgi $mk [expr {-$cx}] $mnet] {
+                        set gstrap($row,$gg) [list $kk $kd [expr {$kind eq "pad" ? ($gg == $gi ? $cx2 : -$cx2) : $xx}] [expr {$kind eq "pad" ? $xx : ""}]]
+                        if {$kind ne "free"} continue
+                        if {![info exists vstrap($row,$kk)]} {
+                            set vstrap($row,$kk) [list $nt $xx $kd]
+                        } else {
+                            lset vstrap($row,$kk) 2 [expr {min([lindex $vstrap($row,$kk) 2], $kd)}]
+                        }
+                    }
+                    set done 1
+                    break
+                }
+                if {$done} break
+            }
+            if {!$done && $pass == 1} { lappend gunstrapped "$d@[g $xg]" }
+        }
+    }
+}
+set ngs [llength [array names gstrap]]
+puts "norva_pfd: gate straps: $ngs gates at their devices, [llength [array names vstrap]] straps; fed through their track: [expr {[info exists gunstrapped] ? $gunstrapped : {none}}]"
+
+# middle-band items {layer x half net side}: gates' poly (pads 0.27 wide or the gate's length) where no gate strap
+# serves, straps' metal1
+set citems {}
+foreach row {0 1} {
+    set side [expr {$row == 0 ? "lo" : "hi"}]
+    set gi 0
+    foreach gt $cgates($row) {
+        lassign $gt d xc l w
+        if {![info exists gstrap($row,$gi)]} {
+            lappend citems [list poly [g $xc] [expr {max($l, 0.27) / 2.0}] [lindex [dict get $dev($d) nets] 1] $side]
+        }
+        incr gi
     }
     set k 0
     foreach nd $cnodes($row) {
@@ -335,6 +563,12 @@ foreach it $citems {
     }
 }
 proc is_joined {ly x net} { global joined; return [expr {"$ly,$x,$net" in $joined}] }
+# the gate straps' metal1, after the joined check: a gate strap stops at its net's track
+foreach key [array names vstrap] {
+    lassign [split $key ,] row k
+    lassign $vstrap($key) net cx kd
+    lappend citems [list m1 $cx 0.115 $net [expr {$row == 0 ? "lo" : "hi"}]]
+}
 # a lower and an upper item of two nets too close for their layer: the upper net's track two levels higher
 set cedge {}
 foreach it $citems {
@@ -423,8 +657,11 @@ set tw(vss) 1.0
 set tw(vdd) 1.0
 set ycore 2.0
 set y_nt [expr {$ycore + 0.5 + 0.35 + 0.13 + $wn}]
-proc ylev {k} { global y_nt; return [expr {$y_nt + 0.5 + 0.34 * $k}] }
-set y_pb [expr {[ylev [expr {$nlev - 1}]] + 0.5}]
+# the tracks clear the gate straps' pad rows in use by 0.17 (their pads reach 0.165 either side of the row)
+set toff 0.5
+foreach key [array names gstrap] { set toff [expr {max($toff, [lindex $gpad_d [lindex $gstrap($key) 1]] + 0.42)}] }
+proc ylev {k} { global y_nt toff; return [expr {$y_nt + $toff + 0.34 * $k}] }
+set y_pb [expr {[ylev [expr {$nlev - 1}]] + $toff}]
 set ytap_p [expr {$y_pb + $wp + 0.13 + 0.35}]
 set y [expr {$ytap_p + 0.5 + 0.4}]
 set yport [expr {$y + 1.5}]
@@ -487,24 +724,60 @@ foreach row {0 1} {
         }
         paint_box metal1 [expr {$cx-0.115}] [expr {min($e1,$e2)}] [expr {$cx+0.115}] [expr {max($e1,$e2)}]
     }
+    set gi -1
     foreach gt $cgates($row) {
+        incr gi
         lassign $gt d xc l w
         set net [lindex [dict get $dev($d) nets] 1]
-        set ly [ylev $clev($net)]
         set h [expr {$l / 2.0}]
         paint_box $mos [expr {$xc-$h}] [expr {min($y0, $y0 + $s * $w)}] [expr {$xc+$h}] [expr {max($y0, $y0 + $s * $w)}]
         set ye [expr {$y0 + $s * $w}]
         set yc [expr {$ye + $s * 0.13}]
         paint_box poly [expr {$xc-$h}] [expr {min($ye,$yc)}] [expr {$xc+$h}] [expr {max($ye,$yc)}]
+        set hp [expr {max($l, 0.27) / 2.0}]
+        if {[info exists gstrap($row,$gi)]} {
+            # a gate strap: the poly ends in a contact on its pad row, a stub to the free column's strap
+            lassign $gstrap($row,$gi) kn kd cxs xpad
+            set yE [expr {$y0 - $s * [lindex $gpad_d $kd]}]
+            if {$xpad ne ""} {
+                # through a pad of its own net: the stub to that pad, whose gate's stub goes on to the column
+                paint_box poly [expr {$xc-$h}] [expr {min($y0,$yE)}] [expr {$xc+$h}] [expr {max($y0,$yE)}]
+                paint_box poly [expr {$xc-$hp}] [expr {$yE-0.165}] [expr {$xc+$hp}] [expr {$yE+0.165}]
+                paint_box polycont [expr {$xc-0.085}] [expr {$yE-0.085}] [expr {$xc+0.085}] [expr {$yE+0.085}]
+                paint_box locali [expr {$xc-0.085}] [expr {$yE-0.165}] [expr {$xc+0.085}] [expr {$yE+0.165}]
+                paint_box locali [expr {min($xc,$xpad)-0.085}] [expr {$yE-0.085}] [expr {max($xc,$xpad)+0.085}] [expr {$yE+0.085}]
+                continue
+            }
+            paint_box poly [expr {$xc-$h}] [expr {min($y0,$yE)}] [expr {$xc+$h}] [expr {max($y0,$yE)}]
+            paint_box poly [expr {$xc-$hp}] [expr {$yE-0.165}] [expr {$xc+$hp}] [expr {$yE+0.165}]
+            paint_box polycont [expr {$xc-0.085}] [expr {$yE-0.085}] [expr {$xc+0.085}] [expr {$yE+0.085}]
+            paint_box locali [expr {$xc-0.085}] [expr {$yE-0.165}] [expr {$xc+0.085}] [expr {$yE+0.165}]
+            paint_box locali [expr {min($xc,$cxs)-0.085}] [expr {$yE-0.085}] [expr {max($xc,$cxs)+0.085}] [expr {$yE+0.085}]
+            paint_box viali [expr {$cxs-0.085}] [expr {$yE-0.085}] [expr {$cxs+0.085}] [expr {$yE+0.085}]
+            continue
+        }
+        set ly [ylev $clev($net)]
+        set og [gate_at [expr {1 - $row}] $xc]
         if {[is_joined poly $xc $net]} {
             set yt [expr {$row == 0 ? $y_pb : $y_nt}]
+        } elseif {$og >= 0 && [info exists gstrap([expr {1 - $row}],$og)] &&
+                  [lindex [dict get $dev([lindex [lindex $cgates([expr {1 - $row}]) $og] 0]) nets] 1] eq $net} {
+            # the other row's gate of this net has a strap: the poly runs on to its pad, which feeds this gate too
+            set yt [expr {$row == 0 ? $y_pb - [lindex $gpad_d [lindex $gstrap(1,$og) 1]] : $y_nt + [lindex $gpad_d [lindex $gstrap(0,$og) 1]]}]
         } else {
             set yt [expr {$ly - $s * 0.165}]
         }
         paint_box poly [expr {$xc-$h}] [expr {min($y0,$yt)}] [expr {$xc+$h}] [expr {max($y0,$yt)}]
-        set hp [expr {max($l, 0.27) / 2.0}]
         paint_box poly [expr {$xc-$hp}] [expr {$ly-0.165}] [expr {$xc+$hp}] [expr {$ly+0.165}]
         paint_box polycont [expr {$xc-0.085}] [expr {$ly-0.085}] [expr {$xc+0.085}] [expr {$ly+0.085}]
+    }
+    # the gate straps' metal1, from the pad row nearest the edge to the track
+    foreach key [array names vstrap $row,*] {
+        lassign $vstrap($key) net cx kd
+        set yE [expr {$y0 - $s * [lindex $gpad_d $kd]}]
+        set ly [ylev $clev($net)]
+        paint_box viali [expr {$cx-0.085}] [expr {$ly-0.085}] [expr {$cx+0.085}] [expr {$ly+0.085}]
+        paint_box metal1 [expr {$cx-0.115}] [expr {min($yE + $s * 0.145, $ly - $s * 0.145)}] [expr {$cx+0.115}] [expr {max($yE + $s * 0.145, $ly - $s * 0.145)}]
     }
 }
 # tracks in local interconnect
@@ -550,6 +823,8 @@ foreach i $core_exit_ref {
     if {$ok} { set xref [g $x]; break }
 }
 if {$xref eq ""} { error "norva_pfd: core: no column for ref clear of the output trunks" }
+set i [lindex $core_exit_ref 0]
+if {abs(abs($xref) - ($ustart($i) + $colw($i) / 2.0)) > 0.003} { error "norva_pfd: core: ref leaves on a column that the gate straps did not keep free" }
 foreach net {ref fb en} x [list $xref [expr {-$xref}] 0.0] {
     set ly [ylev $clev($net)]
     core_stack $x $ly

@@ -98,8 +98,8 @@ XMA4  na1  qd   vss  vss  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.
 XMA5  n    qd   na2  vss  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58   $ as XMA3
 XMA6  na2  qu   vss  vss  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58   $ as XMA3
 * rst = not(n and en): high while both are set, or en is low
-XMA7  rst  n    vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.6  l=0.15 ad=1.334  as=1.334  pd=9.78  ps=9.78  $ rst rises into its gates and 7.6 fF of drawn wire: sets the pulse (>= 120 ps at ff on the schematic, <= 250 at ss on the extraction)
-XMA8  rst  en   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.6  l=0.15 ad=1.334  as=1.334  pd=9.78  ps=9.78    $ en is static; as XMA7, whose drain it shares
+XMA7  rst  n    vdd  vdd  sky130_fd_pr__pfet_01v8  w=5.0  l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58  $ rst rises into its gates and 9.4 fF of drawn wire: sets the pulse, <= 250 ps at ss on the extraction (4.6 read 253.8 on a first strapped drawing)
+XMA8  rst  en   vdd  vdd  sky130_fd_pr__pfet_01v8  w=5.0  l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58    $ en is static; as XMA7, whose drain it shares
 XMA9  rst  n    na3  vss  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58  $ stack; 3.5 with the loop
 XMA10 na3  en   vss  vss  sky130_fd_pr__nfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58   $ stack
 * rstb inverter
