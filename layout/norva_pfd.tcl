@@ -703,11 +703,13 @@ foreach row {0 1} {
         paint_box $dc [expr {$cx-0.085}] [expr {min($c1,$c2)}] [expr {$cx+0.085}] [expr {max($c1,$c2)}]
         paint_box locali [expr {$cx-0.085}] [expr {min($c1,$c2)-0.08}] [expr {$cx+0.085}] [expr {max($c1,$c2)+0.08}]
         if {$net in {vdd vss}} {
-            # a source: its strap outwards to the rail
+            # a source: its strap outwards to the rail, with mcons down its whole contact (design review R28: from
+            # one mcon at its end, a wide device's current ran along up to 10 um of local interconnect, 100-390 ohm
+            # from the supply; 45-130 now). Drains keep one mcon: metal1 beside every gate cost 30 fF.
             set m1 [expr {$c2 - $s * 0.17}]
-            paint_box viali [expr {$cx-0.085}] [expr {min($m1,$c2)}] [expr {$cx+0.085}] [expr {max($m1,$c2)}]
+            paint_box viali [expr {$cx-0.085}] [expr {min($c1,$c2)}] [expr {$cx+0.085}] [expr {max($c1,$c2)}]
             set yr [expr {$row == 0 ? $ycore + 0.25 : $ytap_p + 0.25}]
-            set e [expr {$m1 - $s * 0.06}]
+            set e [expr {$c1 - $s * 0.06}]
             paint_box metal1 [expr {$cx-0.115}] [expr {min($yr,$e)}] [expr {$cx+0.115}] [expr {max($yr,$e)}]
             if {![lindex $nd 6]} continue
         }
