@@ -241,7 +241,7 @@ gives what NORVA changed for SKY130 and for a PLL's loop, and why. NORVA's figur
 | k (2.2, equation 6) | chosen so that 1 − g_mb5·k·r_o5 > 0 and near zero; value not in the text | n booster k = 277/800 = 0.35, p booster k = 138/400 = 0.345; margin 1 − L 0.44 at tt (L 0.56), 0.416 worst nominal of tt, ss and ff (ss) and 0.409 worst of their 60 mismatch samples; 0.350 at sf −40 °C (0.339 on the extraction) and 0.325 worst of its 20 samples on the extraction (bench cp) | A positive-feedback booster latches at L ≥ 1. L follows the transistors' output resistance and body bias, which move apart at the skewed corners (the UP side is pfets): with dividers and sense resistors low against the transistors, L at sf −40 °C is 1.15 (n) and 1.25 (p) times its tt value (1.24 and 1.52 with 2.4 MΩ dividers), and k is set for about 0.35 of margin there; checked over the window, at the top code and in mismatch (design review R3, R18, R22). |
 | Divider resistors (2.2, R_1–R_4) | not in the text | 0.8 MΩ (n booster) and 0.4 MΩ (p booster) of res_high_po_0p35 a divider, well straps 3 kΩ; the n booster's k stays well below 0.5, so that a swapped divider latches | The kit's res_xhigh_po model falls with voltage and turns negative far outside the rails, which let the operating point find false states with wells at hundreds of volts (design notes, norva_cp). |
 | Bias points | V_b1 and the OTA's bias by ideal sources in the paper's bench | vrn 0.210 V, vrp 1.587 V (vdd − 0.2 V), vcn 1.203 V, vcp2 0.915 V, booster outputs gn 0.904 V and gp 1.128 V, servo outputs vb1n 0.698 V and vb1p 1.292 V (tt, schematic operating point) | Every bias made on chip from i_ota and i_cp through replicas, so that it tracks the corner (the specification allows no ideal source in the IP). |
-| Dummy node | not in Sections 2.1–2.2 | a class-AB buffer holds the dummy node nd on out; each side steers to out or nd through equal 16 µm nfet and pfet switches | While only UP or only DN is on, the whole Icp passes nd; a 10 µA buffer let nd run to the rail and gave a −1.2 ns false offset in the loop (design notes, norva_cp). |
+| Dummy node | not in Sections 2.1–2.2 | a class-AB buffer holds the dummy node nd on out; each side steers to out or nd through a transmission gate to each (UP: 8 µm nfet with 16 µm pfet, the pfets in their own n-well on ap; DN: 8 µm nfet with 8 µm pfet) | While only UP or only DN is on, the whole Icp passes nd; a 10 µA buffer let nd run to the rail and gave a −1.2 ns false offset in the loop (design notes, norva_cp). |
 
 ### 8.3 Layout
 
@@ -251,9 +251,11 @@ per capacitor, 452 × 892 µm (4.029 × 10⁵ µm², signoff's figure norva_cp.a
 units, the UP legs and their replica one of three rows of 53, each row ended by a dummy on the rail; the coarse
 legs' drain switches lie in a row between each side's common-centroid block and its cascodes, in leg order; each
 booster's bulk-driven pfets sit in n-wells of their own, the booster's two sides mirrored about its tail inside a
-substrate guard ring; every port is labelled on metal2 at the top edge. `signoff run signoff/cp.toml` checks it:
+substrate guard ring, and so do the UP steering pfets, their wells on ap (design review R27); every port is labelled on metal2 at the top edge. `signoff run signoff/cp.toml` checks it:
 no DRC error in the kit's KLayout deck and in Magic's full rules, and an LVS match against `spice/norva_cp.spice`.
-It is extracted with capacitance only (`make pex`).
+It is extracted with capacitance only (`make pex`). The steering gate nets (upl, upbl, dnl, dnbl) run in metal from
+each driver to each switch's gate contact: 1.56–1.58 kΩ from driver to gate on an extraction that keeps resistance
+(outside CI, design review R28), of which 40–44 Ω is metal and the rest the 8 µm finger's own gate poly.
 
 ![norva_cp layout](plots/norva_cp_layout.png)
 
@@ -302,26 +304,34 @@ predrivers that pulls their crossings together. Its overlap pulse (both outputs 
 their currents cancel, so that small phase errors are not lost in a dead zone; the rows hold it at 120–250 ps.
 
 It is drawn in Magic by one script (`layout/norva_pfd.tcl`, `make layout`) in the manner of a standard cell: an
-nfet band and a pfet band with a band of local-interconnect tracks between them, vertical gates with an nfet's and
-a pfet's gate of one net as one poly line, shared diffusion, the UP and DN halves mirrored about the axis; ref, fb
-and en enter and up, upb, dn, dnb leave on metal4 at the top. The block is 47 × 26 µm (1206.8 µm²) with 147.7 fF
+nfet band and a pfet band with a band of local-interconnect tracks between them, vertical gates, shared diffusion,
+the UP and DN halves mirrored about the axis; ref, fb and en enter and up, upb, dn, dnb leave on metal4 at the top.
+Each signal gate's poly ends in a contact beside its own device and rises in metal1 to its net's track (70 of the
+90 signal gates; an nfet's and a pfet's gate of one net are fed each at its own end), and every source is
+contacted in metal1 along its whole length (design review R28). The block is 47 × 27 µm (1256.6 µm²) with 161.7 fF
 of wiring. `signoff run signoff/pfd.toml` checks it: no DRC error in the kit's KLayout deck and in Magic's full
 rules, an LVS match against `spice/norva_pfd.spice` (98 fingers, 9 ports), and its row pfd_static_offset (aligned
 ref and fb through kit inverters: |width of up − width of dn| at most 15 ps). The sign-off configuration of the
 loop simulates its extraction (capacitance only) in every bench.
 
-The table below gives the detector's figures on its extraction and on its schematic (bench pfd, the clean-clone CI run of 7ff303b; schematic figures from `signoff sim signoff/norva.toml pfd --schematic --corner tt,ss,ff` of commit 7ff303b, run build/x/pfd_sch).
+The table below gives the detector's figures on its extraction, capacitance only (bench pfd, `signoff run
+signoff/pfd.toml` on 82d5ed9, SIGNOFF PASS), and on an extraction that keeps resistance at ss (`signoff extract
+layout/extract_rc.toml norva_pfd` into a scratch folder, then bench pfd on that netlist through a scratch
+configuration; outside CI).
 
-| Figure | Limit | Extraction tt / ss / ff | Schematic tt / ss / ff |
+| Figure | Limit | Extraction tt / ss / ff | With resistance, ss |
 |---|---|---|---|
-| Overlap pulse (row pfd_pulse) | 120–250 ps | 195.32 / 245.11 / 154.13 ps | 160.22 / 199.00 / 123.70 ps |
-| Skew of up against upb, dn against dnb (rows pfd_skew_up, pfd_skew_dn) | ≤ 5 ps | 3.02 / 4.20 / 2.94 ps | 1.42 / 1.92 / 1.22 ps |
-| Width of up less width of dn, aligned inputs (row pfd_static_offset, signoff/pfd.toml) | ≤ 15 ps | 0.033 / 0.038 / 0.030 ps | — |
-| Supply current at 125 MHz | — | 252.9 / 242.7 / 266.1 µA | 226.4 / 218.3 / 236.4 µA |
+| Overlap pulse (row pfd_pulse) | 120–250 ps | 197.46 / 248.14 / 154.97 ps | 405.63 ps |
+| Skew of up against upb (row pfd_skew_up) | ≤ 5 ps | 3.21 / 4.46 / 3.10 ps | 1.68 ps |
+| Skew of dn against dnb (row pfd_skew_dn) | ≤ 5 ps | 3.36 / 4.63 / 3.22 ps | 1.00 ps |
+| Width of up less width of dn, aligned inputs (row pfd_static_offset, signoff/pfd.toml) | ≤ 15 ps | 0.042 / 0.023 / 0.068 ps | 0.61 ps |
+| Supply current at 125 MHz | — | 259.5 / 249.0 / 272.8 µA | — |
 
-The margins are small: the pulse is 4.9 ps under 250 ps at ss on the extraction and 3.7 ps over 120 ps at ff on the
-schematic, and the skew 0.8 ps under 5 ps at ss. The drawn tracks are local interconnect, about 1.1 kΩ end to end
-on the reset net, which the capacitance-only extraction does not see; no resistance extraction was run.
+The margins are small: the pulse is 1.9 ps under 250 ps at ss, and the skew 0.37 ps under 5 ps at ss. With
+resistance the pulse is 1.6 times its capacitance-only figure (the aim is within 10 %; not met): the resistance
+extraction puts each gate's terminal at its finger's middle, so half a finger of poly stays between driver and gate
+(1.3 kΩ from rst's driver to XMU3, 2.4 kΩ from rstb's to the 10 µm XMU10; 2.2 and 2.7 kΩ before the straps). The
+capacitance-only extraction stays the sign-off's netlist; design notes, norva_pfd drawn, has the runs.
 
 ![norva_pfd layout](plots/norva_pfd_layout.png)
 
@@ -346,8 +356,10 @@ same list for the sign-off.
 - Random jitter and phase noise are estimates from simulated sensitivities and device noise (ngspice has no
   periodic noise analysis), not a transient measurement.
 - Only the pump and the phase detector are drawn; the filter, the oscillator, the bias, the dividers and the buffer
-  are judged on their schematics with estimated wire loads. Both drawn blocks are extracted with capacitance only;
-  no resistance extraction was run (the detector's local-interconnect reset track is about 1.1 kΩ end to end).
+  are judged on their schematics with estimated wire loads. Both drawn blocks are signed off on extractions with
+  capacitance only. One detector run on an extraction that keeps resistance (at ss, outside CI) reads a 405.63 ps
+  overlap pulse against 248.14 ps without (section 9); the pump's steering gate nets read 1.56–1.58 kΩ from driver
+  to each switch gate on such an extraction, nearly all of it the finger's own gate poly (section 8.3).
 - The detector and pump's gain near lock on the extraction is higher than on their schematics at tt and ss (section
   8.4); the trim table is generated from the gain measured on the extractions, so the bandwidth rows hold, but the
   margin of the static phase error at ss is about 2 ps.

@@ -330,6 +330,23 @@ offset +9.49 ps (fb late), overlap pulse 238.6 ps. The model bench was not run a
 and spur benches run with the detector's extraction in that round; they ran since, with the trim table generated again
 on both extractions (norva_cp drawn: the redrawn pump in the loop's configuration; the clean-clone CI run of 7ff303b).
 
+- What failed (design review R28): on an extraction that keeps resistance, at ss, the overlap pulse read 457 ps
+  (245 capacitance-only), the skews 7.0 / 8.7 ps, the width difference 3.6 ps: 1.7–2.8 kΩ from driver to gate on
+  rst, rstb, n and xu2 (poly joined across the rows, li1 tracks). Fix, kept: each gate's poly ends in a contact
+  beside its own device and reaches its net's metal1 strap (70 of 90 signal gates); sources contacted in metal1
+  along their whole length (one mcon at one end left 100–390 Ω of li1 to a wide device's source; now 45–130 Ω);
+  rst's pull-up XMA7 with XMA8 4.6 → 5.0 µm for the straps' capacitance (pulse at ss 253.75 → 245.29 ps before the
+  sources' metal). Capacitance-only (`signoff run signoff/pfd.toml` on 82d5ed9, SIGNOFF PASS): pulse 197.46 /
+  248.14 / 154.97 ps, skews 3.10–4.63 ps, 161.7 fF of wiring (147.7). With resistance at ss (layout/extract_rc.toml,
+  `signoff extract`, then the pfd bench on that netlist): pulse 457.26 → 405.63 ps, skews 7.04 / 8.70 → 1.68 /
+  1.00 ps, width difference 3.56 → 0.61 ps; rst 2239 → 1303 Ω to XMU3, xu2 2777 → 1660 Ω to XMUC2, rstb 2702 →
+  2382 Ω to XMU10. Still failing: the pulse, 1.6 times the capacitance-only one (aim: within 10 %). Cause: Magic
+  puts each gate's terminal at its finger's middle, so half a finger of poly (about 160 Ω/µm of width) stays in
+  every path (1607 Ω of rstb's 2382), and each drain has one mcon at one end. Tried,
+  not kept: metal2 over every track (20 fF more, pulse 266.7 ps at ss capacitance-only, 472 ps with resistance);
+  metal1 down the drains as well (30 fF more). Next: the reset loop's wide devices (XMU10, XMU8/9, XMR2, XMU12,
+  XMR1) as more, narrower fingers, and drains contacted along their length; the block grows.
+
 ## norva_cp
 
 - The p booster railed (gpx 0.07 V, UP 26 µA off DN). Cause: folding sources of pfet_01v8 at l = 0.5 (|Vth|
@@ -1083,6 +1100,39 @@ The static offset at ff, a fourth attempt: where the UP side's charge goes (trie
   `make pex`, the pump and loop benches at every corner and the trim table generated again; none is done yet, and
   the circuit and its drawing are as they were before this entry.
 
+- What failed: the static offset followed the UP pfet switches' threshold (+9.5 / +16 / +31 ps at ss / tt / ff,
+  design review R27): XSUOP and XSUDP sat in the vdd well, |Vtp| 0.84–0.98 V at out 0.85 V, so neither UP switch
+  conducted while the gates crossed. Fix, kept: both in their own n-well on ap (the script already draws each
+  finger in its own well on its bulk net, 1.4 µm apart), the UP nfets and the four DN switches 8 µm (mult 2 → 1),
+  the UP pfets kept at 16 µm for the top code's drop. spe (40 ps input edges, code 8; signed, fb late positive):
+
+| attempt | tt 0.45 / 0.85 / 1.25 V | ss | ff | why not kept |
+|---|---|---|---|---|
+| as drawn | −3.66 / +23.07 / −7.92 | 7.97 / 12.90 / 12.18 (abs) | −0.54 / +19.62 / −1.70 | |
+| a1 UP pfets' well on ap | −5.60 / +21.38 / −11.88 | −11.13 / +10.38 / −18.01 | −1.04 / +17.51 / −3.61 | static_phase 18.01 at ss |
+| a3 a1, all eight switches 8 µm | −3.66 / +8.87 / +2.39 | −6.56 / +5.18 / +1.32 | −1.93 / +17.29 / −0.47 | cp_top_code 21.58 % at ss |
+| a6 a3, UP pfets 16 µm (kept) | +1.43 / +10.81 / −1.70 | +0.06 / +6.05 / −5.06 | +1.62 / +20.57 / −0.48 | |
+| a4 a3, UP drivers 12 / 12 µm | +1.61 / +9.79 / −9.45 | +2.94 / −1.12 / −15.18 | −0.05 / +26.68 / −6.62 | ff mid-window up |
+| a7 a6, lvt UP pfets | +2.10 / +9.46 / −7.65 | +1.56 / +5.28 / −13.55 | +2.12 / +13.46 / −5.49 | cp_top_code 3.29 % at ss |
+
+  Still failing: ff mid-window stands 10 ps above tt's. Skewed UP drivers (a4, and nfet 16 / pfet 8 µm: 43 ps at
+  ff mid-window) keep the dump pfet on while the out switches open. Next: wider lvt UP pfets (a7 with the top
+  code's headroom back), or the UP dump pfet on a gate of its own.
+- What failed: at fs (1.71 V, 90 °C) UP stood 4.50 % above DN (design review R31). Cause: not the DN side's
+  headroom (DN flat at 406.7 µA, XMN3 saturated) but the off UP drain switch XSP3, an lvt pfet at l 0.35 whose
+  |Vth| the kit puts at −0.04 V there: it passed 16.5 µA of its legs' current. Fix: XSP0–XSP3 and XSPR standard
+  pfets at l 0.15 (2 nA/µm off at fs 90 °C). pump_mismatch_skew 0.043 / 0.406 % at sf −40 / 90 °C, 0.142 /
+  0.535 % at fs (`signoff run signoff/cp.toml` on d3a9f01: every check passed, the verdict FAIL only because
+  signoff/pending still held the row).
+- What failed, not fixed: spe at fs 90 °C −54.37 / −11.82 / −31.17 ps (sf −40 °C +7.83 / +6.87 / +8.91; a scratch
+  configuration of the pump's corners). Cause: the dummy-node buffer: nd stands 45 mV above out at 0.45 V (7 at tt),
+  its lvt output pfet XBFOP at |Vth| 0.03 V, the summing cascode XBFC2 at 66 mV of Vsd. Next: the buffer's output
+  pfet and its class-AB replicas off the lvt pfet, the summing cascodes' gate below pb.
+- Recorded (design review R28, outside CI): the steering gate nets upl, upbl, dnl, dnbl read 1555–1576 Ω from
+  driver to each switch gate on an extraction that keeps resistance (a scratch copy of layout/extract.toml with
+  parasitics "rc"); 40–44 Ω is metal, the rest the finger's own 8 µm of gate poly, which Magic lumps at its middle.
+  Each finger's gate is contacted at one end; no room for a second metal2 riser between the drain and source risers.
+
 ## norva_vco
 
 - The tail was starved (0.44 mA), the pfet tail deep in triode. Cause: pfet_01v8 needed Vsg 1.57 V for
@@ -1461,6 +1511,18 @@ and the SystemVerilog logic through d_cosim, every parameter measured at the cor
   is checked to choose that code (the deck runs again at the logic's code otherwise). At tt: code 4, gain 1.125,
   static offset +5.18 ps at 0.936 V (build/x/loop_tt); the model's rows, cold start, run B's twin and the noise
   budget carry it.
+
+- What failed: the lock rows passed on run A stopped at 1.07 µs with its error still rising 0.1–0.5 ps a cycle
+  (design review R30; run on to 3.07 µs it settled at 27.2 / 29.0 ps at tt / ss, limit 25), and the model's offset
+  at ss sat 19 ps below it. Causes: a fixed run length; and fb's edge: the charge deck and the spe bench drove ref
+  and fb through equal clock buffers, while run A's fb was the oscillator model's tanh edge (35 ps 20–80 %) and the
+  real divider's is 53 ps at tt (ref 51 ps), so each deck's offset depended on the detector's threshold. Fix: run A
+  runs until its mean error over 10 cycles moves under 1 ps in 0.5 µs (2 µs, then 4 µs; past that
+  run_a_settled = 0 fails row lock_settled); the charge, spur and spe decks take fb from norva_div16 clocked at
+  2 GHz and ref from the clock buffer as the loop does, and the oscillator model's edge (wedge) is set to the
+  divider's measured rise. spe runs at code 8 and at 3, the trim table's lowest. At tt on the pump before its
+  R27 round: run A settled at +15.33 ps after 2 µs (moved +0.10 ps), the model's offset +14.23 ps at code 4
+  (`signoff sim signoff/norva.toml loop --corner tt` on bd916c3).
 
 ## CI cost (design review R26)
 
