@@ -72,10 +72,15 @@ SETTLED_PS = 1.0
 SETTLED_SPAN = 0.5e-6
 SETTLE_A = 2.0e-6                   # run A's first length after the detector starts: tt and ss settled from 1.5 us
 SETTLE_MAX = 4.0e-6
+GAP_PS = 5.0                        # the model's static offset against run A's settled error: a gap above it is noted
 TUNE_RISES = (6, 15)                # a tuning point: the tank's rising crossings it is read between
 # Sparse 1.3: KLU gave the same oscillator frequency 10 % sooner at ff, but stopped the oscillator bench at tt -40 C
 # with "out of range for cosh" (design notes, CI cost)
 OPTIONS = ".option method=trap gminsteps=0"
+# A loop deck whose operating point fails by source stepping runs once more with ngspice's gmin stepping: run B's
+# first probe at ss (band 8, trim 4) overflowed the varactor model's cosh in source stepping once the pump's UP
+# switches had their own wells (design review R27), and converged with gmin stepping (design notes, the loop bench)
+OPTIONS_GMIN = ".option method=trap"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
 
 
@@ -184,6 +189,11 @@ class Setup:
         bad = [line for line in log.split("\n")
                if re.search(r"(?i)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|no such vector|"
                             r"failed!|undefined parameter", line)]
+        if (done.returncode != 0 or bad) and OPTIONS in body and re.search(r"(?i)transient op failed", log):
+            say(f"note: {name}: its operating point by source stepping failed ({bad[:1]}); run again with ngspice's gmin "
+                "stepping")
+            (self.dir / f"{name}.log").rename(self.dir / f"{name}_source_stepping.log")
+            return self.run(name, body.replace(OPTIONS, OPTIONS_GMIN), cells, group, raw)
         if done.returncode != 0 or bad:
             fail(f"ngspice failed in {name} (exit {done.returncode}): {bad[:3]}; see {self.dir / (name + '.log')}")
         return log
@@ -1278,6 +1288,11 @@ def mode_split(setup, args):
     gap = run_a["mean_ps"] - m["tos"] * 1e12
     say(f"the model's static offset at code {m['code']} {m['tos'] * 1e12:+.2f} ps; run A's mean error over its last 10 "
         f"cycles {run_a['mean_ps']:+.2f} ps ({gap:+.2f} ps apart)")
+    if abs(gap) > GAP_PS:
+        say(f"note: more than {GAP_PS:.0f} ps apart: the model's charge runs read the detector and pump 40-80 ns after "
+            "their operating point, run A after microseconds of pulses at the lock point, and their charge balance "
+            "moves on that scale (at ss on 82d5ed9 run A's error rose from about 0 to +18 ps between 1.26 and 1.6 us at "
+            "a steady control voltage); its cause is open (design notes, the model and the loop bench)")
     say(f"model_offset_ps = {m['tos'] * 1e12:.3f}")
     say(f"run_a_offset_ps = {run_a['mean_ps']:.3f}")
     say(f"cycles_per_ref = {b['cycles_per_ref']:.5f}")

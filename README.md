@@ -167,7 +167,8 @@ flow`). Other targets: `make bench B=cp C=ss` (one bench at one corner through
 `signoff sim`), `make loop C=ss` (the loop bench at one corner), `make loop-full C=ff` (all nine blocks on
 transistors until settled, about 30 minutes or more), `make drift` (calibrated cold and warmed, and the reverse, in
 the model), `make logic` (the controller's bench), `make crossings` (each block's shortest bench at the crossing
-corners: slow and cold, fast and hot at 1.71 V, passives against transistors), `make build`.
+corners: slow and cold, fast and hot at 1.71 V, passives against transistors; then the static-phase bench on the
+drawn detector and pump at sf and fs, both ends of the temperature range), `make build`.
 
 ![lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -180,8 +181,8 @@ phase noise by source (`doc/plots/phase_noise_tt.png`) is an estimate (impulse s
 
 ## Repository
 
-`spice/` blocks · `layout/` the pump's and the detector's Magic scripts, the pump's extraction configuration and
-the fingers' merge · `flow/` the controller through the kit's OpenROAD flow (script and constraints) ·
+`spice/` blocks · `layout/` the pump's and the detector's Magic scripts, the pump's extraction configuration, the
+resistance-keeping extraction's (outside CI) and the fingers' merge · `flow/` the controller through the kit's OpenROAD flow (script and constraints) ·
 `benches/` decks, the one script of the model, noise and loop benches (`benches/loop.py`) and the spur bench ·
 `model/` Verilog-A oscillator and filter, the model's deck, the d_cosim wrapper, the noise budget · `rtl/` the
 controller and its generated trim table (with its generator) · `tb/` the controller's Verilator bench, Icarus reset
