@@ -3,7 +3,8 @@ NORVA review table
 =====================
 
 Each finding of the NORVA design review (the review of the plan, R1–R12; the review of the first loop,
-R13–R21; the review of the drawn pump, R22–R26) and each case of the second review of the plan (C1, C2), with its severity, its fix or the reason for
+R13–R21; the review of the drawn pump, R22–R26; the review of the drawn detector and the extracted loop, R27,
+R28, R30 and R31, its R29 not yet taken up) and each case of the second review of the plan (C1, C2), with its severity, its fix or the reason for
 none, the test or run that covers it, and where it stands. "Schematic" means the blocks' hand-written SPICE
 simulated with junction areas and estimated wire loads. The pump and the phase detector are both drawn and signed
 off as drawn blocks (``signoff/cp.toml``, ``signoff/pfd.toml``), and the loop's configuration
@@ -302,6 +303,59 @@ row moving.
        ngspice run-minutes (``doc/ci_cost.py``: 442 ngspice runs in 165 run folders); its longest single ngspice
        run is the loop bench's run B at ff, 24.5 minutes (21.3 at ss, 23.5 at tt); at most 200 run-minutes and
        no run over 15 minutes are not reached (pending ci_budget; design notes, CI cost)
+   * - R27
+     - The UP pfet switches (XSUOP, XSUDP) sat in the vdd well: the threshold 0.84–0.98 V at out 0.85 V, so neither UP
+       switch conducted while the gates crossed, the UP side lost about 40 ps of each pulse, and the static offset
+       followed that threshold (+9.5 / +16 / +31 ps at ss / tt / ff): lock_corners and cold_lock missed at ff.
+     - high
+     - Both UP pfet switches in their own n-well on ap; the UP nfets and the four DN switches 8 µm (the UP pfets
+       stay 16 µm for the top code's drop). Seven attempts in the design notes (norva_cp drawn).
+     - Bench ``spe`` at tt, ss and ff (code 8 and code 3, the loop's edges); rows static_phase, spe_tt_ff,
+       lock_typical, lock_corners, cold_lock.
+     - partly closed (single runs on a3b7a45, ``signoff sim signoff/norva.toml BENCH --corner C``): cold_lock
+       14.923 µs at ff (model); run A settles at +10.57 / +18.01 / +18.25 ps at tt / ss / ff, lock error 10.57 /
+       18.31 / 18.41 ps (limit 25); static_phase 14.54 ps at ss. Open: spe_tt_ff, 16.14 ps at tt and 26.28 ps
+       at ff (code 3, out 0.85 V; limit 15), pending
+   * - R28
+     - The detector's drawing put 1.7–3.1 kΩ from driver to gate on rst, rstb, n and xu2; with resistance
+       extracted, at ss, the overlap pulse read 457 ps (245 without) and the skews 7.0 / 8.7 ps.
+     - medium
+     - Each gate's poly contacted beside its own device and strapped in metal1 to its net (70 of 90 signal
+       gates), sources contacted along their length; the pump's steering gate nets run in metal to each gate.
+       The sign-off's netlist stays capacitance only.
+     - A run of bench ``pfd`` at ss on an extraction that keeps resistance (``layout/extract_rc.toml``, outside
+       CI); ``signoff/pfd.toml``.
+     - partly closed: skews 1.68 / 1.00 ps, width difference 0.61 ps with resistance at ss; the pulse 405.63 ps
+       against 248.14 ps capacitance-only, not within 10 % (Magic puts each gate's terminal at its finger's
+       middle: half a finger of poly stays in every path). The pump's steering gate nets: 1.56–1.58 kΩ driver
+       to gate, 40–44 Ω of it metal. ``signoff/pfd.toml`` SIGNOFF PASS on 82d5ed9 (pulse 248.14 ps at ss)
+   * - R30
+     - Run A stopped at 1.07 µs while its error still rose (settled it read 27.2 / 29.0 ps at tt / ss); the
+       charge deck and the spe bench drove ref and fb through equal buffers, run A's fb edge was the model's
+       35 ps, the divider's is 49–53 ps.
+     - high
+     - Run A runs until its 10-cycle mean moves under 1 ps in 0.5 µs (2 µs, then 4 µs; row lock_settled); the
+       charge, spur and spe decks take fb from the divider and ref from the clock buffer; the oscillator model's
+       edge set to the divider's; spe at code 8 and at the trim table's lowest code 3, the worse judged.
+     - Rows lock_settled, lock_typical, lock_corners (bench ``loop``), static_phase and spe_tt_ff (bench
+       ``spe``); the model's offset against run A's in the loop bench's log.
+     - closed on a3b7a45: run A settled at tt and ff after 2 µs (moved +0.16 / +0.01 ps), at ss after 4 µs
+       (−0.16 ps); the model's offset +6.48 / +4.76 / +14.92 ps against run A's +10.57 / +18.01 / +18.25 ps: 4.1
+       and 3.3 ps apart at tt and ff, 13.3 ps at ss, where run A's error rose by 18 ps between 1.26 and 1.6 µs at
+       a steady control voltage (cause open; the bench's log says so)
+   * - R31
+     - At fs (1.71 V, 90 °C) UP stood 4.50 % above DN; spe read 78.1 / 16.1 / 38.5 ps at out 0.45 / 0.85 /
+       1.25 V.
+     - medium
+     - Cause: not the DN side's headroom but the off UP drain switch, an lvt pfet whose threshold the kit puts near
+       0 V there (16.5 µA of leak). The UP drain switches standard pfets at l 0.15.
+     - Row pump_mismatch_skew (``signoff/cp.toml``); bench ``spe`` at sf and fs in ``make crossings``
+       (``tests/cases/crossings_drawn.toml``).
+     - closed for the mismatch: 0.043 / 0.406 % at sf −40 / 90 °C, 0.142 / 0.535 % at fs (``signoff run
+       signoff/cp.toml`` on d3a9f01). spe at fs 90 °C −54.37 / −11.82 / −31.17 ps, at sf −40 °C +7.83 / +6.87 /
+       +8.91 ps (d3a9f01, 40 ps input edges, code 8, a scratch configuration; ``make crossings`` with the loop's
+       edges not run yet): the dummy-node buffer's lvt output pfet leaves nd 45 mV above out at 0.45 V; no row
+       judges fs's static phase
    * - C1
      - No bench started the bias and the oscillator; the search trusted a fixed 3 µs start wait.
      - medium
