@@ -1520,9 +1520,21 @@ and the SystemVerilog logic through d_cosim, every parameter measured at the cor
   runs until its mean error over 10 cycles moves under 1 ps in 0.5 µs (2 µs, then 4 µs; past that
   run_a_settled = 0 fails row lock_settled); the charge, spur and spe decks take fb from norva_div16 clocked at
   2 GHz and ref from the clock buffer as the loop does, and the oscillator model's edge (wedge) is set to the
-  divider's measured rise. spe runs at code 8 and at 3, the trim table's lowest. At tt on the pump before its
-  R27 round: run A settled at +15.33 ps after 2 µs (moved +0.10 ps), the model's offset +14.23 ps at code 4
-  (`signoff sim signoff/norva.toml loop --corner tt` on bd916c3).
+  divider's measured rise (ref 51, fb 49–53 ps 20–80 %). spe runs at code 8 and at 3, the trim table's lowest.
+  On a3b7a45 (the redrawn steering, R27; `signoff sim signoff/norva.toml loop --corner C`): run A settled at +10.57
+  / +18.01 / +18.25 ps at tt / ss / ff (ss only after 4 µs), the model's offset +6.48 / +4.76 / +14.92 ps at code 4.
+- Open: at ss run A's error rose from about 0 to +18 ps between 1.26 and 1.6 µs at a steady control voltage
+  (0.878 V), which points to the detector and pump's charge balance moving on a microsecond scale that the
+  model's 80 ns charge runs do not see; not shown, cause not found (a 2.2 µs charge run at ss was stopped unread for CI's time). The bench's log says so when
+  the two are over 5 ps apart.
+- What failed: run B's first probe at ss stopped in its operating point ("out of range for cosh" 16 times, then
+  "Transient op failed") once the UP switches had their own wells. Cause: source stepping (`gminsteps=0`) threw
+  the varactors' gates out on that netlist. Fix: a deck whose operating point fails that way runs once more with
+  ngspice's gmin stepping, and the log says so; the probe then converged with no message.
+- Not done: the trim table generated again from the pump as now drawn (Kd 1.134 against the table's 1.167) moves
+  some residuals' codes by one (residuals −8 to −3 from code 5 to 6, 0 from 4 to 5, 2, 3 and 6 from 3 to 4; rtl/gen_trim_table.py
+  on the tt runs of a3b7a45); the loop runs above use
+  the committed table, whose bandwidth and margin rows are met.
 
 ## CI cost (design review R26)
 
