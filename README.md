@@ -100,6 +100,13 @@ them) and mismatch samples is given; sf and fs are the pump's skewed corners. Th
 | norva | cp_trim_step | ≤ 1 us | 0.7131 | 0.8423 | 0.6512 |  |  | norva_cp extracted, the other cells schematic | met |
 | pfd | pfd_static_offset | ≤ 15 ps | 0.033 | 0.038 | 0.03 |  |  | layout | met |
 
+Since that run (clean-clone CI of bad4e99, 2026-12-25, 80.4 minutes on 8 cores, exit 0; the table above is not yet
+regenerated from it): the pump's UP steering switches sit in their own wells and run A runs until settled (design
+review R27, R30), so cold_lock (14.92 µs at ff) and lock_corners (run A 10.58 / 18.31 / 18.41 ps at tt / ss / ff)
+are met; `signoff/cp.toml` and `signoff/pfd.toml` read SIGNOFF PASS and `signoff/norva.toml` SIGNOFF OPEN, its one
+open row the project's spe_tt_ff (16.14 ps at tt, 26.28 ps at ff, limit 15; pending); static_phase reads 14.54 ps
+at ss; faults 3 of 3 caught.
+
 Verdicts: SIGNOFF PASS for `signoff/cp.toml` and `signoff/pfd.toml`. In `signoff/norva.toml` every row is met but
 cold_lock and lock_corners at ff, which stand on `signoff/pending` with their figures and attempts (the detector and
 pump's static offset at ff is +30.92 ps on their extractions; datasheet section 8.4); its fault check failed in that
