@@ -1104,17 +1104,10 @@ The static offset at ff, a fourth attempt: where the UP side's charge goes (trie
   design review R27): XSUOP and XSUDP sat in the vdd well, |Vtp| 0.84–0.98 V at out 0.85 V, so neither UP switch
   conducted while the gates crossed. Fix, kept: both in their own n-well on ap (the script already draws each
   finger in its own well on its bulk net, 1.4 µm apart), the UP nfets and the four DN switches 8 µm (mult 2 → 1),
-  the UP pfets kept at 16 µm for the top code's drop. spe (40 ps input edges, code 8; signed, fb late positive):
-
-| attempt | tt 0.45 / 0.85 / 1.25 V | ss | ff | why not kept |
-|---|---|---|---|---|
-| as drawn | −3.66 / +23.07 / −7.92 | 7.97 / 12.90 / 12.18 (abs) | −0.54 / +19.62 / −1.70 | |
-| a1 UP pfets' well on ap | −5.60 / +21.38 / −11.88 | −11.13 / +10.38 / −18.01 | −1.04 / +17.51 / −3.61 | static_phase 18.01 at ss |
-| a3 a1, all eight switches 8 µm | −3.66 / +8.87 / +2.39 | −6.56 / +5.18 / +1.32 | −1.93 / +17.29 / −0.47 | cp_top_code 21.58 % at ss |
-| a6 a3, UP pfets 16 µm (kept) | +1.43 / +10.81 / −1.70 | +0.06 / +6.05 / −5.06 | +1.62 / +20.57 / −0.48 | |
-| a4 a3, UP drivers 12 / 12 µm | +1.61 / +9.79 / −9.45 | +2.94 / −1.12 / −15.18 | −0.05 / +26.68 / −6.62 | ff mid-window up |
-| a7 a6, lvt UP pfets | +2.10 / +9.46 / −7.65 | +1.56 / +5.28 / −13.55 | +2.12 / +13.46 / −5.49 | cp_top_code 3.29 % at ss |
-
+  the UP pfets kept at 16 µm for the top code's drop. spe mid-window (out 0.85 V, 40 ps input edges, code 8, fb
+  late positive) went from +23.07 / +12.90 / +19.62 to +10.81 / +6.05 / +20.57 ps at tt / ss / ff (d3a9f01).
+  Not kept: the wells alone (static_phase 18.01 ps at ss), all eight switches 8 µm (cp_top_code 21.58 % at ss),
+  lvt UP pfets (ff +13.46 ps but cp_top_code 3.29 %), skewed UP drivers (ff +26.7 and +43.3 ps).
   Still failing: ff mid-window stands 10 ps above tt's. Skewed UP drivers (a4, and nfet 16 / pfet 8 µm: 43 ps at
   ff mid-window) keep the dump pfet on while the out switches open. Next: wider lvt UP pfets (a7 with the top
   code's headroom back), or the UP dump pfet on a gate of its own.
