@@ -71,7 +71,8 @@ save i(vpm) v(x1.gn) v(x1.gnx) v(x1.gp) v(x1.gpx) v(x1.ncm) v(x1.pcm) v(x1.sn) v
 save v(x1.tna) v(x1.tnb) v(x1.tpa) v(x1.tpb) v(x1.wna) v(x1.wnb) v(x1.wpa) v(x1.wpb)
 
 *------------------------------------------------------------------------------------------------------------------
-* One transient, at most 200 ns a step, as the pump bench's first (benches/cp.sp, where its timing is measured):
+* One transient, at most 200 ns a step, timed as the pump bench's first (benches/cp.sp); at ss on the pump of 5efdc89
+* it read 1.121 % at code 15 where operating points at 0.45..1.25 V in 0.1 V read 1.119 % (bench cp_trim):
 *   t = 0: the operating point at code 0, both sides steered to nd, out 0.45 V
 *   code 0 UP alone, code 0 DN alone, then code 15 (all four bits at once, tsc more to settle: the servos after
 *   the step, row cp_trim_step), UP alone, DN alone; each side at out 0.45, 0.65, 0.85, 1.05, 1.25 V. out moves to

@@ -4,7 +4,8 @@ NORVA review table
 
 Each finding of the NORVA design review (the review of the plan, R1–R12; the review of the first loop,
 R13–R21; the review of the drawn pump, R22–R26; the review of the drawn detector and the extracted loop, R27,
-R28, R30 and R31, its R29 not yet taken up) and each case of the second review of the plan (C1, C2), with its severity, its fix or the reason for
+R28, R30 and R31, its R29 not yet taken up), each case of the second review of the plan (C1, C2) and a fault found on
+the pump's top trim code in mismatch samples (T1), with its severity, its fix or the reason for
 none, the test or run that covers it, and where it stands. "Schematic" means the blocks' hand-written SPICE
 simulated with junction areas and estimated wire loads. The pump and the phase detector are both drawn and signed
 off as drawn blocks (``signoff/cp.toml``, ``signoff/pfd.toml``), and the loop's configuration
@@ -356,6 +357,12 @@ row moving.
        +8.91 ps (d3a9f01, 40 ps input edges, code 8, a scratch configuration; ``make crossings`` with the loop's
        edges not run yet): the dummy-node buffer's lvt output pfet leaves nd 45 mV above out at 0.45 V; no row
        judges fs's static phase
+   * - T1
+     - Code 15 at ss: UP/DN 2.33 % in 60 samples.
+     - medium
+     - XSUOP's drop at out 1.25 V; not fixed: three attempts broke static_phase (design notes).
+     - Rows cp_top_code_mc, cp_low_code_mc.
+     - open: 2.326 %, code 0 2.325 % (bench cp_ends on 8b0acb4)
    * - C1
      - No bench started the bias and the oscillator; the search trusted a fixed 3 µs start wait.
      - medium

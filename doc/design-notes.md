@@ -1125,6 +1125,29 @@ The static offset at ff, a fourth attempt: where the UP side's charge goes (trie
   driver to each switch gate on an extraction that keeps resistance (a scratch copy of layout/extract.toml with
   parasitics "rc"); 40–44 Ω is metal, the rest the finger's own 8 µm of gate poly, which Magic lumps at its middle.
   Each finger's gate is contacted at one end; no room for a second metal2 riser between the drain and source risers.
+- What failed (the top code's UP headroom): at code 15 in mismatch samples at ss the pump missed 2 % (row
+  cp_top_code_mc, bench cp_ends: 2.326 %, samples 24, 39 and 51 of 60; samples 1–20 read 1.71 % worst, so the
+  specification's 20 samples do not show it). Cause: at 674 µA XSUOP drops 0.23 V, so at out 1.25 V ap (1.482 V)
+  stands above rp (1.470 V): the UP cascode has 27 mV of Vsd, sp rises 39 mV and UP falls 1.2 % (nominal 1.12 %). A
+  lower source drop (XRRP 31 or 25 instead of 39) takes the legs into triode: 0.83 / 1.06 %. Not fixed; three
+  attempts, each drawn, extracted and run on spe at ss (scratch worktrees, not committed):
+  1. XSUOP and XSUDP 24 µm at every code: nominal 0.08 %, but static_phase 33.3 ps at ss (code 3, 1.25 V; 34.8 with
+     the UP drivers scaled with their load). On the extraction alone, unredrawn, the wider pfets move spe at 1.25 V
+     from −4.8 to −11.6 ps (code 8) and from −14.9 to −22.2 ps (code 3): their channel charge, not the drawing.
+  2. An 8 µm UP pair (XSUOT, XSUDT) switched in at codes 12–15 by k3 through pass gates from upbl and upl: nominal
+     0.08–0.10 %, cp_trim_step 0.840 µs at ss, drc and lvs clean; spe at ss, code 8, mid-window +16.2 ps (the pair
+     in the vdd well) and +28.7 ps (in wells on ap), against +5.9: upl and upbl gained 17–20 fF of wire. The same
+     pair added to the extraction, off, without redrawing: spe at ss within 1.3 ps of the drawn pump's (14.34 ps
+     with wells on ap, 15.66 in the vdd well, against 14.54).
+  3. The pair driven by NAND gates of up, upb and k3, with the same NAND inputs, off, on dn and dnb: the top code
+     met in the 60 samples (1.675 %). Five placements (three orders in the steering row, a row of their own, a row
+     at the top) moved spe at ss, code 8, by −13 to +10 ps; none held static_phase: code 8 alone read 15.5 ps
+     mid-window (the first) or −10.9 to −16.4 ps at 1.25 V (the other four, against −4.9), where code 3 stands two to
+     three times as far out. Cause: the generator gives each net its metal4 trunk in the order of the nets' spans,
+     which every added device or row moves: 130–860 fF of coupling between existing nets changes with each drawing
+     (gn to nd, 33 fF in the drawn pump, is gone in four of the five), and the static phase at ss follows it.
+  Next: draw the pair of attempt 3 without reassigning the drawn pump's trunks (existing nets keep their columns,
+  new nets after), then the spe and pump benches at every corner.
 
 ## norva_vco
 
