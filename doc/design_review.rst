@@ -360,7 +360,7 @@ row moving.
    * - T1
      - Code 15 at ss: UP/DN 2.33 % in 60 samples.
      - medium
-     - XSUOP's drop at out 1.25 V; not fixed: three attempts broke static_phase (design notes).
+     - XSUOP's drop at out 1.25 V; not fixed: four attempts broke static_phase at ss (design notes).
      - Rows cp_top_code_mc, cp_low_code_mc.
      - open: 2.326 %, code 0 2.325 % (bench cp_ends on 8b0acb4)
    * - C1

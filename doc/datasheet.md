@@ -349,6 +349,12 @@ same list for the sign-off.
   extractions (section 8.4); three steerings were tried and a fourth attempt traced the cause to the UP side's drain
   node (design notes, norva_cp drawn). At tt and ss both rows are
   met (cold lock 14.92 / 14.98 µs, lock error 22.32 / 21.79 ps).
+- The pump's mismatch at the trim's two ends, which TRIM_OVR can set (the project's rows cp_top_code_mc and
+  cp_low_code_mc, bench cp_ends: 60 fixed-seed samples at ss over 0.45–1.25 V): 2.326 % at code 15 (sample 51) and
+  2.325 % at code 0 (sample 47) against 2 %, on commit 8b0acb4; the specification's row at code 8 is met (section
+  5). At code 15 the UP side runs out of headroom at out 1.25 V (UP 1.2 % low at nominal); four attempts that gave
+  it more each moved the static phase at ss past 15 ps (design notes, norva_cp drawn). Code 0's miss is one sample's
+  random mismatch (nominal 0.42 %).
 - The closed loop on transistors alone at every corner is not run to lock in CI (it takes over 30 minutes a corner):
   the specification's two-run substitute stands in (run A: the settling run with the oscillator and dividers on the
   model fitted at the corner; run B: reference cycles on all nine blocks' transistors started in lock), and `make

@@ -1129,7 +1129,7 @@ The static offset at ff, a fourth attempt: where the UP side's charge goes (trie
   cp_top_code_mc, bench cp_ends: 2.326 %, samples 24, 39 and 51 of 60; samples 1–20 read 1.71 % worst, so the
   specification's 20 samples do not show it). Cause: at 674 µA XSUOP drops 0.23 V, so at out 1.25 V ap (1.482 V)
   stands above rp (1.470 V): the UP cascode has 27 mV of Vsd, sp rises 39 mV and UP falls 1.2 % (nominal 1.12 %). A
-  lower source drop (XRRP 31 or 25 instead of 39) takes the legs into triode: 0.83 / 1.06 %. Not fixed; three
+  lower source drop (XRRP 31 or 25 instead of 39) takes the legs into triode: 0.83 / 1.06 %. Not fixed; four
   attempts, each drawn, extracted and run on spe at ss (scratch worktrees, not committed):
   1. XSUOP and XSUDP 24 µm at every code: nominal 0.08 %, but static_phase 33.3 ps at ss (code 3, 1.25 V; 34.8 with
      the UP drivers scaled with their load). On the extraction alone, unredrawn, the wider pfets move spe at 1.25 V
@@ -1141,13 +1141,24 @@ The static offset at ff, a fourth attempt: where the UP side's charge goes (trie
      with wells on ap, 15.66 in the vdd well, against 14.54).
   3. The pair driven by NAND gates of up, upb and k3, with the same NAND inputs, off, on dn and dnb: the top code
      met in the 60 samples (1.675 %). Five placements (three orders in the steering row, a row of their own, a row
-     at the top) moved spe at ss, code 8, by −13 to +10 ps; none held static_phase: code 8 alone read 15.5 ps
-     mid-window (the first) or −10.9 to −16.4 ps at 1.25 V (the other four, against −4.9), where code 3 stands two to
-     three times as far out. Cause: the generator gives each net its metal4 trunk in the order of the nets' spans,
-     which every added device or row moves: 130–860 fF of coupling between existing nets changes with each drawing
-     (gn to nd, 33 fF in the drawn pump, is gone in four of the five), and the static phase at ss follows it.
-  Next: draw the pair of attempt 3 without reassigning the drawn pump's trunks (existing nets keep their columns,
-  new nets after), then the spe and pump benches at every corner.
+     at the top) moved spe at ss, code 8, by −13 to +10 ps; none held static_phase at ss: code 8 read 15.5 and 16.4
+     ps on two of them, and code 3 −20.7, −38.7 and −40.3 ps on the other three (the last two from one-point runs of
+     the spe deck). Cause: the generator gives each net its metal4 trunk in the order of the nets' spans, which
+     every added device or row moves: 130–860 fF of coupling between existing nets changes with each drawing (gn to
+     nd, 33 fF in the drawn pump, is gone in four of the five), and the static phase at ss follows it.
+  4. The pair and its NAND gates of attempt 3 in a row of their own at the top, the generator giving the other nets'
+     trunks their order and columns as without it: 33–46 fF of coupling moved in three such drawings (one with the
+     row just above the steering), upl, upbl, dnl, dnbl, gn and gp as drawn. With the loads on dn and dnb the top
+     code met in the 60 samples (1.133 %); without them static_phase read 13.92 / 18.66 / 23.98 ps at tt / ss / ff
+     against 16.14 / 14.54 / 26.28 (ss: code 3 at 1.25 V, −18.66 against −14.54). Cause: the detector's outputs. At
+     ss, code 3, out 1.25 V, 10 fF more on up, upb, dn or dnb moves spe by −3.0, +2.0, +2.3 or −3.1 ps on the drawn
+     pump's extraction (ap, nd and out under 0.2 ps per 10 fF); the gates' inputs (about 7 fF each) and wiring (9–12
+     fF) add 16–19 fF to up and upb, the longer port trunks 3–4 fF to dn and dnb, and the pair with its gates added
+     without wiring moves it −0.34 ps. The 0.46 ps of margin at ss is less than what one NAND input on up moves
+     (about −2 ps).
+  Next: margin in the static phase at ss first (the steering's own charge, row spe_tt_ff), then the pair of the
+  fourth attempt. Its static phase spreads from −18.7 to +24.0 ps over the corners, wider than the ±15 ps window, so
+  no shift of the detector's loads serves every corner.
 
 ## norva_vco
 
