@@ -5,7 +5,7 @@ NORVA review table
 Each finding of the NORVA design review (the review of the plan, R1–R12; the review of the first loop,
 R13–R21; the review of the drawn pump, R22–R26; the review of the drawn detector and the extracted loop, R27,
 R28, R30 and R31, its R29 not yet taken up), each case of the second review of the plan (C1, C2) and a fault found on
-the pump's top trim code in mismatch samples (T1), with its severity, its fix or the reason for
+the pump's top trim code in mismatch samples (T1) and one on the oscillator's high-capacitance bands at ss (V1), with its severity, its fix or the reason for
 none, the test or run that covers it, and where it stands. "Schematic" means the blocks' hand-written SPICE
 simulated with junction areas and estimated wire loads. The pump and the phase detector are both drawn and signed
 off as drawn blocks (``signoff/cp.toml``, ``signoff/pfd.toml``), and the loop's configuration
@@ -363,6 +363,12 @@ row moving.
      - XSUOP's drop at out 1.25 V; not fixed: four attempts broke static_phase at ss (design notes).
      - Rows cp_top_code_mc, cp_low_code_mc.
      - open: 2.326 %, code 0 2.325 % (bench cp_ends on 8b0acb4)
+   * - V1
+     - Bands 12–15 at ss did not hold an oscillation.
+     - low
+     - A W 16 nfet pair switched in on bands 10–15.
+     - Row vco_bands_hold (bench vco_hold).
+     - closed: 0 of 32 points (was 7), least swing 0.435 V (``signoff sim``, schematic)
    * - C1
      - No bench started the bias and the oscillator; the search trusted a fixed 3 µs start wait.
      - medium
