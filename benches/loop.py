@@ -79,9 +79,7 @@ TUNE_RISES = (6, 15)                # a tuning point: the tank's rising crossing
 OPTIONS = ".option method=trap gminsteps=0"
 # A loop deck whose operating point fails by source stepping runs once more with ngspice's gmin stepping: run B's
 # first probe at ss (band 8, trim 4) overflowed the varactor model's cosh in source stepping once the pump's UP
-# switches had their own wells (design review R27), and converged with gmin stepping (design notes, the loop bench).
-# So does a deck whose source stepping failed without an error line: ngspice's fallback, its transient operating
-# point, left run A's first probe at ss with the bias off and vctrl at 0.11 V against its .ic of 0.906 V.
+# switches had their own wells (design review R27), and converged with gmin stepping (design notes, the loop bench)
 OPTIONS_GMIN = ".option method=trap"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset numdgt=10\n"
 
@@ -191,11 +189,9 @@ class Setup:
         bad = [line for line in log.split("\n")
                if re.search(r"(?i)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|no such vector|"
                             r"failed!|undefined parameter", line)]
-        stepping_failed = re.search(r"(?i)source stepping failed", log)
-        if OPTIONS in body and ((done.returncode != 0 or bad) and re.search(r"(?i)transient op failed", log)
-                                or stepping_failed):
-            say(f"note: {name}: its operating point by source stepping failed ({bad[:1] or stepping_failed[0]}); run "
-                "again with ngspice's gmin stepping")
+        if (done.returncode != 0 or bad) and OPTIONS in body and re.search(r"(?i)transient op failed", log):
+            say(f"note: {name}: its operating point by source stepping failed ({bad[:1]}); run again with ngspice's gmin "
+                "stepping")
             (self.dir / f"{name}.log").rename(self.dir / f"{name}_source_stepping.log")
             return self.run(name, body.replace(OPTIONS, OPTIONS_GMIN), cells, group, raw)
         if done.returncode != 0 or bad:

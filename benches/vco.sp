@@ -55,11 +55,6 @@ Cwp ckp 0 20f
 Cwn ckn 0 20f
 
 .ic v(tp)=1.0 v(tn)=0.7
-* starting guesses for the varactor gates and slice T's well bias (as the loop
-* bench's): Newton's first steps otherwise throw them far out, where the kit's
-* varactor model overflows (cosh) and ngspice prints an error line
-.nodeset v(xvco.vp)={0.5*vdd} v(xvco.gt1)={0.61*vdd} v(xvco.gt2)={0.61*vdd} v(xvco.gb1)={0.61*vdd}
-+ v(xvco.gb2)={0.61*vdd} v(xvco.gc1)={0.92*vdd} v(xvco.gc2)={0.92*vdd}
 
 *------------------------------------------------------------------------------
 * measures
@@ -72,7 +67,6 @@ Cwn ckn 0 20f
 set noaskquit
 * only the vectors that the measures read
 save tp tn vddv vctrl xvco.ts xvco.ng xvco.gb1 xvco.gc1 xvco.gt1 xvco.vp vstp#branch vsv#branch
-save xvco.sx xvco.sy
 save xvco.sp0 xvco.sn0 xvco.bi0 xvco.sp1 xvco.sn1 xvco.bi1 xvco.sp2 xvco.sn2 xvco.bi2 xvco.sp3 xvco.sn3 xvco.bi3
 setplot const
 let vsup = @vdd[dc]
@@ -153,8 +147,8 @@ while n < 41
     else
       let const.fh[k] = fr
     end
-    * stress: pairs, tail and switches, 4-5 ns
-    foreach ab v(tp) v(tn) v(xvco.ts)-v(tp) v(xvco.ts)-v(tn) v(vddv)-v(xvco.ts) v(vddv)-v(xvco.ng) v(xvco.ts)-v(xvco.ng) v(xvco.sx) v(tp)-v(xvco.sx) v(tn)-v(xvco.sx) v(xvco.sx)-v(xvco.sy) v(xvco.sy) v(xvco.bi3)-v(xvco.sx) v(xvco.bi3)-v(xvco.sy) v(xvco.bi2)-v(xvco.sy) v(xvco.bi1)-v(xvco.sy)
+    * stress: pair, tail and bank switches, 4-5 ns
+    foreach ab v(tp) v(tn) v(xvco.ts)-v(tp) v(xvco.ts)-v(tn) v(vddv)-v(xvco.ts) v(vddv)-v(xvco.ng) v(xvco.ts)-v(xvco.ng)
       let e = abs($ab)
       let ms = -1
       meas tran ms max e from=4n to=5n

@@ -49,11 +49,6 @@ Cwp ckp 0 20f
 Cwn ckn 0 20f
 
 .ic v(tp)=1.0 v(tn)=0.7
-* starting guesses for the varactor gates and slice T's well bias (as the loop
-* bench's): Newton's first steps otherwise throw them far out, where the kit's
-* varactor model overflows (cosh) and ngspice prints an error line
-.nodeset v(xvco.vp)={0.5*vdd} v(xvco.gt1)={0.61*vdd} v(xvco.gt2)={0.61*vdd} v(xvco.gb1)={0.61*vdd}
-+ v(xvco.gb2)={0.61*vdd} v(xvco.gc1)={0.92*vdd} v(xvco.gc2)={0.92*vdd}
 
 *------------------------------------------------------------------------------
 * measures

@@ -364,11 +364,11 @@ row moving.
      - Rows cp_top_code_mc, cp_low_code_mc.
      - open: 2.326 %, code 0 2.325 % (bench cp_ends on 8b0acb4)
    * - V1
-     - Bands 12–15 at ss did not hold an oscillation.
+     - Bands 12–15 at ss do not hold an oscillation.
      - low
-     - A W 16 nfet pair switched in on bands 10–15.
+     - Not fixed: a switched third pair held them but moved the lock points; lock_corners missed at ss (design notes).
      - Row vco_bands_hold (bench vco_hold).
-     - closed: 0 of 32 points (was 7), least swing 0.435 V (``signoff sim``, schematic)
+     - open: 7 of 32 points (``signoff sim``, schematic)
    * - C1
      - No bench started the bias and the oscillator; the search trusted a fixed 3 µs start wait.
      - medium

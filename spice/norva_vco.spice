@@ -20,26 +20,9 @@ XMn1 tp tn vss vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.35 nf=1 ad=1.16 as=1.16
 XMn2 tn tp vss vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult=8 m=8
 
 *------------------------------------------------------------------------------
-* start-up boost on bands 10-15
-*------------------------------------------------------------------------------
-* With 10 or more bank units in, the coil's loss (its series R: 1/f^2) and the
-* switches' loss outgrow the pair's negative conductance at ss 1.71 V 90 C and
-* the tank dies (bench vco_hold). A third cross-coupled nfet pair joins on
-* bands 10-15 (b3 and b2 or b1), never on a band that holds 4 GHz (3-8 over
-* the corners): it adds gm and lowers the tank's common mode, which frees the
-* headroom-limited tail. Off, its source rises until the pair passes XRx's
-* few uA at the tank's peaks.
-XMn3 tp tn sx vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult=4 m=4  $ W 16: band 15 at ss from +0.33 to -0.55 mS net
-XMn4 tn tp sx vss   sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58  mult=4 m=4
-XMx3 sx bi3 sy vss  sky130_fd_pr__nfet_01v8      w=10 l=0.15 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 mult=2 m=2  $ carries the pair's DC current only
-XMx2 sy bi2 vss vss sky130_fd_pr__nfet_01v8      w=10 l=0.15 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 mult=2 m=2
-XMx1 sy bi1 vss vss sky130_fd_pr__nfet_01v8      w=10 l=0.15 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 mult=2 m=2
-XRx  vdd sx vss     sky130_fd_pr__res_xhigh_po_0p35  l=27                                                        $ 200 kohm
-
-*------------------------------------------------------------------------------
 * fixed tank capacitance
 *------------------------------------------------------------------------------
-XCx  tp tn  sky130_fd_pr__cap_mim_m3_1  w=4.8 l=4.8 mult=1 m=1   $ 46 fF: 4 GHz in band 7 near mid-window at tt
+XCx  tp tn  sky130_fd_pr__cap_mim_m3_1  w=6 l=6 mult=1 m=1   $ 72 fF: band 8 near 4 GHz at tt
 
 *------------------------------------------------------------------------------
 * varactors: hvt w 1 l 0.18 (Q 20-30); vm is the kit's own multiplier

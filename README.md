@@ -106,6 +106,9 @@ review R27, R30), so cold_lock (14.92 µs at ff) and lock_corners (run A 10.58 /
 are met; `signoff/cp.toml` and `signoff/pfd.toml` read SIGNOFF PASS and `signoff/norva.toml` SIGNOFF OPEN, its one
 open row the project's spe_tt_ff (16.14 ps at tt, 26.28 ps at ff, limit 15; pending); static_phase reads 14.54 ps
 at ss; faults 3 of 3 caught.
+The oscillator's hold bench, added later (row vco_bands_hold: every band at ss held for 100 ns from a 0.3 V kick,
+with the dividers counting), fails 7 of its 32 points: bands 12–15 do not oscillate at ss (pending; datasheet
+section 10).
 
 Verdicts: SIGNOFF PASS for `signoff/cp.toml` and `signoff/pfd.toml`. In `signoff/norva.toml` every row is met but
 cold_lock and lock_corners at ff, which stand on `signoff/pending` with their figures and attempts (the detector and

@@ -1245,46 +1245,50 @@ Third round (the oscillator's settling after start; design review R21):
   noise budget counts it. The vco bench still reads its band points 10–16 MHz above the settled values (the
   gates return from the common-mode step in about 10 ns); the model's measurement takes the settling off.
 
-Fourth round (the high-capacitance bands at ss; bench vco_hold, row vco_bands_hold):
-- What failed: at ss (1.71 V, 90 °C) bands 12–15 did not hold an oscillation. Started at 0.3 V differential, band
-  15's tank fell under 1 mV by 90 ns at both ends of the window, bands 13 and 14 died or gave fb a wrong count, and
-  band 12 at 0.45 V decayed from 0.11 to 0.075 V between the 50–60 and 90–100 ns windows: 7 of vco_hold's 32
-  points failed on the
-  oscillator of 90bb653 (`signoff sim signoff/norva.toml vco_hold --corner ss`, build/x/hold_base, schematic).
-  The oscillator bench reads ten cycles within 5 ns, which a decaying ring also gives, so vco_fmin at ss
-  (3.593 GHz) was band 15's.
+Fourth round (the high-capacitance bands at ss; bench vco_hold, row vco_bands_hold; not mended):
+- What failed: at ss (1.71 V, 90 °C) bands 12–15 do not hold an oscillation. Started at 0.3 V differential, band
+  15's tank falls under 1 mV by 90 ns at both ends of the window, bands 13 and 14 die or give fb a wrong count, and
+  band 12 at 0.45 V decays from 0.11 to 0.075 V between the 50–60 and 90–100 ns windows: 7 of vco_hold's 32 points
+  fail (`signoff sim signoff/norva.toml vco_hold --corner ss`, build/x/hold_base, schematic). The oscillator bench
+  reads ten cycles within 5 ns, which a decaying ring also gives, so vco_fmin at ss (3.593 GHz) is band 15's; the
+  lowest band that holds at ss, band 11, reads 3.773 GHz at 0.45 V there.
 - Cause: the tank's small-signal net conductance at ss 90 °C (AC of the differential current into tp–tn at the
   bias point, buffer on; negative starts) rises with the bank: −1.53 mS in band 0, −0.46 in band 8, −0.11 in
   band 11, +0.01 in band 12 and +0.33 in band 15 (vctrl 0.45 V; band 15 reads −1.34 mS at tt 27 °C and −3.21 at
-  ff −40 °C). Most of it is the coil's series resistance,
-  whose loss Rs/(ωL)² grows from 2.2 mS at 4.44 GHz to 3.3 mS at 3.59 GHz; each bank unit's switch adds about
-  0.05 mS. At ss the tail is headroom-limited, so the pair's gm does not grow with the load.
-- Fix: a third cross-coupled nfet pair (lvt, W 16) switched in on bands 10–15 (b3 and b2 or b1, two series
-  switches on the bank's own gate drivers), never on a band that holds 4.000 GHz (bands 3–8 in every vco run of
-  this change); its source pulled to vdd through 200 kΩ so that it has a level when off; the fixed MIM 72 → 46 fF
-  for the off pair's capacitance. Net conductance at ss 90 °C and 0.45 V: band 10 −1.09, band 12 −0.87, band 15
-  −0.57 mS; band 9, now the least, −0.36 mS (tt −1.85, ff −3.57).
-- What failed: the fixed MIM first went to 54 fF, the off pair's small-signal 18 fF. In the large signal the off
-  pair weighs more (its source follows the tank's peaks): the bands sat 16–36 MHz low at tt and ff, 4 GHz at tt
-  moved from band 7 near mid-window to band 6 at 0.76 V, and run A at tt read +23 ps (with the trim table
-  generated again, trim 4; build/x/vco_c1, build/x/model_c2, build/x/loop_c2). Fix: 46 fF, which puts tt's bands back within 4 MHz
-  (band 7 3.934–4.049 GHz against 3.938–4.054; build/x/vco3_tt); ss reads 12 MHz higher and ff 16 MHz lower than
-  before.
-- The trim table is not generated again for this change: on the runs of this change the generator would move
-  residuals −8 to −3 from code 5 to 6 and +2 from 3 to 4 with the table's Kd of 1.167, and more with the pump's
-  Kd of today (1.134; build/x/spe_tt, build/x/cptrim_tt, build/x/vco3_tt); the loop's rows are judged on the
-  committed table.
-- Figures: vco_hold at ss, 0 of 32 points (was 7) on the circuit with the 54 fF MIM, least swing 0.435 V (band 15
-  at 0.45 V; band 9 0.456 V; build/x/hold_c1). The other rows: the clean-clone CI run named in the README.
-- What failed on the way: the vco bench's operating points at ss 90 °C printed "out of range for cosh" (the
-  varactors) on 10 of its 41 points once the new nodes were in, and signoff voids a run with an ngspice error line.
-  Fix: the oscillator benches (vco, vco_temp, vco_hold) carry the loop bench's .nodeset guesses for the varactor
-  gates and vp; the ss 90 °C run then printed the same figures with no error line (build/x/vco_c2).
-- What failed on the way: run A's first open-loop probe at ss (build/x/loop_c2) failed its operating point by
-  source stepping without an error line; ngspice's fallback, its transient operating point, left the bias off and
-  vctrl at 0.11 V against its .ic of 0.906 V, so the preset was corrected to 2.2 V and run A did not settle in
-  2 µs. Fix: benches/loop.py runs such a deck again with gmin stepping, as it did for a failed transient operating
-  point; the same probe then starts at 0.906 V with fb at 7.99 ns.
+  ff −40 °C). Most of it is the coil's series resistance, whose loss Rs/(ωL)² grows from 2.2 mS at 4.44 GHz to
+  3.3 mS at 3.59 GHz; each bank unit's switch adds about 0.05 mS. At ss the tail is headroom-limited, so the pair's
+  gm does not grow with the load.
+- Attempt 1: a third cross-coupled nfet pair (lvt, W 16) switched in on bands 10–15 (b3 and b2 or b1, two series
+  switches on the bank's own gate drivers, never on a band that holds 4.000 GHz: bands 3–8 in every vco run), its
+  source pulled to vdd through 200 kΩ so that it has a level when off, and the fixed MIM 72 → 54 fF for the off
+  pair's small-signal 18 fF. Net conductance at ss 90 °C and 0.45 V: band 12 −0.87, band 15 −0.57 mS; band 9, then
+  the least, −0.36. vco_hold: 0 of 32 points, least swing 0.435 V (band 15 at 0.45 V; build/x/hold_c1). But off,
+  the pair weighs more in the large signal than in the small (its source follows the tank's peaks, so it conducts
+  there), and more where the swing is larger: the bands sat 16–36 MHz low at tt and ff and 5 MHz low at ss
+  (build/x/vco_c1, vco_c2). At tt 4 GHz moved from band 7 near mid-window to band 6 at 0.76 V (model, build/x/model_c1:
+  trim 3 from the committed table); with the trim table generated again (trim 4) run A read +23.1 ps at tt
+  (build/x/model_c2, build/x/loop_c2; limit 25). Other rows held on the schematic (the last four with the table
+  generated again): vco_stress 1.799 V worst,
+  vco_temp 0.802–1.013 V, osc_start 1.571 µs worst, bandwidth 1.667–2.220 MHz, phase margin 60.0°, jitter
+  0.430 ps, ref_spur −80.1 dBc (build/x/vt_c1, osc_c1, model_c2, noise_c2, spur_c2).
+- Attempt 2: the same pair with the fixed MIM at 46 fF, which puts tt's bands back within 4 MHz (band 7
+  3.934–4.049 GHz against 3.938–4.054; build/x/vco3_tt) but ss's 12 MHz higher. In the clean-clone CI run of
+  6b960a8 (stopped once the loop's runs A had ended): at ss the logic locked band 8 at residual +1, trim 4, and run A
+  settled at 0.766 V with 25.81 ps over its last 10 cycles: lock_corners missed (limit 25; run A 9.04 ps at tt,
+  2.18 at ff). vco_drift_high read 1.214 V at ff (limit 1.25). Not kept.
+- Why a fixed capacitor cannot serve: the off pair's excess capacitance follows the swing, which is 0.6 V at ss
+  and 1.0–1.2 V at tt and ff, so a MIM that restores tt leaves ss high and one that restores ss leaves tt low; the
+  lock rows need 4 GHz near the preset at both (tt: band 7 within half a band step; ss: band 8 at residual −1 or
+  lower, where the table gives trim 5), because the static offset at ss grows as the lock voltage falls.
+  Next: a boost whose off state adds no swing-dependent capacitance, or margin in the detector and pump's static
+  offset (row spe_tt_ff), which would let the lock points move.
+- What failed on the way (in the attempts' benches, not committed): with the pair's nodes in, the vco bench's
+  operating points at ss 90 °C printed "out of range for cosh" (the varactors) on 10 of its 41 points, which signoff
+  counts as a failed run; .nodeset guesses for the varactor gates and vp (as the loop bench's) cleared it with the
+  same figures (build/x/vco_c2). And run A's first open-loop probe at ss failed its operating point by source
+  stepping without an error line: ngspice's fallback, its transient operating point, left the bias off and vctrl at
+  0.11 V against its .ic of 0.906 V (build/x/loop_c2); with gmin stepping the same deck starts at 0.906 V. The
+  loop bench retries with gmin stepping only after an error line, so such a silent fallback would go unseen.
 
 ## norva_lf
 
