@@ -1261,28 +1261,29 @@ Fourth round (the high-capacitance bands at ss; bench vco_hold, row vco_bands_ho
 - Attempt 1: a third cross-coupled nfet pair (lvt, W 16) switched in on bands 10–15 (b3 and b2 or b1, two series
   switches on the bank's own gate drivers, never on a band that holds 4.000 GHz: bands 3–8 in every vco run), its
   source pulled to vdd through 200 kΩ so that it has a level when off, and the fixed MIM 72 → 54 fF for the off
-  pair's small-signal 18 fF. Net conductance at ss 90 °C and 0.45 V: band 12 −0.87, band 15 −0.57 mS; band 9, then
-  the least, −0.36. vco_hold: 0 of 32 points, least swing 0.435 V (band 15 at 0.45 V; build/x/hold_c1). But off,
-  the pair weighs more in the large signal than in the small (its source follows the tank's peaks, so it conducts
-  there), and more where the swing is larger: the bands sat 16–36 MHz low at tt and ff and 5 MHz low at ss
+  pair's small-signal 18 fF. Net conductance at ss 90 °C and 0.45 V: band 10 −1.08, band 15 −0.55 mS; band 9, then
+  the least, −0.34. vco_hold: 0 of 32 points, least swing 0.435 V (band 15 at 0.45 V; build/x/hold_c1). But off,
+  the pair added more capacitance in the large signal than its small-signal 18 fF, and more where the swing is
+  larger (1.0–1.2 V at tt and ff, 0.6 V at ss): the bands sat 16–36 MHz low at tt and ff and 5 MHz low at ss
   (build/x/vco_c1, vco_c2). At tt 4 GHz moved from band 7 near mid-window to band 6 at 0.76 V (model, build/x/model_c1:
   trim 3 from the committed table); with the trim table generated again (trim 4) run A read +23.1 ps at tt
   (build/x/model_c2, build/x/loop_c2; limit 25). Other rows held on the schematic (the last four with the table
-  generated again): vco_stress 1.799 V worst,
-  vco_temp 0.802–1.013 V, osc_start 1.571 µs worst, bandwidth 1.667–2.220 MHz, phase margin 60.0°, jitter
-  0.430 ps, ref_spur −80.1 dBc (build/x/vt_c1, osc_c1, model_c2, noise_c2, spur_c2).
+  generated again): vco_stress 1.799 V worst, vco_temp 0.802–1.013 V, osc_start 1.571 µs worst, bandwidth
+  1.667–2.220 MHz, phase margin 60.0°, jitter 0.430 ps, ref_spur −80.1 dBc (build/x/vt_c1, osc_c1, model_c2,
+  noise_c2, spur_c2).
 - Attempt 2: the same pair with the fixed MIM at 46 fF, which puts tt's bands back within 4 MHz (band 7
-  3.934–4.049 GHz against 3.938–4.054; build/x/vco3_tt) but ss's 12 MHz higher. In the clean-clone CI run of
+  3.934–4.049 GHz against 3.938–4.054; build/x/vco3_tt) but ss's 12 MHz higher (net conductance at ss: band 12
+  −0.87, band 15 −0.57, band 9 −0.36 mS). In the clean-clone CI run of
   6b960a8 (stopped once the loop's runs A had ended): at ss the logic locked band 8 at residual +1, trim 4, and run A
   settled at 0.766 V with 25.81 ps over its last 10 cycles: lock_corners missed (limit 25; run A 9.04 ps at tt,
   2.18 at ff). vco_drift_high read 1.214 V at ff (limit 1.25). Not kept.
-- Why a fixed capacitor cannot serve: the off pair's excess capacitance follows the swing, which is 0.6 V at ss
-  and 1.0–1.2 V at tt and ff, so a MIM that restores tt leaves ss high and one that restores ss leaves tt low; the
+- Why a fixed capacitor cannot serve: the off pair's excess capacitance grows with the swing, so a MIM that
+  restores tt leaves ss high and one that restores ss leaves tt low; the
   lock rows need 4 GHz near the preset at both (tt: band 7 within half a band step; ss: band 8 at residual −1 or
   lower, where the table gives trim 5), because the static offset at ss grows as the lock voltage falls.
   Next: a boost whose off state adds no swing-dependent capacitance, or margin in the detector and pump's static
   offset (row spe_tt_ff), which would let the lock points move.
-- What failed on the way (in the attempts' benches, not committed): with the pair's nodes in, the vco bench's
+- What failed on the way (fixed in 6b960a8's benches and reverted with it): with the pair's nodes in, the vco bench's
   operating points at ss 90 °C printed "out of range for cosh" (the varactors) on 10 of its 41 points, which signoff
   counts as a failed run; .nodeset guesses for the varactor gates and vp (as the loop bench's) cleared it with the
   same figures (build/x/vco_c2). And run A's first open-loop probe at ss failed its operating point by source
