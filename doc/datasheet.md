@@ -360,8 +360,7 @@ same list for the sign-off.
   row vco_bands_hold, bench vco_hold: 7 of 32 points fail; `signoff sim signoff/norva.toml vco_hold --corner ss`,
   schematic). The bank search at ss does not end on them (4.000 GHz lies in bands 7 and 8 there), but a band of
   12–15 set by BAND_OVR at ss gives no lock. vco_fmin at ss (3.593 GHz, section 5) is band 15's, read within 5 ns;
-  the lowest band that holds at ss, band 11, reads 3.773 GHz at 0.45 V, under the 3.90 GHz limit. A switched third
-  cross-coupled pair held every band in two attempts but moved the lock points, and lock_corners missed at ss
+  the lowest band that holds at ss, band 11, reads 3.773 GHz at 0.45 V, under the 3.90 GHz limit. Not mended
   (design notes, norva_vco).
 - The closed loop on transistors alone at every corner is not run to lock in CI (it takes over 30 minutes a corner):
   the specification's two-run substitute stands in (run A: the settling run with the oscillator and dividers on the
