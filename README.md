@@ -30,8 +30,8 @@ start, what changed from the 180 nm pump design, and what is not met). What is n
  [BIAS] beta multiplier and V/R pump reference: currents to every block
 ```
 
-N = 32 = 2 × 16; reference 125 MHz; loop bandwidth about 2 MHz (R 8 kΩ, C1 45 pF, C2 2.29 pF at tt counting vctrl's
-loads, pump trimmed from 210 to 830 µA in 16 geometric steps, Kvco 125–170 MHz/V at 4 GHz). Blocks, one
+N = 32 = 2 × 16; reference 125 MHz; loop bandwidth (open-loop unity-gain frequency) about 2 MHz (R 8 kΩ, C1 45 pF,
+C2 2.29 pF at tt counting vctrl's loads, pump trimmed from 210 to 830 µA in 16 geometric steps, Kvco 125–170 MHz/V at 4 GHz). Blocks, one
 subcircuit a file in `spice/`: norva_bias, norva_pfd, norva_cp, norva_lf, norva_vco, norva_coil (the coil's pi
 model, Q 10 at 4 GHz, not a kit device), norva_div2, norva_div16, norva_obuf; `spice/norva_pll.spice` wires them.
 Ports and bias currents: `doc/interfaces.md`.
@@ -47,6 +47,11 @@ estimated wire loads), the model (the behavioural loop of `model/`, fitted at ea
 runs), or the RTL. At each corner the worst value over the row's temperatures (−40 and 90 °C where the row names
 them) and mismatch samples is given; sf and fs are the pump's skewed corners. The table is written by
 `doc/results_table.py` from the run's values; the datasheet (`doc/datasheet.md`, section 5) carries the same table.
+Bandwidth (rows bw_min and bw_max) is the loop's open-loop unity-gain frequency, where the phase margin is read; the
+closed-loop −3 dB frequency is 1.55–1.64 times it at these margins (the model bench prints both; clean-clone CI run
+of b82c0a2). The model reads each band's Kvco from its tuning points, each taken between the tank's 6th and 15th
+rising crossings after its oscillator run starts (about 1.5–3.8 ns), less one settling offset measured in one band
+at one control voltage (a 240 ns run): its slope at the lock point is not a settled slope.
 
 | Configuration | Row | Limit | tt | ss | ff | sf | fs | Netlist | State |
 |---|---|---|---|---|---|---|---|---|---|

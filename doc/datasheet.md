@@ -30,8 +30,8 @@ The diagram below shows the loop, the controller and the bias; `spice/norva_pll.
  [BIAS] beta multiplier and V/R pump reference: currents to every block
 ```
 
-N = 32; loop bandwidth about 2 MHz (R 8 kΩ, C1 45 pF, C2 counting vctrl's loads 2.29 pF at tt), pump current
-trimmed from 210 to 830 µA in 16 geometric steps, Kvco 125–170 MHz/V at 4 GHz. The coil is a pi model of Q 10 at
+N = 32; loop bandwidth (open-loop unity-gain frequency) about 2 MHz (R 8 kΩ, C1 45 pF, C2 counting vctrl's loads
+2.29 pF at tt), pump current trimmed from 210 to 830 µA in 16 geometric steps, Kvco 125–170 MHz/V at 4 GHz. The coil is a pi model of Q 10 at
 4 GHz outside the drawn blocks (the user's inductor).
 
 ## 2. Pins
@@ -88,6 +88,14 @@ extraction, the schematic, the model fitted to the corner's block runs, or the R
 lock_corners at ff, section 10), and its fault check failed on one fault that the run could not build (the pump's
 swapped-divider slip was planted in the schematic but not drawn into the extraction that the configuration
 simulates; mended after the run by rebuilding the extraction for that fault, which then fails cp_margin as meant).
+
+Bandwidth (rows bw_min and bw_max) is the loop's open-loop unity-gain frequency, where the phase margin is read; the
+closed-loop −3 dB frequency is 1.55–1.64 times it at these margins (the model bench prints both; clean-clone CI run
+of b82c0a2). The model reads each band's Kvco from its tuning points, each taken between the tank's 6th and 15th
+rising crossings after its oscillator run starts (about 1.5–3.8 ns), less one settling offset measured in one band
+at one control voltage (a 240 ns run): its slope at the lock point is not a settled slope. The static phase error at
+ss (row static_phase) reads 12.9 ps in this table's run and 14.54 ps in the later clean-clone CI runs of bad4e99
+(the README) and b82c0a2.
 
 | Configuration | Row | Limit | tt | ss | ff | sf | fs | Netlist | State |
 |---|---|---|---|---|---|---|---|---|---|
@@ -283,8 +291,8 @@ static offset at the logic's trim code, as the model bench measures them on both
 | ff | 4 | 0.992 | +30.92 ps | 149.4 ps |
 
 The trim table is generated from the gain measured on the extractions (`rtl/gen_trim_table.py`: the spe bench at
-tt, Kd 1.167 over the DC current), so the bandwidth rows hold at every corner. The static offset at ff exceeds the
-25 ps of the lock rows: the model's cold start at ff raises the lock flag but its phase error does not stay under
+tt, Kd 1.167 over the DC current), and the model's bandwidth rows are met at tt, ss and ff in the run of section 5,
+on Kvco read as section 5 says. The static offset at ff exceeds the 25 ps of the lock rows: the model's cold start at ff raises the lock flag but its phase error does not stay under
 25 ps, and the settling run ends at about 40 ps (rows cold_lock and lock_corners at ff, section 10). Three steerings
 were tried (design notes, norva_cp drawn): lvt switches with two-stage drivers (gain near lock 1.5–1.65), the
 standard-Vt switches with one-stage drivers kept here, and two-stage drivers with lvt UP nfets, which took the
@@ -374,8 +382,9 @@ same list for the sign-off.
   overlap pulse against 248.14 ps without (section 9); the pump's steering gate nets read 1.56–1.58 kΩ from driver
   to each switch gate on such an extraction, nearly all of it the finger's own gate poly (section 8.3).
 - The detector and pump's gain near lock on the extraction is higher than on their schematics at tt and ss (section
-  8.4); the trim table is generated from the gain measured on the extractions, so the bandwidth rows hold, but the
-  margin of the static phase error at ss is about 2 ps.
+  8.4); the trim table is generated from the gain measured on the extractions, and the model's bandwidth rows are
+  met, but the margin of the static phase error at ss is about 0.5 ps (14.54 ps against 15 in the clean-clone CI
+  run of bad4e99).
 - CI cost: the project aims CI at 200 ngspice run-minutes with no single run over 15 minutes (design review R26);
   the clean-clone CI run of 7ff303b took 63.6 minutes on 8 cores, 285 CPU-minutes and 294.1 ngspice run-minutes,
   and the loop bench's run B is one ngspice run of 21–25 minutes a corner on the extractions (`signoff/pending`,
