@@ -18,8 +18,9 @@ NORVA vco_hold bench
 *   count:     two fb periods from the first fb edge after 62 ns span
 *              32 x 2 tank periods within 0.1 % (32 +- 0.03 a period).
 * Steps of 10 ps (22-28 a cycle): in band 15 at 0.45 V and band 0 at 1.25 V
-* at ss the swing read as with 5 ps within 0.1 % and the frequency 0.3-0.5 %
-* low, which the count, a ratio, does not see.
+* at ss, on the oscillator of the first attempt at these bands (design notes),
+* the swing read as with 5 ps within 0.1 % and the frequency 0.3-0.5 % low,
+* which the count, a ratio, does not see.
 .include ../spice/norva_bias.spice
 .include ../spice/norva_vco.spice
 .include ../spice/norva_coil.spice
