@@ -1246,50 +1246,21 @@ Third round (the oscillator's settling after start; design review R21):
   gates return from the common-mode step in about 10 ns); the model's measurement takes the settling off.
 
 Fourth round (the high-capacitance bands at ss; bench vco_hold, row vco_bands_hold; not mended):
-- What failed: at ss (1.71 V, 90 °C) bands 12–15 do not hold an oscillation. Started at 0.3 V differential, band
-  15's tank falls under 1 mV by 90 ns at both ends of the window, bands 13 and 14 die or give fb a wrong count, and
-  band 12 at 0.45 V decays from 0.11 to 0.075 V between the 50–60 and 90–100 ns windows: 7 of vco_hold's 32 points
-  fail (`signoff sim signoff/norva.toml vco_hold --corner ss`, build/x/hold_base, schematic). The oscillator bench
-  reads ten cycles within 5 ns, which a decaying ring also gives, so vco_fmin at ss (3.593 GHz) is band 15's; the
-  lowest band that holds at ss, band 11, reads 3.773 GHz at 0.45 V there.
-- Cause: the tank's small-signal net conductance at ss 90 °C (AC of the differential current into tp–tn at the
-  bias point, buffer on; negative starts) rises with the bank: −1.53 mS in band 0, −0.46 in band 8, −0.11 in
-  band 11, +0.01 in band 12 and +0.33 in band 15 (vctrl 0.45 V; band 15 reads −1.34 mS at tt 27 °C and −3.21 at
-  ff −40 °C). Most of it is the coil's series resistance, whose loss Rs/(ωL)² grows from 2.2 mS at 4.44 GHz to
-  3.3 mS at 3.59 GHz; each bank unit's switch adds about 0.05 mS. At ss the tail is headroom-limited, so the pair's
-  gm does not grow with the load.
-- Attempt 1: a third cross-coupled nfet pair (lvt, W 16) switched in on bands 10–15 (b3 and b2 or b1, two series
-  switches on the bank's own gate drivers, never on a band that holds 4.000 GHz: bands 3–8 in every vco run), its
-  source pulled to vdd through 200 kΩ so that it has a level when off, and the fixed MIM 72 → 54 fF for the off
-  pair's small-signal 18 fF. Net conductance at ss 90 °C and 0.45 V: band 10 −1.08, band 15 −0.55 mS; band 9, then
-  the least, −0.34. vco_hold: 0 of 32 points, least swing 0.435 V (band 15 at 0.45 V; build/x/hold_c1). But off,
-  the pair added more capacitance in the large signal than its small-signal 18 fF, and more where the swing is
-  larger (1.0–1.2 V at tt and ff, 0.6 V at ss): the bands sat 16–36 MHz low at tt and ff and 5 MHz low at ss
-  (build/x/vco_c1, vco_c2). At tt 4 GHz moved from band 7 near mid-window to band 6 at 0.76 V (model, build/x/model_c1:
-  trim 3 from the committed table); with the trim table generated again (trim 4) run A read +23.1 ps at tt
-  (build/x/model_c2, build/x/loop_c2; limit 25). Other rows held on the schematic (the last four with the table
-  generated again): vco_stress 1.799 V worst, vco_temp 0.802–1.013 V, osc_start 1.571 µs worst, bandwidth
-  1.667–2.220 MHz, phase margin 60.0°, jitter 0.430 ps, ref_spur −80.1 dBc (build/x/vt_c1, osc_c1, model_c2,
-  noise_c2, spur_c2).
-- Attempt 2: the same pair with the fixed MIM at 46 fF, which puts tt's bands back within 4 MHz (band 7
-  3.934–4.049 GHz against 3.938–4.054; build/x/vco3_tt) but ss's 12 MHz higher (net conductance at ss: band 12
-  −0.87, band 15 −0.57, band 9 −0.36 mS). In the clean-clone CI run of
-  6b960a8 (stopped once the loop's runs A had ended): at ss the logic locked band 8 at residual +1, trim 4, and run A
-  settled at 0.766 V with 25.81 ps over its last 10 cycles: lock_corners missed (limit 25; run A 9.04 ps at tt,
-  2.18 at ff). vco_drift_high read 1.214 V at ff (limit 1.25). Not kept.
-- Why a fixed capacitor cannot serve: the off pair's excess capacitance grows with the swing, so a MIM that
-  restores tt leaves ss high and one that restores ss leaves tt low; the
-  lock rows need 4 GHz near the preset at both (tt: band 7 within half a band step; ss: band 8 at residual −1 or
-  lower, where the table gives trim 5), because the static offset at ss grows as the lock voltage falls.
-  Next: a boost whose off state adds no swing-dependent capacitance, or margin in the detector and pump's static
-  offset (row spe_tt_ff), which would let the lock points move.
-- What failed on the way (fixed in 6b960a8's benches and reverted with it): with the pair's nodes in, the vco bench's
-  operating points at ss 90 °C printed "out of range for cosh" (the varactors) on 10 of its 41 points, which signoff
-  counts as a failed run; .nodeset guesses for the varactor gates and vp (as the loop bench's) cleared it with the
-  same figures (build/x/vco_c2). And run A's first open-loop probe at ss failed its operating point by source
-  stepping without an error line: ngspice's fallback, its transient operating point, left the bias off and vctrl at
-  0.11 V against its .ic of 0.906 V (build/x/loop_c2); with gmin stepping the same deck starts at 0.906 V. The
-  loop bench retries with gmin stepping only after an error line, so such a silent fallback would go unseen.
+- What failed: at ss bands 12–15 do not hold an oscillation started at 0.3 V; vco_hold fails 7 of 32 points
+  (bands 13–15 at both ends, band 12 at 0.45 V; CI run of b82c0a2). The vco bench reads ten cycles within 5 ns, so
+  vco_fmin at ss (3.593 GHz) is band 15's; band 11, the lowest that holds, reads 3.773 GHz.
+- Cause: the tank's small-signal net conductance at ss 90 °C, 0.45 V, rises from −0.46 mS (band 8) to +0.33 mS
+  (band 15): the coil's series loss Rs/(ωL)² (2.2 mS at 4.44 GHz, 3.3 at 3.59) and about 0.05 mS a bank unit,
+  against a headroom-limited tail (AC probe at the bias point, build/x/ac).
+- Attempts (6b960a8, reverted in b82c0a2): a third cross-coupled nfet pair (W 16) switched in on bands 10–15 held
+  all 32 points (least swing 0.435 V; build/x/hold_c1), but off it adds capacitance that grows with the swing, so
+  the bands fell 16–36 MHz at tt and ff and 5 at ss. Fixed MIM 54 fF: tt locked band 6 at 0.76 V, run A +23.1 ps
+  (build/x/loop_c2). 46 fF: lock_corners 25.81 ps at ss (limit 25; CI of 6b960a8, stopped). One MIM cannot restore
+  both corners. Next: a boost with no swing-dependent off capacitance, or static-offset margin at ss (spe_tt_ff).
+- Found on the way: the pair's nodes made the vco bench's operating points print "out of range for cosh" at ss
+  (cleared by .nodeset guesses); and a loop deck whose source stepping fails silently falls back to ngspice's
+  transient operating point, which once left the bias off (vctrl 0.11 V for a .ic of 0.906 V; build/x/loop_c2).
+  The loop bench retries with gmin stepping only after an error line; that guard is not in the project.
 
 ## norva_lf
 
